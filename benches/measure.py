@@ -1,0 +1,136 @@
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def prbs7(count, state=0x7F):
+    if not 0 < state < 128:
+        raise MeasureError(f"a PRBS7 state must lie in 1..127, not {state}")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits, dtype=np.int8)
+
+
+def read_raw(path):
+    data = open(path, "rb").read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary ngspice raw file")
+    header = data[:marker].decode("latin-1")
+    variables = re.search(r"No\. Variables:\s*(\d+)", header)
+    points = re.search(r"No\. Points:\s*(\d+)", header)
+    if not variables or not points or "Flags: real" not in header:
+        raise MeasureError(f"{path} has no real-valued plot header")
+    count, length = int(variables[1]), int(points[1])
+    names = re.findall(r"(?m)^[ \t]+\d+[ \t]+(\S+)[ \t]+\S+", header.split("Variables:", 1)[1])
+    if len(names) != count:
+        raise MeasureError(f"{path} lists {len(names)} of {count} variables")
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if values.size < count * length:
+        raise MeasureError(f"{path} is cut short: {values.size} of {count * length} values")
+    table = values[:count * length].reshape(length, count)
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def signal(waves, name):
+    key = name.lower()
+    if key == "0":
+        return np.zeros_like(waves["time"])
+    for candidate in (key, f"v({key})"):
+        if candidate in waves:
+            return waves[candidate]
+    raise MeasureError(f"the waveform {name} is missing")
+
+
+def crossings(time, value, level=0.0, direction=0):
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[~above[index]]
+    elif direction < 0:
+        index = index[above[index]]
+    left, right = value[index], value[index + 1]
+    share = (level - left) / (right - left)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample(time, value, instants, level=0.0):
+    if len(instants) and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("a sampling instant lies outside the waveform")
+    return (np.interp(instants, time, value) > level).astype(np.int8)
+
+
+def align(received, pattern):
+    received = np.asarray(received, dtype=np.int8)
+    period = len(pattern)
+    if len(received) < 2 * period:
+        raise MeasureError(f"{len(received)} bits are too few to align against a period of {period}")
+    repeated = np.resize(np.asarray(pattern, dtype=np.int8), period + len(received))
+    best = None
+    for offset in range(period):
+        errors = int(np.count_nonzero(repeated[offset:offset + len(received)] != received))
+        if best is None or errors < best[1]:
+            best = (offset, errors)
+    return best
+
+
+def worst_setup_hold(data_times, clock_times):
+    data_times = np.sort(np.asarray(data_times, dtype=float))
+    clock_times = np.asarray(clock_times, dtype=float)
+    if len(data_times) == 0 or len(clock_times) == 0:
+        raise MeasureError("a retiming point has no data transition or no clock edge")
+    setup, hold = np.inf, np.inf
+    for edge in clock_times:
+        place = np.searchsorted(data_times, edge)
+        if place > 0:
+            setup = min(setup, edge - data_times[place - 1])
+        if place < len(data_times):
+            hold = min(hold, data_times[place] - edge)
+    if not np.isfinite(setup) or not np.isfinite(hold):
+        raise MeasureError("no clock edge has data transitions on both sides")
+    return setup, hold
+
+
+def pulse_margin(time, value, transitions, rising, threshold, window):
+    if len(transitions) == 0:
+        raise MeasureError("there is no transition to measure a pulse on")
+    margins = []
+    for instant, up in zip(transitions, rising):
+        inside = (time >= instant) & (time <= instant + window)
+        if not inside.any():
+            raise MeasureError(f"the pulse window at {instant:g} s lies outside the waveform")
+        peak = value[inside].max() if up else -value[inside].min()
+        margins.append(peak - threshold)
+    return min(margins)
+
+
+def edge_pairing_errors(data, edges, edge_after):
+    errors = 0
+    for word, samples in zip(data, edges):
+        for bit, sample_value in zip(edge_after, samples):
+            if bit + 1 >= len(word):
+                raise MeasureError(f"the edge after bit {bit} has no following bit in the word")
+            if word[bit] == word[bit + 1] and sample_value != word[bit]:
+                errors += 1
+    return errors
+
+
+def ratings_outside(devices, waves, window, limits):
+    outside = []
+    for name, kind, terminals in devices:
+        traces = {terminal: signal(waves, node)[window] for terminal, node in terminals.items()}
+        if kind == "npn":
+            worst = np.max(traces["c"] - traces["e"])
+        else:
+            pairs = [("d", "s"), ("g", "s"), ("g", "d"), ("g", "b"), ("d", "b"), ("s", "b")]
+            worst = max(np.max(np.abs(traces[a] - traces[b])) for a, b in pairs)
+        if worst > limits[kind]:
+            outside.append((name, float(worst)))
+    return outside

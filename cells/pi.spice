@@ -1,0 +1,254 @@
+.subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outp outn vbn vcc vdd gnd
+
+* code register
+xrg5 g5 ck r5 vdd gnd cmos_dff
+xrg4 g4 ck r4 vdd gnd cmos_dff
+xrg3 g3 ck r3 vdd gnd cmos_dff
+xrg2 g2 ck r2 vdd gnd cmos_dff
+xrg1 g1 ck r1 vdd gnd cmos_dff
+xrg0 g0 ck r0 vdd gnd cmos_dff
+xnr5 nr5 r5 vdd gnd pi_inv
+xnr4 nr4 r4 vdd gnd pi_inv
+xnr3 nr3 r3 vdd gnd pi_inv
+xnr2 nr2 r2 vdd gnd pi_inv
+xnr1 nr1 r1 vdd gnd pi_inv
+xnr0 nr0 r0 vdd gnd pi_inv
+
+* decode
+* every output is a read-once function of the register bits, or a choice between two of them
+* that agree whenever the choice changes, so a one-bit gray step moves one cell select and
+* nothing else glitches
+
+* odd quadrant
+xh4 h4 r5 r4 nr5 nr4 vdd gnd pi_aoi22
+xnh4 nh4 r5 nr4 nr5 r4 vdd gnd pi_aoi22
+
+* position in the quadrant, thermometer of the low four gray bits, folded at each msb
+xw1 nw1 r1 r0 vdd gnd pi_nor2
+xw3 nw3 r1 nr0 vdd gnd pi_nand2
+xv1 v1 nr2 nw1 vdd gnd pi_nand2
+xv2 v2 nr2 nr1 vdd gnd pi_nand2
+xv3 v3 nr2 nw3 vdd gnd pi_nand2
+xv5 nv5 r2 nw3 vdd gnd pi_nand2
+xv6 nv6 r2 nr1 vdd gnd pi_nand2
+xv7 nv7 r2 nw1 vdd gnd pi_nand2
+xt1 nt1 r3 v1 vdd gnd pi_nor2
+xt2 nt2 r3 v2 vdd gnd pi_nor2
+xt3 nt3 r3 v3 vdd gnd pi_nor2
+xt4 nt4 r3 r2 vdd gnd pi_nor2
+xt5 t5 nr3 nv5 vdd gnd pi_nand2
+xt6 t6 nr3 nv6 vdd gnd pi_nand2
+xt7 t7 nr3 nv7 vdd gnd pi_nand2
+xt9 nt9 r3 nv7 vdd gnd pi_nand2
+xt10 nt10 r3 nv6 vdd gnd pi_nand2
+xt11 nt11 r3 nv5 vdd gnd pi_nand2
+xt12 nt12 r3 nr2 vdd gnd pi_nand2
+xt13 t13 nr3 v3 vdd gnd pi_nor2
+xt14 t14 nr3 v2 vdd gnd pi_nor2
+xt15 t15 nr3 v1 vdd gnd pi_nor2
+xnt5 nt5 t5 vdd gnd pi_inv
+xnt6 nt6 t6 vdd gnd pi_inv
+xnt7 nt7 t7 vdd gnd pi_inv
+xnt13 nt13 t13 vdd gnd pi_inv
+xnt14 nt14 t14 vdd gnd pi_inv
+xnt15 nt15 t15 vdd gnd pi_inv
+
+* cell select, high steers the cell to q: s(k) = t(k+1) or (h4 and t(k))
+* cells join q from 0 up in even quadrants and leave it from 15 down in odd ones
+xs0 s0 nh4 nt1 vdd gnd pi_nand2
+xs1 s1 nh4 nt1 nt2 vdd gnd pi_oai21
+xs2 s2 nh4 nt2 nt3 vdd gnd pi_oai21
+xs3 s3 nh4 nt3 nt4 vdd gnd pi_oai21
+xs4 s4 nh4 nt4 nt5 vdd gnd pi_oai21
+xs5 s5 nh4 nt5 nt6 vdd gnd pi_oai21
+xs6 s6 nh4 nt6 nt7 vdd gnd pi_oai21
+xs7 s7 nh4 nt7 nr3 vdd gnd pi_oai21
+xs8 s8 nh4 nr3 nt9 vdd gnd pi_oai21
+xs9 s9 nh4 nt9 nt10 vdd gnd pi_oai21
+xs10 s10 nh4 nt10 nt11 vdd gnd pi_oai21
+xs11 s11 nh4 nt11 nt12 vdd gnd pi_oai21
+xs12 s12 nh4 nt12 nt13 vdd gnd pi_oai21
+xs13 s13 nh4 nt13 nt14 vdd gnd pi_oai21
+xs14 s14 nh4 nt14 nt15 vdd gnd pi_oai21
+xs15 s15 nh4 nt15 vdd gnd pi_nor2
+
+* weight cells, about one 200 uA unit each; the end cells are larger because a sum of
+* near-sine clocks moves least per unit of weight near each axis
+xsn0 sn0 s0 vdd gnd pi_inv
+xti0 ci vbn s0 vdd gnd pi_tail weight=1.407
+xtq0 cq vbn sn0 vdd gnd pi_tail weight=1.407
+xsn1 sn1 s1 vdd gnd pi_inv
+xti1 ci vbn s1 vdd gnd pi_tail weight=1.322
+xtq1 cq vbn sn1 vdd gnd pi_tail weight=1.322
+xsn2 sn2 s2 vdd gnd pi_inv
+xti2 ci vbn s2 vdd gnd pi_tail weight=1.129
+xtq2 cq vbn sn2 vdd gnd pi_tail weight=1.129
+xsn3 sn3 s3 vdd gnd pi_inv
+xti3 ci vbn s3 vdd gnd pi_tail weight=0.969
+xtq3 cq vbn sn3 vdd gnd pi_tail weight=0.969
+xsn4 sn4 s4 vdd gnd pi_inv
+xti4 ci vbn s4 vdd gnd pi_tail weight=0.856
+xtq4 cq vbn sn4 vdd gnd pi_tail weight=0.856
+xsn5 sn5 s5 vdd gnd pi_inv
+xti5 ci vbn s5 vdd gnd pi_tail weight=0.792
+xtq5 cq vbn sn5 vdd gnd pi_tail weight=0.792
+xsn6 sn6 s6 vdd gnd pi_inv
+xti6 ci vbn s6 vdd gnd pi_tail weight=0.777
+xtq6 cq vbn sn6 vdd gnd pi_tail weight=0.777
+xsn7 sn7 s7 vdd gnd pi_inv
+xti7 ci vbn s7 vdd gnd pi_tail weight=0.795
+xtq7 cq vbn sn7 vdd gnd pi_tail weight=0.795
+xsn8 sn8 s8 vdd gnd pi_inv
+xti8 ci vbn s8 vdd gnd pi_tail weight=0.795
+xtq8 cq vbn sn8 vdd gnd pi_tail weight=0.795
+xsn9 sn9 s9 vdd gnd pi_inv
+xti9 ci vbn s9 vdd gnd pi_tail weight=0.777
+xtq9 cq vbn sn9 vdd gnd pi_tail weight=0.777
+xsn10 sn10 s10 vdd gnd pi_inv
+xti10 ci vbn s10 vdd gnd pi_tail weight=0.792
+xtq10 cq vbn sn10 vdd gnd pi_tail weight=0.792
+xsn11 sn11 s11 vdd gnd pi_inv
+xti11 ci vbn s11 vdd gnd pi_tail weight=0.856
+xtq11 cq vbn sn11 vdd gnd pi_tail weight=0.856
+xsn12 sn12 s12 vdd gnd pi_inv
+xti12 ci vbn s12 vdd gnd pi_tail weight=0.969
+xtq12 cq vbn sn12 vdd gnd pi_tail weight=0.969
+xsn13 sn13 s13 vdd gnd pi_inv
+xti13 ci vbn s13 vdd gnd pi_tail weight=1.129
+xtq13 cq vbn sn13 vdd gnd pi_tail weight=1.129
+xsn14 sn14 s14 vdd gnd pi_inv
+xti14 ci vbn s14 vdd gnd pi_tail weight=1.322
+xtq14 cq vbn sn14 vdd gnd pi_tail weight=1.322
+xsn15 sn15 s15 vdd gnd pi_inv
+xti15 ci vbn s15 vdd gnd pi_tail weight=1.407
+xtq15 cq vbn sn15 vdd gnd pi_tail weight=1.407
+
+* sign mux tails, gray bit 4 inverts i and bit 5 inverts q
+* the sign takes as many gates as a cell select, so it turns over with the last cell to leave
+xd4a d4a nr4 vdd gnd pi_inv
+xd4b d4b d4a vdd gnd pi_inv
+xd4c d4c d4b vdd gnd pi_inv
+xd5a d5a nr5 vdd gnd pi_inv
+xd5b d5b d5a vdd gnd pi_inv
+xd5c d5c d5b vdd gnd pi_inv
+xtia cia vbn d4c vdd gnd pi_tail units=5 $ 1 mA per mux
+xtib cib vbn d4b vdd gnd pi_tail units=5
+xtqa cqa vbn d5c vdd gnd pi_tail units=5
+xtqb cqb vbn d5b vdd gnd pi_tail units=5
+
+* cascode bias, one vbe below vcc
+xqcas vcc vcc vcas gnd npn13G2 Nx=1
+xrcas vcas gnd gnd rppd w=0.5u l=10u $ 300 uA
+xccas vcas gnd cap_cmim w=10u l=10u
+
+* i sign mux, straight pair for codes 0 to 15 and 48 to 63
+xqia1 xin ip eia gnd npn13G2 Nx=1
+xqia2 xip in eia gnd npn13G2 Nx=1
+xqib1 xip ip eib gnd npn13G2 Nx=1
+xqib2 xin in eib gnd npn13G2 Nx=1
+xqcia eia vcas cia gnd npn13G2 Nx=1 $ holds an idle tail below 1.6 V vce
+xqcib eib vcas cib gnd npn13G2 Nx=1
+xria cia gnd gnd rppd w=0.5u l=17u $ 10 kohm bleed so an idle cascode cannot float up
+xrib cib gnd gnd rppd w=0.5u l=17u
+xrimp mi xip gnd rppd w=2u l=2u $ 290 ohm: 290 mV at 1 mA, cut to about half by the edge shaping
+xrimn mi xin gnd rppd w=2u l=2u
+xrimc vcc mi gnd rppd w=2u l=2u $ lowers the core pair emitters for the tails' vce
+xcim xip xin cap_cmim w=8u l=8u $ slows the edges toward a triangle
+
+* q sign mux, straight pair for codes 0 to 31
+xqqa1 xqn qp eqa gnd npn13G2 Nx=1
+xqqa2 xqp qn eqa gnd npn13G2 Nx=1
+xqqb1 xqp qp eqb gnd npn13G2 Nx=1
+xqqb2 xqn qn eqb gnd npn13G2 Nx=1
+xqcqa eqa vcas cqa gnd npn13G2 Nx=1
+xqcqb eqb vcas cqb gnd npn13G2 Nx=1
+xrqa cqa gnd gnd rppd w=0.5u l=17u
+xrqb cqb gnd gnd rppd w=0.5u l=17u
+xrqmp mq xqp gnd rppd w=2u l=2u
+xrqmn mq xqn gnd rppd w=2u l=2u
+xrqmc vcc mq gnd rppd w=2u l=2u
+xcqm xqp xqn cap_cmim w=8u l=8u
+
+* interpolating pairs
+xqi1 sn xip ei gnd npn13G2 Nx=2 $ 1.6 mA an emitter at full weight
+xqi2 sp xin ei gnd npn13G2 Nx=2
+xqq1 sn xqp eq gnd npn13G2 Nx=2
+xqq2 sp xqn eq gnd npn13G2 Nx=2
+xqci ei vcas ci gnd npn13G2 Nx=4 $ 3.2 mA with every cell on one side
+xqcq eq vcas cq gnd npn13G2 Nx=4
+xrci ci gnd gnd rppd w=0.5u l=70u $ 25 uA, an eighth of a cell, holds the idle side at codes 0, 16, 32 and 48
+xrcq cq gnd gnd rppd w=0.5u l=70u
+xrsp vcc sp gnd rppd w=4u l=2u $ 145 ohm: 460 mV at 3.2 mA, enough to switch the limiter at the 45 degree codes
+xrsn vcc sn gnd rppd w=4u l=2u
+xcs sp sn cap_cmim w=8u l=8u $ second pole, so the summed clocks come nearer a sine
+
+* limiter
+xql1 lon sp el gnd npn13G2 Nx=2
+xql2 lop sn el gnd npn13G2 Nx=2
+xrlp vcc lop gnd rppd w=3u l=2u $ 190 ohm: 300 mV at 1.6 mA
+xrln vcc lon gnd rppd w=3u l=2u
+xrlc el clt gnd rppd w=3u l=2u $ keeps the tail below 1.6 V vce at the fast corner
+xqlt clt vbn ele gnd npn13G2 Nx=8 $ 1.6 mA
+xrlt ele gnd gnd rppd w=8u l=2u
+
+* output followers
+xqfp vcc lop outp gnd npn13G2 Nx=2 $ 1 mA an emitter
+xqfn vcc lon outn gnd npn13G2 Nx=2
+xrfp outp cfp gnd rppd w=4u l=2u $ keeps the source below 1.6 V vce
+xrfn outn cfn gnd rppd w=4u l=2u
+xqfsp cfp vbn efp gnd npn13G2 Nx=10 $ 2 mA into six clock pairs
+xrfsp efp gnd gnd rppd w=10u l=2u
+xqfsn cfn vbn efn gnd npn13G2 Nx=10
+xrfsn efn gnd gnd rppd w=10u l=2u
+
+* wire
+xcwo1 outp gnd cparasitic c=30f
+xcwo2 outn gnd cparasitic c=30f
+.ends pi
+
+.subckt pi_tail c vbn off vdd gnd units=1 weight=1
+xmp base off vbn vbn sg13_lv_pmos w={units*8e-6} l=0.13u $ own well at vbn: no body effect on the 0.9 V drive, so the base settles at the slow corner
+xmn base off gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xcb base gnd cap_cmim w={units*7e-6} l=7u $ holds the gate kick off the base inside the 1.32 V rating
+xq c base emitter gnd npn13G2 Nx={units}
+xr emitter gnd gnd rppd w={units*weight*1e-6} l=2u
+.ends pi_tail
+
+.subckt pi_inv y a vdd gnd
+xmn y a gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xmp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends pi_inv
+
+.subckt pi_nand2 y a b vdd gnd
+xmna y a mid gnd sg13_lv_nmos w=1u l=0.13u
+xmnb mid b gnd gnd sg13_lv_nmos w=1u l=0.13u
+xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends pi_nand2
+
+.subckt pi_nor2 y a b vdd gnd
+xmna y a gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xmnb y b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xmpa y a mid vdd sg13_lv_pmos w=2u l=0.13u
+xmpb mid b vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends pi_nor2
+
+.subckt pi_oai21 y a1 a2 b vdd gnd
+xmna1 y a1 mid gnd sg13_lv_nmos w=1u l=0.13u
+xmna2 y a2 mid gnd sg13_lv_nmos w=1u l=0.13u
+xmnb mid b gnd gnd sg13_lv_nmos w=1u l=0.13u
+xmpa1 y a1 pmid vdd sg13_lv_pmos w=2u l=0.13u
+xmpa2 pmid a2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends pi_oai21
+
+.subckt pi_aoi22 y a1 a2 b1 b2 vdd gnd
+xmna1 y a1 na gnd sg13_lv_nmos w=1u l=0.13u
+xmna2 na a2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xmnb1 y b1 nb gnd sg13_lv_nmos w=1u l=0.13u
+xmnb2 nb b2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xmpa1 pmid a1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpa2 pmid a2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpb1 y b1 pmid vdd sg13_lv_pmos w=2u l=0.13u
+xmpb2 y b2 pmid vdd sg13_lv_pmos w=2u l=0.13u
+.ends pi_aoi22

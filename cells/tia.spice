@@ -1,0 +1,46 @@
+.subckt tia inp inn outp outn vbn vcc gnd
+
+* dummy input
+xdummyg inn gnd cap_cmim w=10u l=9.9u   $ 150 fF, the pad and its diodes
+xdummyv inn vcc cap_cmim w=8.1u l=8.1u   $ 100 fF, the photodiode junction
+
+* input pair
+xqinp colp inp tail gnd npn13G2 Nx=5   $ 2 mA each; nx 5 keeps the rb noise on 250 fF down
+xqinn coln inn tail gnd npn13G2 Nx=5
+xrcp vcc colp gnd rppd w=1u l=1.3u   $ 404 ohm, 0.85 V drop leaves 0.3 V on the tail at slow
+xrcn vcc coln gnd rppd w=1u l=1.3u
+xtail1 tail vbn tailsrc1 gnd npn13G2 Nx=10   $ 20 units, 4 mA
+xrtail1 tailsrc1 gnd gnd rppd w=10u l=2u
+xtail2 tail vbn tailsrc2 gnd npn13G2 Nx=10
+xrtail2 tailsrc2 gnd gnd rppd w=10u l=2u
+
+* miller neutralisation
+* Each input sees the opposite collector through a base-collector junction 1.2 times its own
+* device's, which cancels the Cbc times the loop gain and leaves 0.3 dB of peaking.
+xneutp coln inp inp gnd npn13G2 Nx=6
+xneutn colp inn inn gnd npn13G2 Nx=6
+
+* feedback
+* Rf is split between the collector and the follower output, so the input sits a third of a
+* Vbe below the collector. This holds the input devices between 0.6 and 1.1 V of Vce from
+* dark to the one level.
+xrfcp colp inp gnd rppd w=0.5u l=4.8u   $ 2.58 kohm
+xrfep outn inp gnd rppd w=0.5u l=11u   $ 5.73 kohm, 1.78 kohm with the other leg
+xrfcn coln inn gnd rppd w=0.5u l=4.8u
+xrfen outp inn gnd rppd w=0.5u l=11u
+
+* output followers
+xqdrop vcc vcc efcol gnd npn13G2 Nx=4   $ drops a vbe so the followers stay below 1.6 V of Vce
+xqefp efcol colp outn gnd npn13G2 Nx=8
+xqefn efcol coln outp gnd npn13G2 Nx=8
+xqsinkp outn vbn sinkp gnd npn13G2 Nx=8   $ 8 units, 1.6 mA into the 294 ohm hpf shunt
+xrsinkp sinkp gnd gnd rppd w=8u l=2u
+xqsinkn outp vbn sinkn gnd npn13G2 Nx=8
+xrsinkn sinkn gnd gnd rppd w=8u l=2u
+
+* wire
+xwirecp colp gnd cparasitic c=5f
+xwirecn coln gnd cparasitic c=5f
+xwireop outp gnd cparasitic c=5f
+xwireon outn gnd cparasitic c=5f
+.ends tia

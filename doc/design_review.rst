@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. Each finding below names a failing case, its severity, the fix taken into the plan, and the test or run that covers it. The last column says whether that test exists in the project now.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - test exists
+   * - 1
+     - With a dark input the latch freezes after offset calibration; all-zero words pass a self-synchronising PRBS checker, so the threshold search never times out.
+     - high
+     - A word with fewer than 16 transitions counts as errored, and the checker must be in step.
+     - cocotb dark case with the model latch frozen at 0 and at 1; prbs_check unit cases with all-zero and all-one words.
+     - no, the logic is not built
+   * - 2
+     - The pulse and noise budget misses BER 1e-12: the HPF's pulse efficiency is 0.35 to 0.47, shot noise was left out, and Q falls to 6.2 to 6.6 against the 7.45 that a continuous-time latch needs.
+     - high
+     - Budget rebuilt from the real pulse shape, TIA noise target 0.8 uA, LA bandwidth 8 to 10 GHz, HPF first cut 50 ps, offset target 3 mV, shot noise added per level, crossing-rate BER.
+     - model bench (Q of both failure modes per corner); unit tests of the crossing rate and of the shot-noise term.
+     - no, the model is not built
+   * - 3
+     - One 2.5 GHz phase clocking both CML 1:4 demultiplexers samples D0 within a latch delay of its transition, and even bits can slip 2 UI against odd bits.
+     - high
+     - Every divider brings out both latch outputs, each retiming point takes the phase whose edge falls mid-bit, and at least 30 ps of setup and hold is kept.
+     - lane bench rows retime_setup and retime_hold at every corner.
+     - yes
+   * - 4
+     - The timing budget leaves out the latch's noise-to-jitter, about 2.3 ps rms, and adds to more than one UI.
+     - high
+     - New budget with 36 ps for random and noise jitter and 13 ps left; interpolator INL target 9 degrees.
+     - model bathtub at the slow corner with 0.2 UIpp SJ; unit test of the jitter term.
+     - no, the model is not built
+   * - 5
+     - Ten reset-less divide-by-8 chains start in independent states, so the trees disagree on the word boundary.
+     - medium
+     - One div8 drives all ten trees.
+     - tree bench from each of the 8 chain states.
+     - no, the trees are not built
+   * - 6
+     - One 1.25 GHz edge cannot keep edges 3 UI apart; half the votes would carry no phase information.
+     - medium
+     - The kept edges are adjacent, stated once in rtl/lane_map.svh, which the RTL, the model and the lane bench read.
+     - lane bench row edge_pairing at every corner.
+     - yes
+   * - 7
+     - A limiting amplifier in compression makes a linearly superposing model overstate the margin by 33 to 57 %.
+     - medium
+     - LA gain about 18 dB, linear to 600 mVpp; the model applies the measured transfer curve after superposition.
+     - lane margin_error_pct at every corner; LA transfer sweep in the la bench.
+     - the la bench sweep exists; the comparison waits for the model
+   * - 8
+     - The threshold search has no upper edge on the short channel and a 6-bit increment wraps to 0.
+     - medium
+     - The code saturates at 0 and 63, and the range end is taken as the window edge.
+     - thresh_search unit cases with windows [L, 63] and [0, U]; cocotb short-channel lock.
+     - no, the logic is not built
+   * - 9
+     - Binary interpolator codes switch many bits at once and pass through far phases.
+     - medium
+     - The code is registered and decoded inside the interpolator, thermometer weights switch one cell a step, and a sign changes only at zero weight.
+     - pi bench code steps across each quadrant boundary with skewed code bits.
+     - the 64-code sweep exists; the skewed-step case is pending
+   * - 10
+     - One-code proportional steps make the CDR dither by 25 to 32 ps.
+     - medium
+     - Fractional phase accumulator with at least 4 fraction bits, proportional step at most 1/8 code, integral about 1/64 of it.
+     - cocotb bench, pi_code peak to peak on a noiseless locked model.
+     - no, the logic is not built
+   * - 11
+     - The lane costs several CPU seconds a UI; 450 UI a corner cannot fit CI.
+     - high
+     - KLU and a 1 ps maximum step, the photodiode started at its PRBS7 periodic steady state, about 300 UI a corner.
+     - the lane bench prints cpu_s_per_ui.
+     - yes
+   * - 12
+     - Photocurrent drawn out of the TIA input starves the input device and overstresses it.
+     - medium
+     - The photocurrent flows into the signal input; Rt, bandwidth and noise are given at 128.8 uA.
+     - tia bench at dark, average and one level; lane row ratings.
+     - yes
+   * - 13
+     - sg13_lv DACs on CML nodes sit above their 1.2 V rating, silently.
+     - medium
+     - DAC currents are made at VDD and reach the CML through npn mirrors.
+     - lane row ratings at every corner.
+     - yes
+   * - 14
+     - No bench runs the hand-over from the retiming flops into the trees.
+     - medium
+     - The tree bench starts at the converters with their flops and drives the shared div8.
+     - tree bench at every corner.
+     - no, the trees are not built
+   * - 15
+     - With fixed reference currents the offset DAC's LSB and range conflict across resistor corners.
+     - low
+     - DAC and tail currents track a replica rppd.
+     - bias bench at slow and fast; offset and threshold sweeps at both.
+     - the bias bench exists; the DAC sweeps at slow and fast are pending

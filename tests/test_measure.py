@@ -1,0 +1,195 @@
+import struct
+
+import numpy as np
+import pytest
+
+from benches import measure
+from benches.measure import MeasureError
+
+
+def test_prbs7_period_and_recurrence():
+    bits = measure.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 254))
+
+
+def test_prbs7_rejects_zero_state():
+    with pytest.raises(MeasureError):
+        measure.prbs7(10, state=0)
+
+
+def test_one_flipped_bit_is_one_error():
+    pattern = measure.prbs7(127)
+    received = np.resize(pattern, 270).copy()
+    received[100] ^= 1
+    offset, errors = measure.align(received, pattern)
+    assert (offset, errors) == (0, 1)
+
+
+def test_shifted_stream_is_found_at_its_offset():
+    pattern = measure.prbs7(127)
+    received = np.resize(pattern, 127 + 300)[1:271]
+    assert measure.align(received, pattern) == (1, 0)
+    received = np.resize(pattern, 127 + 300)[126:396]
+    assert measure.align(received, pattern) == (126, 0)
+
+
+def test_inverted_stream_is_all_errors():
+    pattern = measure.prbs7(127)
+    received = 1 - np.resize(pattern, 270)
+    offset, errors = measure.align(received, pattern)
+    assert errors > 100
+
+
+def test_align_needs_two_periods():
+    pattern = measure.prbs7(127)
+    with pytest.raises(MeasureError):
+        measure.align(pattern[:200], pattern)
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 1e-9, 10001)
+    value = np.sin(2 * np.pi * 5e9 * time + 0.3)
+    up = measure.crossings(time, value, 0.0, +1)
+    down = measure.crossings(time, value, 0.0, -1)
+    first_up = (2 * np.pi - 0.3) / (2 * np.pi * 5e9)
+    first_down = (np.pi - 0.3) / (2 * np.pi * 5e9)
+    assert up[0] == pytest.approx(first_up, abs=1e-14)
+    assert down[0] == pytest.approx(first_down, abs=1e-14)
+    assert len(up) == 5 and len(down) == 5
+
+
+def test_sample_outside_the_waveform_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.sample(time, time, [2e-9])
+
+
+def test_setup_and_hold_known_case():
+    data = [0.0, 200e-12, 400e-12]
+    clock = [130e-12, 330e-12]
+    setup, hold = measure.worst_setup_hold(data, clock)
+    assert setup == pytest.approx(130e-12)
+    assert hold == pytest.approx(70e-12)
+
+
+def test_setup_and_hold_take_the_worst_in_both_orders():
+    data = [0.0, 200e-12, 400e-12, 600e-12]
+    early = [150e-12, 320e-12]
+    late = [320e-12, 150e-12]
+    for clock in (early, late):
+        setup, hold = measure.worst_setup_hold(data, clock)
+        assert setup == pytest.approx(120e-12)
+        assert hold == pytest.approx(50e-12)
+
+
+def test_setup_hold_without_edges_fails():
+    with pytest.raises(MeasureError):
+        measure.worst_setup_hold([], [1e-10])
+    with pytest.raises(MeasureError):
+        measure.worst_setup_hold([5e-10], [1e-10])
+
+
+def pulse_train(heights, centre_times):
+    time = np.arange(0, 2e-9, 1e-12)
+    value = np.zeros_like(time)
+    for height, centre in zip(heights, centre_times):
+        value += height * np.exp(-((time - centre) / 15e-12) ** 2)
+    return time, value
+
+
+def test_pulse_margin_known_pulses():
+    time, value = pulse_train([0.2, -0.15], [0.5e-9, 0.8e-9])
+    margin = measure.pulse_margin(time, value, [0.45e-9, 0.75e-9], [True, False], 0.1, 150e-12)
+    assert margin == pytest.approx(0.05, abs=1e-4)
+
+
+def test_pulse_margin_in_both_orders():
+    time, value = pulse_train([-0.3, 0.12], [0.5e-9, 0.8e-9])
+    margin = measure.pulse_margin(time, value, [0.45e-9, 0.75e-9], [False, True], 0.1, 150e-12)
+    assert margin == pytest.approx(0.02, abs=1e-4)
+
+
+def test_pulse_of_the_wrong_sign_has_negative_margin():
+    time, value = pulse_train([-0.2], [0.5e-9])
+    margin = measure.pulse_margin(time, value, [0.45e-9], [True], 0.1, 150e-12)
+    assert margin < -0.09
+
+
+def test_pulse_margin_without_transitions_fails():
+    time, value = pulse_train([0.2], [0.5e-9])
+    with pytest.raises(MeasureError):
+        measure.pulse_margin(time, value, [], [], 0.1, 150e-12)
+    with pytest.raises(MeasureError):
+        measure.pulse_margin(time, value, [5e-9], [True], 0.1, 150e-12)
+
+
+def test_edge_pairing():
+    data = [[0, 0, 1, 1, 1, 0, 0, 0], [1, 1, 0, 0, 0, 1, 1, 1]]
+    right = [[1, 1], [0, 0]]
+    assert measure.edge_pairing_errors(data, right, [2, 3]) == 0
+    wrong = [[0, 1], [1, 0]]
+    assert measure.edge_pairing_errors(data, wrong, [2, 3]) == 2
+    differing = [[0, 0, 1, 0, 1, 0, 0, 0]]
+    assert measure.edge_pairing_errors(differing, [[1, 0]], [2, 3]) == 0
+    with pytest.raises(MeasureError):
+        measure.edge_pairing_errors(data, right, [7, 3])
+
+
+def test_ratings_count_each_device_once():
+    time = np.linspace(0, 1e-9, 101)
+    waves = {
+        "time": time,
+        "v(c1)": np.full_like(time, 2.5), "v(e1)": np.full_like(time, 0.8),
+        "v(c2)": np.full_like(time, 2.0), "v(e2)": np.full_like(time, 0.8),
+        "v(d)": np.full_like(time, 1.2), "v(g)": np.full_like(time, 1.0), "v(s)": np.zeros_like(time),
+        "v(b)": np.zeros_like(time), "v(g2)": np.linspace(0, 1.4, 101),
+    }
+    devices = [
+        ("q1", "npn", {"c": "c1", "b": "g", "e": "e1", "bn": "b"}),
+        ("q2", "npn", {"c": "c2", "b": "g", "e": "e2", "bn": "b"}),
+        ("m1", "mos", {"d": "d", "g": "g", "s": "s", "b": "b"}),
+        ("m2", "mos", {"d": "d", "g": "g2", "s": "s", "b": "b"}),
+    ]
+    outside = measure.ratings_outside(devices, waves, slice(None), {"npn": 1.6, "mos": 1.32})
+    assert [name for name, _ in outside] == ["q1", "m2"]
+    assert outside[0][1] == pytest.approx(1.7)
+
+
+def test_ratings_with_a_missing_node_fail():
+    waves = {"time": np.zeros(3), "v(c1)": np.zeros(3)}
+    with pytest.raises(MeasureError):
+        measure.ratings_outside([("q1", "npn", {"c": "c1", "e": "e1"})], waves, slice(None), {"npn": 1.6})
+
+
+def write_raw(path, names, table, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    payload = b"".join(struct.pack("<d", value) for row in table for value in row)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + payload)
+
+
+def test_raw_round_trip(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)"], [[0.0, 1.0], [1e-12, 2.0]])
+    waves = measure.read_raw(path)
+    assert list(waves["v(a)"]) == [1.0, 2.0]
+    assert list(measure.signal(waves, "a")) == [1.0, 2.0]
+    with pytest.raises(MeasureError):
+        measure.signal(waves, "b")
+
+
+def test_raw_cut_short_or_garbled_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(a)"], [[0.0, 1.0], [1e-12, 2.0]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+    path.write_text("Title: nothing here\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+    write_raw(path, ["time", "v(a)"], [[0.0, 1.0]], flags="complex")
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
