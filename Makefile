@@ -1,22 +1,26 @@
-PYTHON ?= .venv/bin/python
+PYTHON := .venv/bin/python
 
-.PHONY: all build channels test lane lane-short clean
+.PHONY: setup build channels test lane lane-short plots clean
 
-all: build
+setup: .venv/done
 
-build: channels
-	mkdir -p build
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
 
-channels:
+build: setup channels
+
+channels: setup
 	$(PYTHON) -m model.photodiode --check
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 
-lane:
+lane: setup
 	signoff sim signoff/lane.toml lane --corner typ
 
-lane-short:
+lane-short: setup
 	signoff sim signoff/lane.toml lane_short --corner typ
 
 clean:

@@ -17,11 +17,11 @@ from model import photodiode  # noqa: E402
 
 UI = 100e-12
 RISE = 16e-12
-RAMP = 200e-9
-POWERUP = 1e-6
+RAMP_START = 0.02
+RAMP_STEPS = [0.005, 0.004, 0.003, 0.006, 0.0025]
 LOW, HIGH = 28.8e-6, 228.8e-6
-WARMUP_UI = 30
-LATENCY_UI = 40
+WARMUP_UI = 10
+LATENCY_UI = 30
 WORD_BITS = 8
 PATTERN = measure.prbs7(127)
 COMPOSITES = ["sampler", "div2", "demux14", "lane"]
@@ -33,20 +33,19 @@ LANE_PORTS = (["pd_out", "ckip", "ckin", "ckqp", "ckqn", "iref"]
 
 
 def demux_points(instance, data, ck2, ck1):
+    # hand-offs between opposite-phase latches inside a stage are a flip-flop's own inner node, not a retiming point
     inner = f"xlane.{instance}"
     return [
         (*data, *ck2), (*data, *ck2[::-1]),
-        (f"{inner}.efp", f"{inner}.efn", *ck2),
         (f"{inner}.earlyp", f"{inner}.earlyn", *ck1), (f"{inner}.earlyp", f"{inner}.earlyn", *ck1[::-1]),
         (f"{inner}.latep", f"{inner}.laten", *ck1), (f"{inner}.latep", f"{inner}.laten", *ck1[::-1]),
-        (f"{inner}.e1fp", f"{inner}.e1fn", *ck1), (f"{inner}.l1fp", f"{inner}.l1fn", *ck1),
     ]
 
 
 CML_RETIMING = (
     demux_points("xdm0", ("xlane.d0p", "xlane.d0n"), ("xlane.c2qp", "xlane.c2qn"), ("xlane.c1qp", "xlane.c1qn"))
     + demux_points("xdm1", ("xlane.d1p", "xlane.d1n"), ("xlane.c2ip", "xlane.c2in"), ("xlane.c1qp", "xlane.c1qn"))
-    + [("xlane.e0p", "xlane.e0n", "xlane.c1qp", "xlane.c1qn"), ("xlane.e1p", "xlane.e1n", "xlane.c1qp", "xlane.c1qn")]
+    + [("xlane.e0p", "xlane.e0n", "xlane.delay4p", "xlane.delay4n"), ("xlane.e1p", "xlane.e1n", "xlane.delay4p", "xlane.delay4n")]
 )
 CMOS_RETIMING = [f"c{bit}" for bit in range(8)] + ["ce0", "ce1"]
 
@@ -75,13 +74,14 @@ def codes():
     return table
 
 
-def code_sources(prefix, value, gray=False):
+def code_sources(prefix, value, gray=False, ramped=False):
     if gray:
         value ^= value >> 1
     lines = []
     for bit in range(6):
         level = "{vdd}" if value >> bit & 1 else "0"
-        lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 {level}")
+        source = f"e{prefix}{bit} {prefix}{bit}_src 0 ramp 0 {level}" if ramped else f"v{prefix}{bit} {prefix}{bit}_src 0 {level}"
+        lines.append(source)
         lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
     return lines
 
@@ -98,46 +98,20 @@ def clock(name, positive, negative, delay, levels):
     ]
 
 
-def bias_deck(env):
-    lines = [
-        "* bias operating point",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        *REFERENCE,
-        "vccsrc vcc 0 {vcc}",
-        "vddsrc vdd 0 {vdd}",
-        "xbias iref vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bias",
-        ".control",
-        "op",
-        "write bias.raw",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def bias_state(waves, prefix):
-    state = {}
-    for name, value in waves.items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or "(" in node or node in ("time", "vcc", "vdd"):
-            continue
-        state[node if node == "iref" else prefix + node] = float(value[0])
-    return state
-
-
-def build_deck(env, channel, table, stop, initial, powerup=False):
+def build_deck(env, channel, table, stop, initial, powerup=False, step=RAMP_STEPS[0]):
     vcc = float(env["SIGNOFF_VCC"])
     low, high = vcc - 0.3, vcc
     if powerup:
-        supplies = [f"vccsrc vccpin 0 pwl(0 0 {RAMP:.3e} {{vcc}})", f"vddsrc vddpin 0 pwl(0 0 {RAMP:.3e} {{vdd}})"]
-        photo = [f"iphoto vcc photo {HIGH if PATTERN[0] else LOW:.4e}"]
-        clocks = [f"v{name} {name}_src 0 {level}" for name, level in
+        supplies = ["vramp ramp 0 0", "evcc vccpin 0 ramp 0 {vcc}", "evdd vddpin 0 ramp 0 {vdd}"]
+        reference = ["giref vcc iref ramp 0 100u", *REFERENCE[1:]]
+        photo = [f"gphoto vcc photo ramp 0 {(LOW + HIGH) / 2:.4e}"]
+        clocks = [f"e{name} {name}_src 0 ramp 0 {level}" for name, level in
                   (("ckip", high), ("ckin", low), ("ckqp", high), ("ckqn", low))]
         clocks += [f"r{name} {name}_src {name} 50" for name in ("ckip", "ckin", "ckqp", "ckqn")]
-        analysis = [f".tran {RAMP / 100:.3e} {POWERUP:.3e} uic", ".control", "run", "write powerup.raw"]
+        analysis = [".control", f"dc vramp {RAMP_START} 1 {step}", "write powerup.raw"]
     else:
         supplies = ["vccsrc vccpin 0 {vcc}", "vddsrc vddpin 0 {vdd}"]
+        reference = REFERENCE
         photo = ["iphoto vcc photo " + photodiode.pwl_text(photodiode.photocurrent_pwl(PATTERN, UI, LOW, HIGH, RISE, 0.0, stop))]
         clocks = clock("cki", "ckip", "ckin", 0.0, (low, high)) + clock("ckq", "ckqp", "ckqn", UI / 2, (low, high))
         analysis = [".option interp", f".tran 2p {stop:.4e} 0 1p", ".control", "run", "write lane.raw"]
@@ -153,10 +127,10 @@ def build_deck(env, channel, table, stop, initial, powerup=False):
         "rdd vddpin vdd 20m",
         f"xpd photo pd_out vcc pd_{channel}",
         *photo,
-        *REFERENCE,
-        *code_sources("off", table["off"]),
-        *code_sources("thr", table["thr"]),
-        *code_sources("pi", table["pi"], gray=True),
+        *reference,
+        *code_sources("off", table["off"], ramped=powerup),
+        *code_sources("thr", table["thr"], ramped=powerup),
+        *code_sources("pi", table["pi"], gray=True, ramped=powerup),
         *clocks,
         f"xlane {' '.join(LANE_PORTS)} lane",
         *[f"xload{bit} d{bit} ck1g25 q{bit} vdd 0 cmos_dff" for bit in range(8)],
@@ -169,11 +143,25 @@ def build_deck(env, channel, table, stop, initial, powerup=False):
     return "\n".join(lines) + "\n"
 
 
+def operating_point(env, channel, table, stop, folder):
+    # newton can land on a balanced latch's unstable branch, so a failed sweep is retried with other steps
+    failures = []
+    for step in RAMP_STEPS:
+        try:
+            run_ngspice(build_deck(env, channel, table, stop, {}, powerup=True, step=step), folder, "powerup")
+        except measure.MeasureError as error:
+            failures.append(f"step {step}: {error}")
+            continue
+        print(f"supply sweep converged with steps of {step}")
+        return settled_state(measure.read_raw(folder / "powerup.raw"))
+    raise measure.MeasureError("no supply sweep converged: " + "; ".join(failures))
+
+
 def settled_state(waves):
     state = {}
     for name, value in waves.items():
         node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or "(" in node or node == "time" or node.endswith("_src") or node.endswith("pin"):
+        if "#" in node or "(" in node or node in ("time", "ramp", "v-sweep") or node.endswith("_src") or node.endswith("pin"):
             continue
         if node.startswith("xpd.") or node == "photo":
             continue
@@ -223,28 +211,23 @@ def retiming(waves, time, after, vdd):
     return min(setups), min(holds)
 
 
-def threshold_deck(env, table, common, bias):
+def threshold_deck(env, table, common):
     vcc = float(env["SIGNOFF_VCC"])
     lines = [
         "* hysteresis threshold at the lane's code",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'cells' / 'sampler.spice'}",
         "vccsrc vcc 0 {vcc}",
         "vddsrc vdd 0 {vdd}",
         *REFERENCE,
         "xbias iref vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bias",
         *code_sources("thr", table["thr"]),
-        f"vinp inp_src 0 pwl(0 {common} 5n {common + 0.3} 15n {common - 0.3} 20n {common})",
-        f"vinn inn_src 0 pwl(0 {common} 5n {common - 0.3} 15n {common + 0.3} 20n {common})",
+        f"vinp inp_src 0 pwl(0 {common} 5n {common - 0.15} 15n {common + 0.15} 25n {common - 0.15})",
+        f"vinn inn_src 0 pwl(0 {common} 5n {common + 0.15} 15n {common - 0.15} 25n {common + 0.15})",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
         "xhl inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp vcc vdd 0 hyst_latch",
-        *[f"xs{index} outp outn ckp ckn q{index}p q{index}n vbn_dig vcc 0 sampler" for index in range(4)],
-        f"vckp ckp 0 {vcc - 1.0}",
-        f"vckn ckn 0 {vcc - 1.2}",
-        *[f".ic v({node})={value:.6e}" for node, value in bias.items()],
-        ".tran 5p 20n uic",
+        ".tran 5p 25n",
         ".control",
         "run",
         "write threshold.raw v(inp) v(inn) v(outp) v(outn)",
@@ -258,8 +241,10 @@ def thresholds(waves):
     time = waves["time"]
     given = differential(waves, "inp", "inn")
     output = differential(waves, "outp", "outn")
+    # the first 5 ns set the latch low from whatever state the operating point left
     up = measure.crossings(time, output, 0.0, +1)
     down = measure.crossings(time, output, 0.0, -1)
+    up, down = up[up > 5e-9], down[down > 5e-9]
     if len(up) != 1 or len(down) != 1:
         raise measure.MeasureError(f"the latch flipped {len(up)} times up and {len(down)} times down in one triangle")
     return float(np.interp(up[0], time, given)), float(np.interp(down[0], time, given))
@@ -273,7 +258,7 @@ def is_extracted(netlist_text, cell):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--channel", choices=["long", "short"], required=True)
-    parser.add_argument("--words", type=int, default=34)
+    parser.add_argument("--words", type=int, default=32)
     args = parser.parse_args()
 
     env = environment()
@@ -288,16 +273,20 @@ def main():
     initial = {f"xpd.{node}": value for node, value in photodiode.periodic_state(args.channel, PATTERN, UI, LOW, HIGH, RISE, 0.0).items()}
     stop = total_ui * UI
 
-    # power up with the clocks held, since ngspice finds no operating point for the whole lane
+    # operating point by a supply sweep, since ngspice's own stepping fails on the whole lane
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     library = netlist_text + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in COMPOSITES)
-    latches = netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cml_latch": None})
-    seed = {terminals["qp"]: 0.01 for _, _, terminals in latches}
-    run_ngspice(build_deck(env, args.channel, table, stop, seed, powerup=True), folder, "powerup")
-    powered = measure.read_raw(folder / "powerup.raw")
-    initial |= settled_state(powered)
-    run_ngspice(bias_deck(env), folder, "bias")
-    bias = measure.read_raw(folder / "bias.raw")
+    powered = operating_point(env, args.channel, table, stop, folder)
+
+    # klu takes an .ic only on a node that a transistor stamps, not on one between resistors alone
+    touched = {node for _, _, terminals in netlist.devices(library, "xlane", "lane", LANE_PORTS) for node in terminals.values()}
+    powered = {node: value for node, value in powered.items() if node in touched}
+
+    # the sweep leaves every latch balanced, so start each one from a definite state
+    for _, _, terminals in netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cml_latch": None}):
+        middle = (powered[terminals["qp"]] + powered[terminals["qn"]]) / 2
+        powered[terminals["qp"]], powered[terminals["qn"]] = middle + 0.15, middle - 0.15
+    initial = powered | initial
 
     # transistor lane
     cpu = run_ngspice(build_deck(env, args.channel, table, stop, initial), folder, "lane")
@@ -329,7 +318,7 @@ def main():
     keep = transitions > WARMUP_UI * UI
     delay = front_delay(time, latch_input, transitions[keep], rising[keep], 3 * UI)
     common = float(np.mean((measure.signal(waves, "xlane.lap") + measure.signal(waves, "xlane.lan"))[time > WARMUP_UI * UI]) / 2)
-    run_ngspice(threshold_deck(env, table, common, bias_state(bias, "")), folder, "threshold")
+    run_ngspice(threshold_deck(env, table, common), folder, "threshold")
     upper, lower = thresholds(measure.read_raw(folder / "threshold.raw"))
     margin_up = measure.pulse_margin(time, latch_input, transitions[keep & rising] + delay - UI / 2,
                                      rising[keep & rising], upper, UI)

@@ -4,9 +4,16 @@
 xrp vcc outp gnd rppd w=1u l=2.4u $ 500 ohm: 300 mV swing at 0.6 mA
 xrn vcc outn gnd rppd w=1u l=2.4u
 
-* pair, input at clock level and output at collector level
-xqp outn inp tail gnd npn13G2 Nx=1
-xqn outp inn tail gnd npn13G2 Nx=1
+* cascode, base near 2.1 V, since a clock-level input would leave the pair at 1.75 V vce
+xqcp outp casbase cascodep gnd npn13G2 Nx=1
+xqcn outn casbase cascoden gnd npn13G2 Nx=1
+xrb1 vcc casbase gnd rppd w=0.5u l=7.5u $ 4 kOhm and 21 kOhm, 100 uA
+xrb2 casbase gnd gnd rppd w=0.5u l=40u
+xcb casbase gnd cap_cmim w=10u l=10u
+
+* pair
+xqp cascoden inp tail gnd npn13G2 Nx=1
+xqn cascodep inn tail gnd npn13G2 Nx=1
 
 * tail
 xqt tail vbn emitter gnd npn13G2 Nx=3 $ three 200 uA units

@@ -26,12 +26,17 @@ xdiv5 ckip_pi ckin_pi c2ip c2in c2qp c2qn vbn_ck vcc gnd div2
 xdiv25 c2ip c2in c1ip c1in c1qp c1qn vbn_ck vcc gnd div2
 
 * demultiplexers, d0 retimed by the phase that toggles after cki falls and d1 the other way round
-xdm0 d0p d0n c2qp c2qn c1qp c1qn m0p m0n m2p m2n m4p m4n m6p m6n vbn_dig vcc gnd demux14
-xdm1 d1p d1n c2ip c2in c1qp c1qn m1p m1n m3p m3n m5p m5n m7p m7n vbn_dig vcc gnd demux14
+* the divider chain puts the odd sampler's bit first in each group, so it feeds the even outputs
+xdm0 d0p d0n c2qp c2qn c1qp c1qn m1p m1n m3p m3n m5p m5n m7p m7n vbn_dig vcc gnd demux14
+xdm1 d1p d1n c2ip c2in c1qp c1qn m0p m0n m2p m2n m4p m4n m6p m6n vbn_dig vcc gnd demux14
 
-* edge retime
-xre0 e0p e0n c1qp c1qn r0p r0n vbn_dig vcc gnd sampler
-xre1 e1p e1n c1qp c1qn r1p r1n vbn_dig vcc gnd sampler
+* edge retime, its clock delayed about 50 ps so that it falls between the transitions of e0 and e1
+xdelay1 c1qp c1qn delay1p delay1n vbn_dig vcc gnd cml_buf
+xdelay2 delay1p delay1n delay2p delay2n vbn_dig vcc gnd ef2
+xdelay3 delay2p delay2n delay3p delay3n vbn_dig vcc gnd cml_buf
+xdelay4 delay3p delay3n delay4p delay4n vbn_dig vcc gnd ef2
+xre0 e0p e0n delay4p delay4n r0p r0n vbn_dig vcc gnd sampler
+xre1 e1p e1n delay4p delay4n r1p r1n vbn_dig vcc gnd sampler
 
 * cml to cmos
 xcv0 m0p m0n c0 vbn_dig vcc vdd gnd cml2cmos

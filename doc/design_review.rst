@@ -106,3 +106,48 @@ Findings on the plan
      - DAC and tail currents track a replica rppd.
      - bias bench at slow and fast; offset and threshold sweeps at both.
      - the bias bench exists; the DAC sweeps at slow and fast are pending
+
+Second review
+-------------
+
+A second reading of the plan raised the cases below. Each is entered with its state in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - state
+   * - 1
+     - Rows that say "extracted" pass on the schematic, because kind models simulates what is not drawn.
+     - high
+     - The lane prints tia_extracted, 1 only when the TIA in the netlist differs from its schematic, and a project row holds it at 1.
+     - row exists and is pending until the TIA is drawn
+   * - 2
+     - Low supplies with cold and high supplies with hot are never simulated, and they are the worst for headroom.
+     - medium
+     - Block benches at the crossed corners.
+     - not built, listed as crossed_corners
+   * - 3
+     - A capture during a binary code step can register a far code.
+     - medium
+     - The interpolator takes its code in Gray code and registers it inside; the lane bench drives Gray code.
+     - Gray code built; the swept register clock case is listed as pi_code_steps
+   * - 4
+     - Codes found at one temperature are held while gain drifts.
+     - medium
+     - The front-end tail line is proportional to absolute temperature over R, so gm times R holds; model runs across temperature remain.
+     - listed as temperature_tracking
+   * - 5
+     - Ratings, edge pairing and retiming margins are printed but gate nothing.
+     - medium
+     - Project rows ratings, edge_pairing, retime_setup and retime_hold at every corner of the lane bench.
+     - rows exist and are pending
+   * - 6
+     - Tree outputs can race the logic's capture clock.
+     - medium
+     - Launch and capture edges and din delays to be stated with the tree and the flow.
+     - not built, listed as tree_logic_timing
