@@ -53,9 +53,10 @@ CMOS_RETIMING = [f"c{bit}" for bit in range(8)] + ["ce0", "ce1"]
 def edge_map():
     text = (ROOT / "rtl" / "lane_map.svh").read_text()
     found = re.search(r"EDGE_AFTER\s*\[2\]\s*=\s*'\{\s*(\d+)\s*,\s*(\d+)\s*\}", text)
-    if not found:
-        raise measure.MeasureError("rtl/lane_map.svh has no EDGE_AFTER table")
-    return [int(found[1]), int(found[2])]
+    lead = re.search(r"EDGE_WORD_LEAD\s*=\s*(\d+)\s*;", text)
+    if not found or not lead:
+        raise measure.MeasureError("rtl/lane_map.svh has no EDGE_AFTER table or EDGE_WORD_LEAD")
+    return [int(found[1]), int(found[2])], int(lead[1])
 
 
 def environment():
@@ -250,9 +251,18 @@ def thresholds(waves):
     return float(np.interp(up[0], time, given)), float(np.interp(down[0], time, given))
 
 
+def subcircuit_lines(text, cell):
+    lines = netlist.logical_lines(text)
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
+    end = next(index for index in range(start, len(lines)) if lines[index].split()[0] == ".ends")
+    return [" ".join(line.split()) for line in lines[start:end]]
+
+
 def is_extracted(netlist_text, cell):
-    schematic = (ROOT / "cells" / f"{cell}.spice").read_text().strip()
-    return schematic not in netlist_text
+    schematic = (ROOT / "cells" / f"{cell}.spice").read_text()
+    return subcircuit_lines(netlist_text, cell) != subcircuit_lines(schematic, cell)
 
 
 def main():
@@ -306,9 +316,10 @@ def main():
     offset, errors = measure.align(data.reshape(-1), pattern)
 
     # edge pairing
+    after, lead = edge_map()
     aligned = np.resize(np.roll(pattern, -offset), data.size + 1)
-    words = [aligned[index * WORD_BITS:(index + 1) * WORD_BITS + 1] for index in range(args.words)]
-    pairing = measure.edge_pairing_errors(words, edges, edge_map())
+    words = [aligned[index * WORD_BITS:(index + 1) * WORD_BITS + 1] for index in range(lead, args.words)]
+    pairing = measure.edge_pairing_errors(words, edges[:args.words - lead], after)
 
     # pulse margin at the latch input
     latch_input = differential(waves, "xlane.lap", "xlane.lan")

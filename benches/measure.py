@@ -7,7 +7,7 @@ class MeasureError(Exception):
     pass
 
 
-def prbs7(count, state=0x7F):
+def prbs7(count=127, state=0x7F):
     if not 0 < state < 128:
         raise MeasureError(f"a PRBS7 state must lie in 1..127, not {state}")
     bits = []

@@ -30,7 +30,7 @@ xdiv25 c2ip c2in c1ip c1in c1qp c1qn vbn_ck vcc gnd div2
 xdm0 d0p d0n c2qp c2qn c1qp c1qn m1p m1n m3p m3n m5p m5n m7p m7n vbn_dig vcc gnd demux14
 xdm1 d1p d1n c2ip c2in c1qp c1qn m0p m0n m2p m2n m4p m4n m6p m6n vbn_dig vcc gnd demux14
 
-* edge retime, its clock delayed about 50 ps so that it falls between the transitions of e0 and e1
+* edge retime, its clock delayed by two buffer stages to move it off the transitions of e0
 xdelay1 c1qp c1qn delay1p delay1n vbn_dig vcc gnd cml_buf
 xdelay2 delay1p delay1n delay2p delay2n vbn_dig vcc gnd ef2
 xdelay3 delay2p delay2n delay3p delay3n vbn_dig vcc gnd cml_buf

@@ -70,7 +70,7 @@ Codes
 Results
 -------
 
-All results are from schematic simulations at the typical corner unless stated. The runs that produced them are named in the README. The lane bench itself has not finished a full-length run; its figures stay on the pending list.
+All results are from schematic simulations at the typical corner unless stated. The runs that produced them are named in the README, which also gives the lane's figures at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,11 @@ All results are from schematic simulations at the typical corner unless stated. 
      - delay, clock duty cycle
      - 238 ps, 49.1 %
    * - lane
-     - power, both supplies, 86-UI development run
-     - 240 mW
+     - PRBS7 errors in 256 bits through the long photodiode, typ, slow and fast
+     - 0, 0, 0
+   * - lane
+     - power, both supplies
+     - 250 mW
 
 Special cases
 -------------

@@ -172,3 +172,18 @@ Bias and lane
    * - The 1.25 GHz clock converter failed to start.
      - It took the divider's emitter-follower output, a Vbe below the collector level that it needs.
      - A CML buffer restores collector level ahead of it.
+   * - The clock buffer's pair reached 1.75 V Vce.
+     - Its input sits at clock level while its loads sit at VCC.
+     - A cascode with its base near 2.1 V.
+   * - The edge retime had 13 ps of hold against E0 (open).
+     - Every 1.25 GHz edge lies at the same phase modulo 200 ps, close to an E0 transition.
+     - Two buffer and follower pairs delay its clock. The full lane then gave E0 setup of 22, 4.7 and 192 ps and hold of 171, 188 and 2.6 ps at slow, typ and fast, so the edge still lands on E0 at typ and fast. The window that keeps 30 ps on both streams is about 33 ps wide, narrower than the spread of a buffer chain over the corners; open.
+   * - The vref sink reaches 1.77 V Vce at the fast corner (open).
+     - vref sits at VCC - 0.85 V with the sink's emitter near ground.
+     - Open; a resistor in the sink's collector would take 0.3 V.
+   * - The edge samples came out one word ahead of their data bits.
+     - The edge path has one 1.25 GHz stage fewer than the data path.
+     - rtl/lane_map.svh states the lead of one word with the edge map, and the lane bench reads both.
+   * - The data samplers sat on the latch's transitions with interpolator code 0.
+     - Code 0 gives the I clock about 65 ps late, and the latch adds about 85 ps.
+     - Interpolator code 20, which moves the data samplers by 62.5 ps to the middle of the bit.

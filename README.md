@@ -24,20 +24,24 @@ The project needs the `signoff` command on the machine (`signoff help`). `.ci/ru
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The codes of the lane (`benches/lane_codes.toml`: offset 32, threshold 16, interpolator 20) are set by hand until the logic finds them on the model.
+Every figure below comes from the schematic (no block is drawn yet). The lane figures come from `signoff run signoff/lane.toml` on a clean clone (bench `lane`, 256 bits compared a corner, KLU, 1 ps maximum step). The codes of the lane (`benches/lane_codes.toml`: offset 32, threshold 16, interpolator 20) are set by hand until the logic finds them on the model.
 
-| figure | value | run | source |
-|---|---|---|---|
-| TIA transimpedance, f-3dB at 128.8 uA | 1657 Ohm, 7.64 GHz | `signoff sim signoff/lane.toml tia --corner typ` | schematic |
-| TIA input-referred noise to 7.5 GHz | 0.83 uA rms typ, 0.86 uA rms slow | bench `tia_noise` | schematic |
-| LA gain, f-3dB, offset LSB and range | 18.0 dB, 9.06 GHz, 5.84 mV, +-184 mV | bench `la`, typ | schematic |
-| hysteresis threshold LSB and full scale | 3.4 mV, 217 mV | bench `hyst_latch`, typ | schematic |
-| interpolator INL | 3.07 degrees | bench `pi`, typ | schematic |
-| latch-input pulses against threshold, long channel | about +-200 mV against +-61 mV | 86-UI lane run at typ, interpolator code 0 | schematic |
-| lane power, both supplies | 240 mW | 86-UI lane run at typ | schematic |
-| PRBS7 errors and bits, long channel | pending | `make lane` | schematic |
+| figure | typ | slow | fast | run |
+|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 | 0 | 0 | bench `lane` |
+| bits compared | 256 | 256 | 256 | bench `lane` |
+| smallest pulse above the hysteresis threshold | 108.8 mV | 70.1 mV | 123.9 mV | bench `lane` |
+| lane power, both supplies | 249.8 mW | 226.3 mW | 266.8 mW | bench `lane` |
+| CPU time | 7.9 s/UI | 7.4 s/UI | 9.0 s/UI | bench `lane` |
+| PRBS7 errors and bits, short channel | 0 of 256 | | | bench `lane_short` (stretch) |
+| TIA input-referred noise to 7.5 GHz | 0.83 uA rms | 0.86 uA rms | | bench `tia_noise` |
+| interpolator INL | 3.07 degrees | 6.53 degrees | | bench `pi` |
+| TIA transimpedance, f-3dB at 128.8 uA | 1657 Ohm, 7.64 GHz | 1804 Ohm, 5.91 GHz | 1505 Ohm, 10.0 GHz | bench `tia` |
+| LA gain, f-3dB | 18.0 dB, 9.06 GHz | 17.1 dB, 7.51 GHz | 18.9 dB, 11.1 GHz | bench `la` |
 
-The 86-UI run was a development run of `benches/lane.py --words 2`. Its latch output matched all 54 sent bits, and the word outputs matched 55 of 56 bits with the interpolator code at 0, which put the data samplers on the transitions; the code is now 20. That run proves no error rate. The lane costs about 7 CPU seconds a UI with KLU and a 1 ps maximum step, so the 296-UI run takes about 35 minutes a corner.
+A run of 256 bits proves no low error rate. ngspice's devices are noiseless in a transient, so these errors count only the deterministic behaviour of the lane. The retiming margins, device ratings and edge pairing that still miss are on the pending list with their figures.
+
+`doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the typical run's folder of the lane bench. `doc/channel_loss.png` is written by `model/photodiode.py`.
 
 ## Packages
 
