@@ -289,7 +289,8 @@ def main():
     powered = operating_point(env, args.channel, table, stop, folder)
 
     # klu takes an .ic only on a node that a transistor stamps, not on one between resistors alone
-    touched = {node for _, _, terminals in netlist.devices(library, "xlane", "lane", LANE_PORTS) for node in terminals.values()}
+    devices = netlist.devices(library, "xlane", "lane", LANE_PORTS)
+    touched = {node for _, _, terminals in devices for node in terminals.values()}
     powered = {node: value for node, value in powered.items() if node in touched}
 
     # the sweep leaves every latch balanced, so start each one from a definite state
@@ -341,7 +342,6 @@ def main():
     window = time > WARMUP_UI * UI
     power = -(float(env["SIGNOFF_VCC"]) * np.mean(measure.signal(waves, "i(vccsrc)")[window])
               + vdd * np.mean(measure.signal(waves, "i(vddsrc)")[window]))
-    devices = netlist.devices(library, "xlane", "lane", LANE_PORTS)
     outside = measure.ratings_outside(devices, waves, time > 0.2e-9, LIMITS)
 
     print(f"errors = {errors}")

@@ -57,9 +57,7 @@ def devices(text, top_instance, top_subcircuit, top_nodes, wanted=KIT_DEVICES):
         mapping = dict(zip(body["ports"], nodes))
         for instance, connections, master in body["instances"]:
             resolved = [mapping.get(node, node if node in ("0", "gnd!") else f"{path}.{node}") for node in connections]
-            if wanted is None and master not in library:
-                result.append((f"{path}.{instance}", master, dict(enumerate(resolved))))
-            elif wanted is not None and master in wanted:
+            if master in wanted:
                 kind, ports = wanted[master] or ("cell", library[master]["ports"])
                 result.append((f"{path}.{instance}", kind, dict(zip(ports, resolved))))
             elif master in library:
