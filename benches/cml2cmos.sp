@@ -1,12 +1,15 @@
 cml2cmos
 
-.include bench_bias.inc
 .option method=gear
 .param t0=2000.0p tbit=800p tend=67000.0p
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bench_bias
+* bias from the lane's reference source
+iref_src vcc iref 100u
+rref iref 0 20k
+cref iref 0 1p
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
 * supply ammeters
 vsense_vcc_data vcc vcc_data 0

@@ -1,20 +1,25 @@
 * demux14
 
-.option method=gear klu
+* default solver: under klu the operating point fails at the fast corner
+.option method=gear
 .include ../cells/sampler.spice
 .include ../cells/div2.spice
 .include ../cells/demux14.spice
-.include bench_bias.inc
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bench_bias
+* bias from the lane's reference source
+iref_src vcc iref 100u
+rref iref 0 20k
+cref iref 0 1p
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
-* 5 GHz clock at L1, rising through zero at 12.5 ps + k * 200 ps
-vckp ckps 0 pulse({vcc-1.15} {vcc-0.85} 0 25p 25p 75p 200p)
-vckn ckns 0 pulse({vcc-0.85} {vcc-1.15} 0 25p 25p 75p 200p)
-rckp ckps ckp 50
-rckn ckns ckn 50
+* 5 GHz clock at L0 through 50 Ohm and a follower to L1, rising through zero at the source at 12.5 ps + k * 200 ps
+vckp ckps 0 pulse({vcc-0.3} {vcc} 0 25p 25p 75p 200p)
+vckn ckns 0 pulse({vcc} {vcc-0.3} 0 25p 25p 75p 200p)
+rckp ckps cksp 50
+rckn ckns cksn 50
+xckfollow cksp cksn ckp ckn vbn_ck vcc 0 ef2
 
 * prbs7 at L0, bit k centred on clock edge k
 vdp dps 0 pwl(
@@ -84,8 +89,8 @@ xcvck ck1n ck1p ock vbn_dig vcc vdd 0 cml2cmos wire=100f
 .control
 set num_threads=1
 
-* uic: the operating point of the latches fails in the hbt self-heating
-tran 1p 18n uic
+* no uic: from uic the bias lines take more than 40 ns to settle
+tran 1p 18n
 let c2 = v(ck2p) - v(ck2n)
 let c1 = v(ck1p) - v(ck1n)
 let dd = v(sp) - v(sn)

@@ -2,17 +2,21 @@
 
 .option method=gear klu
 .include ../cells/div2.spice
-.include bench_bias.inc
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bench_bias
+* bias from the lane's reference source
+iref_src vcc iref 100u
+rref iref 0 20k
+cref iref 0 1p
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
-* 5 GHz clock at L1
-vckp ckps 0 pulse({vcc-1.15} {vcc-0.85} 0 25p 25p 75p 200p)
-vckn ckns 0 pulse({vcc-0.85} {vcc-1.15} 0 25p 25p 75p 200p)
-rckp ckps ckp 50
-rckn ckns ckn 50
+* 5 GHz clock at L0 through 50 Ohm and a follower to L1
+vckp ckps 0 pulse({vcc-0.3} {vcc} 0 25p 25p 75p 200p)
+vckn ckns 0 pulse({vcc} {vcc-0.3} 0 25p 25p 75p 200p)
+rckp ckps cksp 50
+rckn ckns cksn 50
+xckfollow cksp cksn ckp ckn vbn_ck vcc 0 ef2
 
 * dividers, each on its own supply meter
 vicc1 vcc vcc1 0
@@ -58,8 +62,8 @@ xli2_9 datap datan i2n i2p li2_9p li2_9n vbn_dig vcc 0 cml_latch
 .control
 set num_threads=1
 
-* uic: the operating point of the latches fails in the hbt self-heating
-tran 1p 6n uic
+* no uic: from uic the bias lines take more than 40 ns to settle
+tran 1p 6n
 let ckd = v(ckp) - v(ckn)
 let i1d = v(i1p) - v(i1n)
 let q1d = v(q1p) - v(q1n)

@@ -1,5 +1,4 @@
 hyst_latch bench
-.include bench_bias.inc
 .param vcc=2.5 vdd=1.2
 
 * limiting amplifier output followers, 50 Ohm from an L0 source
@@ -28,9 +27,12 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vicc vcc vccdut 0
 vidd vdd vdddut 0
-xbias vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bench_bias
-* the slow corner's operating point fails without a start on the bias lines
-.nodeset v(vbn_fe)=0.9 v(vbn_ck)=0.9 v(vbn_dig)=0.9 v(vbp)=0.5
+
+* bias from the lane's reference source
+iref_src vcc iref 100u
+rref iref 0 20k
+cref iref 0 1p
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
 vsp sp 0 pwl(0 2.35 1n 2.35)
 vsn sn 0 pwl(0 2.35 1n 2.35)
@@ -43,7 +45,7 @@ vt2 thr2 0 0
 vt1 thr1 0 0
 vt0 thr0 0 0
 
-xdut inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp vccdut vdddut 0 hyst_latch
+xdut inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vccdut vdddut 0 hyst_latch
 
 * four samplers; the 20 fF of wire per side is inside the cell
 xs1 outp outn vbn_dig vcc 0 sampler_pair
@@ -399,6 +401,8 @@ while run < 10
   let vce = (vce + x + abs(vce - x))/2
   let x = vecmax(v(xdut.cfb) - v(xdut.edo))
   let vce = (vce + x + abs(vce - x))/2
+  let x = vecmax(v(xdut.dump) - v(xdut.edump))
+  let vce = (vce + x + abs(vce - x))/2
   let x = vce
   let vce_max = (vce_max + x + abs(vce_max - x))/2
   let vbc = vecmax(v(inp) - v(xdut.cinp))
@@ -433,9 +437,11 @@ while run < 10
   let x = vbc
   let vbc_max = (vbc_max + x + abs(vbc_max - x))/2
   let lvhi = vecmax(v(vdddut))
-  let x = vecmax(v(vbp))
+  let x = vecmax(v(vbp_thr))
   let lvhi = (lvhi + x + abs(lvhi - x))/2
   let x = vecmax(v(xdut.dac))
+  let lvhi = (lvhi + x + abs(lvhi - x))/2
+  let x = vecmax(v(xdut.dump))
   let lvhi = (lvhi + x + abs(lvhi - x))/2
   let x = vecmax(v(xdut.ds5))
   let lvhi = (lvhi + x + abs(lvhi - x))/2
@@ -457,7 +463,9 @@ while run < 10
   let lvhi = (lvhi + x + abs(lvhi - x))/2
   let x = vecmin(v(xdut.dac))
   let lvlo = (0 + x - abs(0 - x))/2
-  let x = vecmin(v(vbp))
+  let x = vecmin(v(xdut.dump))
+  let lvlo = (lvlo + x - abs(lvlo - x))/2
+  let x = vecmin(v(vbp_thr))
   let lvlo = (lvlo + x - abs(lvlo - x))/2
   let x = vecmin(v(xdut.thrb5))
   let lvlo = (lvlo + x - abs(lvlo - x))/2

@@ -1,9 +1,12 @@
 la bench: limiting amplifier behind an hpf-like network, latch-pair load
-.include bench_bias.inc
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bench_bias
+* bias from the lane's reference source
+iref_src vcc iref 100u
+rref iref 0 20k
+cref iref 0 1p
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
 * supply sense
 vicc vcc vcc_la 0
@@ -23,26 +26,23 @@ vsn sn 0 dc 0 ac 0.5 180 pwl(0 0 300p 0 325p -15.1m 700p -15.1m 725p 0 1100p 0 1
 rsp sp sp1 50
 rsn sn sn1 50
 
-* hpf: 200 fF series, 250 Ohm shunt to vref; vdif moves the shunt returns for the dc sweep
+* hpf: 200 fF series, 250 Ohm shunt to vref; vdif between the shunt returns sets the dc sweep's input
+* and two equal resistors hold their middle at vref, which leaves the differential path as the lane has it
 xchp sp1 hp cap_cmim w=11.55u l=11.55u
 xchn sn1 hn cap_cmim w=11.55u l=11.55u
 xrhp hp rp 0 rppd w=2u l=1.66u
 xrhn hn rn 0 rppd w=2u l=1.66u
-vdif dif 0 0
-erp rp vref dif 0 0.5
-ern rn vref dif 0 -0.5
+vdif rp rn 0
+xrtp rp vref 0 rppd w=1u l=4u
+xrtn rn vref 0 rppd w=1u l=4u
 vip hp inp 0
 vin hn inn 0
 
 xla inp inn outp outn off5 off4 off3 off2 off1 off0 vbn_fe vbp vcc_la vdd_la 0 la
 
-* load: latch input pair with a 1 mA tail; the 10 fF of wire is inside la
-xlp lcn outp le 0 npn13G2 Nx=1
-xln lcp outn le 0 npn13G2 Nx=1
-xlt le vbn_fe lte 0 npn13G2 Nx=5
-xrlt lte 0 0 rppd w=5u l=2u
-xrlp vcc lcn 0 rppd w=1u l=0.9u
-xrln vcc lcp 0 rppd w=1u l=0.9u
+* load: the hysteresis latch at threshold code 0, a plain comparator that adds no hysteresis to the transfer
+vthr thrsrc 0 0
+xload outp outn latchp latchn thrsrc thrsrc thrsrc thrsrc thrsrc thrsrc vbn_fe vbp_thr vcc vdd 0 hyst_latch
 
 .control
 set num_threads=1

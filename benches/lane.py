@@ -1,10 +1,8 @@
 import argparse
 import os
-import re
 import resource
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,24 +10,41 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, netlist  # noqa: E402
-from model import photodiode  # noqa: E402
+from benches import measure, netlist, train  # noqa: E402
+from model import blocks, eye, lane_map, photodiode  # noqa: E402
+from model.params import ParamsError  # noqa: E402
 
 UI = 100e-12
-RISE = 16e-12
-RAMP_START = 0.02
-RAMP_STEPS = [0.005, 0.004, 0.003, 0.006, 0.0025]
+CODE = 3.125e-12
+RISE = photodiode.RISE_TIME
+CLOCK_EDGE = 25e-12
+RAMP_TIME = 20e-9
+RAMP_STOP = 600e-9
+RAMP_STEPS = [0.5e-9, 0.25e-9]
+SETTLE_SPAN = 50e-9
+# the ramp runs gear whatever the lane runs, since trap rang itself to a halt in the clock converter
+RAMP_SETTINGS = {"method": "gear", "reltol": 1e-3}
 LOW, HIGH = 28.8e-6, 228.8e-6
 WARMUP_UI = 10
 LATENCY_UI = 30
 WORD_BITS = 8
+MAX_STEP = 2e-12
+OUTPUT_STEP = 2e-12
+METHOD = "gear"
+RELTOL = 1e-3
+# the latch output lags the photocurrent by one to two UI, so it holds the bit sent two UI before t = 0
+FRONT_LAG_UI = 2
+SWING = 0.3
 PATTERN = measure.prbs7(127)
 COMPOSITES = ["sampler", "div2", "demux14", "lane"]
 LIMITS = {"npn": 1.6, "mos": 1.32}
+SATURATION = {"vce": 0.4, "vbe_on": 0.5}
 REFERENCE = ["iref_src vcc iref 100u", "rref iref 0 20k", "cref iref 0 1p"]
 LANE_PORTS = (["pd_out", "ckip", "ckin", "ckqp", "ckqn", "iref"]
               + [f"{bus}{bit}" for bus in ("off", "thr", "pi") for bit in range(5, -1, -1)]
               + [f"d{bit}" for bit in range(7, -1, -1)] + ["e1", "e0", "ck1g25", "vcc", "vdd", "0"])
+TRAINING_SEED = 1
+DIVIDERS = ("xlane.xdiv5.", "xlane.xdiv25.")
 
 
 def demux_points(instance, data, ck2, ck1):
@@ -42,42 +57,71 @@ def demux_points(instance, data, ck2, ck1):
     ]
 
 
+CKI = ("xlane.ckip_pi", "xlane.ckin_pi")
+CKQ = ("xlane.ckqp_pi", "xlane.ckqn_pi")
+C2I, C2Q = ("xlane.c2ip", "xlane.c2in"), ("xlane.c2qp", "xlane.c2qn")
+C1Q = ("xlane.c1qp", "xlane.c1qn")
 CML_RETIMING = (
-    demux_points("xdm0", ("xlane.d0p", "xlane.d0n"), ("xlane.c2qp", "xlane.c2qn"), ("xlane.c1qp", "xlane.c1qn"))
-    + demux_points("xdm1", ("xlane.d1p", "xlane.d1n"), ("xlane.c2ip", "xlane.c2in"), ("xlane.c1qp", "xlane.c1qn"))
-    + [("xlane.e0p", "xlane.e0n", "xlane.delay4p", "xlane.delay4n"), ("xlane.e1p", "xlane.e1n", "xlane.delay4p", "xlane.delay4n")]
+    demux_points("xdm0", ("xlane.d0p", "xlane.d0n"), C2Q, C1Q)
+    + demux_points("xdm1", ("xlane.d1p", "xlane.d1n"), C2I, C1Q)
+    + [("xlane.e0p", "xlane.e0n", *CKI), ("xlane.e1p", "xlane.e1n", *CKI[::-1]),
+       ("xlane.r0p", "xlane.r0n", *C2Q), ("xlane.r1p", "xlane.r1n", *C2I),
+       ("xlane.h0p", "xlane.h0n", *C1Q), ("xlane.h1p", "xlane.h1n", *C1Q)]
 )
 CMOS_RETIMING = [f"c{bit}" for bit in range(8)] + ["ce0", "ce1"]
 
 
 def edge_map():
-    text = (ROOT / "rtl" / "lane_map.svh").read_text()
-    found = re.search(r"EDGE_AFTER\s*\[2\]\s*=\s*'\{\s*(\d+)\s*,\s*(\d+)\s*\}", text)
-    lead = re.search(r"EDGE_WORD_LEAD\s*=\s*(\d+)\s*;", text)
-    if not found or not lead:
-        raise measure.MeasureError("rtl/lane_map.svh has no EDGE_AFTER table or EDGE_WORD_LEAD")
-    return [int(found[1]), int(found[2])], int(lead[1])
+    try:
+        table = lane_map.read()
+    except lane_map.LaneMapError as error:
+        raise measure.MeasureError(str(error)) from None
+    return list(table.edge_after), table.lead
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise measure.MeasureError(f"the bench runs under signoff, which sets {', '.join(missing)}")
     return {name: os.environ[name] for name in names}
 
 
-def codes():
-    table = tomllib.loads((ROOT / "benches" / "lane_codes.toml").read_text())
-    for name in ("off", "thr", "pi"):
-        if not isinstance(table.get(name), int) or not 0 <= table[name] < 64:
-            raise measure.MeasureError(f"benches/lane_codes.toml needs {name} as a code from 0 to 63")
-    return table
+def gray(code):
+    return code ^ code >> 1
 
 
-def code_sources(prefix, value, gray=False, ramped=False):
-    if gray:
-        value ^= value >> 1
+def binary(gray_code):
+    code = 0
+    while gray_code:
+        code ^= gray_code
+        gray_code >>= 1
+    return code
+
+
+def lane_codes(env, channel, folder):
+    # the corner's block simulations give the model, and the logic trains on it as the chip would
+    corner = env["SIGNOFF_CORNER"]
+    command = f"signoff sim signoff/lane.toml lane --corner {corner}"
+    sets, block_cpu = blocks.measure_corner(env, folder / "blocks", (channel,), generated_by=command)
+    params = sets[channel]
+    path = folder / f"{corner}_{channel}.json"
+    params.save(path)
+    trained = train.train(path, folder / "training", TRAINING_SEED, channel)
+    print(f"training_words = {trained['words']}")
+    print(f"block_cpu_s = {block_cpu:.1f}")
+    return {"off": trained["off"], "thr": trained["thr"], "pi_gray": trained["pi"]}, params
+
+
+def checked_codes(codes):
+    for name in ("off", "thr", "pi_gray"):
+        value = codes.get(name)
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 64:
+            raise measure.MeasureError(f"the {name} code must be an integer from 0 to 63, not {value!r}")
+    return codes
+
+
+def code_sources(prefix, value, ramped=False):
     lines = []
     for bit in range(6):
         level = "{vdd}" if value >> bit & 1 else "0"
@@ -87,75 +131,159 @@ def code_sources(prefix, value, gray=False, ramped=False):
     return lines
 
 
-def clock(name, positive, negative, delay, levels):
+def clock(name, positive, negative, crossing, levels):
+    # the first differential crossing at 'crossing', rising on the positive side
     low, high = levels
-    period, edge = 2 * UI, 25e-12
-    width = period / 2 - edge
+    period = 2 * UI
+    width = period / 2 - CLOCK_EDGE
+    delay = crossing - CLOCK_EDGE / 2
     return [
-        f"v{name}p {name}p_src 0 pulse({low} {high} {delay:.4e} {edge:.1e} {edge:.1e} {width:.4e} {period:.4e})",
-        f"v{name}n {name}n_src 0 pulse({high} {low} {delay:.4e} {edge:.1e} {edge:.1e} {width:.4e} {period:.4e})",
+        f"v{name}p {name}p_src 0 pulse({low} {high} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.4e} {period:.4e})",
+        f"v{name}n {name}n_src 0 pulse({high} {low} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.4e} {period:.4e})",
         f"r{name}p {name}p_src {positive} 50",
         f"r{name}n {name}n_src {negative} 50",
     ]
 
 
-def build_deck(env, channel, table, stop, initial, powerup=False, step=RAMP_STEPS[0]):
+def flop_input(node):
+    # each output drives the data and clock input inverters of the next flop, which isolate the rest of it
+    return [f"xload{node}dn {node}_di {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+            f"xload{node}dp {node}_di {node} vdd vdd sg13_lv_pmos w=1u l=0.13u",
+            f"xload{node}cn {node}_cn ck1g25 0 0 sg13_lv_nmos w=1u l=0.13u",
+            f"xload{node}cp {node}_cn ck1g25 vdd vdd sg13_lv_pmos w=1u l=0.13u",
+            f"xload{node}wd {node}_di 0 cparasitic c=2f",
+            f"xload{node}wc {node}_cn 0 cparasitic c=2f"]
+
+
+def composite_path(name):
+    return ROOT / "cells" / f"{name}.spice"
+
+
+def solver_options(settings):
+    return [f".option klu acct method={settings['method']} reltol={settings['reltol']:g}"]
+
+
+def build_deck(env, channel, codes, stop, initial, settings, powerup=False, step=RAMP_STEPS[0]):
     vcc = float(env["SIGNOFF_VCC"])
     low, high = vcc - 0.3, vcc
     if powerup:
-        supplies = ["vramp ramp 0 0", "evcc vccpin 0 ramp 0 {vcc}", "evdd vddpin 0 ramp 0 {vdd}"]
+        # supplies, reference, photocurrent and codes ramp up together in time; the clocks stand at their
+        # levels of t = 0, cki and ckq low
+        supplies = [f"vramp ramp 0 pwl(0 0 {RAMP_TIME:.3e} 1)", "evcc vccpin 0 ramp 0 {vcc}", "evdd vddpin 0 ramp 0 {vdd}"]
         reference = ["giref vcc iref ramp 0 100u", *REFERENCE[1:]]
         photo = [f"gphoto vcc photo ramp 0 {(LOW + HIGH) / 2:.4e}"]
         clocks = [f"e{name} {name}_src 0 ramp 0 {level}" for name, level in
-                  (("ckip", high), ("ckin", low), ("ckqp", high), ("ckqn", low))]
+                  (("ckip", low), ("ckin", high), ("ckqp", low), ("ckqn", high))]
         clocks += [f"r{name} {name}_src {name} 50" for name in ("ckip", "ckin", "ckqp", "ckqn")]
-        analysis = [".control", f"dc vramp {RAMP_START} 1 {step}", "write powerup.raw"]
+        analysis = [".control", f"tran {step / 5:.3e} {RAMP_STOP:.3e} 0 {step:.3e} uic", "write powerup.raw", "rusage all", ".endc"]
     else:
         supplies = ["vccsrc vccpin 0 {vcc}", "vddsrc vddpin 0 {vdd}"]
         reference = REFERENCE
         photo = ["iphoto vcc photo " + photodiode.pwl_text(photodiode.photocurrent_pwl(PATTERN, UI, LOW, HIGH, RISE, 0.0, stop))]
-        clocks = clock("cki", "ckip", "ckin", 0.0, (low, high)) + clock("ckq", "ckqp", "ckqn", UI / 2, (low, high))
-        analysis = [".option interp", f".tran 2p {stop:.4e} 0 1p", ".control", "run", "write lane.raw"]
+        clocks = (clock("cki", "ckip", "ckin", 2 * UI, (low, high))
+                  + clock("ckq", "ckqp", "ckqn", 2 * UI + UI / 2, (low, high)))
+        analysis = [".option interp", f".tran {OUTPUT_STEP:.1e} {stop:.4e} 0 {settings['max_step']:.3e}",
+                    ".control", "run", "write lane.raw", "rusage all", ".endc"]
     lines = [
         f"* tomtit-lane, prbs7 through pd_{channel}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        *[f".include {ROOT / 'cells' / (name + '.spice')}" for name in COMPOSITES],
+        *[f".include {composite_path(name)}" for name in COMPOSITES],
         f".include {ROOT / 'benches' / ('pd_' + channel + '.spice')}",
-        ".option klu",
+        *solver_options(RAMP_SETTINGS if powerup else settings),
         *supplies,
         "rvcc vccpin vcc 20m",
         "rdd vddpin vdd 20m",
         f"xpd photo pd_out vcc pd_{channel}",
         *photo,
         *reference,
-        *code_sources("off", table["off"], ramped=powerup),
-        *code_sources("thr", table["thr"], ramped=powerup),
-        *code_sources("pi", table["pi"], gray=True, ramped=powerup),
+        *code_sources("off", codes["off"], ramped=powerup),
+        *code_sources("thr", codes["thr"], ramped=powerup),
+        *code_sources("pi", codes["pi_gray"], ramped=powerup),
         *clocks,
         f"xlane {' '.join(LANE_PORTS)} lane",
-        *[f"xload{bit} d{bit} ck1g25 q{bit} vdd 0 cmos_dff" for bit in range(8)],
-        *[f"xloade{bit} e{bit} ck1g25 qe{bit} vdd 0 cmos_dff" for bit in range(2)],
+        *[line for output in [f"d{bit}" for bit in range(8)] + ["e0", "e1"] for line in flop_input(output)],
         *[f".ic v({node})={value:.6e}" for node, value in initial.items()],
         *analysis,
-        ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def operating_point(env, channel, table, stop, folder):
-    # newton can land on a balanced latch's unstable branch, so a failed sweep is retried with other steps
+def start_bit(pattern, lag_ui):
+    # the periodic pattern runs before t = 0 too, so bit -k is the pattern's bit -k modulo its period
+    if lag_ui < 1:
+        raise measure.MeasureError(f"a stage before t = 0 lags by at least one UI, not {lag_ui}")
+    return int(np.asarray(pattern)[-lag_ui % len(pattern)])
+
+
+def latch_pairs(devices, bit):
+    # (positive node, negative node, state): the data latches and the hysteresis latch hold the bit,
+    # the dividers one consistent state of their own
+    pairs = []
+    for name, kind, terminals in devices:
+        if kind == "cml_latch":
+            pairs.append((terminals["qp"], terminals["qn"], 1 if name.startswith(DIVIDERS) else bit))
+        elif kind == "hyst_latch":
+            pairs += [(f"{name}.corep", f"{name}.coren", bit), (f"{name}.ap", f"{name}.an", bit),
+                      (terminals["outp"], terminals["outn"], bit)]
+    return pairs
+
+
+def flop_states(flops, powered, vdd):
+    # each cmos_dff holds the level that its input has at the end of the ramp: the interpolators' code
+    # registers then start on the code, and the retime flops on the data that the ramp left
+    states = {}
+    for name, _, terminals in flops:
+        if terminals["d"] not in powered:
+            raise measure.MeasureError(f"the supply ramp has no value for {terminals['d']}")
+        bit = powered[terminals["d"]] > vdd / 2
+        for node, level in (("di", not bit), ("m", not bit), ("mb", bit), ("k1", not bit),
+                            ("s", bit), ("sb", not bit), ("k2", bit)):
+            states[f"{name}.{node}"] = vdd if level else 0.0
+        states[terminals["q"]] = vdd if bit else 0.0
+    return states
+
+
+def settle_pairs(powered, pairs):
+    # a latch that the sweep left balanced or in the other state is set about its own common mode
+    for positive, negative, state in pairs:
+        if positive not in powered or negative not in powered:
+            raise measure.MeasureError(f"the supply sweep has no value for {positive} or {negative}")
+        difference = (powered[positive] - powered[negative]) * (1 if state else -1)
+        if difference < SWING / 3:
+            middle = (powered[positive] + powered[negative]) / 2
+            sign = 1 if state else -1
+            powered[positive], powered[negative] = middle + sign * SWING / 2, middle - sign * SWING / 2
+    return powered
+
+
+def operating_point(env, channel, codes, stop, folder, settings):
+    # newton on a dc sweep of the supplies stalls where a balanced latch in hold meets its other states and
+    # where the hbt model's self-heating turns NaN; a transient ramp passes both, and a finer step is the fall-back
     failures = []
-    for step in RAMP_STEPS:
+    for attempt, step in enumerate(RAMP_STEPS, start=1):
         try:
-            run_ngspice(build_deck(env, channel, table, stop, {}, powerup=True, step=step), folder, "powerup")
+            cpu = run_ngspice(build_deck(env, channel, codes, stop, {}, settings, powerup=True, step=step), folder, "powerup")
         except measure.MeasureError as error:
-            failures.append(f"step {step}: {error}")
+            failures.append(f"step {step:g}: {error}")
             continue
-        print(f"supply sweep converged with steps of {step}")
-        return settled_state(measure.read_raw(folder / "powerup.raw"))
-    raise measure.MeasureError("no supply sweep converged: " + "; ".join(failures))
+        waves = measure.read_raw(folder / "powerup.raw")
+        return settled_state(waves), attempt, cpu, settling(waves, SETTLE_SPAN)
+    raise measure.MeasureError("no supply ramp finished: " + "; ".join(failures))
+
+
+def settling(waves, span):
+    # the largest move of any node voltage over the ramp's last span, device-internal nodes aside
+    time = waves["time"]
+    if time[-1] - time[0] <= span:
+        raise measure.MeasureError("the supply ramp is shorter than its settling span")
+    index = int(np.searchsorted(time, time[-1] - span))
+    moves = [(abs(float(value[-1] - value[index])), name) for name, value in waves.items()
+             if name.startswith("v(") and "#" not in name and not name.endswith(".t)")]
+    if not moves:
+        raise measure.MeasureError("the supply ramp wrote no node voltage")
+    return max(moves)
 
 
 def settled_state(waves):
@@ -201,19 +329,37 @@ def retiming(waves, time, after, vdd):
         data_times = measure.crossings(time, differential(waves, data_p, data_n), 0.0)
         clock_times = measure.crossings(time, differential(waves, clock_p, clock_n), 0.0, +1)
         setup, hold = measure.worst_setup_hold(data_times[data_times > after], clock_times[clock_times > after])
-        setups.append(setup)
-        holds.append(hold)
+        setups.append((setup, data_p))
+        holds.append((hold, data_p))
     clock_times = measure.crossings(time, measure.signal(waves, "ck1g25"), vdd / 2, +1)
     for bit in CMOS_RETIMING:
         data_times = measure.crossings(time, measure.signal(waves, f"xlane.{bit}"), vdd / 2)
         setup, hold = measure.worst_setup_hold(data_times[data_times > after], clock_times[clock_times > after])
-        setups.append(setup)
-        holds.append(hold)
+        setups.append((setup, bit))
+        holds.append((hold, bit))
     return min(setups), min(holds)
 
 
-def threshold_deck(env, table, common):
-    vcc = float(env["SIGNOFF_VCC"])
+def edge_phase(waves, time, latch_output, output_crossings):
+    # e0 samples at ckq rising and e1 at ckq falling; each sampler's decision is read half a period later,
+    # while its slave holds
+    clock = differential(waves, *CKQ)
+    offsets, late = [], []
+    for sampler, direction in ((0, +1), (1, -1)):
+        instants = measure.crossings(time, clock, 0.0, direction)
+        instants = instants[(instants > output_crossings[0]) & (instants < time[-1] - 2 * UI)]
+        decisions = measure.sample(time, differential(waves, f"xlane.e{sampler}p", f"xlane.e{sampler}n"), instants + UI + 10e-12)
+        for instant, decision in zip(instants, decisions):
+            nearest = output_crossings[np.argmin(np.abs(output_crossings - instant))]
+            if abs(nearest - instant) > UI / 2:
+                continue
+            after = np.interp(nearest + UI / 2, time, latch_output) > 0
+            offsets.append(nearest - instant)
+            late.append(bool(decision) == after)
+    return measure.phase_offset(np.array(offsets), np.array(late))
+
+
+def threshold_deck(env, codes, common):
     lines = [
         "* hysteresis threshold at the lane's code",
         f".include {env['SIGNOFF_HEADER']}",
@@ -221,13 +367,13 @@ def threshold_deck(env, table, common):
         "vccsrc vcc 0 {vcc}",
         "vddsrc vdd 0 {vdd}",
         *REFERENCE,
-        "xbias iref vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bias",
-        *code_sources("thr", table["thr"]),
+        "xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias",
+        *code_sources("thr", codes["thr"]),
         f"vinp inp_src 0 pwl(0 {common} 5n {common - 0.15} 15n {common + 0.15} 25n {common - 0.15})",
         f"vinn inn_src 0 pwl(0 {common} 5n {common + 0.15} 15n {common - 0.15} 25n {common + 0.15})",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
-        "xhl inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp vcc vdd 0 hyst_latch",
+        "xhl inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd 0 hyst_latch",
         ".tran 5p 25n",
         ".control",
         "run",
@@ -265,15 +411,23 @@ def is_extracted(netlist_text, cell):
     return subcircuit_lines(netlist_text, cell) != subcircuit_lines(schematic, cell)
 
 
-def main():
+def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--channel", choices=["long", "short"], required=True)
     parser.add_argument("--words", type=int, default=32)
-    args = parser.parse_args()
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step in seconds")
+    parser.add_argument("--method", choices=["trap", "gear"], default=METHOD)
+    parser.add_argument("--reltol", type=float, default=RELTOL)
+    return parser.parse_args()
 
+
+def main():
+    args = arguments()
     env = environment()
-    table = codes()
     folder = Path(env["SIGNOFF_DIR"])
+    codes, params = lane_codes(env, args.channel, folder)
+    codes = checked_codes(codes)
+    settings = {"max_step": args.max_step, "method": args.method, "reltol": args.reltol}
     vdd = float(env["SIGNOFF_VDD"])
 
     # stimulus
@@ -283,28 +437,44 @@ def main():
     initial = {f"xpd.{node}": value for node, value in photodiode.periodic_state(args.channel, PATTERN, UI, LOW, HIGH, RISE, 0.0).items()}
     stop = total_ui * UI
 
-    # operating point by a supply sweep, since ngspice's own stepping fails on the whole lane
+    # every latch and the hysteresis latch in the state of the bits sent before t = 0
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
-    library = netlist_text + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in COMPOSITES)
-    powered = operating_point(env, args.channel, table, stop, folder)
+    library = netlist_text + "".join(composite_path(name).read_text() for name in COMPOSITES)
+    latches = netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cml_latch": None, "hyst_latch": None})
+    pairs = latch_pairs(latches, start_bit(pattern, FRONT_LAG_UI))
+
+    # operating point by a supply ramp, since ngspice's own stepping fails on the whole lane
+    powered, attempts, start_cpu, drift = operating_point(env, args.channel, codes, stop, folder, settings)
+    powered = settle_pairs(powered, pairs)
+    flops = netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cmos_dff": None})
+    powered |= flop_states(flops, powered, vdd)
 
     # klu takes an .ic only on a node that a transistor stamps, not on one between resistors alone
     devices = netlist.devices(library, "xlane", "lane", LANE_PORTS)
     touched = {node for _, _, terminals in devices for node in terminals.values()}
     powered = {node: value for node, value in powered.items() if node in touched}
-
-    # the sweep leaves every latch balanced, so start each one from a definite state
-    for _, _, terminals in netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cml_latch": None}):
-        middle = (powered[terminals["qp"]] + powered[terminals["qn"]]) / 2
-        powered[terminals["qp"]], powered[terminals["qn"]] = middle + 0.15, middle - 0.15
     initial = powered | initial
 
     # transistor lane
-    cpu = run_ngspice(build_deck(env, args.channel, table, stop, initial), folder, "lane")
+    cpu = run_ngspice(build_deck(env, args.channel, codes, stop, initial, settings), folder, "lane")
     waves = measure.read_raw(folder / "lane.raw")
     time = waves["time"]
     if time[-1] < stop * 0.999:
         raise measure.MeasureError(f"the lane stopped at {time[-1]:g} s of {stop:g} s")
+    margin, width = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, (attempts, start_cpu, drift))
+
+    # the model at the same codes, noiseless, against the transistors
+    predicted = eye.evaluate(params, codes=eye.Codes(codes["off"], codes["thr"]))
+    print(f"model_margin_mv = {1e3 * predicted.margin:.2f}")
+    print(f"model_eye_width_ps = {1e12 * predicted.eye_width:.2f}")
+    print(f"margin_error_pct = {measure.relative_error_pct(predicted.margin, margin):.2f}")
+    print(f"eye_width_error_pct = {measure.relative_error_pct(predicted.eye_width, width):.2f}")
+
+
+def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup):
+    time = waves["time"]
+    vdd = float(env["SIGNOFF_VDD"])
+    pattern = PATTERN
 
     # words at the cmos flops
     clock = measure.signal(waves, "ck1g25")
@@ -314,13 +484,14 @@ def main():
         raise measure.MeasureError(f"only {len(falling)} of {args.words} words were clocked out")
     data = np.array([measure.sample(time, measure.signal(waves, f"d{bit}"), falling, vdd / 2) for bit in range(WORD_BITS)]).T
     edges = np.array([measure.sample(time, measure.signal(waves, f"e{bit}"), falling, vdd / 2) for bit in range(2)]).T
-    offset, errors = measure.align(data.reshape(-1), pattern)
+    offset, errors = measure.align(data.reshape(-1), pattern, minimum=min(2 * len(pattern), 2 * WORD_BITS))
 
-    # edge pairing
+    # edge pairing and votes of the kept edges
     after, lead = edge_map()
     aligned = np.resize(np.roll(pattern, -offset), data.size + 1)
     words = [aligned[index * WORD_BITS:(index + 1) * WORD_BITS + 1] for index in range(lead, args.words)]
     pairing = measure.edge_pairing_errors(words, edges[:args.words - lead], after)
+    early, late = measure.edge_votes(words, edges[:args.words - lead], after)
 
     # pulse margin at the latch input
     latch_input = differential(waves, "xlane.lap", "xlane.lan")
@@ -330,39 +501,65 @@ def main():
     keep = transitions > WARMUP_UI * UI
     delay = front_delay(time, latch_input, transitions[keep], rising[keep], 3 * UI)
     common = float(np.mean((measure.signal(waves, "xlane.lap") + measure.signal(waves, "xlane.lan"))[time > WARMUP_UI * UI]) / 2)
-    run_ngspice(threshold_deck(env, table, common), folder, "threshold")
+    run_ngspice(threshold_deck(env, codes, common), folder, "threshold")
     upper, lower = thresholds(measure.read_raw(folder / "threshold.raw"))
     margin_up = measure.pulse_margin(time, latch_input, transitions[keep & rising] + delay - UI / 2,
                                      rising[keep & rising], upper, UI)
     margin_down = measure.pulse_margin(time, latch_input, transitions[keep & ~rising] + delay - UI / 2,
                                        rising[keep & ~rising], -lower, UI)
 
+    # latch output crossings: eye width and the edge samplers' phase
+    start = WARMUP_UI * UI
+    latch_output = differential(waves, "xlane.hlp", "xlane.hln")
+    output_crossings = measure.crossings(time, latch_output, 0.0)
+    output_crossings = output_crossings[output_crossings > start]
+    width = measure.eye_width(output_crossings, UI)
+    phase = edge_phase(waves, time, latch_output, output_crossings)
+
     # timing, power, ratings
-    setup, hold = retiming(waves, time, WARMUP_UI * UI, vdd)
-    window = time > WARMUP_UI * UI
+    (setup, setup_at), (hold, hold_at) = retiming(waves, time, start, vdd)
+    window = time > start
     power = -(float(env["SIGNOFF_VCC"]) * np.mean(measure.signal(waves, "i(vccsrc)")[window])
               + vdd * np.mean(measure.signal(waves, "i(vddsrc)")[window]))
     outside = measure.ratings_outside(devices, waves, time > 0.2e-9, LIMITS)
+    saturated = measure.saturated(devices, waves, window, SATURATION["vce"], SATURATION["vbe_on"])
 
+    print(f"off_code = {codes['off']}")
+    print(f"thr_code = {codes['thr']}")
+    print(f"pi_code = {binary(codes['pi_gray'])}")
     print(f"errors = {errors}")
     print(f"bits = {data.size}")
     print(f"pulse_margin_mv = {1e3 * min(margin_up, margin_down):.2f}")
+    print(f"margin_mv = {1e3 * min(margin_up, margin_down):.2f}")
+    print(f"eye_width_ps = {1e12 * width:.2f}")
     print(f"threshold_upper_mv = {1e3 * upper:.2f}")
     print(f"threshold_lower_mv = {1e3 * lower:.2f}")
     print(f"power_mw = {1e3 * power:.2f}")
     print(f"retime_setup_ps = {1e12 * setup:.2f}")
     print(f"retime_hold_ps = {1e12 * hold:.2f}")
     print(f"edge_pairing_errors = {pairing}")
+    print(f"early_votes = {early}")
+    print(f"late_votes = {late}")
+    print(f"edge_phase_codes = {phase / CODE:.2f}")
     print(f"ratings_outside = {len(outside)}")
-    print(f"tia_extracted = {int(is_extracted(netlist_text, 'tia'))}")
+    print(f"saturated = {len(saturated)}")
+    print(f"tia_extracted = {int(is_extracted(Path(env['SIGNOFF_NETLIST']).read_text(), 'tia'))}")
+    attempts, start_cpu, (drift, drift_node) = powerup
+    print(f"start_attempts = {attempts}")
+    print(f"start_cpu_s = {start_cpu:.1f}")
+    print(f"start_drift_mv = {1e3 * drift:.2f}")
     print(f"cpu_s_per_ui = {cpu / total_ui:.2f}")
+    print(f"worst setup at {setup_at}, worst hold at {hold_at}, largest drift at the end of the ramp on {drift_node}")
     for name, worst in outside[:20]:
         print(f"outside rating: {name} at {worst:.3f} V")
+    for name, vce in saturated[:20]:
+        print(f"saturated: {name} at {vce:.3f} V vce")
+    return min(margin_up, margin_down), width
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, ParamsError, eye.ModelError, train.TrainingError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -67,10 +67,10 @@ def sample(time, value, instants, level=0.0):
     return (np.interp(instants, time, value) > level).astype(np.int8)
 
 
-def align(received, pattern):
+def align(received, pattern, minimum=None):
     received = np.asarray(received, dtype=np.int8)
     period = len(pattern)
-    if len(received) < 2 * period:
+    if len(received) < (2 * period if minimum is None else minimum):
         raise MeasureError(f"{len(received)} bits are too few to align against a period of {period}")
     repeated = np.resize(np.asarray(pattern, dtype=np.int8), period + len(received))
     best = None
@@ -134,3 +134,71 @@ def ratings_outside(devices, waves, window, limits):
         if worst > limits[kind]:
             outside.append((name, float(worst)))
     return outside
+
+
+def edge_votes(data, edges, edge_after):
+    # a late vote has the edge sample equal to the bit after the transition
+    early = late = 0
+    for word, samples in zip(data, edges):
+        for bit, sample_value in zip(edge_after, samples):
+            if bit + 1 >= len(word):
+                raise MeasureError(f"the edge after bit {bit} has no following bit in the word")
+            if word[bit] != word[bit + 1]:
+                if sample_value == word[bit + 1]:
+                    late += 1
+                else:
+                    early += 1
+    return early, late
+
+
+def eye_width(crossings, ui):
+    # ui less the peak-to-peak spread of the crossings about their own best-fit grid of period ui
+    crossings = np.asarray(crossings, dtype=float)
+    if len(crossings) < 2:
+        raise MeasureError("an eye width needs at least two crossings")
+    angle = 2 * np.pi * crossings / ui
+    centre = np.angle(np.mean(np.exp(1j * angle))) * ui / (2 * np.pi)
+    residual = (crossings - centre + ui / 2) % ui - ui / 2
+    return ui - (residual.max() - residual.min())
+
+
+def phase_offset(offsets, late):
+    # offsets: each crossing less the sampling clock's crossing beside it; late: the sampler saw the new bit.
+    # The sampling instant is where the votes change sign, the split with the fewest contradicting votes;
+    # with one kind of vote alone it is bounded by the last crossing, and the offset is a least magnitude
+    offsets = np.asarray(offsets, dtype=float)
+    late = np.asarray(late, dtype=bool)
+    if len(offsets) == 0 or len(offsets) != len(late):
+        raise MeasureError("an edge phase needs crossings with a vote each")
+    order = np.argsort(offsets)
+    ordered, votes = offsets[order], late[order]
+    # split k puts the first k crossings before the instant, where they read late
+    wrong = [np.count_nonzero(~votes[:k]) + np.count_nonzero(votes[k:]) for k in range(len(ordered) + 1)]
+    best = np.nonzero(np.array(wrong) == min(wrong))[0]
+    bounds = np.concatenate([[ordered[0]], (ordered[:-1] + ordered[1:]) / 2, [ordered[-1]]])
+    instant = (bounds[best[0]] + bounds[best[-1]]) / 2
+    return float(np.median(offsets) - instant)
+
+
+def saturated(devices, waves, window, vce_min, vbe_on):
+    # npn13G2 that conduct below vce_min, where the base-collector junction is forward beyond the model's range
+    found = []
+    for name, kind, terminals in devices:
+        if kind != "npn":
+            continue
+        collector, base, emitter = (signal(waves, terminals[key])[window] for key in ("c", "b", "e"))
+        conducting = base - emitter > vbe_on
+        if conducting.any():
+            vce = collector - emitter
+            worst = float(np.min(vce[conducting]))
+            if worst < vce_min:
+                found.append((name, worst))
+    return sorted(found, key=lambda item: item[1])
+
+
+def relative_error_pct(predicted, measured):
+    if not np.isfinite(predicted) or not np.isfinite(measured):
+        raise MeasureError(f"a relative error needs finite figures, not {predicted!r} and {measured!r}")
+    if measured <= 0:
+        raise MeasureError(f"the measured figure {measured!r} is not positive, so no relative error is defined")
+    return 100.0 * abs(predicted - measured) / measured

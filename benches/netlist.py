@@ -58,7 +58,7 @@ def devices(text, top_instance, top_subcircuit, top_nodes, wanted=KIT_DEVICES):
         for instance, connections, master in body["instances"]:
             resolved = [mapping.get(node, node if node in ("0", "gnd!") else f"{path}.{node}") for node in connections]
             if master in wanted:
-                kind, ports = wanted[master] or ("cell", library[master]["ports"])
+                kind, ports = wanted[master] or (master, library[master]["ports"])
                 result.append((f"{path}.{instance}", kind, dict(zip(ports, resolved))))
             elif master in library:
                 walk(f"{path}.{instance}", master, resolved)

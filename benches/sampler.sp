@@ -4,17 +4,21 @@
 .param trise=900p tfall=1250p tagain=1300p
 .include ../cells/sampler.spice
 .include ../cells/demux14.spice
-.include bench_bias.inc
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bench_bias
+* bias from the lane's reference source
+iref_src vcc iref 100u
+rref iref 0 20k
+cref iref 0 1p
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
-* 5 GHz clock at L1, rising through zero at 12.5 ps + k * 200 ps
-vckp ckps 0 pulse({vcc-1.15} {vcc-0.85} 0 25p 25p 75p 200p)
-vckn ckns 0 pulse({vcc-0.85} {vcc-1.15} 0 25p 25p 75p 200p)
-rckp ckps ckp 50
-rckn ckns ckn 50
+* 5 GHz clock at L0 through 50 Ohm and a follower to L1, rising through zero at the source at 12.5 ps + k * 200 ps
+vckp ckps 0 pulse({vcc-0.3} {vcc} 0 25p 25p 75p 200p)
+vckn ckns 0 pulse({vcc} {vcc-0.3} 0 25p 25p 75p 200p)
+rckp ckps cksp 50
+rckn ckns cksn 50
+xckfollow cksp cksn ckp ckn vbn_ck vcc 0 ef2
 
 * data at L0, high from trise to tfall and again from tagain (edge centres)
 vdp dps 0 pwl(0 {vcc-0.3} {trise-12.5p} {vcc-0.3} {trise+12.5p} {vcc} {tfall-12.5p} {vcc} {tfall+12.5p} {vcc-0.3} {tagain-12.5p} {vcc-0.3} {tagain+12.5p} {vcc})
@@ -36,14 +40,14 @@ xload qp qn ck2p ck2n ck1p ck1n l0p l0n l1p l1n l2p l2n l3p l3n vbn_dig vcc 0 de
 .control
 set num_threads=1
 
-* every run starts from uic: the operating point of the latches fails in the hbt self-heating
+* every run starts from its operating point: from uic the bias lines take more than 40 ns to settle
 * setup and hold are the data offsets at which clock-to-q has grown by 10 %, all timed at the pins
 
 * nominal: data well ahead of the test edge
 alterparam trise=880p
 alterparam tfall=1250p
 reset
-tran 1p 1.5n uic
+tran 1p 1.5n
 let ckd = v(ckp) - v(ckn)
 let qd = v(qp) - v(qn)
 meas tran tck when ckd=0 rise=1 td=950p
@@ -67,7 +71,7 @@ repeat 10
   alterparam trise=$&tr
   alterparam tfall=1250p
   reset
-  tran 1p 1.5n uic
+  tran 1p 1.5n
   let ckd = v(ckp) - v(ckn)
   let dd = v(dp) - v(dn)
   let qd = v(qp) - v(qn)
@@ -95,7 +99,7 @@ repeat 10
   alterparam trise=900p
   alterparam tfall=$&tf
   reset
-  tran 1p 1.5n uic
+  tran 1p 1.5n
   let ckd = v(ckp) - v(ckn)
   let dd = v(dp) - v(dn)
   let qd = v(qp) - v(qn)

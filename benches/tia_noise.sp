@@ -1,9 +1,12 @@
 tia input-referred noise with pad, photodiode junction and hpf
-.include bench_bias.inc
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn_fe vbn_ck vbn_dig vbp vref vcc vdd 0 bench_bias
+* bias from the lane's reference source
+iref_src vcc iref 100u
+rref iref 0 20k
+cref iref 0 1p
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
 * photodiode and pad
 * The photocurrent is noiseless here; its shot noise is added by the model.

@@ -5,8 +5,8 @@ xefp vcc inp ep gnd npn13G2 Nx=1 $ base at L0, vce about 1 V
 xefn vcc inn en gnd npn13G2 Nx=1
 
 * level shift into the vdd domain
-xrsp ep lp gnd rppd w=1u l=13u $ 200 uA unit current, 0.68 V of drop puts the pair inputs near 0.86 V
-xrsn en ln gnd rppd w=1u l=13u
+xrsp ep lp gnd rppd w=1u l=12u $ 0.63 V at the 200 uA unit: the sink keeps 0.4 V vce at slow process, 2.375 V and -20 C, and the pair gates stay below 1.3 V at fast process, 2.625 V and 85 C
+xrsn en ln gnd rppd w=1u l=12u
 xcsp ep lp cap_cmim w=4u l=4u $ bypass keeps edges fast across the shift resistor
 xcsn en ln cap_cmim w=4u l=4u
 xtp lp vbn tp gnd npn13G2 Nx=1

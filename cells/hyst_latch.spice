@@ -72,19 +72,28 @@ xmi1p thrb1 thr1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmi0n thrb0 thr0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xmi0p thrb0 thr0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* binary dac, 5 uA units from vbp
+* binary dac, 5 uA units from vbp, each bit steered between the mirror and a dump diode so that a code
+* step leaves the current and the source drains of the units, and so vbp, undisturbed
 xms5 ds5 vbp vdd vdd sg13_lv_pmos w=1u l=1u m=32
 xmw5 dac thrb5 ds5 vdd sg13_lv_pmos w=1u l=0.13u m=8
+xmx5 dump thr5 ds5 vdd sg13_lv_pmos w=1u l=0.13u m=8
 xms4 ds4 vbp vdd vdd sg13_lv_pmos w=1u l=1u m=16
 xmw4 dac thrb4 ds4 vdd sg13_lv_pmos w=1u l=0.13u m=4
+xmx4 dump thr4 ds4 vdd sg13_lv_pmos w=1u l=0.13u m=4
 xms3 ds3 vbp vdd vdd sg13_lv_pmos w=1u l=1u m=8
 xmw3 dac thrb3 ds3 vdd sg13_lv_pmos w=1u l=0.13u m=2
+xmx3 dump thr3 ds3 vdd sg13_lv_pmos w=1u l=0.13u m=2
 xms2 ds2 vbp vdd vdd sg13_lv_pmos w=1u l=1u m=4
 xmw2 dac thrb2 ds2 vdd sg13_lv_pmos w=1u l=0.13u
+xmx2 dump thr2 ds2 vdd sg13_lv_pmos w=1u l=0.13u
 xms1 ds1 vbp vdd vdd sg13_lv_pmos w=1u l=1u m=2
 xmw1 dac thrb1 ds1 vdd sg13_lv_pmos w=1u l=0.13u
+xmx1 dump thr1 ds1 vdd sg13_lv_pmos w=1u l=0.13u
 xms0 ds0 vbp vdd vdd sg13_lv_pmos w=1u l=1u
 xmw0 dac thrb0 ds0 vdd sg13_lv_pmos w=1u l=0.13u
+xmx0 dump thr0 ds0 vdd sg13_lv_pmos w=1u l=0.13u
+xqdump dump dump edump gnd npn13G2 Nx=2 $ the same diode as the mirror input, so ds stays put
+xrdump edump gnd gnd rppd w=2u l=1.7u
 
 * npn mirror into the feedback tail, gain 2.5: 12.5 uA a code, 0.79 mA full scale
 xqdi dac dac edi gnd npn13G2 Nx=2 $ low density keeps the dac node 0.3 V below vdd

@@ -23,7 +23,7 @@ xwen en gnd cparasitic c=3f
 * gain stages
 xrcm1 vcc top1 gnd rppd w=2u l=3.32u $ 462 Ohm drops 0.37 V so stage 1 stays below 1.6 V vce
 xs1 inp inn o1p o1n e1p e1n top1 vbn gnd la_stage units=2 rcw=1u rcl=2.15u rew=1u rel=1.26u $ 0.4 mA a side, 625 Ohm loads, 395 Ohm between emitters
-xcbw o1p o1n cap_cmim w=1.2u l=1.2u $ about 4 fF across stage 1 sets f-3dB near 9 GHz
+xcbw o1p o1n cap_cmim w=1.4u l=1.4u $ about 5 fF across stage 1 trims the noise bandwidth at the fast corner
 xrcm2 vcc top2 gnd rppd w=4u l=1.13u $ 90 Ohm
 xs2 o1p o1n o2p o2n e2p e2n top2 vbn gnd la_stage units=3 rcw=1u rcl=1.67u rew=1u rel=1.05u $ 0.6 mA a side, 500 Ohm loads, 341 Ohm
 xs3 o2p o2n o3p o3n e3p e3n vcc vbn gnd la_stage units=3 rcw=1u rcl=1.15u rew=1u rel=0.58u $ 0.6 mA a side, 367 Ohm loads, 221 Ohm

@@ -2,14 +2,14 @@
 + pi5 pi4 pi3 pi2 pi1 pi0 d7 d6 d5 d4 d3 d2 d1 d0 e1 e0 ck1g25 vcc vdd gnd
 
 * bias
-xbias iref vbn_fe vbn_ck vbn_dig vbp vref vcc vdd gnd bias
+xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd gnd bias
 
 * front end
 xpad in vcc gnd pad_esd
 xtia in dummy tiap tian vbn_fe vcc gnd tia
 xhpf tiap tian hpfp hpfn vref gnd hpf
 xla hpfp hpfn lap lan off5 off4 off3 off2 off1 off0 vbn_fe vbp vcc vdd gnd la
-xlatch lap lan hlp hln thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp vcc vdd gnd hyst_latch
+xlatch lap lan hlp hln thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd gnd hyst_latch
 
 * interpolators, the q one fed with (q, -i) so that it sits 16 codes after the i one
 xpii ckip ckin ckqp ckqn pi5 pi4 pi3 pi2 pi1 pi0 ck1g25 ckip_pi ckin_pi vbn_ck vcc vdd gnd pi
@@ -30,13 +30,15 @@ xdiv25 c2ip c2in c1ip c1in c1qp c1qn vbn_ck vcc gnd div2
 xdm0 d0p d0n c2qp c2qn c1qp c1qn m1p m1n m3p m3n m5p m5n m7p m7n vbn_dig vcc gnd demux14
 xdm1 d1p d1n c2ip c2in c1qp c1qn m0p m0n m2p m2n m4p m4n m6p m6n vbn_dig vcc gnd demux14
 
-* edge retime, its clock delayed by two buffer stages to move it off the transitions of e0
-xdelay1 c1qp c1qn delay1p delay1n vbn_dig vcc gnd cml_buf
-xdelay2 delay1p delay1n delay2p delay2n vbn_dig vcc gnd ef2
-xdelay3 delay2p delay2n delay3p delay3n vbn_dig vcc gnd cml_buf
-xdelay4 delay3p delay3n delay4p delay4n vbn_dig vcc gnd ef2
-xre0 e0p e0n delay4p delay4n r0p r0n vbn_dig vcc gnd sampler
-xre1 e1p e1n delay4p delay4n r1p r1n vbn_dig vcc gnd sampler
+* edge retime: each edge stream is first taken on cki (e0 rising, e1 falling), which leaves it timed like
+* the data stream of its parity one 5 GHz period later, then it follows that stream's 2.5 and 1.25 GHz phases
+* and keeps one sample in four, the one beside the last bit of the group, so that the two kept edges are adjacent
+xre0 e0p e0n ckip_pi ckin_pi r0p r0n vbn_dig vcc gnd sampler
+xre1 e1p e1n ckin_pi ckip_pi r1p r1n vbn_dig vcc gnd sampler
+xrh0 r0p r0n c2qp c2qn h0p h0n vbn_dig vcc gnd sampler
+xrh1 r1p r1n c2ip c2in h1p h1n vbn_dig vcc gnd sampler
+xrq0 h0p h0n c1qp c1qn k0p k0n vbn_dig vcc gnd sampler
+xrq1 h1p h1n c1qp c1qn k1p k1n vbn_dig vcc gnd sampler
 
 * cml to cmos
 xcv0 m0p m0n c0 vbn_dig vcc vdd gnd cml2cmos
@@ -47,8 +49,8 @@ xcv4 m4p m4n c4 vbn_dig vcc vdd gnd cml2cmos
 xcv5 m5p m5n c5 vbn_dig vcc vdd gnd cml2cmos
 xcv6 m6p m6n c6 vbn_dig vcc vdd gnd cml2cmos
 xcv7 m7p m7n c7 vbn_dig vcc vdd gnd cml2cmos
-xcve0 r0p r0n ce0 vbn_dig vcc vdd gnd cml2cmos
-xcve1 r1p r1n ce1 vbn_dig vcc vdd gnd cml2cmos
+xcve0 k0p k0n ce0 vbn_dig vcc vdd gnd cml2cmos
+xcve1 k1p k1n ce1 vbn_dig vcc vdd gnd cml2cmos
 xckbuf c1qn c1qp c1lp c1ln vbn_dig vcc gnd cml_buf
 xcvck c1lp c1ln ck1g25 vbn_dig vcc vdd gnd cml2cmos wire=100f drive=6
 

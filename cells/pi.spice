@@ -72,69 +72,42 @@ xs13 s13 nh4 nt13 nt14 vdd gnd pi_oai21
 xs14 s14 nh4 nt14 nt15 vdd gnd pi_oai21
 xs15 s15 nh4 nt15 vdd gnd pi_nor2
 
-* weight cells, about one 200 uA unit each; the end cells are larger because a sum of
-* near-sine clocks moves least per unit of weight near each axis
-xsn0 sn0 s0 vdd gnd pi_inv
-xti0 ci vbn s0 vdd gnd pi_tail weight=1.407
-xtq0 cq vbn sn0 vdd gnd pi_tail weight=1.407
-xsn1 sn1 s1 vdd gnd pi_inv
-xti1 ci vbn s1 vdd gnd pi_tail weight=1.322
-xtq1 cq vbn sn1 vdd gnd pi_tail weight=1.322
-xsn2 sn2 s2 vdd gnd pi_inv
-xti2 ci vbn s2 vdd gnd pi_tail weight=1.129
-xtq2 cq vbn sn2 vdd gnd pi_tail weight=1.129
-xsn3 sn3 s3 vdd gnd pi_inv
-xti3 ci vbn s3 vdd gnd pi_tail weight=0.969
-xtq3 cq vbn sn3 vdd gnd pi_tail weight=0.969
-xsn4 sn4 s4 vdd gnd pi_inv
-xti4 ci vbn s4 vdd gnd pi_tail weight=0.856
-xtq4 cq vbn sn4 vdd gnd pi_tail weight=0.856
-xsn5 sn5 s5 vdd gnd pi_inv
-xti5 ci vbn s5 vdd gnd pi_tail weight=0.792
-xtq5 cq vbn sn5 vdd gnd pi_tail weight=0.792
-xsn6 sn6 s6 vdd gnd pi_inv
-xti6 ci vbn s6 vdd gnd pi_tail weight=0.777
-xtq6 cq vbn sn6 vdd gnd pi_tail weight=0.777
-xsn7 sn7 s7 vdd gnd pi_inv
-xti7 ci vbn s7 vdd gnd pi_tail weight=0.795
-xtq7 cq vbn sn7 vdd gnd pi_tail weight=0.795
-xsn8 sn8 s8 vdd gnd pi_inv
-xti8 ci vbn s8 vdd gnd pi_tail weight=0.795
-xtq8 cq vbn sn8 vdd gnd pi_tail weight=0.795
-xsn9 sn9 s9 vdd gnd pi_inv
-xti9 ci vbn s9 vdd gnd pi_tail weight=0.777
-xtq9 cq vbn sn9 vdd gnd pi_tail weight=0.777
-xsn10 sn10 s10 vdd gnd pi_inv
-xti10 ci vbn s10 vdd gnd pi_tail weight=0.792
-xtq10 cq vbn sn10 vdd gnd pi_tail weight=0.792
-xsn11 sn11 s11 vdd gnd pi_inv
-xti11 ci vbn s11 vdd gnd pi_tail weight=0.856
-xtq11 cq vbn sn11 vdd gnd pi_tail weight=0.856
-xsn12 sn12 s12 vdd gnd pi_inv
-xti12 ci vbn s12 vdd gnd pi_tail weight=0.969
-xtq12 cq vbn sn12 vdd gnd pi_tail weight=0.969
-xsn13 sn13 s13 vdd gnd pi_inv
-xti13 ci vbn s13 vdd gnd pi_tail weight=1.129
-xtq13 cq vbn sn13 vdd gnd pi_tail weight=1.129
-xsn14 sn14 s14 vdd gnd pi_inv
-xti14 ci vbn s14 vdd gnd pi_tail weight=1.322
-xtq14 cq vbn sn14 vdd gnd pi_tail weight=1.322
-xsn15 sn15 s15 vdd gnd pi_inv
-xti15 ci vbn s15 vdd gnd pi_tail weight=1.407
-xtq15 cq vbn sn15 vdd gnd pi_tail weight=1.407
-
-* sign mux tails, gray bit 4 inverts i and bit 5 inverts q
+* sign, gray bit 4 inverts i and bit 5 inverts q
 * the sign takes as many gates as a cell select, so it turns over with the last cell to leave
 xd4a d4a nr4 vdd gnd pi_inv
 xd4b d4b d4a vdd gnd pi_inv
-xd4c d4c d4b vdd gnd pi_inv
+xd4c si d4b vdd gnd pi_inv
 xd5a d5a nr5 vdd gnd pi_inv
 xd5b d5b d5a vdd gnd pi_inv
-xd5c d5c d5b vdd gnd pi_inv
-xtia cia vbn d4c vdd gnd pi_tail units=5 $ 1 mA per mux
-xtib cib vbn d4b vdd gnd pi_tail units=5
-xtqa cqa vbn d5c vdd gnd pi_tail units=5
-xtqb cqb vbn d5b vdd gnd pi_tail units=5
+xd5c sq d5b vdd gnd pi_inv
+
+xcore ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outp outn vbn vcc vdd gnd pi_core
+.ends pi
+
+.subckt pi_core ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outp outn vbn vcc vdd gnd
+
+* weight cells, about one 200 uA unit each, steered between i and q so no tail ever turns off;
+* the end cells are larger because a sum of near-sine clocks moves least per unit of weight near each axis
+xw0 ci cq vbn s0 vdd gnd pi_cell weight=1.407
+xw1 ci cq vbn s1 vdd gnd pi_cell weight=1.322
+xw2 ci cq vbn s2 vdd gnd pi_cell weight=1.129
+xw3 ci cq vbn s3 vdd gnd pi_cell weight=0.969
+xw4 ci cq vbn s4 vdd gnd pi_cell weight=0.856
+xw5 ci cq vbn s5 vdd gnd pi_cell weight=0.792
+xw6 ci cq vbn s6 vdd gnd pi_cell weight=0.777
+xw7 ci cq vbn s7 vdd gnd pi_cell weight=0.795
+xw8 ci cq vbn s8 vdd gnd pi_cell weight=0.795
+xw9 ci cq vbn s9 vdd gnd pi_cell weight=0.777
+xw10 ci cq vbn s10 vdd gnd pi_cell weight=0.792
+xw11 ci cq vbn s11 vdd gnd pi_cell weight=0.856
+xw12 ci cq vbn s12 vdd gnd pi_cell weight=0.969
+xw13 ci cq vbn s13 vdd gnd pi_cell weight=1.129
+xw14 ci cq vbn s14 vdd gnd pi_cell weight=1.322
+xw15 ci cq vbn s15 vdd gnd pi_cell weight=1.407
+
+* sign muxes, 1 mA each, steered to the straight pair or the crossed one
+xsi cia cib vbn si vdd gnd pi_cell units=5
+xsq cqa cqb vbn sq vdd gnd pi_cell units=5
 
 * cascode bias, one vbe below vcc
 xqcas vcc vcc vcas gnd npn13G2 Nx=1
@@ -204,15 +177,30 @@ xrfsn efn gnd gnd rppd w=10u l=2u
 * wire
 xcwo1 outp gnd cparasitic c=30f
 xcwo2 outn gnd cparasitic c=30f
-.ends pi
+.ends pi_core
 
-.subckt pi_tail c vbn off vdd gnd units=1 weight=1
-xmp base off vbn vbn sg13_lv_pmos w={units*8e-6} l=0.13u $ own well at vbn: no body effect on the 0.9 V drive, so the base settles at the slow corner
-xmn base off gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xcb base gnd cap_cmim w={units*7e-6} l=7u $ holds the gate kick off the base inside the 1.32 V rating
-xq c base emitter gnd npn13G2 Nx={units}
+.subckt pi_cell a b vbn s vdd gnd units=1 weight=1
+
+* make before break: the rising gate leads the falling one, so the tail collector never loses its path
+xsnn sn s gnd gnd sg13_lv_nmos w={units*1e-6} l=0.13u
+xsnp sn s vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
+xgan1 ga s gam gnd sg13_lv_nmos w={units*2e-6} l=0.13u $ drives the 16 um switch gate in about 30 ps
+xgan2 gam gb gnd gnd sg13_lv_nmos w={units*2e-6} l=0.13u
+xgap1 ga s vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
+xgap2 ga gb vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
+xgbn1 gb sn gbm gnd sg13_lv_nmos w={units*2e-6} l=0.13u
+xgbn2 gbm ga gnd gnd sg13_lv_nmos w={units*2e-6} l=0.13u
+xgbp1 gb sn vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
+xgbp2 gb ga vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
+
+* steering switches, wide so the tail keeps about 0.35 V of vce at the slow corner
+xma a ga tail gnd sg13_lv_nmos w={units*16e-6} l=0.13u
+xmb b gb tail gnd sg13_lv_nmos w={units*16e-6} l=0.13u
+
+* tail, always on
+xq tail vbn emitter gnd npn13G2 Nx={units}
 xr emitter gnd gnd rppd w={units*weight*1e-6} l=2u
-.ends pi_tail
+.ends pi_cell
 
 .subckt pi_inv y a vdd gnd
 xmn y a gnd gnd sg13_lv_nmos w=0.5u l=0.13u

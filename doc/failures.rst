@@ -51,6 +51,18 @@ Front end
    * - LA follower tails and second stage near 1.5 V Vce.
      - Collectors too close to VCC.
      - Series collector resistors and shared load resistors.
+   * - LA f-3dB 7.8 GHz at slow_cold and fast_mos, 10.8 GHz at fast_hot and slow_mos, against 8 to 10 GHz (open).
+     - The bandwidth follows rppd, cap_cmim and npn13G2 with temperature, and the locked corners pair their extremes so that they partly cancel.
+     - Open.
+   * - Offset DAC range 147 mV at slow_cold against 180 mV, and its step 6.8 mV at fast_hot against 6 mV (open).
+     - The DAC unit is PTAT, so the two ends of the temperature range differ by a factor of 1.46, more than a 6-bit DAC can span between those two bounds.
+     - Open.
+   * - TIA f-3dB 5.69 GHz and tail at 0.40 V Vce at slow and dark, fed from the real bias block.
+     - The tail sits a Vbe below an input that the split Rf holds a third of a Vbe below the collector.
+     - Input pair at Nx 8 with its neutralisation at Nx 10, and Rf moved toward the collector side at 1.66 kOhm: 6.04 GHz, 0.48 V of tail Vce and Rt 1705 Ohm at slow (tia bench, schematic).
+   * - Front ends with faster edges fail the model's pulse deck at fast or typ, whose latch input moves 0.4 to 1.7 mV before the pulse against 0.1 mV allowed (open).
+     - A damped ring that starts about 60 ps into the transient, before the photocurrent moves. It grows with the TIA tail current and with the LA's first-stage bandwidth.
+     - Open. The designs that show it were set aside.
 
 Hysteresis latch
 ----------------
@@ -71,6 +83,15 @@ Hysteresis latch
    * - Input pair Vbc 0.66 V, cascode-bias npn 1.62 V Vce at the fast corner.
      - Cascode base too low, no drop in the bias branch.
      - Cascode base at VCC - 0.35 V, 1 kOhm in the bias branch.
+   * - The threshold at a fixed code rose by 1.36 from -20 to 85 °C against a pulse that falls.
+     - The threshold DAC took its unit from the PTAT line.
+     - The DAC takes its own line, vbp_thr, made from iref in the bias block.
+   * - With a temperature-flat unit the threshold ratio (85 °C over -20 °C, code 16) was 0.95 against a smallest-pulse ratio of 0.886 at typ, 0.839 at slow and 0.900 at fast: 7.2, 13.6 and 5.0 % apart.
+     - The front end's smallest PRBS7 pulse at the latch input falls 10 to 16 % over the range, not as rppd.
+     - One PTAT unit is taken from the flat current, so the unit falls about 8 % over the range: 2.2 % at typ, 5.2 % at slow and 5.0 % at fast (open at slow). The pulse ratio spreads over the corners while the unit's slope moves every corner's threshold ratio the same way, so no single slope meets 5 % at both slow and fast.
+   * - A full-scale threshold code step kicked vbp_thr by 28 %.
+     - Each bit turned its units off at their drains, so their gate charge moved with the code.
+     - Each bit steers between the mirror and a dump diode, and vbp_thr has 2.4 pF: 7 % for under 0.3 ns at typ.
 
 Clocked CML
 -----------
@@ -94,6 +115,12 @@ Clocked CML
    * - Divider and demultiplexer power over their budget (open).
      - Every latch runs at 1 mA.
      - Open; the 1.25 GHz latches can run at lower current.
+   * - Latch and buffer tails on the clock tree at 0.36 V vce at slow_cold, below the 0.4 V that the lane counts.
+     - Each clock follower and each clock pair drops a Vbe at high current density, so a tail sits two Vbe below VCC.
+     - Followers of ef2 at Nx=6 lift every clock by about 60 mV: 0.41 V.
+   * - The clock buffer's pair at 0.63 V forward vbc at the slow corner once the clocks were lifted.
+     - Cascode base at 0.84 VCC.
+     - Cascode base at 0.88 VCC: 0.46 V.
 
 CMOS hand-over
 --------------
@@ -120,6 +147,9 @@ CMOS hand-over
    * - Flip-flop internal node at 1.328 V at the fast corner (open).
      - Coupling onto lightly loaded nodes when data and clock edges coincide.
      - Open.
+   * - Converter level-shift sink at 0.35 V vce at slow_cold, with the former bench's fixed 200 uA unit.
+     - 0.68 V of shift below a follower.
+     - 0.63 V of shift: 0.40 V on a fixed unit, 0.62 V on the bias block's PTAT unit.
 
 Interpolator
 ------------
@@ -142,6 +172,47 @@ Interpolator
      - Bleed resistors on the tails.
    * - INL reading at the slow corner is not trustworthy (open).
      - The decode settles in about one ck period, as long as the code step in the bench.
+     - Open.
+   * - Weight and sign tails switched at their bases pulled the clock bias line down at every code step.
+     - Each tail turned on by charging its base capacitor from vbn_ck.
+     - Each cell's tail stays on and two nmos switches, driven make before break, steer its current to i or q. On the bias block at slow the probe tail drooped 3.4 % over the code steps.
+   * - Steering tails at 0.33 V of vce at the slow corner with 4 um switches.
+     - The switch gate at vdd leaves little overdrive above the threshold.
+     - 16 um switches, 0.41 V of vce at slow in the operating point.
+   * - The operating point of the pi and step benches failed at slow, with gmin and source stepping, and also with the earlier switched-base cell on the revised bias block.
+     - Not found.
+     - The benches hold the bias lines and the weight summing nodes at .ic values while the operating point is found and give the tails and switch gates a nodeset. Typical and fast are not yet run in those benches (open).
+   * - Code-step bench read a 14-code step error at slow (open).
+     - The output moves 1.7 to 2.2 ns after a code bit changes, one register period plus about 1 ns of decode and core, so the settled windows of a 2.4 ns hold caught the move after the 16-code jumps and after late-registered steps. Settled steps at the boundaries were 0.37, 0.32, -0.41 and 0.76 codes against 1.
+     - Open: hold each code four register periods and read 400 ps windows; bring the 47 to 48 step up to monotonic.
+   * - The step bench took 23 CPU minutes at slow, the 64-code pi bench longer.
+     - About 13 CPU s a nanosecond for the pi with its decode, the bias block and the divider load.
+     - Open.
+
+Bias
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The current into the reference pin rose about 17 % from -20 to 85 °C.
+     - The pin sat at an npn's Vbe, so the reference source's 20 kOhm shunt took about 10 uA more when cold.
+     - An nmos diode at its zero-temperature-coefficient point takes the pin, which then moves 1.4 mV over the range, and mirrors feed the PTAT core and the threshold line.
+   * - The vref sink reached 1.77 V Vce at the fast corner.
+     - vref sits at VCC - 0.85 V with the sink's emitter near ground.
+     - 3 kOhm in the sink's collector.
+   * - Block benches that start from uic never reached their bias on the real block.
+     - The bias lines take more than 40 ns to settle from zero (vbn_dig at 0.12 V after 40 ns).
+     - The sampler, divider and demultiplexer benches start from their operating point, which converges with the real bias.
+   * - The bias bench's transient stopped at the threshold code step at the slow corner, with gear integration and with a 0.25 ns step alike.
+     - The step started from code 0, where the latch's feedback tail floats.
+     - The bench steps the threshold code between 1 and 63.
+   * - The unit currents of vbn_fe, vbn_ck and vbn_dig move 9 to 10 % across the supply range (open).
+     - The pmos unit mirrors have 0.21 to 0.33 V of Vsd between VDD of 1.14 and 1.26 V.
      - Open.
 
 Bias and lane
@@ -187,3 +258,103 @@ Bias and lane
    * - The data samplers sat on the latch's transitions with interpolator code 0.
      - Code 0 gives the I clock about 65 ps late, and the latch adds about 85 ps.
      - Interpolator code 20, which moves the data samplers by 62.5 ps to the middle of the bit.
+   * - The edge retime on a buffered 1.25 GHz phase gave 4.7 ps of setup at typ, 2.6 ps of hold and 5 pairing errors at fast.
+     - The edge streams change a quarter period away from every edge of the CKI divider chain.
+     - Each edge stream takes a 5 GHz flip-flop on CKI and then its data stream's 2.5 and 1.25 GHz phases, and the buffers are gone. On 56-UI slices the worst retime point kept 96.6 ps of setup and 50.0 ps of hold at fast and 97.6 ps and 54.6 ps at slow, with no pairing error.
+   * - With .nodeset on every latch, the supply sweep failed at every step size.
+     - The sweep starts at 2 % of the supplies, where nodesets at full-supply levels lie far from any solution.
+     - The sweep is gone (next row).
+   * - The supply sweep failed at every step size at the slow corner, near 75 % of the supplies.
+     - Newton lost the solution there (ngspice names the bias reference npn), and gmin stepping, source stepping and the transient fall-back all failed.
+     - The lane starts from a gear transient that ramps every supply, the reference and the codes over 20 ns and holds them to 600 ns, where the bias lines have settled. Every latch and flip-flop then gets its state by .ic.
+   * - The ramp failed at the fast corner with a 1 ns maximum step, and trapezoidal integration stalled it in the clock converter at typ.
+     - Stiff start of the bias and converters.
+     - Gear integration and a 0.5 ns maximum step, with 0.25 ns as the counted fall-back.
+   * - The worst retime read 58 ps of setup at typ, against about 100 ps in steady state.
+     - The interpolators' code registers held arbitrary values after the ramp and took the code at the first 1.25 GHz edge, which stepped every clock about 2 ns into the run.
+     - Every cmos_dff starts holding the level its input has at the end of the ramp.
+   * - The hysteresis latch started in whatever state the start left.
+     - Nothing set it.
+     - It starts, with every data latch behind it, in the state of the bit sent two UI before t = 0.
+   * - The lane cost 10.4 CPU s a UI at typ with a 1 ps step (open).
+     - 60 time points a UI at 2 ps, 3.6 Newton iterations a point and 26 ms of device evaluation an iteration; the two interpolators hold 1184 of the lane's 1598 sg13_lv devices.
+     - A 2 ps maximum step (Lane time step) and bench loads cut to the next flip-flop's input inverters: 6.9 s a UI on a typical slice, 7.7 at fast and 8.1 at slow; open.
+   * - npn13G2 conduct below 0.4 V of Vce (open).
+     - The hold and track pairs of the 1.25 and 2.5 GHz CML latches reach 0.37 V at typ, since their swing of 0.33 V comes close to a Vbe. The interpolator cores' cells sit at 0.21 to 0.36 V.
+     - Open. 207 devices at typ, 264 at slow, 21 at fast (the interpolator cores) on lane slices.
+
+Statistical model
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Jitter tolerance 0 UIpp at the slow and fast corners, against 0.2 (0.28 at typ).
+     - The latch's amplitude errors alone give a BER of 6.8e-12 at slow and 8.9e-12 at fast, with Q of 6.44 and 6.16. At slow the timing also closes the eye: without the amplitude errors the tolerance would be 0.08 UIpp there, against 0.47 at fast.
+     - Open.
+   * - Noise at the latch input of 10.2 mV rms at typ, 8.8 mV at slow and 11.6 mV at fast (zero level), so Q stays below 7.45 at every corner.
+     - At typ the TIA input pair gives 8.1 mV, its signal and dummy devices alike, the LA 4.7 mV (mostly its first stage and its emitter resistor) and the HPF shunt resistors 1.4 mV. Shot noise adds 0.2 mV.
+     - Open.
+   * - Data-dependent jitter of 40 ps peak to peak at the latch output at slow, against 15 budgeted (24 ps at typ, 13 ps at fast).
+     - The latch input crosses its threshold over a spread of 33 ps, since the diffusion tail shifts each pulse's baseline and the slow front end's edge is shallow. The latch delay adds 7 ps, falling from 94 ps at 3 mV of overdrive to 32 ps at 200 mV.
+     - Open.
+   * - Sampler window of 12.3 ps at slow, against 6 budgeted.
+     - Clock-to-output pushout of the CML sampler, measured as a 10 % growth of its 9 ps delay at typ.
+     - Open.
+   * - The interpolator's quarter period spans 53.9 ps from code 0 to 16 at typ (54.4 at slow), so the edge clock sits 3.9 to 4.4 ps beside half a UI from the data clock.
+     - Measured on the interpolating core with bench clocks a quarter period apart.
+     - The model carries it as the spacing error between the data and edge clocks. Open in the core.
+   * - The model's block decks stopped with a time step too small at an HBT's self-heating node, or the interpolator cores found no operating point.
+     - The step control stalls at one instant of a latch flip, and the cores' operating point needs help.
+     - A failed deck is rerun with a shunt on every node and then a tighter tolerance; the cores always run with the shunt.
+   * - The block set cost 173 to 297 CPU seconds a corner, against 180.
+     - Five interpolator cores and eight latch codes, retries, and the default tolerance.
+     - Three interpolator codes and three threshold codes, reltol 2e-3: 125 s at typ, 155 s at slow, 168 s at fast.
+   * - Attempt 1: 7 fF instead of 4 fF across the LA's first stage.
+     - Model at slow: noise 8.3 mV, margin 56.9 mV, Q 6.60 (miss) and 6.80 (cross).
+     - Set aside: the smaller pulse costs as much as the noise saves.
+   * - Attempt 2: TIA input pair at Nx 8 instead of 5, neutralisation at Nx 10.
+     - Model at slow: Q 8.28 and 8.00, noise 8.5 mV, margin 73.4 mV. The tia bench at slow gives 5.86 GHz and 0.42 V of tail Vce.
+     - Kept, with the Rf change of attempt 3 for the headroom and bandwidth rows.
+   * - Attempt 3: Rf moved toward the collector side and lowered by 7 %, to 1.66 kOhm.
+     - Model at slow: Q 7.93 and 7.87, jitter tolerance 0.136 UIpp. Typ: 8.25 and 8.37, 0.377 UIpp. Fast: 7.57 and 7.447, 0.537 UIpp.
+     - Kept. At 1.82 kOhm Q is 7.97 and 8.15 at slow and 7.87 and 8.07 at fast, but f-3dB falls to 5.78 GHz at slow.
+   * - Attempt 4: TIA tail at 5 mA instead of 4 mA, loads shortened to keep their drop.
+     - Model at slow: Q 7.79 and 7.60 with Rf at 1.82 kOhm. With attempt 3, the first-stage change of attempt 6 and a 230 Ohm HPF shunt, jitter tolerance 0.204 UIpp at slow but Q 6.75 and 6.31 at fast.
+     - Set aside: the fast corner loses Q, and the pulse deck fails its start check at typ and fast.
+   * - Attempt 5: HPF shunt at 350 and 250 Ohm instead of 294 Ohm, on attempt 3.
+     - Model at slow: Q 7.82 and 7.36 at 350 Ohm; 7.80 and 7.96 with 0.145 UIpp at 250 Ohm, but 7.26 and 7.30 at fast.
+     - Set aside: 294 Ohm stays.
+   * - Attempt 6: LA first stage at twice the current with half the emitter and load resistors.
+     - Model at slow: Q 8.11 and 7.87, noise 7.9 mV, jitter tolerance 0.160 UIpp; with a 250 Ohm HPF shunt 0.173 UIpp.
+     - Set aside: the pulse deck fails its start check at fast, and 15.7 dB of LA gain is short of the plan.
+   * - Attempt 7: 5 fF instead of 4 fF across the LA's first stage, on attempt 3.
+     - Model at slow: Q 7.80 and 8.10, jitter tolerance 0.122 UIpp. Typ: 8.55 and 8.26, 0.366 UIpp. Fast: 7.53 and 7.69, 0.538 UIpp.
+     - Kept. Jitter tolerance at slow stays open: the eye there loses 37 ps to data-dependent jitter and 12 ps to the sampler window.
+   * - Drift Q 6.30 against 7.45 on attempt 7, up from 5.53 (open).
+     - Trained cold and run hot at the slow process, the smallest pulse's margin falls from 91 mV to 50 mV at threshold code 26 (drift bench).
+     - Open. The pulse falls faster with temperature than the threshold DAC's unit.
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Icarus 13 could not read the edge map.
+     - It supports neither unpacked nor packed array parameters, and the map is an unpacked array.
+     - The bench writes the map out as scalar parameters into its build folder from the same file, and Yosys reads the file itself.
+   * - The RTL cost 2.2 ms a clock cycle in Icarus.
+     - Bit-by-bit loops in combinational blocks for the population counts and the stream order.
+     - $countones, vector expressions and generate loops of assignments, 0.13 ms a cycle.
+   * - The bit-level model ran four times slower inside the bench than alone.
+     - OpenBLAS threads spun on a shared machine.
+     - The benches run numpy with one thread.
+   * - pi_code moved 3 codes peak to peak on the noiseless model.
+     - The sampler window resolved edge samples at random, which made the noiseless run noisy.
+     - The window resolves at random only when noise is on; 1 code peak to peak.
+   * - Lock failed beyond 100 ppm.
+     - The threshold search ended with the frequency integral at half the offset, and the loop slipped cycles in tracking.
+     - The first acquisition of the search runs with twice kp and four times ki.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import lane
+from benches import lane, measure, netlist
 from benches.measure import MeasureError
 
 
@@ -50,7 +50,95 @@ def test_front_delay_finds_a_known_lag():
 def test_edge_map_is_read_from_the_shared_table():
     after, lead = lane.edge_map()
     assert len(after) == 2 and all(0 <= bit < 7 for bit in after)
+    assert abs(after[0] - after[1]) == 1
     assert lead in (0, 1, 2)
+
+
+def test_start_bit_inside_a_run_longer_than_the_warm_up():
+    # the pattern opens inside a run of ones that began 45 bits before t = 0
+    run = np.ones(60, np.int8)
+    pattern = np.concatenate([run[:15], [0, 1, 0, 0, 1, 1, 0], np.resize([0, 1, 1, 0], 40), run[15:]])
+    assert lane.start_bit(pattern, lane.FRONT_LAG_UI) == 1
+    assert lane.start_bit(1 - pattern, lane.FRONT_LAG_UI) == 0
+
+
+def test_start_bit_counts_back_from_the_end():
+    pattern = np.array([1, 0, 0, 1, 0, 1, 1, 0])
+    assert [lane.start_bit(pattern, lag) for lag in (1, 2, 3, 4)] == [0, 1, 1, 0]
+    assert lane.start_bit(pattern, 9) == 0
+    with pytest.raises(MeasureError):
+        lane.start_bit(pattern, 0)
+
+
+def test_prbs7_opening_in_its_run_of_seven_ones_starts_high():
+    pattern = np.asarray(measure.prbs7(127))
+    ones = next(index for index in range(127) if np.all(np.roll(pattern, -index)[:7] == 1))
+    opening = np.roll(pattern, -(ones + 3))
+    assert lane.start_bit(opening, lane.FRONT_LAG_UI) == 1
+    zeros = next(index for index in range(127) if np.all(np.roll(pattern, -index)[:6] == 0))
+    assert lane.start_bit(np.roll(pattern, -(zeros + 3)), lane.FRONT_LAG_UI) == 0
+
+
+LATCH_TEXT = """
+.subckt cml_latch dp dn ckp ckn qp qn vbn vcc gnd
+xr vcc qp gnd rppd w=1u l=1u
+.ends cml_latch
+.subckt hyst_latch inp inn outp outn vcc gnd
+xr vcc outp gnd rppd w=1u l=1u
+.ends hyst_latch
+.subckt div2 ckp ckn qp qn vbn vcc gnd
+xlatchi qn qp ckp ckn qp qn vbn vcc gnd cml_latch
+.ends div2
+.subckt lane a b vcc gnd
+xlatch a b hlp hln vcc gnd hyst_latch
+xsd0 hlp hln ck ckb d0p d0n vb vcc gnd cml_latch
+xdiv5 ck ckb c2p c2n vb vcc gnd div2
+.ends lane
+"""
+
+
+def test_latch_pairs_put_data_latches_in_the_start_state():
+    latches = netlist.devices(LATCH_TEXT, "xlane", "lane", ["a", "b", "vcc", "0"], {"cml_latch": None, "hyst_latch": None})
+    pairs = lane.latch_pairs(latches, 0)
+    assert ("xlane.d0p", "xlane.d0n", 0) in pairs
+    assert ("xlane.c2p", "xlane.c2n", 1) in pairs
+    assert ("xlane.hlp", "xlane.hln", 0) in pairs
+    assert ("xlane.xlatch.corep", "xlane.xlatch.coren", 0) in pairs
+    assert all(state == 1 for _, _, state in lane.latch_pairs(latches, 1))
+
+
+def test_settle_pairs_keeps_a_settled_latch_and_sets_a_balanced_one():
+    powered = {"ap": 2.5, "an": 2.2, "bp": 2.35, "bn": 2.35, "cp": 2.5, "cn": 2.2}
+    settled = lane.settle_pairs(dict(powered), [("ap", "an", 1), ("bp", "bn", 0), ("cp", "cn", 0)])
+    assert (settled["ap"], settled["an"]) == (2.5, 2.2)
+    assert settled["bp"] < settled["bn"] and settled["bp"] + settled["bn"] == pytest.approx(4.7)
+    assert settled["cp"] < settled["cn"]
+    with pytest.raises(MeasureError):
+        lane.settle_pairs({"ap": 2.5}, [("ap", "an", 1)])
+
+
+def test_gray_code_round_trip():
+    assert [lane.gray(code) for code in range(5)] == [0, 1, 3, 2, 6]
+    assert lane.gray(20) == 30
+    assert all(lane.binary(lane.gray(code)) == code for code in range(64))
+
+
+def test_codes_come_in_range():
+    assert lane.checked_codes({"off": 0, "thr": 63, "pi_gray": 33}) == {"off": 0, "thr": 63, "pi_gray": 33}
+    with pytest.raises(MeasureError):
+        lane.checked_codes({"off": 32, "thr": 64, "pi_gray": 3})
+    with pytest.raises(MeasureError):
+        lane.checked_codes({"off": 32, "thr": 16})
+    with pytest.raises(MeasureError):
+        lane.checked_codes({"off": True, "thr": 16, "pi_gray": 3})
+
+
+def test_clock_crosses_at_the_given_instant():
+    line = lane.clock("cki", "ckip", "ckin", 2 * lane.UI, (2.2, 2.5))[0]
+    values = [float(word.rstrip(")")) for word in line.split("pulse(")[1].split()]
+    low, high, delay, rise = values[:4]
+    assert delay + rise / 2 == pytest.approx(2 * lane.UI)
+    assert (low, high) == (2.2, 2.5)
 
 
 def test_extraction_flag():
@@ -67,3 +155,26 @@ def test_settled_state_drops_sources_and_inner_device_nodes():
     waves = {"time": np.array([0.0, 1.0]), "v(xlane.a)": np.array([0.1, 0.2]), "v(ckip_src)": np.array([1.0, 1.0]),
              "v(xpd.s1)": np.array([3.0, 3.0]), "v(q.x#base)": np.array([0.7, 0.7]), "i(vccsrc)": np.array([1.0, 1.0])}
     assert lane.settled_state(waves) == {"xlane.a": 0.2}
+
+
+def test_settling_finds_the_node_still_moving():
+    time = np.linspace(0, 600e-9, 601)
+    waves = {"time": time, "v(a)": 1 - np.exp(-time / 20e-9), "v(b)": 1 - np.exp(-time / 200e-9),
+             "v(q.x.t)": time * 1e6, "v(q#c)": time * 1e6}
+    move, name = lane.settling(waves, 50e-9)
+    assert name == "v(b)"
+    assert move == pytest.approx(np.exp(-550 / 200) - np.exp(-3), rel=0.05)
+    with pytest.raises(MeasureError):
+        lane.settling(waves, 1e-6)
+    with pytest.raises(MeasureError):
+        lane.settling({"time": time, "v(q.x.t)": time}, 50e-9)
+
+
+def test_flop_states_follow_the_input_level():
+    flops = [("xlane.xfd0", "cmos_dff", {"d": "c0", "ck": "ck1g25", "q": "d0"}),
+             ("xlane.xpii.xrg5", "cmos_dff", {"d": "pi5", "ck": "ck1g25", "q": "xlane.xpii.r5"})]
+    states = lane.flop_states(flops, {"c0": 1.1, "pi5": 0.02}, 1.2)
+    assert states["d0"] == 1.2 and states["xlane.xfd0.mb"] == 1.2 and states["xlane.xfd0.m"] == 0.0
+    assert states["xlane.xpii.r5"] == 0.0 and states["xlane.xpii.xrg5.s"] == 0.0 and states["xlane.xpii.xrg5.sb"] == 1.2
+    with pytest.raises(MeasureError):
+        lane.flop_states(flops, {"c0": 1.1}, 1.2)

@@ -193,3 +193,78 @@ def test_raw_cut_short_or_garbled_fails(tmp_path):
     write_raw(path, ["time", "v(a)"], [[0.0, 1.0]], flags="complex")
     with pytest.raises(MeasureError):
         measure.read_raw(path)
+
+
+def test_edge_votes_count_both_kinds():
+    data = [[0, 0, 1, 1, 1, 0, 0, 0, 1], [1, 1, 0, 0, 0, 1, 1, 1, 1]]
+    # word 0: edge after 1 rises, after 4 falls; word 1: after 1 falls, after 4 rises
+    assert measure.edge_votes(data, [[1, 0], [1, 1]], [1, 4]) == (1, 3)
+    assert measure.edge_votes(data, [[0, 1], [0, 0]], [1, 4]) == (3, 1)
+    assert measure.edge_votes(data, [[0, 1]], [2, 3]) == (0, 0)
+    with pytest.raises(MeasureError):
+        measure.edge_votes([[0, 1]], [[0, 0]], [1, 0])
+
+
+def test_eye_width_of_a_known_spread():
+    rng = np.random.default_rng(3)
+    centre = 37e-12
+    jitter = np.concatenate([[-6e-12, 9e-12], rng.uniform(-6e-12, 9e-12, 50)])
+    crossings = centre + 100e-12 * rng.integers(0, 300, len(jitter)) + jitter
+    assert measure.eye_width(crossings, 100e-12) == pytest.approx(85e-12, abs=1e-15)
+    # a grid that sits across the wrap of the period
+    assert measure.eye_width(crossings + 60e-12, 100e-12) == pytest.approx(85e-12, abs=1e-15)
+
+
+def test_eye_width_needs_crossings():
+    with pytest.raises(MeasureError):
+        measure.eye_width([1e-9], 100e-12)
+
+
+def test_phase_offset_of_a_known_instant():
+    offsets = np.linspace(-10e-12, 10e-12, 41) + 4e-12
+    late = offsets < 1e-12
+    assert measure.phase_offset(offsets, late) == pytest.approx(3e-12, abs=0.3e-12)
+    assert measure.phase_offset(offsets[::-1], late[::-1]) == pytest.approx(3e-12, abs=0.3e-12)
+    assert measure.phase_offset(-offsets, -offsets < -1e-12) == pytest.approx(-3e-12, abs=0.3e-12)
+
+
+def test_phase_offset_with_one_kind_of_vote_is_a_bound():
+    offsets = np.linspace(20e-12, 30e-12, 11)
+    assert measure.phase_offset(offsets, np.zeros(11, bool)) == pytest.approx(5e-12)
+    assert measure.phase_offset(offsets, np.ones(11, bool)) == pytest.approx(-5e-12)
+    with pytest.raises(MeasureError):
+        measure.phase_offset([], [])
+
+
+def test_saturated_counts_only_conducting_devices_below_the_floor():
+    time = np.arange(5.0)
+    waves = {"time": time, "v(c1)": np.array([1.2, 1.2, 1.0, 1.2, 1.2]), "v(b1)": np.full(5, 1.4),
+             "v(e1)": np.full(5, 0.6), "v(c2)": np.full(5, 0.65), "v(b2)": np.full(5, 0.9), "v(e2)": np.full(5, 0.6)}
+    devices = [("q1", "npn", {"c": "c1", "b": "b1", "e": "e1", "bn": "0"}),
+               ("q2", "npn", {"c": "c2", "b": "b2", "e": "e2", "bn": "0"}),
+               ("m1", "mos", {"d": "c1", "g": "b1", "s": "e1", "b": "0"})]
+    window = np.ones(5, bool)
+    found = measure.saturated(devices, waves, window, 0.5, 0.5)
+    assert [name for name, _ in found] == ["q1"]
+    assert found[0][1] == pytest.approx(0.4)
+    waves["v(b1)"] = np.full(5, 0.9)
+    assert measure.saturated(devices, waves, window, 0.5, 0.5) == []
+    waves["v(b2)"] = np.full(5, 1.2)
+    found = measure.saturated(devices, waves, window, 0.4, 0.5)
+    assert [name for name, _ in found] == ["q2"]
+    del waves["v(e2)"]
+    with pytest.raises(MeasureError):
+        measure.saturated(devices, waves, window, 0.4, 0.5)
+
+
+def test_relative_error_against_the_measured_figure():
+    assert measure.relative_error_pct(0.12, 0.10) == pytest.approx(20.0)
+    assert measure.relative_error_pct(0.08, 0.10) == pytest.approx(20.0)
+    assert measure.relative_error_pct(0.10, 0.12) == pytest.approx(16.667, abs=1e-3)
+    assert measure.relative_error_pct(0.10, 0.05) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("predicted, measured", [(0.1, 0.0), (0.1, -0.02), (float("nan"), 0.1), (0.1, float("inf"))])
+def test_relative_error_refuses_an_undefined_figure(predicted, measured):
+    with pytest.raises(measure.MeasureError):
+        measure.relative_error_pct(predicted, measured)

@@ -50,3 +50,8 @@ xm a a gnd gnd sg13_lv_nmos
 """
     found = netlist.devices(text, "xo", "outer", ["n", "0"])
     assert sorted(name for name, _, _ in found) == ["xo.xi.xq", "xo.xm"]
+
+
+def test_a_cell_query_names_each_instance_with_its_subcircuit():
+    found = netlist.devices(TEXT, "xtop", "top", ["n1", "n2", "n3", "n4", "vdd", "0"], {"pair": None})
+    assert found == [("xtop.xp", "pair", {"inp": "n1", "inn": "n2", "outp": "n3", "outn": "n4", "tail": "xtop.mid", "gnd": "0"})]

@@ -1,0 +1,60 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches.logic import build  # noqa: E402
+from model import params as model_params  # noqa: E402
+
+CHANNELS = ("long", "short")
+WORD_LIMIT = 6000
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+def train(params_path, folder, seed, channel):
+    """Run the logic around the bit-level model until the sequencer tracks; return the codes it holds."""
+    if channel not in CHANNELS:
+        raise TrainingError(f"channel {channel!r} is not one of {CHANNELS}")
+    params_path = Path(params_path).resolve()
+    model_params.load(params_path)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path = folder / f"training_{channel}.json"
+    if result_path.exists():
+        result_path.unlink()
+    settings = {"params": str(params_path), "seed": int(seed), "words": WORD_LIMIT, "result": str(result_path)}
+    build.simulate(folder, "benches.logic.training", settings, seed=seed)
+    if not result_path.is_file():
+        raise TrainingError(f"training on {params_path.name} wrote no result")
+    result = json.loads(result_path.read_text())
+    if not result["tracking"]:
+        raise TrainingError(f"training on {params_path.name} ended in {result['state']} after {result['words']} words")
+    return {key: result[key] for key in ("off", "thr", "pi", "words", "trace")}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("params")
+    parser.add_argument("--folder", default="build/train")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--channel", default="long")
+    args = parser.parse_args()
+    try:
+        result = train(args.params, args.folder, args.seed, args.channel)
+    except (TrainingError, model_params.ParamsError, build.SimulationError) as error:
+        print(f"training failed: {error}", file=sys.stderr)
+        return 1
+    for name in ("off", "thr", "pi", "words"):
+        print(f"{name} = {result[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+Lane time step
+==============
+
+The lane bench runs its transient with gear integration, KLU, a relative tolerance of 1e-3 and a maximum step of 2 ps. The step was chosen on a slice of the typical lane: 56 UI (10 UI of warm-up, 30 of latency and two words), offset code 32, threshold code 16, interpolator code 20, schematic netlists, each setting run once by ``benches/lane.py --channel long --words 2`` under the environment of ``signoff sim signoff/lane.toml lane --corner typ`` with ``--max-step`` and ``--method`` as in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step, method
+     - CPU s a UI
+     - pulse margin (mV)
+     - eye width (ps)
+     - worst retime setup, hold (ps)
+     - edge phase (codes)
+   * - 0.5 ps, trap (reference)
+     - 19.6
+     - 99.42
+     - 65.50
+     - 58.45, 48.49
+     - 3.03
+   * - 2 ps, trap
+     - 6.91
+     - 99.46
+     - 65.47
+     - 58.04, 48.71
+     - 3.04
+   * - 2 ps, gear (chosen)
+     - 6.84
+     - 99.52
+     - 65.36
+     - 57.14, 49.04
+     - 4.17
+   * - 4 ps, gear
+     - diverged
+     -
+     -
+     -
+     -
+
+At 2 ps with trapezoidal integration every figure lies within 0.05 mV, 0.03 ps, 0.4 ps and 0.01 code of the reference, and with gear within 0.1 mV, 0.14 ps and 1.3 ps. The edge phase of a 56-UI slice rests on about twenty edge decisions, so its 1.1-code move with gear is within the resolution of the slice. At 4 ps with gear integration the clock and latch nodes left the supply range by tens of volts within the first nanosecond, as trapezoidal runs at 3 and 5 ps did before. The retime figures of this slice include the step that the interpolators' code registers made at their first clock, which the bench now removes by starting every flip-flop on its input (see the lane section of the design failures).
+
+The 2 ps run took 3351 time points for 56 UI, 60 a UI, with 3.56 Newton iterations a point and 26 ms of device evaluation an iteration, so the step alone cannot reach 4 s a UI. The lane holds 1598 sg13_lv devices, 1184 of them in the decode logic and registers of the two interpolators, and 586 npn13G2.
+
+The first full typical run at 2 ps with trapezoidal integration stopped at 15.6 ns, its time step too small in an npn13G2 of an interpolator core that sits in saturation, so the bench integrates with gear.

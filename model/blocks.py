@@ -1,0 +1,615 @@
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import lane, measure  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+from model import photodiode  # noqa: E402
+from model.params import CODES, Params, validate  # noqa: E402
+from model.pi_map import selects  # noqa: E402
+
+UI = 100e-12
+STEP = 2.5e-12
+LOW, HIGH = 28.8e-6, 228.8e-6
+EDGE = 20e-12
+CHARGE = 1.602176634e-19
+JUNCTION = 100e-15
+
+# the pulse is run at a tenth of its size so that the la stays linear, then scaled back
+PULSE_SCALE = 0.1
+PULSE_START = 200e-12
+PULSE_UI = 52
+
+OFFSET_CODES = [0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
+OFFSET_SETTING = 32
+THRESHOLD_CODES = [8, 32, 63]
+TRIANGLE = 0.32
+TRIANGLE_EDGE = 12.8e-9
+DELAY_CODE = 24
+OVERDRIVES = [0.003, 0.01, 0.02, 0.05, 0.1, 0.2]
+SWEEP = 0.4
+SHUNT = 294.0
+
+SAMPLER_OFFSETS = np.arange(-20e-12, 20.1e-12, 2.5e-12)
+SAMPLER_NOMINAL = -90e-12
+PI_CODES = [0, 8, 16]
+PI_STOP = 0.8e-9
+PARALLEL = 2
+RETRIES = ["", "rshunt=1e10", "reltol=1e-3 rshunt=1e10"]
+
+CORE = ["xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias"]
+SUPPLIES = ["vccsrc vcc 0 {vcc}", "vddsrc vdd 0 {vdd}"]
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"the block set runs under signoff, which sets {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def ports(prefix, suffix=""):
+    return " ".join(f"{prefix}{bit}{suffix}" for bit in range(5, -1, -1))
+
+
+def code_lines(prefix, code, suffix=""):
+    lines = []
+    for bit in range(6):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"v{prefix}{bit}{suffix} {prefix}{bit}{suffix}_src 0 {level}")
+        lines.append(f"r{prefix}{bit}{suffix} {prefix}{bit}{suffix}_src {prefix}{bit}{suffix} 1k")
+    return lines
+
+
+def deck(env, title, body, control, temp=None, includes=(), options="method=gear reltol=2e-3"):
+    lines = [
+        f"* {title}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *[f".include {path}" for path in includes],
+    ]
+    # the drift bench runs a corner's process and supplies at another temperature
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [f".option {options}", *SUPPLIES, *lane.REFERENCE, *body,
+              ".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# front end
+
+def front_end(channel, photo, thr=63):
+    # the latch loads the la at its top code, where a small pulse never flips it
+    return [
+        *CORE,
+        *code_lines("off", OFFSET_SETTING),
+        *code_lines("thr", thr),
+        *photo,
+        "xpad in vcc 0 pad_esd",
+        "xtia in dummy tiap tian vbn_fe vcc 0 tia",
+        "xhpf tiap tian hpfp hpfn vref 0 hpf",
+        f"xla hpfp hpfn lap lan {ports('off')} vbn_fe vbp vcc vdd 0 la",
+        f"xlatch lap lan hlp hln {ports('thr')} vbn_fe vbp_thr vcc vdd 0 hyst_latch",
+    ]
+
+
+def pulse_current():
+    ramp = EDGE / 0.8
+    top = LOW + PULSE_SCALE * (HIGH - LOW)
+    start, stop = PULSE_START, PULSE_START + UI
+    points = [(0.0, LOW), (start - ramp / 2, LOW), (start + ramp / 2, top), (stop - ramp / 2, top), (stop + ramp / 2, LOW)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
+
+
+def pulse_deck(env, channel, temp=None):
+    photo = [f"xpd photo in vcc pd_{channel}", f"iphoto vcc photo {pulse_current()}"]
+    stop = PULSE_START + PULSE_UI * UI
+    control = ["tran 2.5p {:.4e} 0 2p".format(stop), "write @name@.raw v(lap) v(lan)"]
+    return deck(env, f"single-bit response through pd_{channel}", front_end(channel, photo), control, temp,
+                [photodiode.subcircuit_path(channel)])
+
+
+def pulse_response(waves):
+    time = waves["time"]
+    value = measure.signal(waves, "lap") - measure.signal(waves, "lan")
+    before = time < PULSE_START - 2 * EDGE
+    if time[-1] < PULSE_START + (PULSE_UI - 1) * UI or before.sum() < 3:
+        raise MeasureError("the pulse run is cut short")
+    baseline = value[before][-1]
+    if np.ptp(value[before]) > 1e-4:
+        raise MeasureError(f"the latch input drifts by {1e3 * np.ptp(value[before]):.3f} mV before the pulse")
+    grid = PULSE_START + np.arange(int(round((PULSE_UI - 2) * UI / STEP))) * STEP
+    pulse = (np.interp(grid, time, value) - baseline) / PULSE_SCALE
+    if np.max(np.abs(pulse)) < 1e-3:
+        raise MeasureError("the pulse at the latch input is below 1 mV")
+    return pulse
+
+
+# noise
+
+def noise_deck(env, temp=None):
+    # the photodiode models are noiseless: in .noise the diode is its junction capacitance alone
+    photo = [f"cpd in vcc {JUNCTION:g}", f"iphoto vcc in dc {LOW:g} ac 1"]
+    control = [
+        "noise v(lap,lan) iphoto dec 30 1e7 1e11",
+        "setplot noise1",
+        "write @name@_zero.raw onoise_spectrum inoise_spectrum",
+        f"alter iphoto dc = {HIGH:g}",
+        "noise v(lap,lan) iphoto dec 30 1e7 1e11",
+        "setplot noise3",
+        "write @name@_one.raw onoise_spectrum inoise_spectrum",
+    ]
+    return deck(env, "noise at the latch input", front_end("long", photo), control, temp)
+
+
+def noise_figures(zero, one):
+    results = {}
+    for name, waves, current in (("zero", zero, LOW), ("one", one, HIGH)):
+        frequency = np.real(waves.get("frequency", np.array([])))
+        if frequency.size < 10:
+            raise MeasureError(f"the noise run at the {name} level has no spectrum")
+        output = np.abs(measure.signal(waves, "onoise_spectrum"))
+        given = np.abs(measure.signal(waves, "inoise_spectrum"))
+        if np.any(~np.isfinite(output)) or np.any(given <= 0):
+            raise MeasureError(f"the noise spectrum at the {name} level is not finite")
+        gain = output / given
+        density = output ** 2 + shot_density(current) * gain ** 2
+        results[name] = (frequency, density)
+    return results
+
+
+def shot_density(current):
+    return 2.0 * CHARGE * current
+
+
+def rms(frequency, density):
+    return float(np.sqrt(np.trapezoid(density, frequency)))
+
+
+def rice(frequency, density):
+    return float(np.sqrt(np.trapezoid(frequency ** 2 * density, frequency) / np.trapezoid(density, frequency)))
+
+
+# la transfer and offset
+
+def la_deck(env, temp=None):
+    body = [
+        *CORE,
+        *code_lines("off", OFFSET_SETTING),
+        *code_lines("thr", 63),
+        "vd vd 0 dc 0",
+        "ep inp_src vref vd 0 0.5",
+        "en inn_src vref vd 0 -0.5",
+        f"rp inp_src lai_p {SHUNT:g}",
+        f"rn inn_src lai_n {SHUNT:g}",
+        f"xla lai_p lai_n lap lan {ports('off')} vbn_fe vbp vcc vdd 0 la",
+        f"xlatch lap lan hlp hln {ports('thr')} vbn_fe vbp_thr vcc vdd 0 hyst_latch",
+    ]
+    control = []
+    vdd = float(env["SIGNOFF_VDD"])
+    for code in OFFSET_CODES:
+        control += [f"alter voff{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(6)]
+        control += ["op", "let d = v(lap) - v(lan)", "let c = (v(lap) + v(lan)) / 2", f"echo offset {code} $&d $&c"]
+    control += [f"alter voff{bit} dc = {vdd if OFFSET_SETTING >> bit & 1 else 0:g}" for bit in range(6)]
+    control += [f"dc vd {-SWEEP:g} {SWEEP:g} 0.004", "write @name@.raw v(lap) v(lan)"]
+    return deck(env, "la transfer and offset against code", body, control, temp)
+
+
+def offsets(log):
+    table = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "offset":
+            try:
+                table[int(words[1])] = (float(words[2]), float(words[3]))
+            except ValueError:
+                raise MeasureError(f"garbled offset line: {line}") from None
+    if sorted(table) != OFFSET_CODES:
+        raise MeasureError(f"the offset run gave codes {sorted(table)}, not {OFFSET_CODES}")
+    return [table[code][0] for code in OFFSET_CODES], float(np.mean([table[code][1] for code in OFFSET_CODES]))
+
+
+def la_curve(waves):
+    sweep = np.real(measure.signal(waves, "v-sweep"))
+    output = measure.signal(waves, "lap") - measure.signal(waves, "lan")
+    if sweep.size < 20 or np.any(np.diff(sweep) <= 0):
+        raise MeasureError("the la sweep is missing or garbled")
+    output = output - np.interp(0.0, sweep, output)
+    slope = np.gradient(output, sweep)
+    gain = float(np.interp(0.0, sweep, slope))
+    if gain < 1:
+        raise MeasureError(f"the la gain is {gain:.3f} at zero input")
+    return list(gain * sweep), list(output), gain
+
+
+# hysteresis latch
+
+def latch_instance(name, code, drive):
+    return [
+        f"xbias{name} iref{name} vbn_fe{name} vbn_ck{name} vbn_dig{name} vbp{name} vbp_thr{name} vref{name} vcc vdd 0 bias",
+        f"iref_src{name} vcc iref{name} 100u",
+        f"rref{name} iref{name} 0 20k",
+        f"cref{name} iref{name} 0 1p",
+        *code_lines("thr", code, name),
+        f"rinp{name} {drive}p inp{name} 50",
+        f"rinn{name} {drive}n inn{name} 50",
+        f"xhl{name} inp{name} inn{name} outp{name} outn{name} {ports('thr', name)} vbn_fe{name} vbp_thr{name} vcc vdd 0 hyst_latch",
+        f"xlp{name} outp{name} 0 cparasitic c=60f",
+        f"xln{name} outn{name} 0 cparasitic c=60f",
+    ]
+
+
+def triangle_deck(env, common, temp=None):
+    half = TRIANGLE_EDGE
+    knots = [(0, -TRIANGLE), (2e-9, -TRIANGLE), (2e-9 + half, TRIANGLE), (2e-9 + 2 * half, -TRIANGLE)]
+    body = [
+        f"vtp trip 0 pwl({' '.join(f'{t:.4e} {common + v / 2:.5f}' for t, v in knots)})",
+        f"vtn trin 0 pwl({' '.join(f'{t:.4e} {common - v / 2:.5f}' for t, v in knots)})",
+    ]
+    for code in THRESHOLD_CODES:
+        body += latch_instance(f"c{code}", code, "tri")
+    saved = " ".join(f"v(inp{n}) v(inn{n}) v(outp{n}) v(outn{n})" for n in (f"c{code}" for code in THRESHOLD_CODES))
+    control = ["tran 10p {:.4e} 0 10p".format(2e-9 + 2 * half), f"write @name@.raw {saved}"]
+    return deck(env, "hysteresis thresholds against code", body, control, temp)
+
+
+def latch_thresholds(waves):
+    upper, lower = [], []
+    for code in THRESHOLD_CODES:
+        name = f"c{code}"
+        view = {"time": waves["time"]}
+        for node in ("inp", "inn", "outp", "outn"):
+            view[f"v({node})"] = measure.signal(waves, f"{node}{name}")
+        try:
+            high, low = lane.thresholds(view)
+        except MeasureError as error:
+            raise MeasureError(f"threshold code {code}: {error}") from None
+        upper.append(high)
+        lower.append(low)
+    return upper, lower
+
+
+def delay_deck(env, common, upper, lower, temp=None):
+    # each test starts the latch from the far side, then steps its input past the threshold
+    ramp = EDGE / 0.8
+    rest, hold = 0.6e-9, 0.8e-9
+    knots, marks, time = [(0.0, -0.3)], [], 0.0
+    for direction in (+1, -1):
+        for overdrive in OVERDRIVES:
+            start = -direction * 0.3
+            target = upper + overdrive if direction > 0 else lower - overdrive
+            knots += [(time + 0.2e-9, start), (time + rest, start), (time + rest + ramp, target)]
+            marks.append((direction, overdrive, time + rest))
+            time += rest + hold
+            knots.append((time - 0.05e-9, target))
+    body = [
+        f"vdp stp 0 pwl({' '.join(f'{t:.4e} {common + v / 2:.5f}' for t, v in knots)})",
+        f"vdn stn 0 pwl({' '.join(f'{t:.4e} {common - v / 2:.5f}' for t, v in knots)})",
+        *latch_instance("d", DELAY_CODE, "st"),
+    ]
+    # a stop right at the end of a hold step fails in ngspice, so the run ends a little before it
+    control = [f"tran 5p {time - 0.13e-9:.4e} 0 5p", "write @name@.raw v(inpd) v(innd) v(outpd) v(outnd)"]
+    return deck(env, "hysteresis latch delay against overdrive", body, control, temp), marks
+
+
+def latch_delays(waves, marks, upper, lower):
+    time = waves["time"]
+    given = measure.signal(waves, "inpd") - measure.signal(waves, "innd")
+    output = measure.signal(waves, "outpd") - measure.signal(waves, "outnd")
+    found = {}
+    for direction, overdrive, start in marks:
+        window = (time >= start) & (time <= start + 0.65e-9)
+        level = upper if direction > 0 else lower
+        into = measure.crossings(time[window], given[window], level, direction)
+        out = measure.crossings(time[window], output[window], 0.0, direction)
+        if len(into) < 1 or len(out) != 1:
+            raise MeasureError(f"the latch did not switch once at {1e3 * overdrive:g} mV overdrive")
+        found.setdefault(overdrive, []).append(out[0] - into[0])
+    overdrives = sorted(found)
+    return overdrives, [float(np.mean(found[value])) for value in overdrives]
+
+
+# sampler
+
+def sampler_deck(env, temp=None):
+    # every test is a pair of 5 GHz periods: a test edge, then an edge with the data low so that
+    # each test starts from a low output
+    period, ramp = 2 * UI, EDGE / 0.8
+    tests = [("setup", SAMPLER_NOMINAL)] + [("setup", value) for value in SAMPLER_OFFSETS] \
+        + [("hold", value) for value in SAMPLER_OFFSETS]
+    first = 2
+    knots, marks = [(0.0, 0)], []
+    for index, (kind, offset) in enumerate(tests):
+        edge = 12.5e-12 + (first + 2 * index) * period
+        rise, fall = (edge + offset, edge + UI) if kind == "setup" else (edge - UI, edge + offset)
+        knots += [(rise - ramp / 2, 0), (rise + ramp / 2, 1), (fall - ramp / 2, 1), (fall + ramp / 2, 0)]
+        marks.append((kind, offset, edge))
+    stop = 12.5e-12 + (first + 2 * len(tests)) * period
+    vcc = float(env["SIGNOFF_VCC"])
+    low, high = vcc - 0.3, vcc
+    body = [
+        *CORE,
+        f"vdp dps 0 pwl({' '.join(f'{t:.5e} {low + v * (high - low):.4f}' for t, v in knots)})",
+        f"vdn dns 0 pwl({' '.join(f'{t:.5e} {high - v * (high - low):.4f}' for t, v in knots)})",
+        "rdp dps dp 50",
+        "rdn dns dn 50",
+        f"vckp ckps 0 pulse({vcc - 1.15:.4f} {vcc - 0.85:.4f} 0 25p 25p 75p 200p)",
+        f"vckn ckns 0 pulse({vcc - 0.85:.4f} {vcc - 1.15:.4f} 0 25p 25p 75p 200p)",
+        "rckp ckps ckp 50",
+        "rckn ckns ckn 50",
+        "xdut dp dn ckp ckn qp qn vbn_dig vcc 0 sampler",
+        f"vlp lckp 0 {vcc - 0.85:.4f}",
+        f"vln lckn 0 {vcc - 1.15:.4f}",
+        "xload qp qn lckp lckn lqp lqn vbn_dig vcc 0 cml_latch",
+    ]
+    control = [f"tran 1p {stop:.5e} 0 2p", "write @name@.raw v(dp) v(dn) v(ckp) v(ckn) v(qp) v(qn)"]
+    return deck(env, "sampler window and aperture", body, control, temp, [ROOT / "cells" / "sampler.spice"]), marks
+
+
+def sampler_timing(waves, marks):
+    time = waves["time"]
+    data = measure.signal(waves, "dp") - measure.signal(waves, "dn")
+    clock = measure.signal(waves, "ckp") - measure.signal(waves, "ckn")
+    output = measure.signal(waves, "qp") - measure.signal(waves, "qn")
+    clock_rise = measure.crossings(time, clock, 0.0, +1)
+    data_rise = measure.crossings(time, data, 0.0, +1)
+    data_fall = measure.crossings(time, data, 0.0, -1)
+    rows = []
+    for kind, _, edge in marks:
+        tick = clock_rise[np.argmin(np.abs(clock_rise - edge))]
+        if abs(tick - edge) > 40e-12:
+            raise MeasureError("a sampler clock edge is missing")
+        data_times = data_rise if kind == "setup" else data_fall
+        change = data_times[np.argmin(np.abs(data_times - tick))]
+        window = (time > tick) & (time < tick + 1.5 * UI)
+        rises = measure.crossings(time[window], output[window], 0.0, +1)
+        settled = np.interp(tick + 1.5 * UI, time, output)
+        captured = settled > 0 and len(rises) > 0
+        rows.append((kind, change - tick, rises[0] - tick if captured else np.inf))
+    nominal = rows[0][2]
+    if not np.isfinite(nominal):
+        raise MeasureError("the sampler missed data set up 90 ps ahead")
+    return window_from_rows(rows[1:], nominal)
+
+
+def window_from_rows(rows, nominal, pushout=1.1):
+    limit = pushout * nominal
+    setup = sorted((offset, delay) for kind, offset, delay in rows if kind == "setup")
+    hold = sorted((offset, delay) for kind, offset, delay in rows if kind == "hold")
+    if len(setup) < 3 or len(hold) < 3:
+        raise MeasureError("the sampler run has too few setup or hold tests")
+
+    # setup: the latest data change that still meets the pushout; hold: the earliest
+    setup_edge = crossing_offset(setup, limit)
+    hold_edge = crossing_offset(hold[::-1], limit)
+    setup_flip = flip_offset(setup)
+    hold_flip = flip_offset(hold[::-1])
+    return hold_edge - setup_edge, (setup_flip + hold_flip) / 2
+
+
+def crossing_offset(rows, limit):
+    for (first, first_delay), (second, second_delay) in zip(rows, rows[1:]):
+        if first_delay <= limit < second_delay:
+            if not np.isfinite(second_delay):
+                return (first + second) / 2
+            return first + (second - first) * (limit - first_delay) / (second_delay - first_delay)
+    raise MeasureError("the sampler's clock-to-output never crosses its pushout limit inside the sweep")
+
+
+def flip_offset(rows):
+    for (first, first_delay), (second, second_delay) in zip(rows, rows[1:]):
+        if np.isfinite(first_delay) and not np.isfinite(second_delay):
+            return (first + second) / 2
+    raise MeasureError("the sampler never stops capturing inside the sweep")
+
+
+# interpolator
+
+def clock_load(name, node_p, node_n, bias):
+    # the six clock pairs that one interpolator drives in the lane, collectors held at the track level
+    lines = []
+    for index in range(6):
+        tag = f"{name}l{index}"
+        pin_p, pin_n = (node_p, node_n) if index % 2 == 0 else (node_n, node_p)
+        lines += [
+            f"xq{tag}a track {pin_p} tail{tag} 0 npn13G2 Nx=1",
+            f"xq{tag}b track {pin_n} tail{tag} 0 npn13G2 Nx=1",
+            f"xq{tag}t tail{tag} {bias} emit{tag} 0 npn13G2 Nx=5",
+            f"xr{tag}t emit{tag} 0 0 rppd w=5u l=2u",
+        ]
+    return lines
+
+
+def pi_deck(env, codes, temp=None):
+    vcc = float(env["SIGNOFF_VCC"])
+    levels = (vcc - 0.3, vcc)
+    body = [f"vtrack track 0 {vcc - 0.6:.4f}"]
+    body += [line for line in lane.clock("cki", "ckip", "ckin", 0.0, levels) if line.startswith("v")]
+    body += [line for line in lane.clock("ckq", "ckqp", "ckqn", UI / 2, levels) if line.startswith("v")]
+    saved = []
+    for code in codes:
+        cells, invert_i, invert_q = selects(code)
+        name = f"k{code}"
+
+        # one bias block for each core, as the lane has one for its two interpolators and their loads
+        body += [
+            f"xbias{name} iref{name} vbn_fe{name} vbn_ck{name} vbn_dig{name} vbp{name} vbp_thr{name} vref{name} "
+            "vcc vdd 0 bias",
+            f"iref_src{name} vcc iref{name} 100u",
+            f"rref{name} iref{name} 0 20k",
+            f"cref{name} iref{name} 0 1p",
+        ]
+        for pin, source in (("ip", "ckip_src"), ("in", "ckin_src"), ("qp", "ckqp_src"), ("qn", "ckqn_src")):
+            body.append(f"r{pin}{name} {source} {pin}{name} 50")
+        for pin, value in [("si", invert_i), ("sq", invert_q)] + [(f"s{index}", bit) for index, bit in enumerate(cells)]:
+            body.append(f"v{pin}{name} {pin}{name}_src 0 {'{vdd}' if value else '0'}")
+            body.append(f"r{pin}{name} {pin}{name}_src {pin}{name} 1k")
+        select_pins = " ".join(f"s{index}{name}" for index in range(16))
+        body.append(f"xpi{name} ip{name} in{name} qp{name} qn{name} {select_pins} si{name} sq{name} "
+                    f"outp{name} outn{name} vbn_ck{name} vcc vdd 0 pi_core")
+        body += clock_load(name, f"outp{name}", f"outn{name}", f"vbn_dig{name}")
+        saved += [f"v(ip{name})", f"v(in{name})", f"v(outp{name})", f"v(outn{name})"]
+    control = [f"tran 2p {PI_STOP:.4e} 0 2p", f"write @name@.raw {' '.join(saved)}"]
+    # the cores' operating point needs a shunt on every node to converge
+    return deck(env, f"interpolator core phase at codes {codes[0]} to {codes[-1]}", body, control, temp,
+                options="method=gear reltol=2e-3 rshunt=1e10")
+
+
+def pi_phases(waves, codes):
+    time = waves["time"]
+    phases = {}
+    for code in codes:
+        name = f"k{code}"
+        given = measure.signal(waves, f"ip{name}") - measure.signal(waves, f"in{name}")
+        output = measure.signal(waves, f"outp{name}") - measure.signal(waves, f"outn{name}")
+        ins = measure.crossings(time, given, 0.0, +1)
+        outs = measure.crossings(time, output, 0.0, +1)
+        ins, outs = ins[ins > PI_STOP - 2.5 * UI], outs[outs > PI_STOP - 2.5 * UI]
+        if len(ins) < 1 or len(outs) < 1 or outs[0] < ins[0]:
+            raise MeasureError(f"interpolator code {code} gives no steady clock")
+        phases[code] = float(np.mod(outs[0] - ins[0], 2 * UI))
+    return phases
+
+
+def phase_table(phases):
+    # the core is simulated at a few codes of the first quadrant; a spline fills the rest of it, and
+    # every later quadrant repeats it one quarter period on, since the sign muxes rotate i and q
+    measured = sorted(phases)
+    if measured[0] != 0 or measured[-1] != 16 or len(measured) < 3:
+        raise MeasureError(f"the interpolator was simulated at codes {measured}, not 0 to 16")
+    values = [phases[measured[0]]]
+    for code in measured[1:]:
+        value = phases[code]
+        while value < values[-1] - UI / 2:
+            value += 2 * UI
+        values.append(value)
+    from scipy.interpolate import CubicSpline
+    profile = CubicSpline(measured, values)(np.arange(16))
+
+    # the sign muxes rotate i and q, so each later quadrant repeats the first one a quarter period on;
+    # the first quadrant is scaled to a quarter period, and what the core gives from code 0 to 16
+    # beside it is kept apart as the spacing error between the data and edge interpolators
+    span = values[-1] - values[0]
+    profile = values[0] + (profile - values[0]) * (UI / 2) / span
+    table = [float(profile[position] + quadrant * UI / 2) for quadrant in range(4) for position in range(16)]
+    if np.any(np.diff(table) <= 0):
+        raise MeasureError("the interpolator phase does not rise with the code")
+    return table
+
+
+# the whole set
+
+def run_all(folder, jobs):
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def one(job):
+        name, text = job
+        text = text.replace("@name@", name)
+        failures = []
+        for extra in RETRIES:
+            # the hbt self-heating node can stall the step control at one instant; a changed
+            # tolerance moves the steps off it
+            attempt = text.replace("\n.option ", f"\n.option {extra} ", 1) if extra else text
+            try:
+                lane.run_ngspice(attempt, folder, name)
+            except MeasureError as error:
+                if "timestep too small" not in str(error).lower() and "operating point" not in str(error).lower():
+                    raise
+                failures.append(f"{extra or 'as written'}: {error}")
+                continue
+            if failures:
+                print(f"{name} ran with '{extra}' after {len(failures)} failed attempts")
+            return name
+        raise MeasureError(f"{name} failed with every tolerance: " + "; ".join(failures))
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return list(pool.map(one, jobs))
+
+
+def log_text(folder, name):
+    path = folder / f"{name}.log"
+    if not path.is_file():
+        raise MeasureError(f"{name}.log is missing")
+    return path.read_text()
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_corner(env, folder, channels=("long", "short"), temp=None, timing=True, generated_by=""):
+    folder = Path(folder)
+    start = children_cpu()
+
+    # front end, noise and la first: the latch decks take the la's output common mode
+    jobs = [(f"pulse_{channel}", pulse_deck(env, channel, temp)) for channel in channels]
+    jobs += [("noise", noise_deck(env, temp)), ("la", la_deck(env, temp))]
+    run_all(folder, jobs)
+    pulses = {channel: pulse_response(measure.read_raw(folder / f"pulse_{channel}.raw")) for channel in channels}
+    noise = noise_figures(measure.read_raw(folder / "noise_zero.raw"), measure.read_raw(folder / "noise_one.raw"))
+    offset_volts, common = offsets(log_text(folder, "la"))
+    la_linear, la_actual, gain = la_curve(measure.read_raw(folder / "la.raw"))
+
+    # latch thresholds and sampler, then the latch delay at a code near the working one and the interpolator
+    jobs = [("triangle", triangle_deck(env, common, temp))]
+    if timing:
+        sampler_text, sampler_marks = sampler_deck(env, temp)
+        jobs.append(("sampler", sampler_text))
+    run_all(folder, jobs)
+    upper, lower = latch_thresholds(measure.read_raw(folder / "triangle.raw"))
+    delay_upper = float(np.interp(DELAY_CODE, THRESHOLD_CODES, upper))
+    delay_lower = float(np.interp(DELAY_CODE, THRESHOLD_CODES, lower))
+    delay_text, delay_marks = delay_deck(env, common, delay_upper, delay_lower, temp)
+    jobs = [("delay", delay_text)]
+    if timing:
+        jobs.append(("pi", pi_deck(env, PI_CODES, temp)))
+    run_all(folder, jobs)
+    overdrives, delays = latch_delays(measure.read_raw(folder / "delay.raw"), delay_marks, delay_upper, delay_lower)
+    if timing:
+        window, aperture = sampler_timing(measure.read_raw(folder / "sampler.raw"), sampler_marks)
+        measured = pi_phases(measure.read_raw(folder / "pi.raw"), PI_CODES)
+        pi_phase = phase_table(measured)
+        quadrant = float((measured[16] - measured[0]) % (2 * UI))
+    else:
+        window, aperture, pi_phase = 1e-12, 0.0, [index * 2 * UI / CODES for index in range(CODES)]
+        quadrant = UI / 2
+    cpu = children_cpu() - start
+
+    frequency_zero, density_zero = noise["zero"]
+    frequency_one, density_one = noise["one"]
+    both = (density_zero + np.interp(frequency_zero, frequency_one, density_one)) / 2
+    results = {}
+    for channel in channels:
+        params = Params(
+            corner=env["SIGNOFF_CORNER"], ui=UI, step=STEP, pulse=[float(value) for value in pulses[channel]],
+            la_linear=[float(value) for value in la_linear], la_actual=[float(value) for value in la_actual],
+            offset_codes=list(OFFSET_CODES), offset_volts=[float(value) for value in offset_volts],
+            threshold_codes=list(THRESHOLD_CODES), threshold_upper=[float(value) for value in upper],
+            threshold_lower=[float(value) for value in lower],
+            noise_zero=rms(frequency_zero, density_zero), noise_one=rms(frequency_one, density_one),
+            rice_hz=rice(frequency_zero, both),
+            delay_overdrive=[float(value) for value in overdrives], delay_seconds=[float(value) for value in delays],
+            sampler_window=float(window), aperture=float(aperture), pi_phase=[float(value) for value in pi_phase],
+            generated_by=generated_by,
+            extra={
+                "channel": channel,
+                "temperature": temp if temp is not None else float(os.environ.get("SIGNOFF_TEMP", "nan")),
+                "la_gain": gain,
+                "latch_common_mode": common,
+                "pi_codes_simulated": list(PI_CODES),
+                "pi_quadrant": quadrant,
+                "timing_simulated": bool(timing),
+                "block_cpu_s": cpu,
+            },
+        )
+        results[channel] = validate(params)
+    return results, cpu

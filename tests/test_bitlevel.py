@@ -1,0 +1,203 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from model import bitlevel, lane_map
+from model.params import ParamsError, load
+from tests.cases.synthetic_params import synthetic
+
+UI = 100e-12
+STEP = 2.5e-12
+PEAK = 0.2
+TABLE = lane_map.LaneMap((1, 0), 1)
+
+
+def square(**changes):
+    """A high-passed rectangular pulse: +PEAK for 20 ps at each rising edge, -PEAK at each falling one."""
+    base = synthetic("long")
+    pulse = np.zeros(48 * 40)
+    pulse[0:8] = PEAK
+    pulse[40:48] = -PEAK
+    fields = dict(
+        pulse=list(pulse), la_linear=[-1.0, 1.0], la_actual=[-1.0, 1.0],
+        offset_codes=[0, 63], offset_volts=[0.0, 0.0], threshold_codes=[0, 63],
+        threshold_upper=[0.0, 0.315], threshold_lower=[0.0, -0.315],
+        delay_overdrive=[0.0, 1.0], delay_seconds=[20e-12, 20e-12], aperture=0.0,
+        pi_phase=[3.125e-12 * code for code in range(64)],
+    )
+    fields.update(changes)
+    return dataclasses.replace(base, **fields)
+
+
+def run(params, code, cycles=64, table=TABLE, **options):
+    link = bitlevel.Link(params, table, noise=options.pop("noise", False), **options)
+    dins = [link.cycle(32, 20, bitlevel.binary_to_gray(code)) for _ in range(cycles)]
+    data = np.concatenate([bitlevel.unpack(din)[0] for din in dins[link.delay_cycles:]])
+    edges = np.concatenate([bitlevel.unpack(din)[1] for din in dins[link.delay_cycles:]])
+    return link, data, edges
+
+
+def lag(data, sent, skip=16):
+    for shift in range(-2, 4):
+        if np.array_equal(data[skip:], sent[skip - shift:len(data) - shift]):
+            return shift
+    return None
+
+
+def test_square_pulse_gives_the_bits_back():
+    # latch output for bit n spans 20 to 120 ps after n UI; code 22 samples at 68.75 ps, code 4 at 12.5 ps
+    link, data, _ = run(square(), 22)
+    assert lag(data, link.sent_bits()) == 0
+    link, data, _ = run(square(), 4)
+    assert lag(data, link.sent_bits()) == 1
+
+
+def test_code_wrap_keeps_every_bit():
+    link = bitlevel.Link(square(), TABLE, noise=False)
+    codes = [60 + step // 8 for step in range(64)]
+    dins = [link.cycle(32, 20, bitlevel.binary_to_gray(code % 64)) for code in codes]
+    data = np.concatenate([bitlevel.unpack(din)[0] for din in dins[2:]])
+    sent = link.sent_bits()
+    # codes 60 to 67 sample 187.5 to 209.4 ps into each UI, the next bit's eye on both sides of the wrap
+    assert lag(data, sent) == -1
+
+
+def test_kept_edges_follow_the_lane_map():
+    # code 26 puts the edge samplers 11.25 ps after each latch transition, so each edge reads the bit after it
+    link, data, edges = run(square(), 26, cycles=40)
+    assert lag(data, link.sent_bits()) == 0
+    groups = data.reshape(-1, 8)
+    checked = 0
+    for group in range(len(groups) - 2):
+        for m, after in enumerate(TABLE.edge_after):
+            bit, following = groups[group + 1][after], np.append(groups[group + 1], groups[group + 2][0])[after + 1]
+            if bit != following:
+                assert edges[group][m] == following
+                checked += 1
+    assert checked > 100
+
+
+def test_a_swapped_edge_map_is_caught():
+    link, data, edges = run(square(), 26, cycles=40)
+    swapped = lane_map.LaneMap(TABLE.edge_after[::-1], TABLE.lead)
+    groups = data.reshape(-1, 8)
+    wrong = 0
+    for group in range(len(groups) - 2):
+        for m, after in enumerate(swapped.edge_after):
+            row = np.append(groups[group + 1], groups[group + 2][0])
+            if row[after] != row[after + 1] and edges[group][m] != row[after + 1]:
+                wrong += 1
+    assert wrong > 50
+
+
+def test_edge_lead_moves_edges_by_groups():
+    _, _, edges_one = run(square(), 26, cycles=40)
+    _, _, edges_two = run(square(), 26, cycles=40, table=lane_map.LaneMap(TABLE.edge_after, 2))
+    assert np.array_equal(edges_two[:-1], edges_one[1:])
+
+
+def test_frequency_offset_slips_one_bit_in_ten_thousand_ui_at_100_ppm():
+    link, data, _ = run(square(), 22, cycles=200, ppm=100.0)
+    sent = link.sent_bits()
+    assert lag(data[:2000], sent) == 0
+    later = data[11000:12500]
+    assert np.array_equal(later, sent[11001:12501])
+
+
+def test_frozen_latch():
+    for level in (0, 1):
+        _, data, edges = run(square(), 22, freeze=level)
+        assert np.all(data == level) and np.all(edges == level)
+
+
+def test_positive_offset_reads_as_one():
+    params = square(offset_volts=[0.008, 0.008], noise_zero=0.008, noise_one=0.008)
+    link = bitlevel.Link(params, TABLE, pattern="dark", noise=True, seed=5)
+    dins = [link.cycle(32, 0, 0) for _ in range(200)]
+    ones = np.mean(np.concatenate([bitlevel.unpack(din)[0] for din in dins[2:]]))
+    # one sigma of offset gives 84 % ones; sampled noise is correlated, so allow a few percent
+    assert 0.78 < ones < 0.90
+    params = square(offset_volts=[-0.008, -0.008])
+    link = bitlevel.Link(params, TABLE, pattern="dark", noise=True, seed=5)
+    dins = [link.cycle(32, 0, 0) for _ in range(200)]
+    assert np.mean(np.concatenate([bitlevel.unpack(din)[0] for din in dins[2:]])) < 0.22
+
+
+def test_hysteresis_holds_between_thresholds():
+    params = square()
+    latch = bitlevel.Latch(params, state=0)
+    signal = np.array([0.0, 0.05, 0.12, 0.05, -0.05, -0.12, -0.05, 0.05] + [0.0] * 60)
+    latch.run(0, signal, 0.1, -0.1, 8)
+    assert list(latch.states) == [1, 0]
+    assert latch.indices.tolist() == [2, 5]
+
+
+def test_larger_overdrive_switches_sooner():
+    params = square(delay_overdrive=[0.0, 0.1], delay_seconds=[40e-12, 10e-12])
+    times = []
+    for peak in (0.11, 0.2):
+        latch = bitlevel.Latch(params, state=0)
+        signal = np.concatenate([[0.0, peak], np.full(60, peak)])
+        latch.run(0, signal, 0.1, -0.1, 2)
+        times.append(latch.times[0])
+    crossing_small = (0.1 / 0.11) * STEP
+    crossing_large = 0.5 * STEP
+    assert times[0] == pytest.approx(crossing_small + 40e-12 - 0.01 / 0.1 * 30e-12, abs=1e-14)
+    assert times[1] == pytest.approx(crossing_large + 10e-12, abs=1e-14)
+
+
+def test_noise_levels_and_crossing_rate():
+    params = square(pulse=list(np.zeros(48 * 40)), noise_zero=0.004, noise_one=0.012, rice_hz=5e9)
+    link = bitlevel.Link(params, TABLE, pattern="prbs7", noise=True, seed=3)
+    link._block()
+    signal = link.base
+    assert np.std(signal) == pytest.approx(math.sqrt((0.004**2 + 0.012**2) / 2), rel=0.05)
+
+    # rice frequency from the derivative's rms
+    unit = signal / np.repeat(np.where(link.sent_bits()[-link.block_ui - link.peak_ui:-link.peak_ui] == 1, 0.012, 0.004)
+                              if link.peak_ui else np.where(link.sent_bits() == 1, 0.012, 0.004), link.per_ui)
+    rate = np.std(np.diff(unit)) / STEP / (2 * math.pi) / np.std(unit)
+    assert rate == pytest.approx(5e9, rel=0.1)
+
+
+def test_prbs_generators():
+    bits = bitlevel.prbs("prbs7", 400, seed=2)
+    assert np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
+    assert np.array_equal(bits[:127], bits[127:254])
+    bits = bitlevel.prbs("prbs31", 400, seed=2)
+    assert np.array_equal(bits[31:], bits[3:-28] ^ bits[:-31])
+    with pytest.raises(bitlevel.BitLevelError):
+        bitlevel.prbs("prbs9", 10)
+
+
+def test_gray_code_round_trip():
+    for code in range(64):
+        gray = bitlevel.binary_to_gray(code)
+        assert bitlevel.gray_to_binary(gray) == code
+        assert bin(gray ^ bitlevel.binary_to_gray((code + 1) % 64)).count("1") == 1
+
+
+def test_garbled_params_fail():
+    params = square()
+    with pytest.raises(ParamsError):
+        bitlevel.Link(dataclasses.replace(params, pulse=[float("nan")] * 200), TABLE)
+    with pytest.raises(ParamsError):
+        bitlevel.Link(dataclasses.asdict(params), TABLE)
+    with pytest.raises(ParamsError):
+        bitlevel.Link(dataclasses.replace(params, pi_phase=params.pi_phase[:63]), TABLE)
+    with pytest.raises(bitlevel.BitLevelError):
+        bitlevel.Link(dataclasses.replace(params, step=3e-12), TABLE)
+    with pytest.raises(bitlevel.BitLevelError):
+        bitlevel.Link(params, TABLE, freeze=2)
+    link = bitlevel.Link(params, TABLE)
+    with pytest.raises(bitlevel.BitLevelError):
+        link.cycle(64, 0, 0)
+
+
+def test_synthetic_sets_load(tmp_path):
+    for channel in ("long", "short"):
+        path = tmp_path / f"{channel}.json"
+        synthetic(channel).save(path)
+        assert load(path).corner == f"synthetic_{channel}"

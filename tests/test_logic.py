@@ -1,0 +1,83 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from benches.logic import build
+from model import lane_map
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+MODULES = ["lane_logic", "deser2", "prbs_check", "regs", "offset_cal", "thresh_search", "cdr", "seq"]
+
+
+def synthesis_log(sources, top, folder):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    script = (
+        f"read_slang -I {RTL} {' '.join(str(source) for source in sources)} --top {top}; "
+        "proc; flatten; select -assert-none t:$dlatch t:$adlatch t:$dlatchsr; check -assert; "
+        "synth -top " + top + "; select -assert-none t:$_DLATCH_* t:$_DLATCHSR_*; check -assert"
+    )
+    result = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-p", script],
+                            capture_output=True, text=True, timeout=300)
+    return result.returncode, (folder / "yosys.log").read_text() if (folder / "yosys.log").exists() else result.stderr
+
+
+def test_every_module_has_its_own_file():
+    for module in MODULES:
+        text = (RTL / f"{module}.sv").read_text()
+        assert re.findall(r"^module\s+(\w+)", text, re.MULTILINE) == [module]
+
+
+def test_lane_logic_synthesises_without_latch_or_multiple_drivers(tmp_path):
+    code, log = synthesis_log(sorted(RTL.glob("*.sv")), "lane_logic", tmp_path)
+    assert code == 0, log[-2000:]
+
+
+def test_synthesis_check_catches_a_latch(tmp_path):
+    source = tmp_path / "leaky.sv"
+    source.write_text("module leaky(input logic en, d, output logic q);\n"
+                      "  always_comb if (en) q = d;\nendmodule\n")
+    code, _ = synthesis_log([source], "leaky", tmp_path)
+    assert code != 0
+
+
+def test_synthesis_check_catches_two_drivers(tmp_path):
+    source = tmp_path / "fight.sv"
+    source.write_text("module fight(input logic a, b, output wire q);\n"
+                      "  assign q = a;\n  assign q = b;\nendmodule\n")
+    code, _ = synthesis_log([source], "fight", tmp_path)
+    assert code != 0
+
+
+def unit_run(folder, module, toplevel):
+    cases = build.simulate(folder, module, {}, toplevel=toplevel)
+    assert cases, f"{module} ran no case"
+    return dict(cases)
+
+
+def test_prbs_check_units(tmp_path):
+    cases = unit_run(tmp_path, "benches.logic.unit_prbs", "prbs_check")
+    assert set(cases) == {"all_zero_words", "all_one_words", "prbs31_in_step", "prbs7_refused_as_prbs31"}
+    assert all(cases.values()), cases
+
+
+def test_thresh_search_units(tmp_path):
+    cases = unit_run(tmp_path, "benches.logic.unit_search", "thresh_search")
+    assert set(cases) == {"window_to_top", "window_from_zero", "window_inside", "no_window_at_start"}
+    assert all(cases.values()), cases
+
+
+def test_latency_words_matches_the_rtl(tmp_path):
+    cases = build.simulate(tmp_path, "benches.logic.unit_latency", {"folder": str(tmp_path)})
+    assert dict(cases) == {"vote_to_code": True}
+    measured = int((tmp_path / "latency_cycles").read_text())
+    assert measured == 2 * lane_map.gains()["LATENCY_WORDS"]
+
+
+def test_register_map(tmp_path):
+    cases = build.simulate(tmp_path, "benches.logic.unit_regs", {})
+    assert dict(cases) == {"register_map": True}

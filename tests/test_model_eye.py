@@ -1,0 +1,296 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.measure import MeasureError, prbs7
+from model import blocks, eye
+from model.params import Params, validate
+
+UI = 100e-12
+STEP = 2.5e-12
+
+
+def make_params(rise=0.2, fall=0.2, width=UI, **changes):
+    # a pulse whose rising lobe peaks at rise and falling lobe at -fall, each a triangle of one ui,
+    # the falling one the next ui, as an ac-coupled front end gives for one bit
+    samples = int(round(50 * UI / STEP))
+    time = np.arange(samples) * STEP
+    lobe = lambda start, height: height * np.clip(1 - np.abs(time - start - width / 2) / (width / 2), 0, None)
+    pulse = lobe(0.0, rise) - lobe(UI, fall)
+    fields = dict(
+        corner="typ", ui=UI, step=STEP, pulse=list(pulse),
+        la_linear=[-2.0, 2.0], la_actual=[-2.0, 2.0],
+        offset_codes=[1, 63], offset_volts=[-0.1, 0.1],
+        threshold_codes=[0, 63], threshold_upper=[0.0, 0.252], threshold_lower=[0.0, -0.252],
+        noise_zero=5e-3, noise_one=5e-3, rice_hz=10e9,
+        delay_overdrive=[0.0, 1.0], delay_seconds=[30e-12, 30e-12],
+        sampler_window=6e-12, aperture=0.0, pi_phase=[index * 200e-12 / 64 for index in range(64)],
+    )
+    fields.update(changes)
+    return validate(Params(**fields))
+
+
+GAINS = {"PHASE_FRACTION": 8, "FREQ_FRACTION": 14, "KP_RESET": 32, "KI_RESET": 32, "SLEW_LIMIT": 256,
+         "LATENCY_WORDS": 1}
+
+
+# statistics
+
+def test_crossing_rate_of_a_known_gaussian_process():
+    rng = np.random.default_rng(3)
+    rate, count, band = 1e12, 2 ** 20, 20e9
+    spectrum = np.fft.rfft(rng.standard_normal(count))
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    spectrum[frequency > band] = 0
+    signal = np.fft.irfft(spectrum, count)
+    signal /= signal.std()
+    level = 2.0
+    up = np.count_nonzero((signal[:-1] < level) & (signal[1:] >= level))
+
+    # a flat band to B has a rice frequency of B / sqrt(3)
+    density = np.where(frequency <= band, 1.0, 0.0)
+    rice = blocks.rice(frequency, density)
+    assert rice == pytest.approx(band / math.sqrt(3), rel=0.01)
+    expected = eye.crossing_rate(rice, count / rate, level)
+    assert up == pytest.approx(expected, rel=0.1)
+
+
+def test_shot_noise_to_7_5_ghz_at_the_average_current():
+    assert eye.shot_rms(128.8e-6, 7.5e9) == pytest.approx(0.556e-6, rel=0.02)
+    frequency = np.linspace(0, 7.5e9, 1001)
+    density = np.full(frequency.size, blocks.shot_density(128.8e-6))
+    assert blocks.rms(frequency, density) == pytest.approx(0.556e-6, rel=0.02)
+
+
+def test_noise_jitter_is_sigma_over_slope():
+    assert eye.noise_jitter(1e-3, 0.5e-3 / 1e-12) == pytest.approx(2e-12, rel=1e-9)
+    assert eye.noise_jitter(2e-3, 0.5e-3 / 1e-12) == pytest.approx(4e-12, rel=1e-9)
+    with pytest.raises(eye.ModelError):
+        eye.noise_jitter(1e-3, 0.0)
+
+
+def test_q_for_ber_matches_the_tail():
+    assert eye.q_for_ber(1e-12) == pytest.approx(7.034, abs=0.01)
+    assert eye.tail(7.034) == pytest.approx(1e-12, rel=0.02)
+
+
+# the eye
+
+def test_a_known_pulse_gives_a_known_margin_and_eye():
+    params = make_params(rise=0.2, fall=0.2)
+    code = eye.Codes(offset=32, threshold=25)
+    upper, lower = params.thresholds(code.threshold)
+    latch = eye.analyse(params, prbs7(), code)
+    assert latch.decoded
+    margin, _ = eye.margins(latch, UI)
+    assert margin == pytest.approx(0.2 - upper, abs=2e-4)
+
+    # every transition has the same shape, so the output crossings sit on one grid
+    assert eye.eye_width(latch, params) == pytest.approx(UI, abs=0.05e-12)
+    q_miss, q_cross, _ = eye.failure_modes(latch, params)
+    assert q_miss == pytest.approx((0.2 - upper) / 5e-3, rel=0.01)
+    # a hold ends where the next pulse has risen to a tenth of its peak
+    assert q_cross == pytest.approx((-lower - 0.1 * 0.2) / 5e-3, rel=0.01)
+
+
+def test_offset_and_threshold_codes_move_the_margin():
+    params = make_params(rise=0.2, fall=0.2, offset_volts=[-0.1, 0.1])
+    code = eye.Codes(offset=40, threshold=25)
+    latch = eye.analyse(params, prbs7(), code)
+    margin, _ = eye.margins(latch, UI)
+    upper, _ = params.thresholds(25)
+
+    # a positive offset helps rising pulses and costs falling ones, and the margin is the worse
+    assert margin == pytest.approx(0.2 - upper - params.offset(40), abs=2e-4)
+
+
+@pytest.mark.parametrize("offset_code", [24, 40])
+def test_the_margin_takes_the_smaller_pulse_in_both_orders(offset_code):
+    # an offset makes the rising and falling pulses unequal against their thresholds, either way round
+    params = make_params(rise=0.2, fall=0.2)
+    code = eye.Codes(offset=offset_code, threshold=20)
+    upper, _ = params.thresholds(20)
+    shift = params.offset(offset_code)
+    latch = eye.analyse(params, prbs7(), code)
+    margin, _ = eye.margins(latch, UI)
+    assert margin == pytest.approx(0.2 - upper - abs(shift), abs=2e-4)
+    q_miss, _, _ = eye.failure_modes(latch, params)
+    assert q_miss == pytest.approx((0.2 - upper - abs(shift)) / 5e-3, rel=0.01)
+
+
+def test_a_threshold_above_the_pulse_leaves_the_latch_behind():
+    params = make_params(rise=0.1, fall=0.1)
+    latch = eye.analyse(params, prbs7(), eye.Codes(offset=32, threshold=40))
+    assert not latch.decoded
+    with pytest.raises(eye.ModelError):
+        eye.edge_timing(latch, params)
+
+
+def test_training_centres_the_threshold_in_its_window():
+    params = make_params(rise=0.2, fall=0.2)
+    codes, (low, high) = eye.train(params, prbs7())
+    assert low < codes.threshold < high
+    assert codes.threshold == round((low + high) / 2)
+    assert abs(params.offset(codes.offset)) <= 0.1 / 62 + 1e-12
+
+
+def test_crossings_count_a_hold_near_the_opposite_threshold():
+    # a hold that sags to within 3 sigma of the opposite threshold fails often
+    params = make_params(rise=0.2, fall=0.2)
+    wide = eye.failure_modes(eye.analyse(params, prbs7(), eye.Codes(32, 20)), params)
+    narrow = eye.failure_modes(eye.analyse(params, prbs7(), eye.Codes(32, 2)), params)
+    assert narrow[1] < wide[1]
+    assert narrow[2] > wide[2]
+
+
+# timing and the loop
+
+def test_bit_errors_grow_toward_the_edges_of_the_eye():
+    params = make_params()
+    latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    samples = np.array([5e-12, 50e-12, 95e-12])
+    curve = eye.bathtub(timing, prbs7(), samples)
+    assert curve[1] < 1e-12
+    assert curve[0] > 1e-6 and curve[2] > 1e-6
+
+
+def test_the_loop_settles_mid_eye_and_dithers_little():
+    params = make_params()
+    latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    loop = eye.run_cdr(params, timing, prbs7(), GAINS, 0.0, words=600, edge_after=[1, 0])
+    settled = loop.samples[200:, 0]
+    assert np.median(settled) == pytest.approx(UI / 2, abs=6e-12)
+    assert loop.dither_codes <= 3
+
+
+def test_jitter_tolerance_falls_with_more_random_jitter(monkeypatch):
+    params = make_params()
+    latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    monkeypatch.setattr(eye.lane, "edge_map", lambda: ([1, 0], 1))
+    clean = eye.jitter_tolerance(params, timing, prbs7(), GAINS, 0.0, words=300)
+    timing.sigma = timing.sigma * 3
+    noisy = eye.jitter_tolerance(params, timing, prbs7(), GAINS, 0.0, words=300)
+    assert 0.2 < clean < 1.0
+    assert noisy < clean
+
+
+# inputs that must fail
+
+def test_missing_gains_fail(tmp_path):
+    with pytest.raises(eye.ModelError):
+        eye.read_gains(tmp_path / "cdr_gains.svh")
+
+
+def test_gains_missing_a_name_fail(tmp_path):
+    path = tmp_path / "cdr_gains.svh"
+    path.write_text("localparam int PHASE_FRACTION = 8;\nlocalparam int KP_RESET = 32;\n")
+    with pytest.raises(eye.ModelError):
+        eye.read_gains(path)
+
+
+def test_gains_are_read_by_name(tmp_path):
+    path = tmp_path / "cdr_gains.svh"
+    path.write_text("\n".join(f"localparam int {name} = {value};" for name, value in reversed(GAINS.items())))
+    assert eye.read_gains(path) == GAINS
+
+
+def test_a_garbled_offset_line_fails():
+    log = "\n".join(f"offset {code} 0.001 1.4" for code in blocks.OFFSET_CODES)
+    assert len(blocks.offsets(log)[0]) == len(blocks.OFFSET_CODES)
+    with pytest.raises(MeasureError):
+        blocks.offsets(log.replace("offset 16 0.001", "offset 16 nan0.001x"))
+    with pytest.raises(MeasureError):
+        blocks.offsets("\n".join(log.split("\n")[1:]))
+
+
+def test_a_cut_pulse_run_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    waves = {"time": time, "v(lap)": np.zeros_like(time), "v(lan)": np.zeros_like(time)}
+    with pytest.raises(MeasureError):
+        blocks.pulse_response(waves)
+
+
+def test_a_noise_run_without_spectrum_fails():
+    empty = {"frequency": np.array([]), "onoise_spectrum": np.array([]), "inoise_spectrum": np.array([])}
+    with pytest.raises(MeasureError):
+        blocks.noise_figures(empty, empty)
+
+
+def test_a_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(eye.ModelError):
+        eye.load_checked(tmp_path / "typ_long.json")
+
+
+# block measurements with known answers
+
+def sampler_rows(setup_edge, hold_edge, nominal=10e-12):
+    rows = []
+    for offset in np.arange(-20e-12, 20.1e-12, 2.5e-12):
+        # clock-to-output grows as the data change nears the aperture at zero
+        for kind, edge, sign in (("setup", setup_edge, -1), ("hold", hold_edge, +1)):
+            distance = sign * offset
+            if distance <= 0:
+                delay = np.inf
+            else:
+                delay = nominal * (1 + 0.1 * max(0.0, (edge - distance)) / 1e-12 + 0.1) if distance < edge \
+                    else nominal * (1 + 0.1 * (edge / distance) ** 8)
+            rows.append((kind, offset, delay))
+    return rows
+
+
+@pytest.mark.parametrize("setup_edge,hold_edge", [(4e-12, 7e-12), (7e-12, 4e-12)])
+def test_sampler_window_of_known_edges(setup_edge, hold_edge):
+    window, aperture = blocks.window_from_rows(sampler_rows(setup_edge, hold_edge), 10e-12)
+    assert window == pytest.approx(setup_edge + hold_edge, abs=1.5e-12)
+    assert aperture == pytest.approx(0.0, abs=1.5e-12)
+
+
+def test_a_sampler_that_never_flips_fails():
+    rows = [("setup", offset, 10e-12) for offset in np.arange(-20e-12, 20e-12, 2.5e-12)]
+    rows += [("hold", offset, 10e-12) for offset in np.arange(-20e-12, 20e-12, 2.5e-12)]
+    with pytest.raises(MeasureError):
+        blocks.window_from_rows(rows, 10e-12)
+
+
+def test_phase_table_rotates_each_quadrant():
+    phases = {0: 60e-12, 4: 72e-12, 8: 85e-12, 12: 98e-12, 16: 110e-12}
+    table = blocks.phase_table(phases)
+    assert len(table) == 64
+    assert table[16] == pytest.approx(table[0] + 50e-12)
+    assert table[32] == pytest.approx(table[0] + 100e-12)
+    assert table[4] == pytest.approx(72e-12)
+    assert table[15] < table[16]
+    assert all(later > earlier for earlier, later in zip(table, table[1:]))
+
+
+def test_phase_table_unwraps_across_the_period():
+    phases = {0: 190e-12, 4: 3e-12, 8: 15e-12, 12: 28e-12, 16: 40e-12}
+    table = blocks.phase_table(phases)
+    assert table[4] == pytest.approx(190e-12 + 13e-12 * 50 / 50)
+
+
+def test_phase_table_scales_a_long_quadrant_to_a_quarter_period():
+    phases = {0: 60e-12, 8: 88e-12, 16: 114e-12}
+    table = blocks.phase_table(phases)
+    assert table[8] == pytest.approx(60e-12 + 28e-12 * 50 / 54)
+    assert all(later > earlier for earlier, later in zip(table, table[1:]))
+
+
+def test_phase_table_needs_both_ends_of_the_quadrant():
+    with pytest.raises(MeasureError):
+        blocks.phase_table({0: 60e-12, 4: 72e-12, 8: 85e-12})
+
+
+@pytest.mark.parametrize("quadrant", [46e-12, 54e-12])
+def test_the_interpolator_quadrant_error_moves_the_data_clock_either_way(quadrant):
+    params = make_params(extra={"pi_quadrant": quadrant})
+    latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    assert timing.inl == pytest.approx(4e-12, abs=1e-15)
+    loop = eye.run_cdr(params, timing, prbs7(), GAINS, 0.0, words=600, edge_after=[1, 0])
+    centre = np.median(loop.samples[200:, 0])
+    assert centre == pytest.approx(UI / 2 - (quadrant - UI / 2), abs=4e-12)
