@@ -1,8 +1,13 @@
 PYTHON := .venv/bin/python
 
-.PHONY: setup build channels test lane lane-short plots params clean
+.PHONY: system setup build channels test lane lane-short pi-steps logic crossed params clean
 
-setup: .venv/done
+# apt only where a package is missing, so that a set-up machine needs no root
+system:
+	@command -v iverilog > /dev/null && python3 -c "import ensurepip" 2> /dev/null || \
+		(apt-get update -qq && apt-get install -y -qq --no-install-recommends python3-venv iverilog > /dev/null)
+
+setup: system .venv/done
 
 .venv/done: requirements.txt
 	python3 -m venv .venv
@@ -21,15 +26,16 @@ lane: setup
 	signoff sim signoff/lane.toml lane --corner typ
 
 lane-short: setup
-	signoff sim signoff/lane.toml lane_short --corner typ
+	signoff sim sweeps/sweeps.toml lane_short --corner typ
 
-.PHONY: logic
+pi-steps: setup
+	signoff sim sweeps/sweeps.toml pi_steps --corner slow
+
 logic: setup
 	$(PYTHON) benches/logic/bench.py logic
 	$(PYTHON) benches/logic/bench.py reset
 
-.PHONY: crossed
-crossed:
+crossed: setup
 	signoff run -j 2 crossed/crossed.toml
 
 params: setup

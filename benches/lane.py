@@ -182,7 +182,9 @@ def build_deck(env, channel, codes, stop, initial, settings, powerup=False, step
         photo = ["iphoto vcc photo " + photodiode.pwl_text(photodiode.photocurrent_pwl(PATTERN, UI, LOW, HIGH, RISE, 0.0, stop))]
         clocks = (clock("cki", "ckip", "ckin", 2 * UI, (low, high))
                   + clock("ckq", "ckqp", "ckqn", 2 * UI + UI / 2, (low, high)))
-        analysis = [".option interp", f".tran {OUTPUT_STEP:.1e} {stop:.4e} 0 {settings['max_step']:.3e}",
+        # set minbreak: with the default, the typical lane stopped at 15.6375 ns, a clock breakpoint that the
+        # 2 ps steps reached 2.5e-24 s short of, and took the last step as too small
+        analysis = [".option interp minbreak=1e-15", f".tran {OUTPUT_STEP:.1e} {stop:.4e} 0 {settings['max_step']:.3e}",
                     ".control", "run", "write lane.raw", "rusage all", ".endc"]
     lines = [
         f"* tomtit-lane, prbs7 through pd_{channel}",

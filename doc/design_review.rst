@@ -21,13 +21,13 @@ Findings on the plan
      - high
      - A word with fewer than 16 transitions counts as errored, and the checker must be in step.
      - cocotb dark case with the model latch frozen at 0 and at 1; prbs_check unit cases with all-zero and all-one words.
-     - no, the logic is not built
+     - yes
    * - 2
      - The pulse and noise budget misses BER 1e-12: the HPF's pulse efficiency is 0.35 to 0.47, shot noise was left out, and Q falls to 6.2 to 6.6 against the 7.45 that a continuous-time latch needs.
      - high
      - Budget rebuilt from the real pulse shape, TIA noise target 0.8 uA, LA bandwidth 8 to 10 GHz, HPF first cut 50 ps, offset target 3 mV, shot noise added per level, crossing-rate BER.
      - model bench (Q of both failure modes per corner); unit tests of the crossing rate and of the shot-noise term.
-     - no, the model is not built
+     - yes
    * - 3
      - One 2.5 GHz phase clocking both CML 1:4 demultiplexers samples D0 within a latch delay of its transition, and even bits can slip 2 UI against odd bits.
      - high
@@ -39,7 +39,7 @@ Findings on the plan
      - high
      - New budget with 36 ps for random and noise jitter and 13 ps left; interpolator INL target 9 degrees.
      - model bathtub at the slow corner with 0.2 UIpp SJ; unit test of the jitter term.
-     - no, the model is not built
+     - yes
    * - 5
      - Ten reset-less divide-by-8 chains start in independent states, so the trees disagree on the word boundary.
      - medium
@@ -57,29 +57,29 @@ Findings on the plan
      - medium
      - LA gain about 18 dB, linear to 600 mVpp; the model applies the measured transfer curve after superposition.
      - lane margin_error_pct at every corner; LA transfer sweep in the la bench.
-     - the la bench sweep exists; the comparison waits for the model
+     - yes
    * - 8
      - The threshold search has no upper edge on the short channel and a 6-bit increment wraps to 0.
      - medium
      - The code saturates at 0 and 63, and the range end is taken as the window edge.
      - thresh_search unit cases with windows [L, 63] and [0, U]; cocotb short-channel lock.
-     - no, the logic is not built
+     - yes
    * - 9
      - Binary interpolator codes switch many bits at once and pass through far phases.
      - medium
      - The code is registered and decoded inside the interpolator, thermometer weights switch one cell a step, and a sign changes only at zero weight.
      - pi bench code steps across each quadrant boundary with skewed code bits.
-     - the 64-code sweep exists; the skewed-step case is pending
+     - yes, outside CI (make pi-steps)
    * - 10
      - One-code proportional steps make the CDR dither by 25 to 32 ps.
      - medium
      - Fractional phase accumulator with at least 4 fraction bits, proportional step at most 1/8 code, integral about 1/64 of it.
      - cocotb bench, pi_code peak to peak on a noiseless locked model.
-     - no, the logic is not built
+     - yes
    * - 11
      - The lane costs several CPU seconds a UI; 450 UI a corner cannot fit CI.
      - high
-     - KLU and a 1 ps maximum step, the photodiode started at its PRBS7 periodic steady state, about 300 UI a corner.
+     - KLU and a 2 ps maximum step with gear integration, the photodiode started at its PRBS7 periodic steady state, about 300 UI a corner.
      - the lane bench prints cpu_s_per_ui.
      - yes
    * - 12
@@ -105,7 +105,7 @@ Findings on the plan
      - low
      - DAC and tail currents track a replica rppd.
      - bias bench at slow and fast; offset and threshold sweeps at both.
-     - the bias bench exists; the DAC sweeps at slow and fast are pending
+     - the threshold rows hold at every corner; the la bench's offset step is 6.01 mV at typ and 6.17 mV at fast, over its 6 mV target
 
 Second review
 -------------
@@ -130,24 +130,110 @@ A second reading of the plan raised the cases below. Each is entered with its st
      - Low supplies with cold and high supplies with hot are never simulated, and they are the worst for headroom.
      - medium
      - Block benches at the crossed corners.
-     - not built, listed as crossed_corners
+     - built as make crossed, outside CI; results in doc/crossed.rst
    * - 3
      - A capture during a binary code step can register a far code.
      - medium
      - The interpolator takes its code in Gray code and registers it inside; the lane bench drives Gray code.
-     - Gray code built; the swept register clock case is listed as pi_code_steps
+     - built; the pi_steps bench sweeps the register clock through the skew, outside CI
    * - 4
      - Codes found at one temperature are held while gain drifts.
      - medium
-     - The front-end tail line is proportional to absolute temperature over R, so gm times R holds; model runs across temperature remain.
-     - listed as temperature_tracking
+     - The front-end tail line is proportional to absolute temperature over R, so gm times R holds, and the threshold DAC takes its own unit from iref.
+     - drift bench and threshold_tracking bench; both rows open
    * - 5
      - Ratings, edge pairing and retiming margins are printed but gate nothing.
      - medium
      - Project rows ratings, edge_pairing, retime_setup and retime_hold at every corner of the lane bench.
-     - rows exist and are pending
+     - rows met at typ in the last lane run; saturation and edge phase open
    * - 6
      - Tree outputs can race the logic's capture clock.
      - medium
      - Launch and capture edges and din delays to be stated with the tree and the flow.
      - not built, listed as tree_logic_timing
+
+Findings on the first transistor lane
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - test exists
+   * - 16
+     - No phase of the CKI divider chain falls mid-bit on the edge streams, which change after CKQ edges. One delayed 1.25 GHz phase retimed both and left 4.7 ps of setup at typ and 2.6 ps of hold at fast, with 5 edge-pairing errors at fast.
+     - high
+     - Each edge stream first takes a 5 GHz flip-flop on CKI (E0 on the rising, E1 on the falling edge), then its data stream's own retiming phases. The buffer chain is gone.
+     - lane rows retime_setup, retime_hold and edge_pairing at every corner.
+     - yes
+   * - 17
+     - Interpolator tails switched at their bases pull the shared clock bias line down by 65 mV at a quadrant step, and every tail on it loses 41 % of its current for about 1 ns.
+     - high
+     - Each weight and sign cell keeps its tail on and steers its current between the I and Q sides (or the straight and crossed pairs) with two nmos switches, so no tail base is charged from the line.
+     - pi_steps bench on the real bias block, code steps across every quadrant boundary both ways with skewed code bits and a swept register clock.
+     - yes, outside CI (make pi-steps); droop 3.38 % met, step error open
+   * - 18
+     - The lane costs 7.4 to 9.0 CPU s a UI, and its start depends on retrying a supply sweep with other step sizes.
+     - high
+     - Step, solver and tolerances chosen from a measured table; every latch state given to the sweep; the run's CPU is printed.
+     - lane prints cpu_s_per_ui and start_attempts; .ci/run prints its CPU total.
+     - yes; 7.35 s a UI at typ is open
+   * - 19
+     - Every block bench took an ideal bias, so droop, loading and kickback on the bias lines were never seen, and the bias bench probed a removed circuit.
+     - medium
+     - The real bias block in every block bench; the bias bench rewritten with load steps, a supply ramp and start-up.
+     - bias bench at every corner; block benches on the real bias.
+     - yes
+   * - 20
+     - The pulse margin is taken against a static threshold from a 10 ns triangle, while the latch sees 60 to 100 ps pulses.
+     - medium
+     - The threshold is measured with lane-shaped pulses, and the margin is printed against it.
+     - lane pulse_margin_mv against the dynamic threshold.
+     - no, built with the TIA layout
+   * - 21
+     - The TIA tail saturates at slow and dark, and f-3dB is 5.91 GHz against 6 GHz.
+     - medium
+     - At least 0.45 V of tail Vce at slow and dark, and 6 GHz or more at slow.
+     - tia bench at every corner; lane saturation count.
+     - no, built with the TIA layout
+   * - 22
+     - Three-level CML latches lose tail headroom at low supply and cold, and benches drove clocks from fixed levels.
+     - medium
+     - Clocks from real followers in the benches, the crossings run, and the lane counts npn13G2 in saturation or below 0.4 V of Vce.
+     - make crossed; lane row saturated at every corner.
+     - yes; the saturation row is open
+   * - 23
+     - A PTAT threshold unit raises the threshold 1.36 times from -20 to 85 C while the pulse stays flat.
+     - high
+     - The threshold DAC takes a temperature-flat unit mirrored from iref; the offset DAC stays PTAT.
+     - threshold_tracking bench; drift bench.
+     - yes; 5.18 % at slow is open
+   * - 24
+     - The drift check ran where Q has headroom, never at the slow process cold.
+     - medium
+     - The drift bench runs at the slow process and low supplies, trained at each extreme and run at the other.
+     - drift bench row, Q at least 7.45.
+     - yes; Q 6.30 is open
+   * - 25
+     - A trained interpolator code off by 4 or 10 codes still gives zero errors, and a one-bit slip of the edge map passes the pairing check.
+     - high
+     - The lane counts early and late votes of its kept edges at the held code and measures the edge phase offset in codes.
+     - lane rows on the edge phase (within 2 codes) and both vote counts at every corner.
+     - yes; rows open
+   * - 26
+     - Block simulations repeated about twelve times would take 163 to 247 CPU minutes.
+     - medium
+     - One block set within 3 CPU minutes, with the interpolator phase from its core and the threshold at a few codes.
+     - model bench prints its CPU seconds; .ci/run prints the total.
+     - yes
+   * - 27
+     - The hysteresis latch started in a state unrelated to the stimulus, so a pattern opening inside a long run lost bits.
+     - medium
+     - The latch and each stage behind it start in the state of the bits sent before t = 0.
+     - lane bench unit case whose pattern opens inside a run longer than the warm-up.
+     - yes

@@ -188,6 +188,9 @@ Interpolator
    * - The step bench took 23 CPU minutes at slow, the 64-code pi bench longer.
      - About 13 CPU s a nanosecond for the pi with its decode, the bias block and the divider load.
      - Open.
+   * - The INL bench ran past 30 CPU minutes at slow and printed nothing.
+     - It stepped the whole pi through its register and decode and held each code three register periods, 160 ns of simulation.
+     - The bench drives pi_core with its selects from sources that follow the decode's map, holds a code 1 ns (2 ns at each quadrant's first code) and reads the last two clock periods. It runs in 344 CPU s at slow.
 
 Bias
 ----

@@ -67,9 +67,9 @@ def test_a_short_or_broken_table_fails(phases):
 
 # phases from waveforms
 
-def clocks(delays, kick=0.0, drift=0.0):
-    """Input and output clocks, the output delayed by each code's delay; its edges in the first period after a
-    select edge are off by kick, and the last code's delay slides by drift a period."""
+def clocks(delays, kicks=None, drift=0.0):
+    """Input and output clocks, the output delayed by each code's delay; kicks maps a code to the number of periods
+    after its select edge in which the output sits 5 ps off, and the last code's delay slides by drift a period."""
     windows = pi_inl.schedule(len(delays))
     time = np.arange(0.0, windows[-1][1], 0.25e-12)
     period = pi_inl.PERIOD
@@ -78,8 +78,7 @@ def clocks(delays, kick=0.0, drift=0.0):
     for code, ((start, end), delay) in enumerate(zip(windows, delays)):
         inside = (time >= start) & (time < end)
         lag[inside] = delay
-        if code > 0:
-            lag[inside & (time < start + period)] += kick
+        lag[inside & (time < start + (kicks or {}).get(code, 0) * period)] += 5e-12
         if code == len(delays) - 1:
             lag[inside] += drift * (time[inside] - start) / period
     output = np.sin(2 * np.pi * (time - pi_inl.lane.UI - lag) / period)
@@ -99,20 +98,21 @@ def test_an_inverted_output_reads_half_a_period_away():
     assert phases == pytest.approx([72.0 + 180.0, 81.0 + 180.0], abs=0.02)
 
 
-def test_settling_runs_to_the_first_edge_inside_the_tolerance():
+@pytest.mark.parametrize("kicks", [{1: 1, 2: 2}, {1: 2, 2: 1}])
+def test_settling_runs_to_the_first_edge_inside_the_tolerance(kicks):
     delays = [40e-12, 45e-12, 50e-12]
-    time, given, output, windows = clocks(delays, kick=5e-12)
+    time, given, output, windows = clocks(delays, kicks)
     phases, settle = pi_inl.code_phases(time, given, output, windows)
     assert phases == pytest.approx([72.0, 81.0, 90.0], abs=0.02)
 
-    # the first unkicked edge of each code, one period or more after its select edge
+    # the first unkicked edge of each code after its select edge, the slower code giving the figure
     expected = []
     period = pi_inl.PERIOD
-    for (start, _), delay in list(zip(windows, delays))[1:]:
+    for code, ((start, _), delay) in list(enumerate(zip(windows, delays)))[1:]:
         edge = pi_inl.lane.UI + delay
-        expected.append(edge + period * np.ceil((start + period - edge) / period) - start)
+        expected.append(edge + period * np.ceil((start + kicks[code] * period - edge) / period) - start)
     assert settle == pytest.approx(max(expected), abs=0.5e-12)
-    assert settle > pi_inl.PERIOD
+    assert settle > 2 * period
 
 
 def test_a_code_still_moving_in_its_read_window_fails():
