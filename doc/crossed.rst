@@ -58,7 +58,7 @@ The cheap benches run at all four crossings. To keep the run near 30 CPU minutes
 Results
 -------
 
-The figures below come from one run of ``make crossed`` on the schematics as they stood at the end of this round. The other benches took about 30 CPU minutes together; the interpolator's bench alone takes 15 or more.
+The figures below come from one run of ``make crossed`` on the schematics, made before the last change of the TIA (input pair at Nx 8, Rf of 1.66 kOhm) and the LA (5 fF across its first stage) and before the interpolator's INL bench moved to its core. The TIA, LA and interpolator rows were run again afterwards, and their new figures are in the next section; the rows of this table for those three blocks are superseded. The run took about 30 CPU minutes without the interpolator's old bench.
 
 .. list-table::
    :header-rows: 1
@@ -701,6 +701,78 @@ Further runs of the same configuration, ``signoff sim crossed/crossed.toml la --
      - 5.71 mV
      - 180 mV
 
+After the last front-end change
+-------------------------------
+
+Each run below is ``signoff sim crossed/crossed.toml BENCH --corner NAME`` on the final schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 18 18 14
+
+   * - crossing
+     - bench
+     - figure
+     - value
+     - limit
+     - result
+   * - slow_cold
+     - tia
+     - rt, f-3dB, tail vce
+     - 1706 Ohm, 6.55 GHz, 0.584 V
+     - 1500 Ohm, 6 GHz, 0.4 V
+     - pass
+   * - fast_hot
+     - tia
+     - rt
+     - 1425 Ohm
+     - at least 1500 Ohm
+     - fail
+   * - slow_mos
+     - tia
+     - rt
+     - 1422 Ohm
+     - at least 1500 Ohm
+     - fail
+   * - fast_mos
+     - tia
+     - rt, f-3dB, tail vce
+     - 1718 Ohm, 7.17 GHz, 0.708 V
+     - 1500 Ohm, 6 GHz, 0.4 V
+     - pass
+   * - slow_cold
+     - la
+     - f-3dB, offset range
+     - 7.42 GHz, 147 mV
+     - 8 GHz, 180 mV
+     - fail
+   * - fast_hot
+     - la
+     - f-3dB, offset step
+     - 10.29 GHz, 6.78 mV
+     - 10 GHz, 6 mV
+     - fail
+   * - slow_mos
+     - la
+     - f-3dB, offset step
+     - 10.30 GHz, 6.11 mV
+     - 10 GHz, 6 mV
+     - fail
+   * - fast_mos
+     - la
+     - f-3dB, offset range
+     - 7.42 GHz, 179.8 mV
+     - 8 GHz, 180 mV
+     - fail
+   * - slow_cold
+     - pi
+     - inl_deg
+     - 3.11 deg
+     - at most 18 deg
+     - pass
+
+The TIA's transimpedance follows rppd, and with Rf at 1.66 kOhm it falls below 1.5 kOhm wherever the resistors are at their best case, the locked fast corner included (1425 Ohm). The specification holds the transimpedance to no limit; the 1.5 kOhm target of the plan is set at the slow corner, where it holds at 1705 Ohm. The LA's bandwidth and offset DAC follow the passives and the PTAT unit, as before the change.
+
 Failures
 --------
 
@@ -719,16 +791,16 @@ Failures
      - The DAC unit is PTAT, so its two temperature ends differ by a factor of 1.46, more than a 6-bit DAC can span between those bounds. Open.
    * - hyst_latch
      - Output swing 255 mVpp at slow_cold against 300 mVpp, and threshold at code 63 of 174 mV at slow_mos against 200 mV.
-     - Not a block of this work; reported to its owner.
+     - Open.
    * - hyst_latch
      - No figure at fast_mos: the bench's window for the code-63 threshold misses it. Codes 16 and 32 gave 72.3 and 147.7 mV, a step of 4.7 mV, which puts code 63 near 294 mV.
-     - The bench searches around an assumed step. Not a block of this work; reported to its owner.
+     - The bench searches around an assumed step. Open.
    * - sampler
      - Setup plus hold 11.8 ps at slow_cold against 10 ps.
      - The locked slow corner gives 12.5 ps as well (``signoff sim signoff/lane.toml sampler --corner slow``), so the window is not special to the crossing. Open.
    * - pi
-     - No figure at slow_cold. In a first run ngspice found no operating point; in the run above the bench, since changed, had not finished after 21 minutes.
-     - Not a block of this work; reported to its owner.
+     - The old bench gave no figure at slow_cold: ngspice found no operating point in a first run and had not finished after 21 minutes in the second. The INL bench on the core gives 3.11 degrees there; the device ratings that the old bench printed are not measured by the new one.
+     - Ratings of the interpolator at the crossings are open.
 
 Mended
 ------

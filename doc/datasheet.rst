@@ -1,7 +1,7 @@
 tomtit-lane datasheet
 =====================
 
-The receive slice converts the photocurrent of one photodiode into 10 GBd NRZ data. A shunt-feedback TIA with a matched dummy input drives a cap_cmim and rppd high-pass filter, which turns every transition into a pulse. A three-stage limiting amplifier with an offset trim DAC raises the pulses, and a CML latch with a DAC-set hysteresis threshold restores NRZ. Four half-rate samplers on two phase interpolators take data and edge samples, two CML 1:4 demultiplexers and an edge retime bring them to 1.25 GHz, and CML-to-CMOS converters with sg13_lv flip-flops hand them to the CMOS domain.
+The receive slice converts the photocurrent of one photodiode into 10 GBd NRZ data. A shunt-feedback TIA with a matched dummy input drives a cap_cmim and rppd high-pass filter, which turns every transition into a pulse. A three-stage limiting amplifier with an offset trim DAC raises the pulses, and a CML latch with a DAC-set hysteresis threshold restores NRZ. Four half-rate samplers on two phase interpolators take data and edge samples, two CML 1:4 demultiplexers and an edge retime bring them to 1.25 GHz, and CML-to-CMOS converters with sg13_lv flip-flops hand them to the CMOS domain. The logic (lane_logic) calibrates the offset in the dark, searches the hysteresis threshold, and closes a bang-bang clock and data recovery loop on the interpolator code.
 
 Ports
 -----
@@ -46,7 +46,7 @@ Ports
 Supplies and bias
 -----------------
 
-VCC is 2.5 V and VDD 1.2 V, each within 5 %, over -20 to 85 C. The bias block takes iref into a diode and sets a Widlar reference of 20 uA, which is proportional to absolute temperature over the rppd resistance. Pmos mirrors at VDD feed diode-connected npn references that drive three tail lines (front end, clocks, data), each defining a 200 uA unit in an npn13G2 of Nx=1 with a 1u by 2u rppd emitter resistor. A vbp line gives 5 uA units for the DACs, and vref sits 0.85 V below VCC for the limiting amplifier's input.
+VCC is 2.5 V and VDD 1.2 V, each within 5 %, over -20 to 85 C. The bias block takes iref into a diode and sets a Widlar reference of 20 uA, which is proportional to absolute temperature over the rppd resistance. Pmos mirrors at VDD feed diode-connected npn references that drive three tail lines (front end, clocks, data), each defining a 200 uA unit in an npn13G2 of Nx=1 with a 1u by 2u rppd emitter resistor. A vbp line gives 5 uA units for the offset DAC, which follow the same PTAT line because the offsets that they cancel do. The threshold DAC takes its own line, vbp_thr, mirrored from iref through an nmos diode at its zero-temperature-coefficient point, less one PTAT unit, so that the threshold falls about 8 % from -20 to 85 C as the smallest pulse does. vref sits 0.85 V below VCC for the limiting amplifier's input.
 
 Codes
 -----
@@ -58,14 +58,151 @@ Codes
      - map
      - range
    * - off
-     - offset = (code - 31.5) x 5.84 mV at the latch input
-     - +-184 mV
+     - offset = (code - 31.5) x 5.7 to 6.2 mV at the latch input, the step following the corner (la bench)
+     - +-180 mV
    * - thr
-     - threshold = code x 3.4 mV at the latch input, code 0 a plain comparator
-     - 0 to 217 mV
+     - threshold = code x 3.3 to 3.8 mV at the latch input, code 0 a plain comparator (hyst_latch bench)
+     - 0 to 212 mV at slow
    * - pi
-     - phase = 5.625 degrees of the 5 GHz clock a code, later with higher code; the Q interpolator takes (Q, -I) and so sits 16 codes later
+     - phase = 5.625 degrees of the 5 GHz clock a code, later with higher code; the Q interpolator takes (Q, -I) and so sits 16 codes later. The code arrives in Gray code and is registered inside on ck1g25
      - 64 codes
+
+Logic
+-----
+
+lane_logic runs on one clock (clk, 156.25 MHz from the CMOS trees) with a word strobe on every second cycle. Its reset is asynchronous and released synchronously. Each cycle din[79:0] carries 64 UI: din[8s + j] is stream s (d0 to d7, then e0 and e1) at 1.25 GHz cycle j, oldest first, and deser2 puts two cycles in time order as a 128-bit word with its 32 edge samples. The kept edges follow the data bits named in rtl/lane_map.svh, which the RTL, the model and the lane bench all read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - function
+   * - seq
+     - reset, offset calibration, threshold search, tracking; a time-out in words for each step, a sticky flag and the failed step on a time-out; loss of signal (16 words without a transition) leaves tracking and searches again once transitions return
+   * - offset_cal
+     - six-step successive approximation of off_code with thr_code at 0, on the ones density of the data samples with a dark input
+   * - thresh_search
+     - steps thr_code from its start up and down with the CDR running and sets the centre of the window in which the checker is in step with no errors; it saturates at 0 and 63 and takes the end of the range as the window's edge
+   * - cdr
+     - bang-bang vote over the 32 edges of a word, proportional and integral filter on a phase accumulator, slew limit of one code a word, pi_code registered in Gray code
+   * - prbs_check
+     - self-synchronising PRBS7 and PRBS31 checker; a word with fewer than 16 transitions counts as errored, since a frozen latch gives all-zero words that the checker would accept
+   * - regs
+     - register port
+   * - deser2
+     - the final 1:2 to the 128-bit word
+
+The loop gains are in rtl/cdr_gains.svh, which the model reads by name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - phase accumulator
+     - 6 code bits and 8 fraction bits
+   * - proportional gain (KP reset 32)
+     - 1/8 code a word per vote
+   * - integral gain (KI reset 32)
+     - 1/512 code a word per vote and word, 14 fraction bits
+   * - slew limit
+     - one code a word
+   * - latency of the loop in the RTL
+     - one word
+
+Registers
+---------
+
+The register port is synchronous (addr[5:0], wdata[15:0], we, rdata[15:0]). Unlisted addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - fields
+     - reset
+     - access
+   * - 0x00
+     - CONTROL
+     - [0] restart and [1] clear flags and error count (both read 0), [2] prbs31, [3] off_falling, [4] off_override, [5] thr_override, [6] pi_override
+     - 0x0000
+     - RW
+   * - 0x01
+     - OFF
+     - [5:0] off_code override
+     - 32
+     - RW
+   * - 0x02
+     - THR
+     - [5:0] thr_code override
+     - 0
+     - RW
+   * - 0x03
+     - PI
+     - [5:0] interpolator code override, binary
+     - 0
+     - RW
+   * - 0x04
+     - THR_START
+     - [5:0] start code of the threshold search
+     - 16
+     - RW
+   * - 0x05
+     - KP
+     - [7:0] proportional gain
+     - 32
+     - RW
+   * - 0x06
+     - KI
+     - [7:0] integral gain
+     - 32
+     - RW
+   * - 0x07
+     - CAL_TIMEOUT
+     - [15:0] words
+     - 512
+     - RW
+   * - 0x08
+     - SEARCH_TIMEOUT
+     - [15:0] words
+     - 4096
+     - RW
+   * - 0x10
+     - STATUS
+     - [2:0] state (0 reset, 1 calibration, 2 search, 3 tracking, 4 no signal, 5 halt), [3] failed (sticky), [6:4] failed step, [8] lost (sticky), [9] in step
+     - 0x0000
+     - RO
+   * - 0x11
+     - CODES
+     - [5:0] off_code, [11:6] thr_code
+     - 0x0020
+     - RO
+   * - 0x12
+     - PI_NOW
+     - [5:0] interpolator code, binary
+     - 0
+     - RO
+   * - 0x13
+     - WINDOW
+     - [5:0] lower edge, [11:6] upper edge of the threshold window
+     - 0
+     - RO
+   * - 0x14
+     - ERRORS
+     - [15:0] saturating count of bit errors since the last clear
+     - 0
+     - RO
+   * - 0x15
+     - FREQ
+     - [15:0] integral, signed, in 2^-14 code a word
+     - 0
+     - RO
+
+Training
+--------
+
+The lane is trained as the chip would train it. At its corner the lane bench first runs the block simulations that give the statistical model its parameters (the single-bit response at the latch input, the LA's large-signal curve, the noise at the latch input, the latch thresholds and delay, the sampler window and the interpolator's phase), then runs lane_logic in Icarus around the bit-level form of that model, with seeded noise, until the sequencer reaches tracking. The offset, threshold and interpolator codes held then drive the transistor lane. The same script compares the lane's latch-input margin and eye width with the model's at those codes.
 
 Results
 -------

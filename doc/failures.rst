@@ -170,9 +170,9 @@ Interpolator
    * - Idle cascodes floated to 1.73 V.
      - No current in an idle mux tail.
      - Bleed resistors on the tails.
-   * - INL reading at the slow corner is not trustworthy (open).
+   * - INL reading at the slow corner was not trustworthy.
      - The decode settles in about one ck period, as long as the code step in the bench.
-     - Open.
+     - The INL bench now reads settled phases of the core (last row of this table).
    * - Weight and sign tails switched at their bases pulled the clock bias line down at every code step.
      - Each tail turned on by charging its base capacitor from vbn_ck.
      - Each cell's tail stays on and two nmos switches, driven make before break, steer its current to i or q. On the bias block at slow the probe tail drooped 3.4 % over the code steps.
@@ -237,9 +237,9 @@ Bias and lane
    * - ngspice finds no operating point for the whole lane, with either solver.
      - Balanced latches and the self-heating model's NaN defeat gmin and source stepping.
      - The lane bench sweeps all supplies and codes from 2 % to 100 % and starts the transient from the last point, each latch set to a definite state.
-   * - The supply sweep fails at some step sizes.
+   * - The supply sweep failed at some step sizes.
      - Newton lands on a balanced latch's unstable branch.
-     - The bench tries a fixed list of step sizes in order.
+     - The bench tried a fixed list of step sizes in order, until the sweep gave way to a supply ramp (below).
    * - KLU refused an .ic on a node between resistors.
      - OSDI resistors leave no diagonal entry that KLU can use.
      - Initial conditions are set only on nodes that a transistor stamps.
@@ -249,12 +249,12 @@ Bias and lane
    * - The clock buffer's pair reached 1.75 V Vce.
      - Its input sits at clock level while its loads sit at VCC.
      - A cascode with its base near 2.1 V.
-   * - The edge retime had 13 ps of hold against E0 (open).
+   * - The edge retime had 13 ps of hold against E0.
      - Every 1.25 GHz edge lies at the same phase modulo 200 ps, close to an E0 transition.
-     - Two buffer and follower pairs delay its clock. The full lane then gave E0 setup of 22, 4.7 and 192 ps and hold of 171, 188 and 2.6 ps at slow, typ and fast, so the edge still lands on E0 at typ and fast. The window that keeps 30 ps on both streams is about 33 ps wide, narrower than the spread of a buffer chain over the corners; open.
-   * - The vref sink reaches 1.77 V Vce at the fast corner (open).
+     - Two buffer and follower pairs delay its clock. The full lane then gave E0 setup of 22, 4.7 and 192 ps and hold of 171, 188 and 2.6 ps at slow, typ and fast, so the edge still lands on E0 at typ and fast. The window that keeps 30 ps on both streams is about 33 ps wide, narrower than the spread of a buffer chain over the corners. Replaced by a retime on CKI (below).
+   * - The vref sink reached 1.77 V Vce at the fast corner.
      - vref sits at VCC - 0.85 V with the sink's emitter near ground.
-     - Open; a resistor in the sink's collector would take 0.3 V.
+     - 3 kOhm in the sink's collector (Bias).
    * - The edge samples came out one word ahead of their data bits.
      - The edge path has one 1.25 GHz stage fewer than the data path.
      - rtl/lane_map.svh states the lead of one word with the edge map, and the lane bench reads both.
@@ -282,6 +282,9 @@ Bias and lane
    * - The lane cost 10.4 CPU s a UI at typ with a 1 ps step (open).
      - 60 time points a UI at 2 ps, 3.6 Newton iterations a point and 26 ms of device evaluation an iteration; the two interpolators hold 1184 of the lane's 1598 sg13_lv devices.
      - A 2 ps maximum step (Lane time step) and bench loads cut to the next flip-flop's input inverters: 6.9 s a UI on a typical slice, 7.7 at fast and 8.1 at slow; open.
+   * - The typical lane stopped at 15.6375 ns with a time step too small in an interpolator core's npn13G2, with trapezoidal and with gear integration alike.
+     - The 2 ps steps reached a CKQ edge's breakpoint 2.5e-24 s short of it, and ngspice took the remaining step as too small. A 1.5 ps maximum step, or any minbreak option, passed the same instant.
+     - The lane's transient sets minbreak=1e-15.
    * - npn13G2 conduct below 0.4 V of Vce (open).
      - The hold and track pairs of the 1.25 and 2.5 GHz CML latches reach 0.37 V at typ, since their swing of 0.33 V comes close to a Vbe. The interpolator cores' cells sit at 0.21 to 0.36 V.
      - Open. 207 devices at typ, 264 at slow, 21 at fast (the interpolator cores) on lane slices.
@@ -293,12 +296,15 @@ Statistical model
    :header-rows: 1
    :widths: 30 35 35
 
-   * - Jitter tolerance 0 UIpp at the slow and fast corners, against 0.2 (0.28 at typ).
+   * - failure
+     - cause
+     - fix
+   * - Jitter tolerance 0 UIpp at the slow and fast corners, against 0.2 (0.28 at typ), before the attempts below.
      - The latch's amplitude errors alone give a BER of 6.8e-12 at slow and 8.9e-12 at fast, with Q of 6.44 and 6.16. At slow the timing also closes the eye: without the amplitude errors the tolerance would be 0.08 UIpp there, against 0.47 at fast.
      - Open.
-   * - Noise at the latch input of 10.2 mV rms at typ, 8.8 mV at slow and 11.6 mV at fast (zero level), so Q stays below 7.45 at every corner.
+   * - Noise at the latch input of 10.2 mV rms at typ, 8.8 mV at slow and 11.6 mV at fast (zero level), so Q stayed below 7.45 at every corner.
      - At typ the TIA input pair gives 8.1 mV, its signal and dummy devices alike, the LA 4.7 mV (mostly its first stage and its emitter resistor) and the HPF shunt resistors 1.4 mV. Shot noise adds 0.2 mV.
-     - Open.
+     - Attempts 2, 3 and 7 below. Q of the two failure modes is now 8.55 and 8.26 at typ, 7.80 and 8.10 at slow, 7.53 and 7.69 at fast.
    * - Data-dependent jitter of 40 ps peak to peak at the latch output at slow, against 15 budgeted (24 ps at typ, 13 ps at fast).
      - The latch input crosses its threshold over a spread of 33 ps, since the diffusion tail shifts each pulse's baseline and the slow front end's edge is shallow. The latch delay adds 7 ps, falling from 94 ps at 3 mV of overdrive to 32 ps at 200 mV.
      - Open.
@@ -346,6 +352,9 @@ Logic
    :header-rows: 1
    :widths: 30 35 35
 
+   * - failure
+     - cause
+     - fix
    * - Icarus 13 could not read the edge map.
      - It supports neither unpacked nor packed array parameters, and the map is an unpacked array.
      - The bench writes the map out as scalar parameters into its build folder from the same file, and Yosys reads the file itself.
@@ -361,3 +370,6 @@ Logic
    * - Lock failed beyond 100 ppm.
      - The threshold search ended with the frequency integral at half the offset, and the loop slipped cycles in tracking.
      - The first acquisition of the search runs with twice kp and four times ki.
+   * - The codes held on entering tracking lay up to 4 codes from the settled lock point.
+     - The threshold search ended as soon as it had set the window's centre, while the CDR was still pulling in.
+     - The search waits 64 words at the centre before it reports done.

@@ -332,21 +332,7 @@ def timing_model(latch, params):
 def bit_errors(timing, pattern, sample):
     # probability that bit n is taken wrong when sampled 'sample' after its ideal start: its leading
     # edge arrives after the sampler window opens, or its trailing edge before the window closes
-    pattern = np.asarray(pattern, dtype=int)
-    count = len(pattern)
-    change = np.roll(pattern, 1) != pattern
-    residual = np.zeros(count)
-    sigma = np.ones(count)
-    residual[change] = timing.residual
-    sigma[change] = timing.sigma
-    sample = np.broadcast_to(np.asarray(sample, dtype=float), (count,) if np.ndim(sample) == 0 else np.shape(sample))
-    half = timing.window / 2
-    lead = np.where(change, tail((sample - half - residual) / sigma), 0.0)
-    trailing_change = np.roll(change, -1)
-    trailing_residual = np.roll(residual, -1)
-    trailing_sigma = np.roll(sigma, -1)
-    trail = np.where(trailing_change, tail((timing.ui + trailing_residual - sample - half) / trailing_sigma), 0.0)
-    return lead + trail
+    return bit_errors_at(timing, pattern, np.arange(len(pattern)), sample)
 
 
 def bathtub(timing, pattern, samples, sj_amplitude=0.0, phases=64):

@@ -16,7 +16,6 @@ if str(ROOT) not in sys.path:
 from benches.logic import build  # noqa: E402
 
 CORNERS = ROOT / "model" / "corners"
-SYNTHETIC = ROOT / "tests" / "cases"
 SEED = 1
 CASES = ["lock_long", "lock_short", "dark_frozen_low", "dark_frozen_high", "loss_of_signal", "pi_dither", "lock_ppm"]
 
@@ -25,7 +24,9 @@ def parameter_files():
     chosen = {}
     for channel, corner in (("long", "typ_long"), ("short", "fast_short")):
         path = CORNERS / f"{corner}.json"
-        chosen[channel] = path if path.is_file() else SYNTHETIC / f"synthetic_{channel}.json"
+        if not path.is_file():
+            raise SystemExit(f"logic bench failed: {path} is missing; make params writes it")
+        chosen[channel] = path
     return chosen
 
 
