@@ -207,7 +207,7 @@ The lane is trained as the chip would train it. At its corner the lane bench fir
 Results
 -------
 
-All results are from schematic simulations at the typical corner unless stated. The runs that produced them are named in the README, which also gives the lane's figures at the three corners.
+Block figures come from schematic simulations with ``signoff sim signoff/lane.toml BENCH --corner C``, on the real bias block. The lane's figures at the three corners, with the codes that the logic found, are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -215,37 +215,67 @@ All results are from schematic simulations at the typical corner unless stated. 
    * - block
      - figure
      - value
+     - source
    * - tia
-     - transimpedance; f-3dB dark, average, one level
-     - 1657 Ohm; 7.74, 7.64, 7.39 GHz
+     - transimpedance and f-3dB at 128.8 uA, slow corner
+     - 1705 Ohm, 6.04 GHz (1425 Ohm, 10.5 GHz at fast)
+     - tia bench, schematic
    * - tia
-     - input-referred noise to 7.5 GHz, typ and slow
-     - 0.83 and 0.86 uA rms
+     - input-referred noise to 7.5 GHz, slow
+     - 0.854 uA rms
+     - tia_noise bench, schematic
    * - la
-     - gain, f-3dB, output at 1 dB compression
-     - 18.0 dB, 9.06 GHz, 732 mVpp
+     - gain, f-3dB and 1 dB output point at typ
+     - 17.8 dB, 8.68 GHz, 705 mVpp
+     - la bench, schematic
    * - hyst_latch
-     - delay at 20 and 100 mV overdrive
-     - 41 and 26 ps
+     - threshold step and code-63 threshold, typ, slow, fast
+     - 3.62, 3.34, 3.82 mV; 229, 212, 242 mV
+     - hyst_latch bench, schematic
+   * - hyst_latch
+     - delay at 20 and 100 mV overdrive, typ
+     - 42 and 26 ps
+     - hyst_latch bench, schematic
    * - sampler
-     - clock-to-q, setup plus hold window
-     - 9.8 ps, 7.7 ps
+     - setup plus hold window, typ, slow, fast
+     - 8.2, 12.5, 5.5 ps
+     - sampler bench, schematic
    * - pi
-     - INL, DNL
-     - 3.07 and 1.29 degrees
-   * - cml2cmos
-     - delay, clock duty cycle
-     - 238 ps, 49.1 %
+     - INL and DNL, slow, on the core with its selects from sources
+     - 3.26 and 2.75 degrees
+     - pi bench, schematic
+   * - pi
+     - worst droop of a tail current on vbn_ck during code steps, divider slips, slow
+     - 3.38 %, 0
+     - make pi-steps, schematic
+   * - bias
+     - power with the lane's tails, typ
+     - 4.93 mW
+     - bias bench, schematic
    * - lane
-     - PRBS7 errors in 256 bits through the long photodiode, typ, slow and fast
+     - PRBS7 errors in 256 bits, long channel, typ, slow, fast, trained codes
      - 0, 0, 0
+     - lane bench, schematic
    * - lane
-     - power, both supplies
-     - 250 mW
+     - power, both supplies, typ
+     - 255 mW
+     - lane bench, schematic
+   * - model
+     - jitter tolerance at 10 MHz and estimated BER 1e-12, typ, slow, fast
+     - 0.366, 0.122, 0.538 UIpp
+     - model bench, model
+   * - logic
+     - lock range on the model, pi_code peak to peak when locked
+     - 225 ppm, 1 code
+     - logic bench, RTL on the model
+
+The short channel ran once outside CI with ``make lane-short``: SHORT.
 
 Special cases
 -------------
 
-ngspice finds no operating point for the whole lane. The lane bench therefore sweeps the supplies, codes and clock levels together from 2 % to 100 % and starts the transient from the last point of the sweep, with every CML latch set to a definite state and the photodiode at its PRBS7 periodic steady state.
+ngspice finds no operating point for the whole lane. The lane bench therefore ramps every supply, the reference and the codes in a gear transient over 20 ns, holds them to 600 ns, and starts the lane's transient from the end of the ramp with every latch and flip-flop set by .ic to the state of the bits sent before t = 0, and the photodiode at its PRBS7 periodic steady state. The transient sets ngspice's minbreak option, without which a clock breakpoint stalled it.
+
+With a dark input the offset calibration completes, the threshold search finds no error-free window whichever state the latch froze in, and the sequencer halts with its failed flag and the failed step set, after SEARCH_TIMEOUT words.
 
 Area is not reported, because no block is drawn yet.

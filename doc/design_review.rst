@@ -200,7 +200,7 @@ Findings on the first transistor lane
      - medium
      - At least 0.45 V of tail Vce at slow and dark, and 6 GHz or more at slow.
      - tia bench at every corner; lane saturation count.
-     - no, built with the TIA layout
+     - the tia bench prints both, 0.482 V and 6.04 GHz at slow; no row holds them yet
    * - 22
      - Three-level CML latches lose tail headroom at low supply and cold, and benches drove clocks from fixed levels.
      - medium

@@ -344,6 +344,9 @@ Statistical model
    * - Drift Q 6.30 against 7.45 on attempt 7, up from 5.53 (open).
      - Trained cold and run hot at the slow process, the smallest pulse's margin falls from 91 mV to 50 mV at threshold code 26 (drift bench).
      - Open. The pulse falls faster with temperature than the threshold DAC's unit.
+   * - Eye width 0.78 ps from the model against 54.1 ps from the lane at slow, at the logic's codes (offset 28, threshold 16), so the eye width agreement is 98.6 % there (open).
+     - The model's latch output crossings spread over 99 ps about a UI grid anchored on the first crossing; at an offset of about -21 mV the rising and falling crossings move apart, and those that fall more than half a UI from the anchor wrap to the other side.
+     - Open. The grid should take its phase from all the crossings; the offset that the logic finds is open in the Logic section.
 
 Logic
 -----
@@ -373,3 +376,6 @@ Logic
    * - The codes held on entering tracking lay up to 4 codes from the settled lock point.
      - The threshold search ended as soon as it had set the window's centre, while the CDR was still pulling in.
      - The search waits 64 words at the centre before it reports done.
+   * - The offset calibration ends 3 to 4 codes from the code of zero offset at typ and slow (offset code 29 and 28, about -15 and -21 mV at the latch input), and on it at fast (31) (open).
+     - Not found. The successive approximation counts ones over 16 words of every fourth data bit with the model's seeded noise.
+     - Open. The offset bench of the specification, not built yet, judges the residual on the transistors.

@@ -31,7 +31,31 @@ The lane bench trains the lane as the chip would. At its corner it runs the bloc
 
 ## Results
 
-RESULTS
+Every figure comes from the schematic (no block is drawn yet) or, where it says so, from the model. The lane and model figures come from `signoff run signoff/lane.toml` on a clean clone (lane bench: PRBS7 through the long photodiode, 256 bits compared a corner, KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's errors count only the deterministic behaviour of the lane, and 256 bits prove no low error rate.
+
+| figure | typ | slow | fast | run, source |
+|---|---|---|---|---|
+| codes the logic found (offset, threshold, interpolator) | 29, 24, 58 | 28, 16, 63 | 31, 24, 53 | bench `lane`, logic on the model |
+| PRBS7 errors in 256 bits, long channel | 0 | 0 | 0 | bench `lane`, schematic |
+| smallest pulse above the hysteresis threshold | 80.5 mV | 65.4 mV | 97.3 mV | bench `lane`, schematic |
+| latch-input margin, model against lane | 0.28 % | 2.9 % | 0.41 % | bench `lane`, model and schematic |
+| eye width at the latch output, lane and model | 78.4, 74.5 ps | 54.1, 0.78 ps | 83.4, 91.5 ps | bench `lane`, schematic and model (slow is open) |
+| worst retiming setup, hold | 101.3, 57.0 ps | 103.0, 49.6 ps | 98.3, 50.8 ps | bench `lane`, schematic |
+| edge phase at the held code; early and late votes | -0.77 codes; 10, 17 | -2.16 codes; 10, 17 | 0.06 codes; 15, 12 | bench `lane`, schematic |
+| lane power, both supplies | 255.1 mW | 226.6 mW | 278.6 mW | bench `lane`, schematic |
+| CPU of the lane transient | 5.48 s/UI | 6.24 s/UI | 6.96 s/UI | bench `lane` |
+| jitter tolerance at 10 MHz, estimated BER 1e-12 | 0.366 UIpp | 0.122 UIpp | 0.538 UIpp | bench `model`, model |
+| Q of the two latch failure modes (miss, cross) | 8.55, 8.26 | 7.80, 8.10 | 7.53, 7.69 | bench `model`, model |
+| estimated BER at zero sinusoidal jitter | 3.5e-18 | 4.6e-15 | 1.3e-14 | bench `model`, model |
+| smaller Q, trained at one temperature end and run at the other | | 6.30 | | bench `drift`, model |
+| TIA input-referred noise to 7.5 GHz | | 0.854 uA rms | | bench `tia_noise`, schematic |
+| interpolator INL | | 3.26 degrees | | bench `pi`, schematic |
+| logic bench: failures of tests; lock range | 0 of 7; 225 ppm | | | bench `logic`, RTL on the model |
+| unknown outputs after reset | 0 of 167 | | | bench `logic_reset`, RTL |
+
+The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The short channel (`make lane-short`) and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss, and the blocks not built, are on `signoff/pending` with their best figures.
+
+`doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the typical run's folder of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot`, and `doc/channel_loss.png` by `model/photodiode.py`.
 
 ## Packages
 
