@@ -269,7 +269,7 @@ Block figures come from schematic simulations with ``signoff sim signoff/lane.to
      - 225 ppm, 1 code
      - logic bench, RTL on the model
 
-The short channel ran once outside CI with ``make lane-short``: SHORT.
+The short channel ran once outside CI with ``make lane-short`` (``signoff sim sweeps/sweeps.toml lane_short --corner typ``, schematic): the logic found offset 31, threshold 31 and interpolator 54, and the lane gave 0 errors in 256 bits, a smallest pulse 322 mV above the threshold (model 296 mV), an eye width of 75.9 ps (model 75.1 ps) and an edge phase of -4.8 codes, at 7.04 CPU s a UI.
 
 Special cases
 -------------

@@ -53,7 +53,7 @@ Every figure comes from the schematic (no block is drawn yet) or, where it says 
 | logic bench: failures of tests; lock range | 0 of 7; 225 ppm | | | bench `logic`, RTL on the model |
 | unknown outputs after reset | 0 of 167 | | | bench `logic_reset`, RTL |
 
-The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The short channel (`make lane-short`) and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss, and the blocks not built, are on `signoff/pending` with their best figures.
+The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The short channel (`make lane-short`, 0 errors in 256 bits at typ on the codes the logic found) and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss, and the blocks not built, are on `signoff/pending` with their best figures.
 
 `doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the typical run's folder of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot`, and `doc/channel_loss.png` by `model/photodiode.py`.
 
