@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, netlist, train  # noqa: E402
-from model import blocks, eye, lane_map, photodiode  # noqa: E402
+from model import bitlevel, blocks, eye, lane_map, photodiode  # noqa: E402
 from model.params import ParamsError  # noqa: E402
 
 UI = 100e-12
@@ -87,16 +87,8 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def gray(code):
-    return code ^ code >> 1
-
-
-def binary(gray_code):
-    code = 0
-    while gray_code:
-        code ^= gray_code
-        gray_code >>= 1
-    return code
+gray = bitlevel.binary_to_gray
+binary = bitlevel.gray_to_binary
 
 
 def lane_codes(env, channel, folder):
