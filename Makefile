@@ -1,6 +1,6 @@
 PYTHON := .venv/bin/python
 
-.PHONY: system setup build channels test lane lane-short pi-steps logic crossed params clean
+.PHONY: system setup build layout layout-png channels test lane lane-short pi-steps logic crossed params clean
 
 # apt only where a package is missing, so that a set-up machine needs no root
 system:
@@ -14,7 +14,16 @@ setup: system .venv/done
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-build: setup channels
+build: setup channels layout
+
+# IHP's PCells run only inside KLayout, with the kit's macros on its path
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/tia.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
 
 channels: setup
 	$(PYTHON) -m model.photodiode --check

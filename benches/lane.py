@@ -18,9 +18,9 @@ UI = 100e-12
 CODE = 3.125e-12
 RISE = photodiode.RISE_TIME
 CLOCK_EDGE = 25e-12
-RAMP_TIME = 20e-9
+RAMP_TIME = 30e-9
 RAMP_STOP = 600e-9
-RAMP_STEPS = [0.5e-9, 0.25e-9]
+RAMP_STEPS = [0.5e-9, 0.25e-9, 0.1e-9]
 SETTLE_SPAN = 50e-9
 # the ramp runs gear whatever the lane runs, since trap rang itself to a halt in the clock converter
 RAMP_SETTINGS = {"method": "gear", "reltol": 1e-3}
@@ -45,6 +45,20 @@ LANE_PORTS = (["pd_out", "ckip", "ckin", "ckqp", "ckqn", "iref"]
               + [f"d{bit}" for bit in range(7, -1, -1)] + ["e1", "e0", "ck1g25", "vcc", "vdd", "0"])
 TRAINING_SEED = 1
 DIVIDERS = ("xlane.xdiv5.", "xlane.xdiv25.")
+
+# the dynamic threshold search puts one pulse in each slot of whole UI, so every peak meets the clocks at the
+# phase that the lane's pulses meet them
+SLOT = 3 * UI
+PULSE_BEFORE, PULSE_AFTER = UI, 1.5 * UI
+ISOLATION = 3 * UI
+SEARCH_START = 0.6e-9
+SEARCH_HEIGHTS = 6
+SEARCH_ROUNDS = 5
+RESOLUTION = 1e-3
+# the test pulses lie on a 5 ps grid because every pwl point is a breakpoint that cuts the step; the lane's
+# 2 ps output grid took two and a half times the cpu
+SEARCH_STEP = 5e-12
+SLOT_KINDS = ("reset_low", "up", "reset_high", "down")
 
 
 def demux_points(instance, data, ck2, ck1):
@@ -391,6 +405,177 @@ def thresholds(waves):
     return float(np.interp(up[0], time, given)), float(np.interp(down[0], time, given))
 
 
+def staircase(shapes, heights, resets, start=SEARCH_START):
+    # each height takes four slots: a reset low, a rising test pulse, a reset high, a falling test pulse
+    (grid_up, up), (grid_down, down) = shapes
+    if len(heights[0]) != len(heights[1]):
+        raise measure.MeasureError("both polarities need the same number of heights")
+    if min(grid_up[0], grid_down[0]) < -PULSE_BEFORE or max(grid_up[-1], grid_down[-1]) >= SLOT - PULSE_BEFORE:
+        raise measure.MeasureError("a pulse shape is wider than its slot")
+    times, values = [np.array([0.0])], [np.array([0.0])]
+    slot = 0
+    for height_up, height_down in zip(*heights):
+        for grid, shape, amplitude in ((grid_down, down, -resets[1]), (grid_up, up, height_up),
+                                       (grid_up, up, resets[0]), (grid_down, down, -height_down)):
+            times.append(start + slot * SLOT + PULSE_BEFORE + grid)
+            values.append(amplitude * shape)
+            slot += 1
+    times.append(np.array([start + slot * SLOT]))
+    values.append(np.array([0.0]))
+    return np.concatenate(times), np.concatenate(values)
+
+
+def read_staircase(time, given, output, count, start=SEARCH_START):
+    # (peak, flipped) of every test pulse of each polarity; a reset that leaves the latch in the wrong state,
+    # as an inverted latch does, fails
+    results = ([], [])
+    for k in range(count):
+        for index, kind in enumerate(SLOT_KINDS):
+            begin = start + (len(SLOT_KINDS) * k + index) * SLOT
+            end = begin + SLOT
+            if end > time[-1] + SEARCH_STEP / 2:
+                raise measure.MeasureError(f"the staircase stops at {time[-1]:g} s, before its slot ending at {end:g} s")
+            state = float(np.interp(end - SEARCH_STEP, time, output))
+            if abs(state) < SWING / 6:
+                raise measure.MeasureError(f"the latch has not settled at the end of the {kind} slot at {begin:g} s")
+            high = state > 0
+            if (kind == "reset_low" and high) or (kind == "reset_high" and not high):
+                raise measure.MeasureError(f"the {kind} pulse at {begin:g} s left the latch {'high' if high else 'low'}")
+            inside = (time >= begin) & (time <= end)
+            if kind == "up":
+                results[0].append((float(given[inside].max()), high))
+            elif kind == "down":
+                results[1].append((float(-given[inside].min()), not high))
+    return results
+
+
+def bracket(heights, results):
+    # the highest test pulse that left the latch and the lowest that flipped it, as (height, peak)
+    if len(heights) != len(results) or len(heights) == 0:
+        raise measure.MeasureError("every height needs one result")
+    order = np.argsort(heights)
+    flips = [results[index][1] for index in order]
+    if flips != sorted(flips):
+        raise measure.MeasureError("the latch flipped on a pulse lower than one that left it")
+    kept = [(heights[index], results[index][0]) for index, flipped in zip(order, flips) if not flipped]
+    flipped = [(heights[index], results[index][0]) for index, flipped in zip(order, flips) if flipped]
+    return (kept[-1] if kept else None), (flipped[0] if flipped else None)
+
+
+def search_thresholds(simulate, guesses, count=SEARCH_HEIGHTS, resolution=RESOLUTION, rounds=SEARCH_ROUNDS):
+    # the smallest peak that flips the latch, upward from low and downward from high, as magnitudes with
+    # the gap between the last peak that left it and the first that flipped it
+    spans = [(guess - 0.009, guess + 0.015) for guess in guesses]
+    found = [None, None]
+    for _ in range(rounds):
+        heights = [np.linspace(low, high, count) for low, high in spans]
+        results = simulate(*heights)
+        for side in (0, 1):
+            if found[side] is not None:
+                continue
+            low, high = spans[side]
+            below, above = bracket(heights[side], results[side])
+            if below is None:
+                if low <= 0:
+                    raise measure.MeasureError("the latch flips on a pulse of zero height")
+                spans[side] = (max(low - 2 * (high - low), 0.0), low)
+            elif above is None:
+                spans[side] = (high, high + 2 * (high - low))
+            else:
+                (height_low, peak_low), (height_high, peak_high) = below, above
+                if peak_high - peak_low <= resolution:
+                    found[side] = ((peak_low + peak_high) / 2, peak_high - peak_low)
+                spans[side] = (height_low, height_high)
+        if None not in found:
+            return found
+    raise measure.MeasureError(f"the threshold search did not reach {1e3 * resolution:g} mV in {rounds} rounds")
+
+
+def lane_pulses(waves, time, latch_input, starts, rising):
+    # mean isolated pulse of each sign, its largest peak and the phase of the peaks after a cki crossing
+    lonely = measure.isolated(starts, ISOLATION, ISOLATION)
+    shapes, largest, peaks = [], [], []
+    for sign, side in ((1.0, rising), (-1.0, ~rising)):
+        instants = measure.pulse_peaks(time, sign * latch_input, starts[side], UI)
+        peaks.append(instants)
+        shapes.append(measure.pulse_shape(time, sign * latch_input, instants[lonely[side]], PULSE_BEFORE, PULSE_AFTER, SEARCH_STEP))
+        largest.append(float(np.max(sign * np.interp(instants, time, latch_input))))
+    crossings = measure.crossings(time, differential(waves, *CKI), 0.0)
+    phase = measure.circular_phase(np.concatenate(peaks), crossings, UI)
+    return shapes, largest, phase
+
+
+def dynamic_deck(env, codes, common, clocks, pulses):
+    crossing, levels = clocks
+    time, value = pulses
+    positive = photodiode.pwl_text(zip(time, common + value / 2))
+    negative = photodiode.pwl_text(zip(time, common - value / 2))
+    lines = [
+        "* hysteresis threshold at the lane's code, lane-shaped pulses",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {composite_path('sampler')}",
+        f".option method={METHOD} reltol={RELTOL:g}",
+        "vccsrc vcc 0 {vcc}",
+        "vddsrc vdd 0 {vdd}",
+        *REFERENCE,
+        "xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias",
+        *code_sources("thr", codes["thr"]),
+        f"vinp inp_src 0 {positive}",
+        f"vinn inn_src 0 {negative}",
+        "rinp inp_src inp 50",
+        "rinn inn_src inn 50",
+        "xhl inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd 0 hyst_latch",
+        "xsd0 outp outn ckip ckin d0p d0n vbn_dig vcc 0 sampler",
+        "xsd1 outp outn ckin ckip d1p d1n vbn_dig vcc 0 sampler",
+        "xse0 outp outn ckqp ckqn e0p e0n vbn_dig vcc 0 sampler",
+        "xse1 outp outn ckqn ckqp e1p e1n vbn_dig vcc 0 sampler",
+        *clock("cki", "ckip", "ckin", crossing, levels),
+        *clock("ckq", "ckqp", "ckqn", crossing + UI / 2, levels),
+        f".tran {SEARCH_STEP:.1e} {time[-1]:.4e} 0 {SEARCH_STEP:.1e}",
+        ".control",
+        "run",
+        "write dynamic.raw v(inp) v(inn) v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dynamic_thresholds(env, codes, common, static, waves, latch_input, starts, rising, folder):
+    shapes, largest, phase = lane_pulses(waves, waves["time"], latch_input, starts, rising)
+    window = waves["time"] > WARMUP_UI * UI
+    levels = tuple(float(level) for level in np.percentile(measure.signal(waves, CKI[0])[window], [2, 98]))
+    crossing = (SEARCH_START + PULSE_BEFORE - phase) % UI + 2 * UI
+    guesses = (static[0], -static[1])
+    resets = tuple(max(2 * guess, peak) for guess, peak in zip(guesses, largest))
+    spent = [0.0, 0]
+
+    def simulate(heights_up, heights_down):
+        pulses = staircase(shapes, (heights_up, heights_down), resets)
+        spent[0] += run_ngspice(dynamic_deck(env, codes, common, (crossing, levels), pulses), folder, f"dynamic{spent[1]}")
+        spent[1] += 1
+        search = measure.read_raw(folder / "dynamic.raw")
+        given = differential(search, "inp", "inn")
+        output = differential(search, "outp", "outn")
+        return read_staircase(search["time"], given, output, len(heights_up))
+
+    (upper, upper_step), (lower, lower_step) = search_thresholds(simulate, guesses)
+    widths = [measure.pulse_width(*shape) for shape in shapes]
+    return {"upper": upper, "lower": -lower, "resolution": max(upper_step, lower_step), "widths": widths,
+            "phase": phase, "cpu": spent[0], "runs": spent[1]}
+
+
+def worst_margin(time, latch_input, starts, rising, thresholds):
+    # rising pulses against the upper threshold, falling ones against the lower, the worse of the two
+    upper, lower = thresholds
+    if not upper > lower:
+        raise measure.MeasureError(f"the upper threshold {upper:g} V is not above the lower {lower:g} V")
+    margin_up = measure.pulse_margin(time, latch_input, starts[rising], rising[rising], upper, UI)
+    margin_down = measure.pulse_margin(time, latch_input, starts[~rising], rising[~rising], -lower, UI)
+    return min(margin_up, margin_down)
+
+
 def subcircuit_lines(text, cell):
     lines = netlist.logical_lines(text)
     start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
@@ -497,10 +682,12 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     common = float(np.mean((measure.signal(waves, "xlane.lap") + measure.signal(waves, "xlane.lan"))[time > WARMUP_UI * UI]) / 2)
     run_ngspice(threshold_deck(env, codes, common), folder, "threshold")
     upper, lower = thresholds(measure.read_raw(folder / "threshold.raw"))
-    margin_up = measure.pulse_margin(time, latch_input, transitions[keep & rising] + delay - UI / 2,
-                                     rising[keep & rising], upper, UI)
-    margin_down = measure.pulse_margin(time, latch_input, transitions[keep & ~rising] + delay - UI / 2,
-                                       rising[keep & ~rising], -lower, UI)
+    starts = transitions[keep] + delay - UI / 2
+    margin = worst_margin(time, latch_input, starts, rising[keep], (upper, lower))
+
+    # the same against the threshold that lane-shaped pulses meet
+    dynamic = dynamic_thresholds(env, codes, common, (upper, lower), waves, latch_input, starts, rising[keep], folder)
+    pulse_margin = worst_margin(time, latch_input, starts, rising[keep], (dynamic["upper"], dynamic["lower"]))
 
     # latch output crossings: eye width and the edge samplers' phase
     start = WARMUP_UI * UI
@@ -523,11 +710,19 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     print(f"pi_code = {binary(codes['pi_gray'])}")
     print(f"errors = {errors}")
     print(f"bits = {data.size}")
-    print(f"pulse_margin_mv = {1e3 * min(margin_up, margin_down):.2f}")
-    print(f"margin_mv = {1e3 * min(margin_up, margin_down):.2f}")
+    print(f"pulse_margin_mv = {1e3 * pulse_margin:.2f}")
+    print(f"margin_mv = {1e3 * margin:.2f}")
     print(f"eye_width_ps = {1e12 * width:.2f}")
+    print(f"threshold_dynamic_upper_mv = {1e3 * dynamic['upper']:.2f}")
+    print(f"threshold_dynamic_lower_mv = {1e3 * dynamic['lower']:.2f}")
     print(f"threshold_upper_mv = {1e3 * upper:.2f}")
     print(f"threshold_lower_mv = {1e3 * lower:.2f}")
+    print(f"threshold_resolution_mv = {1e3 * dynamic['resolution']:.2f}")
+    print(f"test_pulse_rising_width_ps = {1e12 * dynamic['widths'][0]:.2f}")
+    print(f"test_pulse_falling_width_ps = {1e12 * dynamic['widths'][1]:.2f}")
+    print(f"test_pulse_clock_phase_ps = {1e12 * dynamic['phase']:.2f}")
+    print(f"threshold_search_runs = {dynamic['runs']}")
+    print(f"threshold_search_cpu_s = {dynamic['cpu']:.1f}")
     print(f"power_mw = {1e3 * power:.2f}")
     print(f"retime_setup_ps = {1e12 * setup:.2f}")
     print(f"retime_hold_ps = {1e12 * hold:.2f}")
@@ -548,7 +743,7 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
         print(f"outside rating: {name} at {worst:.3f} V")
     for name, vce in saturated[:20]:
         print(f"saturated: {name} at {vce:.3f} V vce")
-    return min(margin_up, margin_down), width
+    return margin, width
 
 
 if __name__ == "__main__":

@@ -202,3 +202,70 @@ def relative_error_pct(predicted, measured):
     if measured <= 0:
         raise MeasureError(f"the measured figure {measured!r} is not positive, so no relative error is defined")
     return 100.0 * abs(predicted - measured) / measured
+
+
+def isolated(transitions, before, after):
+    # the first and last transitions have an unknown neighbour and are never isolated; a gap of whole UI
+    # computed in floating point may fall short of its nominal value by a rounding step
+    transitions = np.asarray(transitions, dtype=float)
+    if len(transitions) < 3 or np.any(np.diff(transitions) <= 0):
+        raise MeasureError("isolated pulses need at least three transitions in rising order of time")
+    keep = np.zeros(len(transitions), dtype=bool)
+    gaps = np.diff(transitions) * (1 + 1e-9)
+    keep[1:-1] = (gaps[:-1] >= before) & (gaps[1:] >= after)
+    return keep
+
+
+def pulse_peaks(time, value, starts, window):
+    # the instant of the largest value in each window; value carries the pulse's sign
+    peaks = []
+    for start in starts:
+        inside = np.nonzero((time >= start) & (time <= start + window))[0]
+        if len(inside) == 0:
+            raise MeasureError(f"the pulse window at {start:g} s lies outside the waveform")
+        peaks.append(time[inside[np.argmax(value[inside])]])
+    return np.array(peaks)
+
+
+def pulse_shape(time, value, peaks, before, after, step):
+    # the mean of the windows about each peak, each less the straight line through its two ends, scaled
+    # to a peak of one; value carries the pulse's sign
+    if len(peaks) == 0:
+        raise MeasureError("a pulse shape needs at least one pulse")
+    grid = np.arange(-before, after + step / 2, step)
+    windows = []
+    for peak in peaks:
+        if peak - before < time[0] or peak + after > time[-1]:
+            raise MeasureError(f"the pulse at {peak:g} s does not fit its window in the waveform")
+        window = np.interp(peak + grid, time, value)
+        windows.append(window - np.interp(grid, [grid[0], grid[-1]], [window[0], window[-1]]))
+    shape = np.mean(windows, axis=0)
+    if not np.isfinite(shape).all() or shape.max() <= 0:
+        raise MeasureError("the mean pulse has no positive peak")
+    return grid, shape / shape.max()
+
+
+def pulse_width(grid, shape):
+    # full width at half the peak, from the crossings on either side of the peak
+    top = int(np.argmax(shape))
+    half = shape[top] / 2
+    below = np.nonzero(shape[:top] < half)[0]
+    beyond = np.nonzero(shape[top:] < half)[0]
+    if len(below) == 0 or len(beyond) == 0:
+        raise MeasureError("the pulse does not fall to half its peak on both sides of its window")
+    left, right = below[-1], top + beyond[0]
+    rise = np.interp(half, shape[left:left + 2], grid[left:left + 2])
+    fall = np.interp(half, shape[right - 1:right + 1][::-1], grid[right - 1:right + 1][::-1])
+    return float(fall - rise)
+
+
+def circular_phase(instants, references, period):
+    # the mean delay of each instant after the latest reference before it, on a circle of one period
+    instants = np.asarray(instants, dtype=float)
+    references = np.sort(np.asarray(references, dtype=float))
+    place = np.searchsorted(references, instants) - 1
+    if len(instants) == 0 or np.any(place < 0):
+        raise MeasureError("every instant needs a reference before it")
+    delays = instants - references[place]
+    angle = np.angle(np.mean(np.exp(2j * np.pi * delays / period)))
+    return float(angle % (2 * np.pi) * period / (2 * np.pi))

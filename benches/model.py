@@ -27,8 +27,12 @@ def report(prefix, figures):
     print(f"{prefix}ber_estimate = {max(figures.ber, 1e-300):.3e}")
     print(f"{prefix}off_code = {figures.codes.offset}")
     print(f"{prefix}thr_code = {figures.codes.threshold}")
-    print(f"{prefix}thr_window_low = {figures.window[0]}")
-    print(f"{prefix}thr_window_high = {figures.window[1]}")
+    if figures.window is None:
+        print(f"{prefix}thr_window_codes = 0")
+    else:
+        print(f"{prefix}thr_window_low = {figures.window[0]}")
+        print(f"{prefix}thr_window_high = {figures.window[1]}")
+        print(f"{prefix}thr_window_codes = {figures.window[1] - figures.window[0] + 1}")
 
 
 def main():

@@ -6,6 +6,7 @@ xdummyv inn vcc cap_cmim w=8.1u l=8.1u   $ 100 fF, the photodiode junction
 
 * input pair
 xqinp colp inp tail gnd npn13G2 Nx=8   $ 2 mA each; nx 8 halves the base resistance, the largest noise source on 250 fF
+* The pair and the neutralisation devices are each drawn as two halves, interleaved a b b a.
 xqinn coln inn tail gnd npn13G2 Nx=8
 xrcp vcc colp gnd rppd w=1u l=1.3u   $ 404 ohm, 0.85 V drop
 xrcn vcc coln gnd rppd w=1u l=1.3u
@@ -37,10 +38,4 @@ xqsinkp outn vbn sinkp gnd npn13G2 Nx=8   $ 8 units, 1.6 mA into the 294 ohm hpf
 xrsinkp sinkp gnd gnd rppd w=8u l=2u
 xqsinkn outp vbn sinkn gnd npn13G2 Nx=8
 xrsinkn sinkn gnd gnd rppd w=8u l=2u
-
-* wire
-xwirecp colp gnd cparasitic c=5f
-xwirecn coln gnd cparasitic c=5f
-xwireop outp gnd cparasitic c=5f
-xwireon outn gnd cparasitic c=5f
 .ends tia

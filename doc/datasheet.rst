@@ -274,7 +274,7 @@ The short channel ran once outside CI with ``make lane-short`` (``signoff sim sw
 Special cases
 -------------
 
-ngspice finds no operating point for the whole lane. The lane bench therefore ramps every supply, the reference and the codes in a gear transient over 20 ns, holds them to 600 ns, and starts the lane's transient from the end of the ramp with every latch and flip-flop set by .ic to the state of the bits sent before t = 0, and the photodiode at its PRBS7 periodic steady state. The transient sets ngspice's minbreak option, without which a clock breakpoint stalled it.
+ngspice finds no operating point for the whole lane. The lane bench therefore ramps every supply, the reference and the codes in a gear transient over 30 ns, holds them to 600 ns, and starts the lane's transient from the end of the ramp with every latch and flip-flop set by .ic to the state of the bits sent before t = 0, and the photodiode at its PRBS7 periodic steady state. The transient sets ngspice's minbreak option, without which a clock breakpoint stalled it.
 
 With a dark input the offset calibration completes, the threshold search finds no error-free window whichever state the latch froze in, and the sequencer halts with its failed flag and the failed step set, after SEARCH_TIMEOUT words.
 

@@ -194,7 +194,7 @@ Findings on the first transistor lane
      - medium
      - The threshold is measured with lane-shaped pulses, and the margin is printed against it.
      - lane pulse_margin_mv against the dynamic threshold.
-     - no, built with the TIA layout
+     - yes; the lane bench searches both thresholds with the corner's mean isolated pulses on the latch loaded by its four samplers, and unit tests check the search
    * - 21
      - The TIA tail saturates at slow and dark, and f-3dB is 5.91 GHz against 6 GHz.
      - medium

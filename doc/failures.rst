@@ -269,7 +269,7 @@ Bias and lane
      - The sweep is gone (next row).
    * - The supply sweep failed at every step size at the slow corner, near 75 % of the supplies.
      - Newton lost the solution there (ngspice names the bias reference npn), and gmin stepping, source stepping and the transient fall-back all failed.
-     - The lane starts from a gear transient that ramps every supply, the reference and the codes over 20 ns and holds them to 600 ns, where the bias lines have settled. Every latch and flip-flop then gets its state by .ic.
+     - The lane starts from a gear transient that ramps every supply, the reference and the codes over 20 ns (30 ns since the row in the Lane threshold section) and holds them to 600 ns, where the bias lines have settled. Every latch and flip-flop then gets its state by .ic.
    * - The ramp failed at the fast corner with a 1 ns maximum step, and trapezoidal integration stalled it in the clock converter at typ.
      - Stiff start of the bias and converters.
      - Gear integration and a 0.5 ns maximum step, with 0.25 ns as the counted fall-back.
@@ -346,7 +346,10 @@ Statistical model
      - Open. The pulse falls faster with temperature than the threshold DAC's unit.
    * - Eye width 0.78 ps from the model against 54.1 ps from the lane at slow, at the logic's codes (offset 28, threshold 16), so the eye width agreement is 98.6 % there (open).
      - The model's latch output crossings spread over 99 ps about a UI grid anchored on the first crossing; at an offset of about -21 mV the rising and falling crossings move apart, and those that fall more than half a UI from the anchor wrap to the other side.
-     - Open. The grid should take its phase from all the crossings; the offset that the logic finds is open in the Logic section.
+     - The grid takes its phase from the circular mean of all the crossings, as the lane bench's measure does. Evaluated again on that run's slow parameter file at the same codes, the model gives 47.5 ps, 12.2 % from the lane. The offset that the logic finds is open in the Logic section.
+   * - The model fault (HPF shunt at a quarter of its value) went uncaught: at fast the model bench found no error-free threshold window and exited, so model_q_min had no figure.
+     - Training raised an error where no threshold code reached the window's Q of 4.75.
+     - Training takes the code of the best Q where no code is error-free, and the bench prints the window's width in codes, 0 there. With the fault the model bench at fast prints model_q_min 4.689 (signoff sim on a patched copy).
 
 Logic
 -----
@@ -379,3 +382,87 @@ Logic
    * - The offset calibration ends 3 to 4 codes from the code of zero offset at typ and slow (offset code 29 and 28, about -15 and -21 mV at the latch input), and on it at fast (31) (open).
      - Not found. The successive approximation counts ones over 16 words of every fourth data bit with the model's seeded noise.
      - Open. The offset bench of the specification, not built yet, judges the residual on the transistors.
+
+Offset trim
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - No operating point with the four samplers on the latch output, neither from scratch nor from node sets taken at the end of a supply ramp (open).
+     - Not found. It fails as soon as one sampler's master tracks, and the npn13G2 model reports a NaN in its self-heating. The same sampler converges when ideal sources drive its input.
+     - The bench loads the latch with the samplers' estimated 60 fF a side, as the model's latch decks do, so the tracking inputs' base currents are left out. Open.
+   * - An operating point from scratch at each of the 64 codes took about 2 CPU s a code, and failed at some codes.
+     - Every one needed gmin stepping.
+     - One swept source steps the code, so that each code starts from the last code's solution, and the residual sweeps start from node sets at the found code.
+   * - The code sweep failed in one sample of 30 on the step from code 31 to 32.
+     - All six DAC switches move at once there.
+     - The sweep steps the code in Gray order, one switch a step.
+   * - Ramping each bit over half a code, with the code swept in quarter codes, took 63 CPU s on the nominal deck and needed gmin stepping at 14 points.
+     - The half-switched DAC states are harder for Newton than whole steps.
+     - Set aside.
+   * - A transient bench in the lane's manner, a supply ramp then code steps and a slow ramp of the test source, took 100 CPU s a sample, and the latch output changed sign six times in one slow ramp.
+     - The bias lines and vref had not settled 60 ns after the ramp.
+     - Set aside for the DC sweeps.
+   * - The residual reaches 6.85 mV against the 3 mV design target, and averages 3.17 mV over the 30 samples (open).
+     - The search keeps the last code below zero offset, so the residual lies anywhere within one DAC step, 4.8 to 6.8 mV across the samples.
+     - Open. Keeping the nearer of the two codes around zero would halve the worst residual, which is a change to the logic's search.
+
+TIA layout
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - LVS refused the TIA schematic.
+     - The estimated wire loads are ideal capacitors, which no layout can match.
+     - The estimated wire loads are removed, and the extracted capacitance takes their place.
+   * - DRC found pSD spacing errors between the sink and tail devices and their emitter resistors.
+     - The implant of each device ended 0.2 um from its resistor's.
+     - The implant is drawn across the gap.
+   * - DRC found Metal2, Metal3 and Metal4 areas under the minimum.
+     - The inner pads of the kit's via stacks are 0.29 by 0.2 um.
+     - Each inner pad is drawn 0.6 by 0.26 um.
+   * - The extracted netlist named the two tail emitter nets emitter and emitter\_, so the tia bench could not probe tailsrc1.
+     - The two tail halves are symmetric, and the match kept no name for nets without a label.
+     - The inner nets that the benches probe are labelled in the top cell.
+   * - Extracted TIA at 5.92 GHz at slow, under the 6 GHz target (open).
+     - The npn13G2 cells' own metal puts about 7 fF on each collector node (about 1 fF to the emitter and 1 fF to the substrate per device), and the wiring adds about 7 fF more, against the 5 fF estimate.
+     - Narrowing the Metal3 collector ties and the inp bar to 0.3 um took 0.4 fF off colp and gained 6 MHz. Open.
+   * - Attempt: the follower legs of Rf at 12.5 um instead of 14 um, which lowers Rf by 3.5 %.
+     - Extracted tia bench at slow: 6.04 GHz, 0.464 V of tail Vce, 1664 Ohm. Model bench on it: Q 7.98 and jitter tolerance 0.068 UIpp at slow, Q 7.58 at fast, against 8.43, 0.148 UIpp and 7.83 with 14 um.
+     - Set aside: the model loses more Q and jitter tolerance than the 2 % of bandwidth is worth. The 14 um legs stay.
+
+Lane threshold
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first staircase of lane-shaped pulses took 34 CPU s for 4.2 ns of search, with 6950 time points.
+     - Every point of a PWL source is a breakpoint that cuts the step, and the pulses were written on the lane's 2 ps output grid.
+     - The pulses are written on a 5 ps grid with a 5 ps maximum step, 13.6 CPU s for the same span. At threshold code 16 the search gave the same thresholds within 0.01 mV with a 1 ps step.
+   * - The first search took 4 runs and 133 CPU s at threshold code 16.
+     - Its span began 2 mV below the static threshold, and the dynamic threshold lay 2.8 mV below it, so the span was widened twice.
+     - The span runs from 9 mV below to 15 mV above the static threshold, and the search takes 2 runs.
+   * - Refining a polarity already found within 1 mV flipped the latch at every height of a 0.16 mV span, including the height that had left it in the round before.
+     - Not found. The flip height moves by a few tenths of a millivolt from one transient to the next.
+     - A polarity is refined only until it lies within the resolution.
+   * - The dynamic search costs 88.6 CPU s at typ inside the lane, against about one minute.
+     - Two transients of 7.8 ns with the four samplers clocked as in the lane.
+     - Open. With the sampler clocks held, two samplers tracking and two holding, the thresholds came out within 0.01 mV for 63.6 CPU s against 76.6 s with clocks, on the same typical waveform.
+   * - The lane's supply ramp failed at typ at both steps, at the codes that training now gives (offset 31, threshold 27, interpolator 60), with a NaN in the self-heating of xlane.xcvck.xtn, at 15.2 ns with the 0.5 ns step and at 144.1 ns with the 0.25 ns step. The same deck failed at the same instant with the schematic TIA and with the default solver instead of KLU.
+     - Not found. The bias block starts only 90 to 100 ns into the ramp, and the whole lane powers up then.
+     - A third ramp with a 0.1 ns step finishes the 600 ns in 656 CPU s, but the lane then starts on its third attempt. On the same deck with the 0.5 ns step, rshunt=1e10, gmin=1e-11 and minbreak=1e-15 each failed at the same instant, and a ramp over 30 ns instead of 20 ns ran through in 142 s. The supplies now ramp over 30 ns, and the 0.1 ns step stays as the last fall-back.

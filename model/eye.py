@@ -234,10 +234,20 @@ def edge_timing(latch, params):
         slopes.append(slope)
         sigmas.append(latch.sigma[index])
     times = np.asarray(times)
-    grid = np.round((times - times[0]) / ui)
-    fit = np.mean(times - grid * ui)
-    residual = times - grid * ui - fit
+    residual, fit = grid_residual(times, ui)
     return times, residual, np.asarray(slopes), np.asarray(sigmas), fit
+
+
+def grid_residual(times, ui):
+    # Take the grid's phase from the circular mean of all crossings, not from the first one, so that a
+    # spread wider than half a UI about the first crossing does not wrap its far side into the next UI.
+    times = np.asarray(times, dtype=float)
+    if len(times) < 2:
+        raise ModelError("a crossing grid needs at least two crossings")
+    centre = np.angle(np.mean(np.exp(2j * np.pi * times / ui))) * ui / (2 * np.pi)
+    grid = np.round((times - centre) / ui)
+    fit = float(np.mean(times - grid * ui))
+    return times - grid * ui - fit, fit
 
 
 def eye_width(latch, params):
@@ -253,17 +263,19 @@ def offset_code(params):
     return int(codes[np.argmin(np.abs(values))])
 
 
-def threshold_window(params, pattern, offset):
-    good = []
+def threshold_scores(params, pattern, offset):
+    scores = {}
     for code in range(CODES):
         latch = analyse(params, pattern, Codes(offset, code))
-        if not latch.decoded:
-            continue
-        q_miss, q_cross, _ = failure_modes(latch, params)
-        if min(q_miss, q_cross) >= WINDOW_Q:
-            good.append(code)
+        if latch.decoded:
+            scores[code] = min(failure_modes(latch, params)[:2])
+    return scores
+
+
+def threshold_window(scores):
+    good = [code for code in sorted(scores) if scores[code] >= WINDOW_Q]
     if not good:
-        raise ModelError("no threshold code gives an error-free window")
+        return None
 
     # the widest run of good codes; the range ends count as its edges
     runs, current = [], [good[0]]
@@ -280,8 +292,16 @@ def threshold_window(params, pattern, offset):
 
 def train(params, pattern):
     offset = offset_code(params)
-    low, high = threshold_window(params, pattern, offset)
-    return Codes(offset, int(round((low + high) / 2))), (low, high)
+    scores = threshold_scores(params, pattern, offset)
+    if not scores:
+        raise ModelError("no threshold code lets the noiseless latch follow the pattern")
+    window = threshold_window(scores)
+
+    # Take the code of the best Q where no code is error-free, so that the failing Q is still reported.
+    if window is None:
+        return Codes(offset, max(scores, key=lambda code: (scores[code], -code))), None
+    low, high = window
+    return Codes(offset, int(round((low + high) / 2))), window
 
 
 # cdr

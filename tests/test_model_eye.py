@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches.measure import MeasureError, prbs7
+from benches.measure import MeasureError, eye_width, prbs7
 from model import blocks, eye
 from model.params import Params, validate
 
@@ -133,6 +133,37 @@ def test_training_centres_the_threshold_in_its_window():
     assert low < codes.threshold < high
     assert codes.threshold == round((low + high) / 2)
     assert abs(params.offset(codes.offset)) <= 0.1 / 62 + 1e-12
+
+
+def test_training_without_an_error_free_window_keeps_the_best_code():
+    # 20 mV of noise on a 200 mV pulse leaves Q below the window's bar at every code
+    params = make_params(rise=0.2, fall=0.2, noise_zero=20e-3, noise_one=20e-3)
+    scores = eye.threshold_scores(params, prbs7(), 32)
+    assert scores and max(scores.values()) < eye.WINDOW_Q
+    codes, window = eye.train(params, prbs7())
+    assert window is None
+    assert scores[codes.threshold] == max(scores.values())
+    figures = eye.evaluate(params, prbs7(), codes=codes)
+    assert min(figures.q_miss, figures.q_cross) == pytest.approx(max(scores.values()))
+
+
+def test_the_crossing_grid_does_not_wrap_on_its_first_crossing():
+    # crossings spread over 60 ps with the first at one end, where a grid anchored on the first crossing
+    # wraps those beyond half a UI and finds a spread near 100 ps
+    times = np.array([0.0, 1.0, 3.0, 4.0, 6.0, 9.0]) * UI + np.array([0, 20, 40, 60, 30, 10]) * 1e-12
+    for order in (times, times[::-1]):
+        residual, _ = eye.grid_residual(order, UI)
+        assert np.ptp(residual) == pytest.approx(60e-12, abs=1e-15)
+    assert UI - np.ptp(eye.grid_residual(times, UI)[0]) == pytest.approx(eye_width(times, UI), abs=1e-15)
+    with pytest.raises(eye.ModelError):
+        eye.grid_residual(times[:1], UI)
+
+
+def test_the_window_is_the_widest_run_of_good_codes():
+    good = eye.WINDOW_Q + 1
+    assert eye.threshold_window({3: good, 4: good, 5: 1.0, 6: good, 7: good, 8: good}) == (6, 8)
+    assert eye.threshold_window({6: good, 7: good, 8: good, 9: 1.0, 10: good}) == (6, 8)
+    assert eye.threshold_window({3: 1.0, 4: 2.0}) is None
 
 
 def test_crossings_count_a_hold_near_the_opposite_threshold():

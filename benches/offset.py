@@ -1,0 +1,269 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import lane, measure  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+CODES = 64
+START = 32
+# the test source sweeps this far either side of minus the la's output at the found code
+SWEEP = 0.06
+SWEEP_STEP = 0.5e-3
+# newton from scratch stalls in some samples, where the hbt model's self-heating turns nan and the latch's
+# feedback emitters float at threshold code 0; a 10 GOhm shunt on every node or a looser tolerance moves off it
+RETRIES = ["", "rshunt=1e10", "reltol=1e-3 rshunt=1e10"]
+TIME_OUT = 180
+# a comparator at threshold code 0 switches at one input; more than this between the two directions is hysteresis
+HYSTERESIS_LIMIT = 0.5e-3
+SAMPLER_LOAD = "60f"
+SAVED = "v(latp) v(lan) v(lap) v(hlp) v(hln)"
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"the bench runs under signoff, which sets {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def search(reads_one, falling):
+    # as offset_cal: from code 32, most significant bit first, each trial bit dropped where the latch reads one
+    # against the polarity
+    code = START
+    for index in range(5, -1, -1):
+        if reads_one(code) != falling:
+            code &= ~(1 << index)
+        if index:
+            code |= 1 << (index - 1)
+    return code
+
+
+def gray(index):
+    return index ^ index >> 1
+
+
+def ungray(code):
+    return [gray(index) for index in range(CODES)].index(code)
+
+
+def code_generator():
+    # one swept source steps the code in gray order, so that each code's operating point starts from the last
+    # one's and only one dac switch moves between them: in binary order newton failed on the step from 31 to 32
+    lines = []
+    for bit in range(6):
+        low = f"(floor((v(step) + 0.5) / {1 << bit}) - 2 * floor((v(step) + 0.5) / {2 << bit}))"
+        high = f"(floor((v(step) + 0.5) / {2 << bit}) - 2 * floor((v(step) + 0.5) / {4 << bit}))"
+        lines.append(f"boff{bit} off{bit}_src 0 v = v(vdd) * ({low} + {high} - 2 * {low} * {high})")
+        lines.append(f"roff{bit} off{bit}_src off{bit} 1k")
+    return lines
+
+
+def circuit(env, code, inject=0.0):
+    lines = [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'benches' / 'pd_long.spice'}",
+        "vccsrc vcc 0 {vcc}",
+        "vddsrc vdd 0 {vdd}",
+        *lane.REFERENCE,
+        "xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias",
+        f"vstep step 0 {ungray(code)}",
+        *code_generator(),
+        *lane.code_sources("thr", 0),
+
+        # dark front end
+        "iphoto vcc photo 0",
+        "xpd photo in vcc pd_long",
+        "xpad in vcc 0 pad_esd",
+        "xtia in dummy tiap tian vbn_fe vcc 0 tia",
+        "xhpf tiap tian hpfp hpfn vref 0 hpf",
+        "xla hpfp hpfn lap lan off5 off4 off3 off2 off1 off0 vbn_fe vbp vcc vdd 0 la",
+    ]
+
+    # test source in series with the latch input, and a known offset in front of it for the tests
+    if inject:
+        lines += [f"vinject lapi lap {inject:.6g}", "vtest latp lapi 0"]
+    else:
+        lines.append("vtest latp lap 0")
+    lines.append("xlatch latp lan hlp hln thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd 0 hyst_latch")
+
+    # the samplers as the model's latch decks load it: an operating point with a tracking sampler input on
+    # the latch output failed, from scratch and from a supply ramp's last state
+    lines += [f"xloadp hlp 0 cparasitic c={SAMPLER_LOAD}", f"xloadn hln 0 cparasitic c={SAMPLER_LOAD}"]
+    return lines
+
+
+def codes_deck(env, inject=0.0):
+    control = [".control", "set num_threads=1", f"dc vstep 0 {CODES - 1} 1", "write codes.raw", ".endc"]
+    return "\n".join(["* offset trim, latch decision at every offset code", *circuit(env, 0, inject),
+                      *control, ".end"]) + "\n"
+
+
+def nodesets(waves, code):
+    # the code run's solution at the found code starts the sweeps, whose first points are each a fresh operating point
+    lines = []
+    for name, value in waves.items():
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in ("vcc", "vdd", "step", "latp", "lapi") or node.endswith("_src"):
+            continue
+        lines.append(f".nodeset v({node})={value[code]:.6e}")
+    if len(lines) < 20:
+        raise MeasureError(f"the code run wrote {len(lines)} node voltages")
+    return lines
+
+
+def sweep_deck(env, code, center, nodeset, inject=0.0):
+    low, high = round((center - SWEEP) * 1e4) / 1e4, round((center + SWEEP) * 1e4) / 1e4
+    control = [
+        ".control", "set num_threads=1",
+        f"dc vtest {low:g} {high:g} {SWEEP_STEP:g}", f"write up.raw {SAVED}",
+        f"dc vtest {high:g} {low:g} {-SWEEP_STEP:g}", f"write down.raw {SAVED}",
+        ".endc",
+    ]
+    return "\n".join([f"* offset trim, latch input sweep at offset code {code}", *circuit(env, code, inject),
+                      *nodeset, *control, ".end"]) + "\n"
+
+
+def code_table(waves):
+    sweep = np.real(measure.signal(waves, "v-sweep"))
+    whole = np.abs(sweep - np.round(sweep)) < 1e-6
+    if np.any(np.diff(sweep) <= 0) or not np.array_equal(np.round(sweep[whole]), np.arange(CODES)):
+        raise MeasureError(f"the code run holds {int(whole.sum())} whole codes, not codes 0 to {CODES - 1}")
+    order = np.argsort([gray(index) for index in range(CODES)])
+    la = (measure.signal(waves, "lap") - measure.signal(waves, "lan"))[whole][order]
+    out = (measure.signal(waves, "hlp") - measure.signal(waves, "hln"))[whole][order]
+    if not np.all(np.isfinite(la)) or not np.all(np.isfinite(out)):
+        raise MeasureError("the code run holds values that are not finite")
+    return la, out
+
+
+def falling_dac(la):
+    # the polarity bit, set as the logic bench sets it from the offset against code
+    if la[-1] == la[0]:
+        raise MeasureError("the offset dac gives the same output at codes 0 and 63")
+    return bool(la[-1] < la[0])
+
+
+def switching_point(waves, direction):
+    sweep = np.real(measure.signal(waves, "v-sweep"))
+    out = measure.signal(waves, "hlp") - measure.signal(waves, "hln")
+    given = measure.signal(waves, "latp") - measure.signal(waves, "lan")
+    if sweep.size < 10 or np.any(np.diff(sweep) * direction <= 0):
+        raise MeasureError("the latch input sweep is missing or garbled")
+    if direction < 0:
+        sweep, out, given = sweep[::-1], out[::-1], given[::-1]
+    found = measure.crossings(sweep, out, 0.0)
+    if len(found) != 1:
+        raise MeasureError(f"the latch output changes sign {len(found)} times across the sweep, not once")
+    if out[-1] <= out[0]:
+        raise MeasureError("the latch output falls as its input rises")
+    return float(found[0]), float(np.interp(found[0], sweep, given))
+
+
+def residual(up, down):
+    # the offset that the trimmed front end leaves at the latch input is minus the test voltage that cancels it
+    (rise, trip_up), (fall, trip_down) = switching_point(up, +1), switching_point(down, -1)
+    return {
+        "residual_signed_mv": -1e3 * (rise + fall) / 2,
+        "residual_mv": 1e3 * max(abs(rise), abs(fall)),
+        "hysteresis_mv": 1e3 * (rise - fall),
+        "latch_trip_mv": 1e3 * (trip_up + trip_down) / 2,
+    }
+
+
+def simulate(deck, folder, name):
+    failures = []
+    for extra in RETRIES:
+        attempt = deck.replace("\n.control", f"\n.option {extra}\n.control", 1) if extra else deck
+        path = folder / f"{name}.sp"
+        path.write_text(attempt)
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=TIME_OUT, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            failures.append(f"{extra or 'as written'}: no result after {TIME_OUT} s")
+            continue
+        text = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(text)
+        errors = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal"))
+                  or "timestep too small" in line.lower()]
+        if done.returncode == 0 and not errors:
+            return len(failures)
+        failures.append(f"{extra or 'as written'}: {(errors or ['exit ' + str(done.returncode)])[0]}")
+    raise MeasureError(f"ngspice failed on {name} with every tolerance: " + "; ".join(failures))
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def trim(env, folder, inject=0.0):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = children_cpu()
+
+    retries = simulate(codes_deck(env, inject), folder, "codes")
+    waves = measure.read_raw(folder / "codes.raw")
+    la, out = code_table(waves)
+    falling = falling_dac(la)
+    code = search(lambda trial: bool(out[trial] > 0), falling)
+
+    start_state = nodesets(waves, ungray(code))
+    retries += simulate(sweep_deck(env, code, -(la[code] + inject), start_state, inject), folder, "sweep")
+    figures = residual(measure.read_raw(folder / "up.raw"), measure.read_raw(folder / "down.raw"))
+    figures.update({
+        "offset_code": code,
+        "falling": int(falling),
+        "dac_lsb_mv": 1e3 * abs(la[-1] - la[0]) / (CODES - 1),
+        "dac_code0_mv": 1e3 * la[0],
+        "dac_code63_mv": 1e3 * la[-1],
+        "la_offset_mv": 1e3 * la[code],
+        "decision_changes": int(np.count_nonzero(np.diff(out > 0))),
+        "retries": retries,
+        "cpu_s": children_cpu() - start,
+    })
+    return figures
+
+
+def report(figures):
+    print(f"offset_code = {figures['offset_code']}")
+    print(f"residual_mv = {figures['residual_mv']:.3f}")
+    print(f"residual_signed_mv = {figures['residual_signed_mv']:.3f}")
+    print(f"hysteresis_mv = {figures['hysteresis_mv']:.4f}")
+    print(f"latch_trip_mv = {figures['latch_trip_mv']:.3f}")
+    print(f"la_offset_mv = {figures['la_offset_mv']:.3f}")
+    print(f"dac_lsb_mv = {figures['dac_lsb_mv']:.3f}")
+    print(f"dac_code0_mv = {figures['dac_code0_mv']:.2f}")
+    print(f"dac_code63_mv = {figures['dac_code63_mv']:.2f}")
+    print(f"falling = {figures['falling']}")
+    print(f"decision_changes = {figures['decision_changes']}")
+    print(f"retries = {figures['retries']}")
+    print(f"cpu_s = {figures['cpu_s']:.1f}")
+
+
+def main():
+    env = environment()
+    figures = trim(env, Path(env["SIGNOFF_DIR"]))
+    report(figures)
+    if abs(figures["hysteresis_mv"]) > 1e3 * HYSTERESIS_LIMIT:
+        raise MeasureError(f"the latch shows {figures['hysteresis_mv']:.3f} mV of hysteresis at threshold code 0")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
