@@ -31,23 +31,23 @@ channels: setup
 test: setup
 	$(PYTHON) -m pytest -q
 
-lane: setup
+lane: setup layout
 	signoff sim signoff/lane.toml lane --corner typ
 
-lane-short: setup
+lane-short: setup layout
 	signoff sim sweeps/sweeps.toml lane_short --corner typ
 
-pi-steps: setup
+pi-steps: setup layout
 	signoff sim sweeps/sweeps.toml pi_steps --corner slow
 
 logic: setup
 	$(PYTHON) benches/logic/bench.py logic
 	$(PYTHON) benches/logic/bench.py reset
 
-crossed: setup
+crossed: setup layout
 	signoff run -j 2 crossed/crossed.toml
 
-params: setup
+params: setup layout
 	mkdir -p model/corners
 	for corner in typ slow fast; do \
 		signoff sim signoff/lane.toml model --corner $$corner; \

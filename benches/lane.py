@@ -450,22 +450,22 @@ def read_staircase(time, given, output, count, start=SEARCH_START):
 
 
 def bracket(heights, results):
-    # the highest test pulse that left the latch and the lowest that flipped it, as (height, peak)
+    # the highest test pulse that left the latch and the lowest that flipped it, as (height, peak); the two may
+    # cross where the flip height varies from one transient to the next
     if len(heights) != len(results) or len(heights) == 0:
         raise measure.MeasureError("every height needs one result")
-    order = np.argsort(heights)
-    flips = [results[index][1] for index in order]
-    if flips != sorted(flips):
-        raise measure.MeasureError("the latch flipped on a pulse lower than one that left it")
-    kept = [(heights[index], results[index][0]) for index, flipped in zip(order, flips) if not flipped]
-    flipped = [(heights[index], results[index][0]) for index, flipped in zip(order, flips) if flipped]
-    return (kept[-1] if kept else None), (flipped[0] if flipped else None)
+    kept = [(result[0], height) for height, result in zip(heights, results) if not result[1]]
+    flipped = [(result[0], height) for height, result in zip(heights, results) if result[1]]
+    below = max(kept) if kept else None
+    above = min(flipped) if flipped else None
+    return (below and (below[1], below[0])), (above and (above[1], above[0]))
 
 
 def search_thresholds(simulate, guesses, count=SEARCH_HEIGHTS, resolution=RESOLUTION, rounds=SEARCH_ROUNDS):
     # the smallest peak that flips the latch, upward from low and downward from high, as magnitudes with
-    # the gap between the last peak that left it and the first that flipped it
+    # the width of the band between the last peak that left it and the first that flipped it
     spans = [(guess - 0.009, guess + 0.015) for guess in guesses]
+    seen = [([], []), ([], [])]
     found = [None, None]
     for _ in range(rounds):
         heights = [np.linspace(low, high, count) for low, high in spans]
@@ -473,8 +473,12 @@ def search_thresholds(simulate, guesses, count=SEARCH_HEIGHTS, resolution=RESOLU
         for side in (0, 1):
             if found[side] is not None:
                 continue
+            if len(results[side]) != len(heights[side]):
+                raise measure.MeasureError("every height needs one result")
+            seen[side][0].extend(heights[side])
+            seen[side][1].extend(results[side])
             low, high = spans[side]
-            below, above = bracket(heights[side], results[side])
+            below, above = bracket(*seen[side])
             if below is None:
                 if low <= 0:
                     raise measure.MeasureError("the latch flips on a pulse of zero height")
@@ -483,9 +487,13 @@ def search_thresholds(simulate, guesses, count=SEARCH_HEIGHTS, resolution=RESOLU
                 spans[side] = (high, high + 2 * (high - low))
             else:
                 (height_low, peak_low), (height_high, peak_high) = below, above
+
+                # Take the highest peak that left the latch where it lies above one that flipped it: the
+                # flip height then varies between transients by more than the resolution.
                 if peak_high - peak_low <= resolution:
-                    found[side] = ((peak_low + peak_high) / 2, peak_high - peak_low)
-                spans[side] = (height_low, height_high)
+                    threshold = peak_low if peak_low >= peak_high else (peak_low + peak_high) / 2
+                    found[side] = (threshold, abs(peak_high - peak_low))
+                spans[side] = (min(height_low, height_high), max(height_low, height_high))
         if None not in found:
             return found
     raise measure.MeasureError(f"the threshold search did not reach {1e3 * resolution:g} mV in {rounds} rounds")

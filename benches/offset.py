@@ -17,10 +17,9 @@ START = 32
 # the test source sweeps this far either side of minus the la's output at the found code
 SWEEP = 0.06
 SWEEP_STEP = 0.5e-3
-# newton from scratch stalls in some samples, where the hbt model's self-heating turns nan and the latch's
+# newton from scratch stalls in some samples, where the npn13G2 model's self-heating turns nan and the latch's
 # feedback emitters float at threshold code 0; a 10 GOhm shunt on every node or a looser tolerance moves off it
 RETRIES = ["", "rshunt=1e10", "reltol=1e-3 rshunt=1e10"]
-TIME_OUT = 180
 # a comparator at threshold code 0 switches at one input; more than this between the two directions is hysteresis
 HYSTERESIS_LIMIT = 0.5e-3
 SAMPLER_LOAD = "60f"
@@ -57,7 +56,7 @@ def ungray(code):
 
 def code_generator():
     # one swept source steps the code in gray order, so that each code's operating point starts from the last
-    # one's and only one dac switch moves between them: in binary order newton failed on the step from 31 to 32
+    # one's and only one DAC switch moves between them: in binary order newton failed on the step from 31 to 32
     lines = []
     for bit in range(6):
         low = f"(floor((v(step) + 0.5) / {1 << bit}) - 2 * floor((v(step) + 0.5) / {2 << bit}))"
@@ -151,7 +150,7 @@ def code_table(waves):
 def falling_dac(la):
     # the polarity bit, set as the logic bench sets it from the offset against code
     if la[-1] == la[0]:
-        raise MeasureError("the offset dac gives the same output at codes 0 and 63")
+        raise MeasureError("the offset DAC gives the same output at codes 0 and 63")
     return bool(la[-1] < la[0])
 
 
@@ -188,12 +187,8 @@ def simulate(deck, folder, name):
         attempt = deck.replace("\n.control", f"\n.option {extra}\n.control", 1) if extra else deck
         path = folder / f"{name}.sp"
         path.write_text(attempt)
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=TIME_OUT, stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            failures.append(f"{extra or 'as written'}: no result after {TIME_OUT} s")
-            continue
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
         text = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(text)
         errors = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal"))

@@ -1,5 +1,11 @@
 tia input-referred noise with pad, photodiode junction and hpf
 
+* The pad, hpf and bias have no layout: they come from their schematics here, so that the
+* configuration of the drawn tia holds the tia alone.
+.include cells/pad_esd.spice
+.include cells/hpf.spice
+.include cells/bias.spice
+
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 * bias from the lane's reference source

@@ -207,7 +207,7 @@ The lane is trained as the chip would train it. At its corner the lane bench fir
 Results
 -------
 
-Block figures come from schematic simulations with ``signoff sim signoff/lane.toml BENCH --corner C``, on the real bias block. The lane's figures at the three corners, with the codes that the logic found, are in the README.
+Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH --corner C``, on the real bias block, with the TIA core from its extracted layout where the bench holds it and every other block from its schematic. Figures from before the TIA was drawn say schematic. The lane's figures at the three corners, with the codes that the logic found, are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -217,13 +217,17 @@ Block figures come from schematic simulations with ``signoff sim signoff/lane.to
      - value
      - source
    * - tia
-     - transimpedance and f-3dB at 128.8 uA, slow corner
-     - 1705 Ohm, 6.04 GHz (1425 Ohm, 10.5 GHz at fast)
-     - tia bench, schematic
+     - transimpedance, f-3dB at 128.8 uA and tail Vce when dark, slow corner
+     - 1709 Ohm, 5.92 GHz, 0.482 V (schematic 1705 Ohm, 6.04 GHz)
+     - tia bench, extracted layout
+   * - tia
+     - transimpedance and f-3dB at 128.8 uA, typ corner
+     - 1570 Ohm, 7.75 GHz
+     - tia bench, extracted layout
    * - tia
      - input-referred noise to 7.5 GHz, slow
-     - 0.854 uA rms
-     - tia_noise bench, schematic
+     - 0.902 uA rms
+     - tia_noise bench, extracted layout
    * - la
      - gain, f-3dB and 1 dB output point at typ
      - 17.8 dB, 8.68 GHz, 705 mVpp
@@ -252,24 +256,54 @@ Block figures come from schematic simulations with ``signoff sim signoff/lane.to
      - power with the lane's tails, typ
      - 4.93 mW
      - bias bench, schematic
+   * - offset trim
+     - residual offset at the latch input after the trim search, 30 mismatch samples at typ, worst and mean
+     - 6.85 and 3.17 mV, codes 15 to 51
+     - offset bench, extracted TIA
    * - lane
      - PRBS7 errors in 256 bits, long channel, typ, slow, fast, trained codes
      - 0, 0, 0
-     - lane bench, schematic
+     - lane bench, extracted TIA
    * - lane
      - power, both supplies, typ
      - 255 mW
-     - lane bench, schematic
+     - lane bench, extracted TIA
    * - model
      - jitter tolerance at 10 MHz and estimated BER 1e-12, typ, slow, fast
-     - 0.366, 0.122, 0.538 UIpp
-     - model bench, model
+     - 0.395, 0.148, 0.503 UIpp
+     - model bench, model on the extracted TIA
    * - logic
      - lock range on the model, pi_code peak to peak when locked
      - 225 ppm, 1 code
      - logic bench, RTL on the model
 
-The short channel ran once outside CI with ``make lane-short`` (``signoff sim sweeps/sweeps.toml lane_short --corner typ``, schematic): the logic found offset 31, threshold 31 and interpolator 54, and the lane gave 0 errors in 256 bits, a smallest pulse 322 mV above the threshold (model 296 mV), an eye width of 75.9 ps (model 75.1 ps) and an edge phase of -4.8 codes, at 7.04 CPU s a UI.
+The short channel ran once outside CI with ``make lane-short`` (``signoff sim sweeps/sweeps.toml lane_short --corner typ``, schematic, before the TIA was drawn): the logic found offset 31, threshold 31 and interpolator 54, and the lane gave 0 errors in 256 bits, a smallest pulse 322 mV above the threshold (model 296 mV), an eye width of 75.9 ps (model 75.1 ps) and an edge phase of -4.8 codes, at 7.04 CPU s a UI.
+
+Layout
+------
+
+The TIA core, with its feedback resistors and dummy input, is the one block drawn. ``layout/tia.py`` places the kit's SG13_dev PCells and draws every wire by its own coordinates, and ``make layout`` writes ``build/layout/tia.gds`` from it. The input pair (Nx 8) and the neutralisation devices (Nx 10) are each drawn as two halves interleaved a b b a, with the neutralisation row mirrored below the pair row so that the inp and inn bars run between their base rails. The feedback resistors and the two capacitors of the dummy input sit symmetric about the pair's axis. Every port and the inner nets that the benches probe are labelled on metal in the top cell. ``doc/tia_layout.png`` is drawn by ``make layout-png`` (``layout/png.py``) from that GDS.
+
+``signoff run signoff/tia.toml`` judges the drawn TIA: DRC in the kit's KLayout deck, LVS, extraction of capacitance only, and the TIA noise row on the extracted netlist. Every bench of ``signoff/lane.toml`` simulates the same extracted TIA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - area
+     - 4070 um2
+     - signoff run signoff/tia.toml, extracted layout
+   * - wiring capacitance, the PCells' own metal included
+     - 135.4 fF
+     - signoff run signoff/tia.toml, extracted layout
+   * - DRC errors, LVS
+     - 0, match
+     - signoff run signoff/tia.toml
+   * - input-referred noise to 7.5 GHz, slow
+     - 0.902 uA rms
+     - tia_noise bench, extracted layout
 
 Special cases
 -------------
@@ -278,4 +312,4 @@ ngspice finds no operating point for the whole lane. The lane bench therefore ra
 
 With a dark input the offset calibration completes, the threshold search finds no error-free window whichever state the latch froze in, and the sequencer halts with its failed flag and the failed step set, after SEARCH_TIMEOUT words.
 
-Area is not reported, because no block is drawn yet.
+Only the TIA core is drawn, so it is the only block with an area.

@@ -200,7 +200,7 @@ Findings on the first transistor lane
      - medium
      - At least 0.45 V of tail Vce at slow and dark, and 6 GHz or more at slow.
      - tia bench at every corner; lane saturation count.
-     - the tia bench prints both, 0.482 V and 6.04 GHz at slow; no row holds them yet
+     - the tail Vce yes, 0.482 V at slow on the extracted TIA; the bandwidth no, 5.92 GHz at slow on the extracted TIA against 6.04 GHz on the schematic, and a lower Rf that reached 6.04 GHz cost the model Q and jitter tolerance (failures, TIA layout); no row holds either
    * - 22
      - Three-level CML latches lose tail headroom at low supply and cold, and benches drove clocks from fixed levels.
      - medium

@@ -381,7 +381,7 @@ Logic
      - The search waits 64 words at the centre before it reports done.
    * - The offset calibration ends 3 to 4 codes from the code of zero offset at typ and slow (offset code 29 and 28, about -15 and -21 mV at the latch input), and on it at fast (31) (open).
      - Not found. The successive approximation counts ones over 16 words of every fourth data bit with the model's seeded noise.
-     - Open. The offset bench of the specification, not built yet, judges the residual on the transistors.
+     - Open. The offset bench now runs the same search on the transistors over 30 mismatch samples and ends within one DAC step of zero offset in every one (6.85 mV at worst), so the miss lies in the model's noisy ones count rather than in the search; that cause is not confirmed.
 
 Offset trim
 -----------
@@ -460,6 +460,9 @@ Lane threshold
    * - Refining a polarity already found within 1 mV flipped the latch at every height of a 0.16 mV span, including the height that had left it in the round before.
      - Not found. The flip height moves by a few tenths of a millivolt from one transient to the next.
      - A polarity is refined only until it lies within the resolution.
+   * - The fast lane of a clean-clone run stopped in the dynamic search after five rounds, with no figure printed.
+     - A pulse of 111.28 mV flipped the latch in the first transient and left it in the second, so each round moved the span away from the last one.
+     - The search keeps every pulse of its rounds and takes the highest peak that left the latch and the lowest that flipped it over all of them. Where the two cross, the highest peak that left the latch is the threshold, the side that gives the smaller margin. Run again on that lane's saved waveform, it ends in two rounds at 111.28 and 111.29 mV.
    * - The dynamic search costs 88.6 CPU s at typ inside the lane, against about one minute.
      - Two transients of 7.8 ns with the four samplers clocked as in the lane.
      - Open. With the sampler clocks held, two samplers tracking and two holding, the thresholds came out within 0.01 mV for 63.6 CPU s against 76.6 s with clocks, on the same typical waveform.

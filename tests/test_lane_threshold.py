@@ -168,10 +168,25 @@ def test_bracket_in_either_order_of_heights():
     assert lane.bracket(heights[::-1], results[::-1]) == ((0.07, 0.069), (0.08, 0.079))
     assert lane.bracket(heights, [(0.059, True)] * 3) == (None, (0.06, 0.059))
     assert lane.bracket(heights, [(0.059, False)] * 3) == ((0.08, 0.059), None)
-    with pytest.raises(MeasureError):
-        lane.bracket(heights, [(0.059, True), (0.069, False), (0.079, True)])
+    assert lane.bracket(heights, [(0.059, True), (0.069, False), (0.079, True)]) == ((0.07, 0.069), (0.06, 0.059))
     with pytest.raises(MeasureError):
         lane.bracket(heights, results[:2])
+
+
+def test_search_of_a_latch_whose_flip_height_wanders_takes_the_highest_pulse_left():
+    # the flip height alternates 1.5 mV about 60 mV from one transient to the next, and peaks equal heights
+    runs = []
+
+    def wandering(heights_up, heights_down):
+        level = 0.060 + (0.0015 if len(runs) % 2 else -0.0015)
+        runs.append(level)
+        return ([(height, height > level) for height in heights_up], [(height, height > level) for height in heights_down])
+
+    (upper, upper_band), (lower, lower_band) = lane.search_thresholds(wandering, (0.060, 0.060))
+    for threshold, band in ((upper, upper_band), (lower, lower_band)):
+        assert 0.0585 <= threshold <= 0.0615 + 1e-9
+        assert threshold >= max(runs) - lane.RESOLUTION
+        assert band <= 0.003 + 1e-9
 
 
 def test_search_that_flips_at_zero_or_never_closes_fails():

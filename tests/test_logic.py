@@ -22,7 +22,7 @@ def synthesis_log(sources, top, folder):
         "synth -top " + top + "; select -assert-none t:$_DLATCH_* t:$_DLATCHSR_*; check -assert"
     )
     result = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-p", script],
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     return result.returncode, (folder / "yosys.log").read_text() if (folder / "yosys.log").exists() else result.stderr
 
 

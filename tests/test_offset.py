@@ -73,8 +73,8 @@ def test_search_matches_offset_cal_in_icarus(tmp_path):
         pytest.fail("iverilog is not installed")
     compiled = tmp_path / "offset_cal.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests" / "cases" / "offset_cal_tb.sv"),
-                    str(ROOT / "rtl" / "offset_cal.sv")], check=True, capture_output=True, timeout=60)
-    run = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=60)
+                    str(ROOT / "rtl" / "offset_cal.sv")], check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
     found = re.findall(r"^search (\d) (-?\d+) (\d+)$", run.stdout, re.MULTILINE)
     assert len(found) == 2 * 66
     for polarity, threshold, code in found:

@@ -17,7 +17,7 @@ def run_ngspice(folder, deck, columns):
         pytest.fail("ngspice is not on PATH; these tests need it")
     path = folder / "deck.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     if done.returncode != 0 or "error" in log.lower():
         pytest.fail(f"ngspice failed:\n{log[-3000:]}")

@@ -1,6 +1,6 @@
 # tomtit-lane
 
-tomtit-lane is the 10 GBd NRZ receive slice of one element of a parallel optical interconnect on IHP SG13G2. It takes the photocurrent of an 850 nm photodiode and delivers 1.25 Gb/s CMOS streams, and its logic trains the slice and assembles the 128-bit word at 78.125 MHz (the CMOS 1:8 trees between the two are not built yet). A high-pass filter after the TIA turns each transition into a pulse and a hysteresis latch restores NRZ, so a slow, diffusion-limited photodiode needs no linear equaliser. The analog path is npn13G2 CML at 2.5 V; bias, DACs and CMOS are sg13_lv at 1.2 V.
+tomtit-lane is the 10 GBd NRZ receive slice of one element of a parallel optical interconnect on IHP SG13G2. It takes the photocurrent of an 850 nm photodiode and delivers 1.25 Gb/s CMOS streams, and its logic trains the slice and assembles the 128-bit word at 78.125 MHz (the CMOS 1:8 trees between the two are not built yet). The TIA core is drawn; the other blocks are schematics. A high-pass filter after the TIA turns each transition into a pulse and a hysteresis latch restores NRZ, so a slow, diffusion-limited photodiode needs no linear equaliser. The analog path is npn13G2 CML at 2.5 V; bias, DACs and CMOS are sg13_lv at 1.2 V.
 
 ```
 photocurrent -> pad_esd -> tia -> hpf -> la (offset DAC) -> hyst_latch (threshold DAC) -> 4 samplers (D0 D1 E0 E1)
@@ -31,27 +31,31 @@ The lane bench trains the lane as the chip would. At its corner it runs the bloc
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) or, where it says so, from the model. The lane and model figures come from `signoff run signoff/lane.toml` on a clean clone (lane bench: PRBS7 through the long photodiode, 256 bits compared a corner, KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's errors count only the deterministic behaviour of the lane, and 256 bits prove no low error rate.
+The TIA core is simulated from its extracted layout in every bench below, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane and model figures come from `signoff run signoff/lane.toml` in a clean-clone `.ci/run` (lane bench: PRBS7 through the long photodiode, 256 bits compared a corner, KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's errors count only the deterministic behaviour of the lane, and 256 bits prove no low error rate.
 
 | figure | typ | slow | fast | run, source |
 |---|---|---|---|---|
-| codes the logic found (offset, threshold, interpolator) | 29, 24, 58 | 28, 16, 63 | 31, 24, 53 | bench `lane`, logic on the model |
-| PRBS7 errors in 256 bits, long channel | 0 | 0 | 0 | bench `lane`, schematic |
-| smallest pulse above the hysteresis threshold | 80.5 mV | 65.4 mV | 97.3 mV | bench `lane`, schematic |
-| latch-input margin, model against lane | 0.28 % | 2.9 % | 0.41 % | bench `lane`, model and schematic |
-| eye width at the latch output, lane and model | 78.4, 74.5 ps | 54.1, 0.78 ps | 83.4, 91.5 ps | bench `lane`, schematic and model (slow is open) |
-| worst retiming setup, hold | 101.3, 57.0 ps | 103.0, 49.6 ps | 98.3, 50.8 ps | bench `lane`, schematic |
-| edge phase at the held code; early and late votes | -0.77 codes; 10, 17 | -2.16 codes; 10, 17 | 0.06 codes; 15, 12 | bench `lane`, schematic |
-| lane power, both supplies | 255.1 mW | 226.6 mW | 278.6 mW | bench `lane`, schematic |
-| CPU of the lane transient | 5.48 s/UI | 6.24 s/UI | 6.96 s/UI | bench `lane` |
-| jitter tolerance at 10 MHz, estimated BER 1e-12 | 0.366 UIpp | 0.122 UIpp | 0.538 UIpp | bench `model`, model |
-| Q of the two latch failure modes (miss, cross) | 8.55, 8.26 | 7.80, 8.10 | 7.53, 7.69 | bench `model`, model |
-| estimated BER at zero sinusoidal jitter | 3.5e-18 | 4.6e-15 | 1.3e-14 | bench `model`, model |
-| smaller Q, trained at one temperature end and run at the other | | 6.30 | | bench `drift`, model |
-| TIA input-referred noise to 7.5 GHz | | 0.854 uA rms | | bench `tia_noise`, schematic |
+| codes the logic found (offset, threshold, interpolator) | 31, 27, 60 | 28, 18, 1 | 31, 28, 53 | bench `lane`, logic on the model |
+| PRBS7 errors in 256 bits, long channel | 0 | 0 | 0 | bench `lane`, extracted TIA |
+| smallest pulse above the threshold that lane-shaped pulses meet | 93.3 mV | 69.4 mV | 99.4 mV | bench `lane`, extracted TIA |
+| dynamic and static upper threshold | 102.5, 102.4 mV | 60.4, 63.2 mV | 111.3, 110.8 mV | bench `lane`, extracted TIA |
+| latch-input margin against the static threshold, model against lane | 1.33 % | 9.92 % | 1.22 % | bench `lane`, model and extracted TIA |
+| eye width at the latch output, model against lane | 7.68 % | 8.52 % | 0.67 % | bench `lane`, model and extracted TIA |
+| worst retiming setup, hold | 100.7, 57.4 ps | 101.0, 49.5 ps | 98.3, 50.8 ps | bench `lane`, extracted TIA |
+| edge phase at the held code; early and late votes | -1.31 codes; 10, 17 | -2.52 codes; 10, 17 | 1.01 codes; 26, 1 | bench `lane`, extracted TIA |
+| lane power, both supplies | 255.1 mW | 226.6 mW | 278.7 mW | bench `lane`, extracted TIA |
+| CPU of the lane transient, three lanes sharing the machine | 7.68 s/UI | 8.21 s/UI | 9.36 s/UI | bench `lane` |
+| jitter tolerance at 10 MHz, estimated BER 1e-12 | 0.395 UIpp | 0.148 UIpp | 0.503 UIpp | bench `model`, model |
+| Q of the two latch failure modes (miss, cross) | 8.11, 7.96 | 8.43, 8.46 | 7.88, 7.83 | bench `model`, model |
+| estimated BER at zero sinusoidal jitter | 1.3e-16 | 7.0e-16 | 8.9e-16 | bench `model`, model |
+| smaller Q, trained at one temperature end and run at the other | | 6.91 | | bench `drift`, model |
+| TIA input-referred noise to 7.5 GHz | | 0.902 uA rms | | bench `tia_noise`, extracted TIA |
+| residual offset after trim, 30 mismatch samples, worst and mean | 6.85, 3.17 mV | | | bench `offset`, extracted TIA |
 | interpolator INL | | 3.26 degrees | | bench `pi`, schematic |
 | logic bench: failures of tests; lock range | 0 of 7; 225 ppm | | | bench `logic`, RTL on the model |
 | unknown outputs after reset | 0 of 167 | | | bench `logic_reset`, RTL |
+
+`signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The layout is in the datasheet and in `doc/tia_layout.png`.
 
 The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The short channel (`make lane-short`, 0 errors in 256 bits at typ on the codes the logic found) and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss, and the blocks not built, are on `signoff/pending` with their best figures.
 
