@@ -19,7 +19,7 @@ Each command sets up what it needs on a fresh machine (Debian packages where mis
 | `make lane` | the lane bench at the typical corner: block simulations, the model, the logic trained on it in Icarus, then PRBS7 through the long photodiode on the transistor lane with the codes found; prints errors and bits compared |
 | `make test` | the project's pytest suite |
 
-Longer runs stay outside CI, and their results are recorded in the documents: `make params` (the model's parameter files at three corners), `make logic` (the logic benches), `make crossed` (the crossed corners), `make lane-short` (the short channel) and `make pi-steps` (the interpolator's code steps).
+`make layout` draws the TIA core into `build/layout/tia.gds` with KLayout and the kit's PCells, and `make layout-png` draws `doc/tia_layout.png` from it. Longer runs stay outside CI, and their results are recorded in the documents: `make params` (the model's parameter files at three corners), `make logic` (the logic benches), `make crossed` (the crossed corners), `make lane-short` (the short channel) and `make pi-steps` (the interpolator's code steps).
 
 ## Sign-off
 
@@ -31,7 +31,7 @@ The lane bench trains the lane as the chip would. At its corner it runs the bloc
 
 ## Results
 
-The TIA core is simulated from its extracted layout in every bench below, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane and model figures come from `signoff run signoff/lane.toml` in a clean-clone `.ci/run` (lane bench: PRBS7 through the long photodiode, 256 bits compared a corner, KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's errors count only the deterministic behaviour of the lane, and 256 bits prove no low error rate.
+The TIA core is simulated from its extracted layout in every bench below, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane and model figures come from `signoff run signoff/lane.toml` in a clean-clone `.ci/run`, which took 178.6 CPU minutes in all (lane bench: PRBS7 through the long photodiode, 256 bits compared a corner, KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's errors count only the deterministic behaviour of the lane, and 256 bits prove no low error rate.
 
 | figure | typ | slow | fast | run, source |
 |---|---|---|---|---|
@@ -41,10 +41,10 @@ The TIA core is simulated from its extracted layout in every bench below, and ev
 | dynamic and static upper threshold | 102.5, 102.4 mV | 60.4, 63.2 mV | 111.3, 110.8 mV | bench `lane`, extracted TIA |
 | latch-input margin against the static threshold, model against lane | 1.33 % | 9.92 % | 1.22 % | bench `lane`, model and extracted TIA |
 | eye width at the latch output, model against lane | 7.68 % | 8.52 % | 0.67 % | bench `lane`, model and extracted TIA |
-| worst retiming setup, hold | 100.7, 57.4 ps | 101.0, 49.5 ps | 98.3, 50.8 ps | bench `lane`, extracted TIA |
+| worst retiming setup, hold | 100.0, 57.4 ps | 101.0, 49.5 ps | 98.3, 50.8 ps | bench `lane`, extracted TIA |
 | edge phase at the held code; early and late votes | -1.31 codes; 10, 17 | -2.52 codes; 10, 17 | 1.01 codes; 26, 1 | bench `lane`, extracted TIA |
 | lane power, both supplies | 255.1 mW | 226.6 mW | 278.7 mW | bench `lane`, extracted TIA |
-| CPU of the lane transient, three lanes sharing the machine | 7.68 s/UI | 8.21 s/UI | 9.36 s/UI | bench `lane` |
+| CPU of the lane transient, three lanes sharing the machine | 5.98 s/UI | 6.46 s/UI | 6.88 s/UI | bench `lane` |
 | jitter tolerance at 10 MHz, estimated BER 1e-12 | 0.395 UIpp | 0.148 UIpp | 0.503 UIpp | bench `model`, model |
 | Q of the two latch failure modes (miss, cross) | 8.11, 7.96 | 8.43, 8.46 | 7.88, 7.83 | bench `model`, model |
 | estimated BER at zero sinusoidal jitter | 1.3e-16 | 7.0e-16 | 8.9e-16 | bench `model`, model |
