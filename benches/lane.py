@@ -367,21 +367,29 @@ def edge_phase(waves, time, latch_output, output_crossings):
     return measure.phase_offset(np.array(offsets), np.array(late))
 
 
-def threshold_deck(env, codes, common):
-    lines = [
-        "* hysteresis threshold at the lane's code",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+def latch_alone(codes, positive, negative):
+    # the hysteresis latch at the lane's threshold code on its own bias, driven through 50 Ohm a side
+    return [
         "vccsrc vcc 0 {vcc}",
         "vddsrc vdd 0 {vdd}",
         *REFERENCE,
         "xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias",
         *code_sources("thr", codes["thr"]),
-        f"vinp inp_src 0 pwl(0 {common} 5n {common - 0.15} 15n {common + 0.15} 25n {common - 0.15})",
-        f"vinn inn_src 0 pwl(0 {common} 5n {common + 0.15} 15n {common - 0.15} 25n {common + 0.15})",
+        f"vinp inp_src 0 {positive}",
+        f"vinn inn_src 0 {negative}",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
         "xhl inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd 0 hyst_latch",
+    ]
+
+
+def threshold_deck(env, codes, common):
+    lines = [
+        "* hysteresis threshold at the lane's code",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *latch_alone(codes, f"pwl(0 {common} 5n {common - 0.15} 15n {common + 0.15} 25n {common - 0.15})",
+                     f"pwl(0 {common} 5n {common + 0.15} 15n {common - 0.15} 25n {common + 0.15})"),
         ".tran 5p 25n",
         ".control",
         "run",
@@ -524,16 +532,7 @@ def dynamic_deck(env, codes, common, clocks, pulses):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {composite_path('sampler')}",
         f".option method={METHOD} reltol={RELTOL:g}",
-        "vccsrc vcc 0 {vcc}",
-        "vddsrc vdd 0 {vdd}",
-        *REFERENCE,
-        "xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias",
-        *code_sources("thr", codes["thr"]),
-        f"vinp inp_src 0 {positive}",
-        f"vinn inn_src 0 {negative}",
-        "rinp inp_src inp 50",
-        "rinn inn_src inn 50",
-        "xhl inp inn outp outn thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd 0 hyst_latch",
+        *latch_alone(codes, positive, negative),
         "xsd0 outp outn ckip ckin d0p d0n vbn_dig vcc 0 sampler",
         "xsd1 outp outn ckin ckip d1p d1n vbn_dig vcc 0 sampler",
         "xse0 outp outn ckqp ckqn e0p e0n vbn_dig vcc 0 sampler",

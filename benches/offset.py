@@ -1,5 +1,3 @@
-import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import lane, measure  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
+from model import bitlevel  # noqa: E402
+from model.blocks import children_cpu  # noqa: E402
 
 CODES = 64
 START = 32
@@ -25,13 +25,9 @@ HYSTERESIS_LIMIT = 0.5e-3
 SAMPLER_LOAD = "60f"
 SAVED = "v(latp) v(lan) v(lap) v(hlp) v(hln)"
 
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"the bench runs under signoff, which sets {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+environment = lane.environment
+gray = bitlevel.binary_to_gray
+ungray = bitlevel.gray_to_binary
 
 
 def search(reads_one, falling):
@@ -44,14 +40,6 @@ def search(reads_one, falling):
         if index:
             code |= 1 << (index - 1)
     return code
-
-
-def gray(index):
-    return index ^ index >> 1
-
-
-def ungray(code):
-    return [gray(index) for index in range(CODES)].index(code)
 
 
 def code_generator():
@@ -197,11 +185,6 @@ def simulate(deck, folder, name):
             return len(failures)
         failures.append(f"{extra or 'as written'}: {(errors or ['exit ' + str(done.returncode)])[0]}")
     raise MeasureError(f"ngspice failed on {name} with every tolerance: " + "; ".join(failures))
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def trim(env, folder, inject=0.0):
