@@ -82,7 +82,7 @@ lane_logic runs on one clock (clk, 156.25 MHz from the CMOS trees) with a word s
    * - offset_cal
      - six-step successive approximation of off_code with thr_code at 0, on the ones density of the data samples with a dark input
    * - thresh_search
-     - steps thr_code from its start up and down with the CDR running and sets the centre of the window in which the checker is in step with no errors; it saturates at 0 and 63 and takes the end of the range as the window's edge
+     - steps thr_code from its start up and down with the CDR running and sets the centre of the window in which the checker is in step with no errors; it saturates at 0 and 63 and takes the end of the range as the window's edge, and a start code outside the window moves the start 8 codes up, wrapping past 63
    * - cdr
      - bang-bang vote over the 32 edges of a word, proportional and integral filter on a phase accumulator, slew limit of one code a word, pi_code registered in Gray code
    * - prbs_check

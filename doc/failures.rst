@@ -382,6 +382,9 @@ Logic
    * - The offset calibration ends 3 to 4 codes from the code of zero offset at typ and slow (offset code 29 and 28, about -15 and -21 mV at the latch input), and on it at fast (31) (open).
      - Not found. The successive approximation counts ones over 16 words of every fourth data bit with the model's seeded noise.
      - Open. The offset bench now runs the same search on the transistors over 30 mismatch samples and ends within one DAC step of zero offset in every one (6.85 mV at worst), so the miss lies in the model's noisy ones count rather than in the search; that cause is not confirmed.
+   * - The short-channel lock case ended in halt after 4217 words on the parameter files made with the extracted TIA (fast corner).
+     - The threshold search only ever measured at its start code (16), and the short channel's window at fast now lies above it; each miss at the start code began the same acquisition again until the time-out.
+     - A miss at the search's origin moves the origin 8 codes up, wrapping past 63, and the legs run from there. The case locks after 1509 words on a window of 25 to 63 (code 44), and unit cases hold a window above the start, one reached by the wrap, and none at all.
 
 Offset trim
 -----------

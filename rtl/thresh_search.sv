@@ -17,10 +17,12 @@ module thresh_search (
   localparam int REACQUIRE_WORDS = 64;
   localparam int SETTLE_WORDS = 4;
   localparam int MEASURE_WORDS = 8;
+  localparam logic [5:0] PROBE_STEP = 6'd8;
 
   typedef enum logic [2:0] {IDLE, ACQUIRE, UP, DOWN, CENTRE} state_t;
 
   state_t     state;
+  logic [5:0] origin;
   logic [8:0] words;
   logic       failed;
   logic       last;
@@ -37,6 +39,7 @@ module thresh_search (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= IDLE;
+      origin   <= '0;
       thr_code <= '0;
       lower    <= '0;
       upper    <= '0;
@@ -49,6 +52,7 @@ module thresh_search (
       done <= 1'b0;
       if (start) begin
         state    <= ACQUIRE;
+        origin   <= thr_start;
         thr_code <= thr_start;
         lower    <= thr_start;
         upper    <= thr_start;
@@ -66,7 +70,7 @@ module thresh_search (
               words <= '0;
               if (going_down) begin
                 state    <= DOWN;
-                thr_code <= thr_start - 6'd1;
+                thr_code <= origin - 6'd1;
               end else begin
                 state <= UP;
               end
@@ -80,21 +84,26 @@ module thresh_search (
             if (last) begin
               words  <= '0;
               failed <= 1'b0;
-              if (!passed && thr_code == thr_start) begin
-                // no window at the start code, so search again from the start
-                state <= ACQUIRE;
+              if (!passed && thr_code == origin) begin
+                // no window at this origin, so probe PROBE_STEP codes higher, wrapping past 63,
+                // because a short channel's window can lie wholly above the start code
+                state    <= ACQUIRE;
+                origin   <= origin + PROBE_STEP;
+                thr_code <= origin + PROBE_STEP;
+                lower    <= origin + PROBE_STEP;
+                upper    <= origin + PROBE_STEP;
               end else if (passed && thr_code != 6'd63) begin
                 upper    <= thr_code;
                 thr_code <= thr_code + 6'd1;
               end else begin
                 if (passed) upper <= thr_code;
-                if (thr_start == 6'd0) begin
+                if (origin == 6'd0) begin
                   state    <= CENTRE;
                   thr_code <= centre_of(6'd0, passed ? thr_code : upper);
                 end else begin
                   state      <= ACQUIRE;
                   going_down <= 1'b1;
-                  thr_code   <= thr_start;
+                  thr_code   <= origin;
                 end
               end
             end

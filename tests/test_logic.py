@@ -67,7 +67,7 @@ def test_prbs_check_units(tmp_path):
 
 def test_thresh_search_units(tmp_path):
     cases = unit_run(tmp_path, "benches.logic.unit_search", "thresh_search")
-    assert set(cases) == {"window_to_top", "window_from_zero", "window_inside", "no_window_at_start"}
+    assert set(cases) == {"window_to_top", "window_from_zero", "window_inside", "window_above_start", "window_below_start_by_wrap", "no_window"}
     assert all(cases.values()), cases
 
 

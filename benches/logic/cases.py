@@ -50,6 +50,7 @@ async def lock_short(dut):
     bench = loop.Loop(dut, new_link("short"))
     await bench.start()
     locked, why = await locks(bench)
+    loop.record(setting("folder"), "trace_short", bench.trace)
     assert locked, why
     dut._log.info("short channel: %s", why)
 

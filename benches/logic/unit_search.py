@@ -49,5 +49,15 @@ async def window_inside(dut):
 
 
 @cocotb.test()
-async def no_window_at_start(dut):
-    assert await search(dut, 16, 30, 40) is None
+async def window_above_start(dut):
+    assert await search(dut, 16, 30, 40) == (35, 30, 40)
+
+
+@cocotb.test()
+async def window_below_start_by_wrap(dut):
+    assert await search(dut, 40, 3, 20) == (11, 3, 20)
+
+
+@cocotb.test()
+async def no_window(dut):
+    assert await search(dut, 16, 70, 80) is None
