@@ -95,7 +95,7 @@ def lane_load(lane_text, pi_text, sampler_text, div2_text):
              if master == "pi" and nodes[pi_ports.index("ip")] == "ckip"]
     if len(cores) != 1:
         raise MeasureError(f"the lane has {len(cores)} interpolators on ckip, not one")
-    positive, negative = cores[0][pi_ports.index("outp")], cores[0][pi_ports.index("outn")]
+    positive, negative = cores[0][pi_ports.index("outip")], cores[0][pi_ports.index("outin")]
 
     loads = []
     for instance, nodes, master in library["lane"]["instances"]:

@@ -17,9 +17,12 @@ xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias
 
 * the operating point needs a start near the biased state, the bias lines held there while it is found
 .ic v(vbn_ck)={0.892+0.264*(vcc-2.375)} v(vbn_fe)={0.892+0.264*(vcc-2.375)} v(vbn_dig)={0.892+0.264*(vcc-2.375)} v(vbp)=0.38 v(vbp_thr)=0.35 v(iref)=0.55
-.ic v(xdut.xcore.ci)={0.77+0.43*(vcc-2.375)} v(xdut.xcore.cq)={0.77+0.43*(vcc-2.375)}
-.nodeset v(xdut.xcore.cia)=0.85 v(xdut.xcore.cib)=0.85 v(xdut.xcore.cqa)=0.85 v(xdut.xcore.cqb)=0.85
-.nodeset v(xdut.xcore.xw0.tail)=0.52 v(xdut.xcore.xw1.tail)=0.52 v(xdut.xcore.xw2.tail)=0.52 v(xdut.xcore.xw3.tail)=0.52 v(xdut.xcore.xw4.tail)=0.52 v(xdut.xcore.xw5.tail)=0.52 v(xdut.xcore.xw6.tail)=0.52 v(xdut.xcore.xw7.tail)=0.52 v(xdut.xcore.xw8.tail)=0.52 v(xdut.xcore.xw9.tail)=0.52 v(xdut.xcore.xw10.tail)=0.52 v(xdut.xcore.xw11.tail)=0.52 v(xdut.xcore.xw12.tail)=0.52 v(xdut.xcore.xw13.tail)=0.52 v(xdut.xcore.xw14.tail)=0.52 v(xdut.xcore.xw15.tail)=0.52 v(xdut.xcore.xsi.tail)=0.52 v(xdut.xcore.xsq.tail)=0.52
+.ic v(xdut.xcorei.ci)={0.77+0.43*(vcc-2.375)} v(xdut.xcorei.cq)={0.77+0.43*(vcc-2.375)}
+.ic v(xdut.xcoreq.ci)={0.77+0.43*(vcc-2.375)} v(xdut.xcoreq.cq)={0.77+0.43*(vcc-2.375)}
+.nodeset v(xdut.xcorei.cia)=0.85 v(xdut.xcorei.cib)=0.85 v(xdut.xcorei.cqa)=0.85 v(xdut.xcorei.cqb)=0.85
+.nodeset v(xdut.xcoreq.cia)=0.85 v(xdut.xcoreq.cib)=0.85 v(xdut.xcoreq.cqa)=0.85 v(xdut.xcoreq.cqb)=0.85
+.nodeset v(xdut.xcorei.xw0.tail)=0.52 v(xdut.xcorei.xw1.tail)=0.52 v(xdut.xcorei.xw2.tail)=0.52 v(xdut.xcorei.xw3.tail)=0.52 v(xdut.xcorei.xw4.tail)=0.52 v(xdut.xcorei.xw5.tail)=0.52 v(xdut.xcorei.xw6.tail)=0.52 v(xdut.xcorei.xw7.tail)=0.52 v(xdut.xcorei.xw8.tail)=0.52 v(xdut.xcorei.xw9.tail)=0.52 v(xdut.xcorei.xw10.tail)=0.52 v(xdut.xcorei.xw11.tail)=0.52 v(xdut.xcorei.xw12.tail)=0.52 v(xdut.xcorei.xw13.tail)=0.52 v(xdut.xcorei.xw14.tail)=0.52 v(xdut.xcorei.xw15.tail)=0.52 v(xdut.xcorei.xsi.tail)=0.52 v(xdut.xcorei.xsq.tail)=0.52
+.nodeset v(xdut.xcoreq.xw0.tail)=0.52 v(xdut.xcoreq.xw1.tail)=0.52 v(xdut.xcoreq.xw2.tail)=0.52 v(xdut.xcoreq.xw3.tail)=0.52 v(xdut.xcoreq.xw4.tail)=0.52 v(xdut.xcoreq.xw5.tail)=0.52 v(xdut.xcoreq.xw6.tail)=0.52 v(xdut.xcoreq.xw7.tail)=0.52 v(xdut.xcoreq.xw8.tail)=0.52 v(xdut.xcoreq.xw9.tail)=0.52 v(xdut.xcoreq.xw10.tail)=0.52 v(xdut.xcoreq.xw11.tail)=0.52 v(xdut.xcoreq.xw12.tail)=0.52 v(xdut.xcoreq.xw13.tail)=0.52 v(xdut.xcoreq.xw14.tail)=0.52 v(xdut.xcoreq.xw15.tail)=0.52 v(xdut.xcoreq.xsi.tail)=0.52 v(xdut.xcoreq.xsq.tail)=0.52
 
 * quadrature 5 GHz through 50 ohm a side with 25 ps edges, i rising through zero at k * 200 ps, q 50 ps later
 vips ips 0 pwl(0 {vcc-0.15} 12.5p {vcc} 87.5p {vcc} 112.5p {vcc-0.3} 187.5p {vcc-0.3} 200p {vcc-0.15}) r=0
@@ -50,7 +53,7 @@ vg0 gs0 0 pwl(0.0p {0*vdd})
 rg0 gs0 g0 100
 
 * device under test
-xdut ip in qp qn g5 g4 g3 g2 g1 g0 ck outp outn vbn_ck vcc vdd 0 pi
+xdut ip in qp qn g5 g4 g3 g2 g1 g0 ck outp outn outqp outqn vbn_ck vcc vdd 0 pi
 
 * load: the divider whose slips are counted, and the four clock pairs of two samplers
 xdiv outp outn d0p d0n d90p d90n vbn_ck vcc 0 div2
@@ -59,6 +62,12 @@ xs0m outn outp track vbn_dig 0 clock_pair
 xs0s outp outn track vbn_dig 0 clock_pair
 xs1m outn outp track vbn_dig 0 clock_pair
 xs1s outp outn track vbn_dig 0 clock_pair
+
+* the q core's load, the four clock pairs of the two edge samplers
+xe0m outqn outqp track vbn_dig 0 clock_pair
+xe0s outqp outqn track vbn_dig 0 clock_pair
+xe1m outqp outqn track vbn_dig 0 clock_pair
+xe1s outqn outqp track vbn_dig 0 clock_pair
 
 * one probe unit on the clock bias line, its current read through vprobe
 xprobe cprobe vbn_ck eprobe 0 npn13G2 Nx=1

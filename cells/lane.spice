@@ -11,9 +11,8 @@ xhpf tiap tian hpfp hpfn vref gnd hpf
 xla hpfp hpfn lap lan off5 off4 off3 off2 off1 off0 vbn_fe vbp vcc vdd gnd la
 xlatch lap lan hlp hln thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd gnd hyst_latch
 
-* interpolators, the q one fed with (q, -i) so that it sits 16 codes after the i one
-xpii ckip ckin ckqp ckqn pi5 pi4 pi3 pi2 pi1 pi0 ck1g25 ckip_pi ckin_pi vbn_ck vcc vdd gnd pi
-xpiq ckqp ckqn ckin ckip pi5 pi4 pi3 pi2 pi1 pi0 ck1g25 ckqp_pi ckqn_pi vbn_ck vcc vdd gnd pi
+* interpolators, i and q cores on one code register
+xpi ckip ckin ckqp ckqn pi5 pi4 pi3 pi2 pi1 pi0 ck1g25 ckip_pi ckin_pi ckqp_pi ckqn_pi vbn_ck vcc vdd gnd pi
 
 * half-rate samplers
 xsd0 hlp hln ckip_pi ckin_pi d0p d0n vbn_dig vcc gnd sampler

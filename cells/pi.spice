@@ -1,4 +1,4 @@
-.subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outp outn vbn vcc vdd gnd
+.subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outip outin outqp outqn vbn vcc vdd gnd
 
 * code register
 xrg5 g5 ck r5 vdd gnd cmos_dff
@@ -81,7 +81,10 @@ xd5a d5a nr5 vdd gnd pi_inv
 xd5b d5b d5a vdd gnd pi_inv
 xd5c sq d5b vdd gnd pi_inv
 
-xcore ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outp outn vbn vcc vdd gnd pi_core
+* two cores on one register and decode: the q core takes (q, -i), so the same selects put it 16 codes
+* after the i core, and the two can never hold different codes
+xcorei ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outip outin vbn vcc vdd gnd pi_core
+xcoreq qp qn in ip s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outqp outqn vbn vcc vdd gnd pi_core
 .ends pi
 
 .subckt pi_core ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outp outn vbn vcc vdd gnd

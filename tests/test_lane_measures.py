@@ -172,9 +172,9 @@ def test_settling_finds_the_node_still_moving():
 
 def test_flop_states_follow_the_input_level():
     flops = [("xlane.xfd0", "cmos_dff", {"d": "c0", "ck": "ck1g25", "q": "d0"}),
-             ("xlane.xpii.xrg5", "cmos_dff", {"d": "pi5", "ck": "ck1g25", "q": "xlane.xpii.r5"})]
+             ("xlane.xpi.xrg5", "cmos_dff", {"d": "pi5", "ck": "ck1g25", "q": "xlane.xpi.r5"})]
     states = lane.flop_states(flops, {"c0": 1.1, "pi5": 0.02}, 1.2)
     assert states["d0"] == 1.2 and states["xlane.xfd0.mb"] == 1.2 and states["xlane.xfd0.m"] == 0.0
-    assert states["xlane.xpii.r5"] == 0.0 and states["xlane.xpii.xrg5.s"] == 0.0 and states["xlane.xpii.xrg5.sb"] == 1.2
+    assert states["xlane.xpi.r5"] == 0.0 and states["xlane.xpi.xrg5.s"] == 0.0 and states["xlane.xpi.xrg5.sb"] == 1.2
     with pytest.raises(MeasureError):
         lane.flop_states(flops, {"c0": 1.1}, 1.2)

@@ -200,15 +200,14 @@ def test_the_select_sources_follow_the_map_at_every_code():
 
 LANE = """
 .subckt lane ckip ckin ckqp ckqn vcc vdd gnd
-xpii ckip ckin ckqp ckqn p5 p4 p3 p2 p1 p0 ck ckip_pi ckin_pi vbn vcc vdd gnd pi
-xpiq ckqp ckqn ckin ckip p5 p4 p3 p2 p1 p0 ck ckqp_pi ckqn_pi vbn vcc vdd gnd pi
+xpi ckip ckin ckqp ckqn p5 p4 p3 p2 p1 p0 ck ckip_pi ckin_pi ckqp_pi ckqn_pi vbn vcc vdd gnd pi
 xsd0 hp hn ckip_pi ckin_pi d0p d0n vbn vcc gnd sampler
 xsd1 hp hn ckin_pi ckip_pi d1p d1n vbn vcc gnd sampler
 xse0 hp hn ckqp_pi ckqn_pi e0p e0n vbn vcc gnd sampler
 xdiv ckip_pi ckin_pi a b c d vbn vcc gnd div2
 .ends lane
 """
-PI = ".subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outp outn vbn vcc vdd gnd\n.ends pi\n"
+PI = ".subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outip outin outqp outqn vbn vcc vdd gnd\n.ends pi\n"
 SAMPLER = ".subckt sampler dp dn ckp ckn qp qn vbn vcc gnd\n.ends sampler\n"
 DIV2 = ".subckt div2 ckp ckn qip qin qqp qqn vbn vcc gnd\n.ends div2\n"
 
@@ -227,7 +226,7 @@ def test_an_unknown_load_fails():
 
 def test_a_lane_without_the_i_interpolator_fails():
     with pytest.raises(MeasureError, match="interpolators"):
-        pi_inl.lane_load(LANE.replace("xpii ckip", "xpii ckqp"), PI, SAMPLER, DIV2)
+        pi_inl.lane_load(LANE.replace("xpi ckip", "xpi ckqp"), PI, SAMPLER, DIV2)
 
 
 def clock_value(line, instant):

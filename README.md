@@ -4,8 +4,8 @@ tomtit-lane is the 10 GBd NRZ receive slice of one element of a parallel optical
 
 ```
 photocurrent -> pad_esd -> tia -> hpf -> la (offset DAC) -> hyst_latch (threshold DAC) -> 4 samplers (D0 D1 E0 E1)
-bench I/Q 5 GHz -> pi (I) -> D samplers, div2 5->2.5 GHz -> div2 2.5->1.25 GHz -> demux14 x2
-                -> pi (Q) -> E samplers -> 5 GHz flop on CKI -> 2.5 and 1.25 GHz flops of the data stream's phases
+bench I/Q 5 GHz -> pi, I core -> D samplers, div2 5->2.5 GHz -> div2 2.5->1.25 GHz -> demux14 x2
+                -> pi, Q core -> E samplers -> 5 GHz flop on CKI -> 2.5 and 1.25 GHz flops of the data stream's phases
 demux14 and edge retime -> 10 cml2cmos + cmos_dff at 1.25 GHz -> d[7:0], e[1:0], ck1g25
 lane_logic (RTL): offset calibration, threshold search, CDR -> off, thr, pi codes; 1:2 to the 128-bit word
 ```
