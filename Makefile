@@ -1,6 +1,6 @@
 PYTHON := .venv/bin/python
 
-.PHONY: system setup build layout layout-png channels test lane lane-short pi-steps logic crossed params clean
+.PHONY: system setup build layout layout-png channels test lane lane-short pi-steps logic flow flow-png din-delays crossed params clean
 
 # apt only where a package is missing, so that a set-up machine needs no root
 system:
@@ -43,6 +43,16 @@ pi-steps: setup layout
 logic: setup
 	$(PYTHON) benches/logic/bench.py logic
 	$(PYTHON) benches/logic/bench.py reset
+
+flow: setup
+	$(PYTHON) -m flow.bench
+
+flow-png: setup
+	test -f build/flow/results/ihp-sg13g2/lane_logic/base/6_final.gds || $(MAKE) flow
+	$(KLAYOUT) -r flow/png.py
+
+din-delays: setup
+	$(PYTHON) -m flow.din_delays
 
 crossed: setup layout
 	signoff run -j 2 crossed/crossed.toml

@@ -1,7 +1,7 @@
 tomtit-lane datasheet
 =====================
 
-The receive slice converts the photocurrent of one photodiode into 10 GBd NRZ data. A shunt-feedback TIA with a matched dummy input drives a cap_cmim and rppd high-pass filter, which turns every transition into a pulse. A three-stage limiting amplifier with an offset trim DAC raises the pulses, and a CML latch with a DAC-set hysteresis threshold restores NRZ. Four half-rate samplers on two phase interpolators take data and edge samples, two CML 1:4 demultiplexers and an edge retime bring them to 1.25 GHz, and CML-to-CMOS converters with sg13_lv flip-flops hand them to the CMOS domain. The logic (lane_logic) calibrates the offset in the dark, searches the hysteresis threshold, and closes a bang-bang clock and data recovery loop on the interpolator code.
+The receive slice converts the photocurrent of one photodiode into 10 GBd NRZ data. A shunt-feedback TIA with a matched dummy input drives a cap_cmim and rppd high-pass filter, which turns every transition into a pulse. A three-stage limiting amplifier with an offset trim DAC raises the pulses, and a CML latch with a DAC-set hysteresis threshold restores NRZ. Four half-rate samplers on the two cores of a phase interpolator take data and edge samples, two CML 1:4 demultiplexers and an edge retime bring them to 1.25 GHz, and CML-to-CMOS converters with sg13_lv flip-flops hand them to the CMOS domain. The logic (lane_logic) calibrates the offset in the dark, searches the hysteresis threshold, and closes a bang-bang clock and data recovery loop on the interpolator code.
 
 Ports
 -----
@@ -64,8 +64,73 @@ Codes
      - threshold = code x 3.3 to 3.8 mV at the latch input, code 0 a plain comparator (hyst_latch bench)
      - 0 to 212 mV at slow
    * - pi
-     - phase = 5.625 degrees of the 5 GHz clock a code, later with higher code; the Q interpolator takes (Q, -I) and so sits 16 codes later. The code arrives in Gray code and is registered inside on ck1g25
+     - phase = 5.625 degrees of the 5 GHz clock a code, later with higher code. One register and decode set the cell selects of two cores, and the Q core takes (Q, -I), so it sits 16 codes after the I core. The code arrives in Gray code and is registered inside on ck1g25
      - 64 codes
+
+CMOS trees
+----------
+
+Ten tree18 blocks split the ten 1.25 Gb/s streams of the retiming flops (d0 to d7, e0, e1) into 80 bits at 156.25 MHz. One div8 clocks all ten from ck1g25, so the trees always agree on the group boundary. div8 is a ripple chain of three toggling cmos_dff: ck625 toggles on ck rising, ck312 on ck625 falling and ck156 on ck312 falling. ck156 is the logic's clock clk.
+
+A tree takes d on ck falling, half a bit after the retiming flop launches it, and splits it in three 1:2 stages on ck625, ck312 and ck156. Since each divider stage toggles on the falling edge of the one before, every stage's clock edges fall in the middle of its input's bits. Each stage takes the newer bit of a pair on one edge of its clock and the older bit on the other, and a latch passes the older bit on with the newer one. The flops and latches are the tree's own clocked-CMOS stages on its shared clock phases, 12 devices a flop and 6 a latch, 242 a tree. A clocked inverter drives only while both its clock devices conduct, so a skew between the two phases opens no path from a stage's input to its output, and its stored node is dynamic for at most half a ck156 period. In start state 0 of the slow deck (85 C), rerun with the ck156 stage's stored nodes written out, no such node had lost more than 105 mV of its level 30 ps before the end of its 3.2 ns hold, clock coupling included. Larger departures from a rail (up to 155 mV, and 0.51 V on the input flop's master) come 0.1 to 0.2 ns after a stage's own clock switches, while it is driven, from charge sharing and clock coupling. This schematic check is not part of the tree bench. The last stage releases all eight outputs on ck156 falling, half a period from the logic's capture on ck156 rising. q0 is the oldest bit of each group, so tree s drives din[8s + j] from qj.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - port
+     - description
+   * - tree18
+     - d
+     - stream from its retiming flop, 1.25 Gb/s
+   * - tree18
+     - ck, ck625, ck312, ck156
+     - ck1g25 and the three div8 outputs, one local inverter on each
+   * - tree18
+     - q7..q0
+     - 156.25 Mb/s, q0 the oldest bit of each group, changing after ck156 falls
+   * - div8
+     - ck
+     - ck1g25
+   * - div8
+     - ck625, ck312, ck156
+     - ck1g25 divided by 2, 4 and 8, each buffered for ten trees and an estimated 100 fF of wire (ck156 150 fF, reaching the logic's clock root)
+
+The tree bench (benches/tree.py) starts at two CML-to-CMOS converters with their retiming flops and the clock converter as the lane instantiates them, and drives two trees on one div8. Each data converter is fed through the 290 Ohm load of a CML latch with 290 mV of swing and 30 ps edges, and the clock converter through the 500 Ohm load of the clock buffer with 300 mV. Each stream carries PRBS7 at 1.25 Gb/s, the second one 64 bits ahead of the first. ck1g25 also carries the clock inputs of 20 more flops and of eight more trees, div8's outputs those of eight more trees, and ck156 the logic's clock root buffer. The bench runs div8 from each of its eight start states, set by .ic. Every flop and latch of the trees and both retiming flops starts at the levels that the bits their stream sent before t = 0 leave in them, found by replaying the last 48 of those bits through the tree's stages on ideal clocks. In each run it reads two words from each tree at the first two ck156 rising edges after ck156 first falls, so the tree has launched both words itself, and finds one alignment for both trees, so a tree out of step counts as errors. In some start states the first word read holds only bits that the replayed start left in the trees' first stages and that the later stages then carried out, so not every one of the 256 bits compared entered through the converters during the run. A run stops 2.2 ns after the source edge of ck1g25 that makes the last word's ck156 edge (1.8 ns at slow). power_mw is one tree with a tenth of div8. out_first_ns and out_last_ns are the earliest and latest output crossing after the ck156 rising edge before it.
+
+The figures below are schematic figures from ``signoff sim signoff/lane.toml tree --corner C``. With the lane's 255 mW at typ, the specification's energy formula gives 25.7 pJ/bit. The tree bench's planted fault (the first stage's older bit taken on ck625 rising) gives 5 errors in the first start state at typ, slow and fast, and the bench stops there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - errors in bits compared
+     - 0 in 256
+     - 0 in 256
+     - 0 in 256
+   * - power_mw, one tree and a tenth of div8
+     - 0.219
+     - 0.200
+     - 0.243
+   * - out_first_ns, out_last_ns
+     - 3.460, 3.566
+     - 3.575, 3.730
+     - 3.383, 3.460
+   * - ck1g25 20 to 80 % rise and fall, ps
+     - 105, 95
+     - 142, 133
+     - 78, 74
+   * - ck1g25 duty cycle, %
+     - 48.7
+     - 51.1
+     - 47.8
+   * - CPU s, eight start states
+     - 356
+     - 436
+     - 358
 
 Logic
 -----
@@ -92,6 +157,8 @@ lane_logic runs on one clock (clk, 156.25 MHz from the CMOS trees) with a word s
    * - deser2
      - the final 1:2 to the 128-bit word
 
+The long paths of the logic are cut by registers, each stage one clock of the two that a word takes. The CDR counts a word's early and late votes on the word strobe, updates its integral on the next clock, and moves its phase on the strobe after that, so pi_code shows a vote two words after the word that cast it. It works out the integral and the step for a raised and a lowered code ahead of the vote, so that the vote only selects. The PRBS checker counts errors and transitions in 16-bit slices on the strobe and sets its word flags from their sums a clock later, so its checked strobe comes one clock later than the word's. Its error count follows one more clock later. The offset calibration counts a word's ones on the strobe and adds them on the next clock.
+
 The loop gains are in rtl/cdr_gains.svh, which the model reads by name.
 
 .. list-table::
@@ -108,7 +175,7 @@ The loop gains are in rtl/cdr_gains.svh, which the model reads by name.
    * - slew limit
      - one code a word
    * - latency of the loop in the RTL
-     - one word
+     - two words
 
 Registers
 ---------
@@ -304,6 +371,77 @@ The TIA core, with its feedback resistors and dummy input, is the one block draw
    * - input-referred noise to 7.5 GHz, slow
      - 0.902 uA rms
      - tia_noise bench, extracted layout
+
+Logic implementation
+--------------------
+
+lane_logic is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (``make flow``, which runs ``flow/run.sh`` and reads its reports, the same command as ``signoff sim signoff/lane.toml flow``). The flow repairs and times the slow and fast standard-cell corners of the platform in one session, sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, which lie outside the lane's own slow and fast corners. Its figures below are its worst slacks with the 5 % derate on the parasitics extracted from the routed layout (6_final.odb), its detailed router's violations, and the standard cells of the final design without fillers. The flow stops before its ``make lvs`` target, which fails as installed. ``doc/flow_layout.png`` shows the routing of the final GDS (``make flow-png``, ``flow/png.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - standard cells, area
+     - 8197 cells, 117833 um2
+   * - worst setup slack, slow and fast
+     - 0.198 ns, 1.480 ns
+   * - worst hold slack, slow and fast
+     - 0.238 ns, 0.059 ns
+   * - routing violations after detailed routing
+     - 0
+   * - CPU time of the flow
+     - 85 min
+
+The figures come from one run of ``.venv/bin/python -m flow.bench`` on the RTL with its register stages, with the provisional din delays below. Setup and hold are met at both corners. The worst setup path at slow is the register read from addr to rdata, and between registers the worst setup slack at slow is 0.538 ns.
+
+The flow's CPU time by step in that run was as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - CPU time
+   * - synthesis
+     - 44 s
+   * - floorplan
+     - 17 s
+   * - placement
+     - 131 s
+   * - clock tree and its timing repair
+     - 47 s
+   * - global routing and its repair (5.7 min of pin access)
+     - 456 s
+   * - detailed routing (pin access and four iterations, then antenna repair and a second pass)
+     - 4227 s
+   * - fill and final report
+     - 86 s
+
+Detailed routing takes most of the time. Its first three iterations route every net whatever the density, and the pin access of global routing is done again in each of its two passes. A die at 35 % utilisation with a placement density of 0.5 routed at the same pace as the one at 45 % and 0.6.
+
+The constraints are flow/lane_logic.sdc with flow/derate.tcl and the generated flow/din_delays.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - value
+   * - clk
+     - 6.4 ns (156.25 MHz), uncertainty 0.1 ns for setup and 0.05 ns for hold
+   * - derate, cells and nets, both corners
+     - 1.05 late, 0.95 early
+   * - din[79:0], after clk rising at the port
+     - 3.3 ns earliest, 4.2 ns latest (provisional, until flow/din_delays.py writes them from the tree bench at slow and fast)
+   * - addr, wdata, we, after the clock at the registers
+     - 0.3 ns earliest, 2.0 ns latest
+   * - rdata, word, word_valid, the codes and status
+     - valid 2.0 ns before the next edge, held 0.1 ns after it
+   * - inputs driven by, outputs loaded with
+     - sg13g2_buf_4, 10 fF
+   * - rst_n
+     - false path into its two-register synchroniser
+
+din counts from the clock at the block's port because the trees launch it from ck156 itself. The other ports count from the mean clock arrival at the block's registers, since the circuits on their far side are CMOS on the same clock with a tree of their own. The register port's read is combinational from addr to rdata, so its two budgets leave 2.4 ns of the period for the read. The flow puts the register port's pins together on the block's left edge (flow/io.tcl) to keep the read's wires short.
 
 Special cases
 -------------

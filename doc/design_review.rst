@@ -45,7 +45,7 @@ Findings on the plan
      - medium
      - One div8 drives all ten trees.
      - tree bench from each of the 8 chain states.
-     - no, the trees are not built
+     - yes, bench tree at every corner
    * - 6
      - One 1.25 GHz edge cannot keep edges 3 UI apart; half the votes would carry no phase information.
      - medium
@@ -99,7 +99,7 @@ Findings on the plan
      - medium
      - The tree bench starts at the converters with their flops and drives the shared div8.
      - tree bench at every corner.
-     - no, the trees are not built
+     - yes, bench tree
    * - 15
      - With fixed reference currents the offset DAC's LSB and range conflict across resistor corners.
      - low
@@ -149,8 +149,8 @@ A second reading of the plan raised the cases below. Each is entered with its st
    * - 6
      - Tree outputs can race the logic's capture clock.
      - medium
-     - Launch and capture edges and din delays to be stated with the tree and the flow.
-     - not built, listed as tree_logic_timing
+     - The trees launch on ck156 falling and the logic captures on ck156 rising; the flow's din input delays come from the tree bench's earliest and latest output change at slow and fast.
+     - yes, bench tree and bench flow
 
 Findings on the first transistor lane
 -------------------------------------

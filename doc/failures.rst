@@ -92,6 +92,9 @@ Hysteresis latch
    * - A full-scale threshold code step kicked vbp_thr by 28 %.
      - Each bit turned its units off at their drains, so their gate charge moved with the code.
      - Each bit steers between the mirror and a dump diode, and vbp_thr has 2.4 pF: 7 % for under 0.3 ns at typ.
+   * - Threshold tracking 9.86 % at slow with the extracted TIA (4.74 % at typ, 2.91 % at fast), and drift Q 6.91 (open).
+     - The smallest pulse's ratio from -20 to 85 °C is 0.804 at slow, 0.910 at typ and 0.881 at fast, and the threshold's is 0.883, 0.867 and 0.856. The threshold falls more than the pulse at typ and fast and less at slow, so any change of the unit's slope that helps slow harms typ.
+     - Attempt: the PTAT share of the unit raised by a fifth (1.2 um PTAT source, 2.7 um diode for the same unit). Threshold tracking bench: 7.63 % at slow and 6.98 % at typ. Drift bench at slow: Q 6.94. Set aside, open.
 
 Clocked CML
 -----------
@@ -147,6 +150,21 @@ CMOS hand-over
    * - Flip-flop internal node at 1.328 V at the fast corner (open).
      - Coupling onto lightly loaded nodes when data and clock edges coincide.
      - Open.
+   * - 40 devices beyond 1.32 V at fast in the lane, up to 1.326 V, and 42 in a flop deck (the 22 flops on ck1g25, their converters fed with the fast lane's CML waveforms).
+     - A converter output rises as ck1g25 falls, which kicks di 50 mV above vdd through the input pmos while cn dips 17 mV below ground. A master node that holds a low also dips to -63 mV at each rising ck, since cn falls before cp rises and the keeper's nmos opens only with cp.
+     - Attempts 1 to 4 below.
+   * - Attempt 1: master inverter at 1.5 and 3 um instead of 1 and 2 um.
+     - Flop deck at fast: master node down to -53 mV, 10 devices still beyond 1.32 V, the master tgate's nmos at 1.327 V.
+     - Kept in attempt 4.
+   * - Attempt 2: on attempt 1, the input buffer at 0.3 and 0.6 um.
+     - Flop deck at fast: di at 1.307 V, the master tgate's nmos at 1.324 V, 10 devices.
+     - Set aside. The kick comes through the input pmos's own channel, which shrinks with its hold on di.
+   * - Attempt 3: on attempt 1, the cp inverter at 1 and 2 um instead of 0.5 and 1 um.
+     - Flop deck at fast: master node -43 mV and slave node -44 mV, but the master tgate's nmos still at 1.326 V, 10 devices.
+     - Kept in attempt 4.
+   * - Attempt 4: attempts 1 and 3 and a 1 by 0.5 um nmos gate capacitor on di.
+     - Flop deck: 0 devices beyond 1.32 V at fast (worst 1.317 V at the slave keeper, di at 1.294 V), the same bits, outputs up to 4.9 ps later at fast and 7.8 ps later at slow, and 6 % more power from vdd.
+     - Kept. The whole fast lane gives 0 devices, with every other figure as before.
    * - Converter level-shift sink at 0.35 V vce at slow_cold, with the former bench's fixed 200 uA unit.
      - 0.68 V of shift below a follower.
      - 0.63 V of shift: 0.40 V on a fixed unit, 0.62 V on the bias block's PTAT unit.
@@ -282,12 +300,30 @@ Bias and lane
    * - The lane cost 10.4 CPU s a UI at typ with a 1 ps step (open).
      - 60 time points a UI at 2 ps, 3.6 Newton iterations a point and 26 ms of device evaluation an iteration; the two interpolators hold 1184 of the lane's 1598 sg13_lv devices.
      - A 2 ps maximum step (Lane time step) and bench loads cut to the next flip-flop's input inverters: 6.9 s a UI on a typical slice, 7.7 at fast and 8.1 at slow; open.
+   * - Lane CPU 5.98 to 6.88 s a UI in CI against 4 (open).
+     - The two interpolators each carried their own code register and decode, 520 sg13_lv devices that hold the same selects, since the Q core takes (Q, -I) at the same code.
+     - One register and decode drive both cores: 1613 sg13_lv devices in the lane instead of 2133. The typical lane (``signoff sim signoff/lane.toml lane --corner typ``, machine shared) then took 6.26 s a UI, with 23.2 ms of device evaluation an iteration against 26 ms before, and every other figure as before; open.
    * - The typical lane stopped at 15.6375 ns with a time step too small in an interpolator core's npn13G2, with trapezoidal and with gear integration alike.
      - The 2 ps steps reached a CKQ edge's breakpoint 2.5e-24 s short of it, and ngspice took the remaining step as too small. A 1.5 ps maximum step, or any minbreak option, passed the same instant.
      - The lane's transient sets minbreak=1e-15.
    * - npn13G2 conduct below 0.4 V of Vce (open).
      - The hold and track pairs of the 1.25 and 2.5 GHz CML latches reach 0.37 V at typ, since their swing of 0.33 V comes close to a Vbe. The interpolator cores' cells sit at 0.21 to 0.36 V.
      - Open. 207 devices at typ, 264 at slow, 21 at fast (the interpolator cores) on lane slices.
+   * - 14 sg13_lv devices beyond 1.32 V at slow, up to 1.329 V, all within the first 1.3 ns of the lane: the pmos stack nodes of the select cells xs2 to xs7 and the sign cells' gate-driver stack node, at -0.18 V.
+     - The supply ramp leaves the code registers at their power-up code, and the lane starts them on the trained code by .ic while the decode starts at the ramp's values. The decode then switched at t = 0, and its rising inputs kicked the floating stack nodes past the supply.
+     - The decode and the cells' gate drivers take their operating point from the registers instead of the ramp. A 4-ns slice of the slow lane reached 1.202 V at worst, and the whole slow lane gives 0 devices, with saturated 231 and edge phase -2.52 codes as before (the bench's measures on its waveform, since that run stopped in the dynamic search, next row). The slow operating point then takes 474 Newton iterations instead of 256. A code step that raises a select cell's second input while nh4 is high leaves its stack node floating in the same way, and no bench reads ratings across code steps (open).
+   * - The slow lane of the row above stopped in the dynamic threshold search, with a time step too small at 0.246 ns in the bias block's xqin.
+     - Not found. The search deck differs from the passing one only in pulse shapes taken from a slightly different lane waveform.
+     - Open. The search decks do not retry with rshunt or a tighter tolerance as the block decks do.
+   * - Lane CPU attempt: reltol 2e-3 instead of 1e-3.
+     - A 3-ns typical slice from the clean-clone lane's own start took 6308 transient iterations against 6442, over the same 1795 time points.
+     - Set aside: 2 % fewer iterations is far from the 35 % that the row needs.
+   * - Lane CPU attempt: the two interpolators' registers, decode and gate drivers held by the code in the bench, each steering switch gate tied to its rail and the registers' clock load kept (1084 fewer sg13_lv devices).
+     - A 3-ns typical slice took 93 CPU s against 210 s, with the same 6433 iterations. The whole slow lane (with the flop of the CMOS hand-over attempt 4) gave 4.04 s a UI against 6.46, every other figure as before, but its ramp needed the 0.1 ns step (timestep too small at 20.4 ns in xcvck.xtn at 0.5 ns), while the whole lane's ramp passes at 0.5 ns. Ramping the whole lane and running the transient held gave 4.18 s a UI with one ramp, on a machine at a load of 5 to 8.
+     - Open. The bench was written for two interpolator instances, and it takes the decode out of the lane, which no other bench in the run reads.
+   * - The slow lane's operating point took 218 s of the 1878 s of analysis time that ngspice reported in the clean-clone run, against 10 s at typ (open).
+     - A NaN in the npn13G2 self-heating starts dynamic gmin stepping, 256 Newton iterations at about 0.85 s each.
+     - Open.
 
 Statistical model
 -----------------
@@ -385,6 +421,12 @@ Logic
    * - The short-channel lock case ended in halt after 4217 words on the parameter files made with the extracted TIA (fast corner).
      - The threshold search only ever measured at its start code (16), and the short channel's window at fast now lies above it; each miss at the start code began the same acquisition again until the time-out.
      - A miss at the search's origin moves the origin 8 codes up, wrapping past 63, and the legs run from there. The case locks after 1509 words on a window of 25 to 63 (code 44), and unit cases hold a window above the start, one reached by the wrap, and none at all.
+   * - The PRBS checker's first form with registered slice counts took the first of eight all-zero words as clean and counted 80 errors in all of them in Icarus.
+     - Not found beyond its place: $countones of an indexed part-select, assigned to a packed array in a procedural loop inside the clocked block.
+     - The slice counts are continuous assignments in a generate loop, and the clocked block registers them as a whole.
+   * - The register stages that close setup add one word to the CDR loop's latency, two words in all. On the long-channel parameter files in model/corners, the model's jitter tolerance at 10 MHz fell from 0.1477 to 0.1451 UIpp at slow and from 0.3953 to 0.3938 UIpp at typ.
+     - The phase moves on the strobe after the one that counts the vote: the count, the selection of the integral and the limited steps, and the phase's addition take a clock each.
+     - Open. Working out the three phase candidates from the registered integral candidates, so that the vote only selects one a clock after its count, would give one word back if that path meets setup at slow.
 
 Offset trim
 -----------
@@ -472,3 +514,79 @@ Lane threshold
    * - The lane's supply ramp failed at typ at both steps, at the codes that training now gives (offset 31, threshold 27, interpolator 60), with a NaN in the self-heating of xlane.xcvck.xtn, at 15.2 ns with the 0.5 ns step and at 144.1 ns with the 0.25 ns step. The same deck failed at the same instant with the schematic TIA and with the default solver instead of KLU.
      - Not found. The bias block starts only 90 to 100 ns into the ramp, and the whole lane powers up then.
      - A third ramp with a 0.1 ns step finishes the 600 ns in 656 CPU s, but the lane then starts on its third attempt. On the same deck with the 0.5 ns step, rshunt=1e10, gmin=1e-11 and minbreak=1e-15 each failed at the same instant, and a ramp over 30 ns instead of 20 ns ran through in 142 s. The supplies now ramp over 30 ns, and the 0.1 ns step stays as the last fall-back.
+
+Logic flow
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The flow's first synthesis step stopped at the SDC: din_delays.tcl was not found.
+     - The flow reads a copy of the SDC from its results folder, so a path taken from the script's own folder points there.
+     - The SDC finds its files through LANE_FLOW, which the flow's configuration sets.
+   * - The first floorplan step spent minutes in timing repair on 584 failing endpoints, with the worst setup slack at -5.7 ns at slow.
+     - The repair works through every failing endpoint, and the RTL's longest paths are far beyond what resizing can mend.
+     - TNS_END_PERCENT = 10 bounds the repair to the worst tenth of the endpoints.
+   * - With 3.2 ns budgets on each side, the register read from addr to rdata missed setup by 1.5 ns at slow.
+     - The read is combinational, so the input and output budgets share one period and left it no time.
+     - The register port's budgets are 2.0 ns on each side, which leaves 2.4 ns for the read.
+   * - From the floorplan on, the first run timed and repaired without the 5 % derate and the inputs' driving cell.
+     - The flow passes its constraints between steps through write_sdc, which drops set_timing_derate and set_driving_cell.
+     - flow/rc.tcl, the flow's LAYER_PARASITICS_FILE, applies flow/derate.tcl after each step has read its SDC.
+   * - The first corner report stopped: sta::find_corner and report_worst_slack -corner do not exist.
+     - This OpenROAD's timer names its corners scenes.
+     - The report takes each corner's worst slack from find_timing_paths -scenes.
+   * - Setup fails at the slow corner (-5.94 ns) on 52 endpoints: the clock and data recovery's update to its phase and integral registers and the PRBS checker's error count and word flags.
+     - Each path runs through 32-bit or 128-bit population counts and chains of additions and limits in one 6.4 ns clock, about 12 ns at the slow Liberty corner for the phase update.
+     - Register stages in the RTL, each one clock of the two a word takes: the CDR's vote counts, then its integral and steps, then its phase; the checker's 16-bit slice counts, then its flags, then its error count; the offset calibration's ones, then their sum. Worst setup slack at slow 0.198 ns on the routed layout.
+   * - The flow takes 89 CPU minutes, against an aim of 12.
+     - Detailed routing takes 55 of them, 5.5 of which go to pin access, which global routing repeats. The clock tree and global routing steps take 27, mostly in timing repair against the failing paths above.
+     - With setup met, the clock tree and global routing steps take 8.4 minutes, and the flow 85. Detailed routing still takes 70.5: its first three iterations route every net, its pin access repeats that of global routing, and an antenna repair after it starts a second pass with its own pin access, about 10 minutes more. Open.
+   * - Attempt: CORE_UTILIZATION 35 and PLACE_DENSITY 0.5 instead of 45 and 0.6, so that detailed routing would converge in fewer iterations.
+     - The first iteration ran at the same pace, 60 % of it in 5.3 minutes against 5.5 at 45 %, and the register read missed setup by 0.03 ns after global routing on the larger die.
+     - Set aside. The die stays at 45 % and 0.6.
+   * - With the register stages in place, the register read from addr to rdata missed setup at slow by 0.36 ns after the clock tree and 0.04 ns after global routing.
+     - Its 2.3 ns leave little for the wire between the pins and the read multiplexer, and repair worked on the worst tenth of the failing endpoints only, to zero slack.
+     - The register port's pins share the left edge (flow/io.tcl), and repair works on every failing endpoint and aims 0.1 ns past zero (SETUP_SLACK_MARGIN), +0.072 ns after global routing. The floorplan's repair on wire load models is left out (REMOVE_ABC_BUFFERS).
+   * - The tree bench at slow did not finish within its 15 minutes when flow/din_delays.py ran it, so the din delays stay provisional.
+     - The tree bench's run time at slow.
+     - Open. flow/din_delays.tcl holds provisional delays of 3.3 and 4.2 ns.
+
+CMOS trees
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first tree bench took 484 CPU s for one of its eight start states (39 ns), about 64 CPU minutes a corner.
+     - The sg13_lv model costs about 13 us for each device and Newton iteration (a chain of 1000 inverters measured the same), the deck held about 1600 devices, and ngspice keeps a step of about 16 ps throughout, since some clock edge is always moving.
+     - The older bit of each 1:2 stage is passed on by a latch instead of a third flop (448 devices a tree instead of 542), the eight load trees keep their first clock inverters and the gates behind them (57 devices instead of 330), every flop and latch starts from .ic (160 operating-point iterations instead of 390), and each state runs 28 ns for two words a tree. A corner takes 1114 to 1322 CPU s, against the 4 CPU minutes aimed at. Open.
+   * - Attempt: a 100 ps maximum step with reltol=5e-3 and trtol=20.
+     - Half the time points and 28 % less CPU over 16 ns of the typical deck, but clock and output crossings moved by up to 65 ps.
+     - Set aside. The bench keeps reltol=2e-3 and the 20 ps step.
+   * - The first typical run of the tree bench stopped at the bench's 15-minute limit after five of its eight states.
+     - A corner takes 18.6 CPU minutes.
+     - The bench has 40 minutes.
+   * - tree_power was not judged at typ, since 0.378 against a limit of 50 mW looked like a figure printed without its unit's prefix.
+     - One tree with its share of div8 draws under 0.5 mW.
+     - The bench lists power_mw in as_printed.
+   * - The tree bench still took 1217 to 1322 CPU s a corner, against about 8 CPU minutes.
+     - Each cmos_dff holds 24 devices, and each start state began with every flop and latch low and ran 15 ns before its first word.
+     - The trees' flops and latches are clocked-CMOS stages on the tree's shared clock phases (12 devices a flop, 6 a latch, 242 a tree). Each start state replays the last 48 bits sent before t = 0 into every flop and latch and reads its two words at the first two ck156 rising edges after ck156 first falls, so a state runs 12.4 to 18.0 ns. The direct operating-point attempt is skipped (100 Newton iterations a state), and vntol=1e-4 with abstol=1e-10 save about 6 % of the transient's CPU with no crossing moved by more than 0.1 ps. A corner takes 356 CPU s at typ, 436 at slow and 358 at fast. The bench's time-out is 20 minutes.
+   * - The first slow run of the shortened bench read only one word in start state 0.
+     - Its runs stopped 1.4 ns after the ck1g25 source edge that makes the last word's ck156 edge, and at slow ck156 moves 1.8 ns after that edge.
+     - Each run stops 2.2 ns after it.
+   * - Attempt: a 30 ps maximum step.
+     - 12 % fewer time points in start state 7 at typ, but ck156 and output crossings moved by up to 17 ps against the 20 ps step.
+     - Set aside.
+   * - Attempt: .ic on the clocked inverters' floating stack nodes, to spare the operating point its gmin stepping.
+     - The slow operating point of start state 7 still needed gmin stepping, 518 Newton iterations against 526 without.
+     - Set aside.

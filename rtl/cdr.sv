@@ -41,13 +41,27 @@ module cdr (
   logic [31:0]  late;
   logic [5:0]   early_count;
   logic [5:0]   late_count;
+  logic         voted;
+  logic         decided;
   logic         raise;
   logic         lower;
+  logic         raised;
+  logic         lowered;
   logic [8:0]   kp_now;
   logic [9:0]   ki_now;
   logic signed [15:0] integral;
-  logic signed [17:0] freq_next;
-  logic signed [17:0] step;
+  logic signed [16:0] freq_sum_up;
+  logic signed [16:0] freq_sum_down;
+  logic signed [15:0] freq_up;
+  logic signed [15:0] freq_down;
+  logic signed [15:0] freq_up_next;
+  logic signed [15:0] freq_down_next;
+  logic signed [10:0] step_sum_up;
+  logic signed [10:0] step_sum_down;
+  logic signed [9:0]  step_up;
+  logic signed [9:0]  step_down;
+  logic signed [9:0]  step_hold;
+  logic signed [9:0]  step;
 
   // group g of data (g = 0 is the last group of the word before) pairs with the edges
   // that arrived EDGE_WORD_LEAD groups earlier
@@ -64,51 +78,82 @@ module cdr (
   assign early = (leading ^ trailing) & ~(sample ^ leading);
   assign late  = (leading ^ trailing) & ~(sample ^ trailing);
 
-  assign early_count = 6'($countones(early));
-  assign late_count  = 6'($countones(late));
+  // an early clock raises the code, which delays the clocks
+  assign raise = early_count > late_count;
+  assign lower = late_count > early_count;
+
+  // acquisition doubles kp and quadruples ki, so the integral pulls in within the search's first words
+  assign kp_now = acquire ? {kp, 1'b0} : {1'b0, kp};
+  assign ki_now = acquire ? {ki, 2'b00} : {2'b00, ki};
+
+  // Each way the vote can go is worked out ahead of it. The integral stays within the limit,
+  // so a raise can only pass the upper limit and a fall only the lower one.
+  assign freq_sum_up    = 17'(integral) + 17'(ki_now);
+  assign freq_sum_down  = 17'(integral) - 17'(ki_now);
+  assign freq_up_next   = freq_sum_up > 17'(FREQ_LIMIT) ? 16'(FREQ_LIMIT) : freq_sum_up[15:0];
+  assign freq_down_next = freq_sum_down < -17'(FREQ_LIMIT) ? -16'(FREQ_LIMIT) : freq_sum_down[15:0];
+
+  assign step_sum_up   = 11'(freq_up >>> FREQ_SHIFT) + 11'(kp_now);
+  assign step_sum_down = 11'(freq_down >>> FREQ_SHIFT) - 11'(kp_now);
 
   always_comb begin
-    // an early clock raises the code, which delays the clocks
-    raise = early_count > late_count;
-    lower = late_count > early_count;
-
-    // acquisition doubles kp and quadruples ki, so the integral pulls in within the search's first words
-    kp_now = acquire ? {kp, 1'b0} : {1'b0, kp};
-    ki_now = acquire ? {ki, 2'b00} : {2'b00, ki};
-
-    freq_next = 18'(integral);
-    if (raise) freq_next = freq_next + 18'(ki_now);
-    if (lower) freq_next = freq_next - 18'(ki_now);
-    if (freq_next > 18'(FREQ_LIMIT)) freq_next = 18'(FREQ_LIMIT);
-    if (freq_next < -18'(FREQ_LIMIT)) freq_next = -18'(FREQ_LIMIT);
-
-    step = freq_next >>> FREQ_SHIFT;
-    if (raise) step = step + 18'(kp_now);
-    if (lower) step = step - 18'(kp_now);
-    if (step > 18'(SLEW_LIMIT)) step = 18'(SLEW_LIMIT);
-    if (step < -18'(SLEW_LIMIT)) step = -18'(SLEW_LIMIT);
+    step = step_hold;
+    if (raised) step = step_up;
+    if (lowered) step = step_down;
   end
 
   assign code = phase[PHASE_BITS-1:PHASE_FRACTION];
   assign freq = integral;
 
+  // The vote is counted on the word's strobe, the integral follows it a clock later and the phase a
+  // clock after that, at the next word's strobe: the code moves two words after the word that voted.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase      <= '0;
-      integral   <= '0;
-      last_edges <= '0;
-      last_group <= '0;
-      pi_code    <= '0;
+      phase       <= '0;
+      integral    <= '0;
+      last_edges  <= '0;
+      last_group  <= '0;
+      early_count <= '0;
+      late_count  <= '0;
+      voted       <= 1'b0;
+      decided     <= 1'b0;
+      raised      <= 1'b0;
+      lowered     <= 1'b0;
+      freq_up     <= '0;
+      freq_down   <= '0;
+      step_up     <= '0;
+      step_down   <= '0;
+      step_hold   <= '0;
+      pi_code     <= '0;
     end else begin
+      // vote
+      voted <= valid && run;
       if (valid) begin
-        last_edges <= edges;
-        last_group <= word[127:120];
+        last_edges  <= edges;
+        last_group  <= word[127:120];
+        early_count <= 6'($countones(early));
+        late_count  <= 6'($countones(late));
       end
+      freq_up   <= freq_up_next;
+      freq_down <= freq_down_next;
+
+      // integral
+      decided <= voted && !hold_code;
+      raised  <= raise;
+      lowered <= lower;
+      step_up   <= step_sum_up > 11'(SLEW_LIMIT) ? 10'(SLEW_LIMIT) : step_sum_up[9:0];
+      step_down <= step_sum_down < -11'(SLEW_LIMIT) ? -10'(SLEW_LIMIT) : step_sum_down[9:0];
+      step_hold <= 10'(integral >>> FREQ_SHIFT);
+      if (voted && !hold_code) begin
+        if (raise) integral <= freq_up;
+        else if (lower) integral <= freq_down;
+      end
+
+      // phase
       if (hold_code) begin
         phase <= {code_in, {PHASE_FRACTION{1'b0}}};
-      end else if (valid && run) begin
-        integral <= freq_next[15:0];
-        phase    <= phase + PHASE_BITS'(step);
+      end else if (decided) begin
+        phase <= phase + PHASE_BITS'(step);
       end
       pi_code <= code ^ (code >> 1);
     end

@@ -3,4 +3,4 @@ localparam int FREQ_FRACTION = 14;
 localparam int KP_RESET = 32;
 localparam int KI_RESET = 32;
 localparam int SLEW_LIMIT = 256;
-localparam int LATENCY_WORDS = 1;
+localparam int LATENCY_WORDS = 2;

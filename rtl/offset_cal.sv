@@ -18,6 +18,8 @@ module offset_cal (
   logic [4:0]  words;
   logic [9:0]  ones;
   logic [5:0]  ones_now;
+  logic [5:0]  ones_last;
+  logic        counting;
   logic        reads_one;
 
   // every fourth data bit is enough for the density
@@ -34,10 +36,18 @@ module offset_cal (
       bit_index <= 3'd5;
       words     <= '0;
       ones      <= '0;
+      ones_last <= '0;
+      counting  <= 1'b0;
       busy      <= 1'b0;
       done      <= 1'b0;
     end else begin
-      done <= 1'b0;
+      done     <= 1'b0;
+      counting <= 1'b0;
+
+      // A word's ones are added on the clock after its strobe, so the count and the sum take a clock
+      // each. The last counted word is in before the next strobe, which comes two clocks later.
+      if (counting) ones <= ones + 10'(ones_last);
+
       if (start) begin
         off_code  <= 6'd32;
         bit_index <= 3'd5;
@@ -45,8 +55,9 @@ module offset_cal (
         ones      <= '0;
         busy      <= 1'b1;
       end else if (busy && valid) begin
-        words <= words + 5'd1;
-        if (words >= 5'(SETTLE_WORDS)) ones <= ones + 10'(ones_now);
+        words     <= words + 5'd1;
+        ones_last <= ones_now;
+        counting  <= words >= 5'(SETTLE_WORDS) && words != 5'(SETTLE_WORDS + COUNT_WORDS);
         if (words == 5'(SETTLE_WORDS + COUNT_WORDS)) begin
           // drop the trial bit where it pushes the offset past zero
           words <= '0;

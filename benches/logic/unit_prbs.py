@@ -28,8 +28,12 @@ async def check_words(dut, words, prbs31):
         dut.valid.value = 0
         await RisingEdge(dut.clk)
         await ReadOnly()
-        seen.append((int(dut.word_error.value), int(dut.in_step.value), int(dut.error_count.value),
-                     int(dut.no_transition.value)))
+        flags = int(dut.word_error.value), int(dut.in_step.value), int(dut.no_transition.value)
+
+        # the running count follows the flags by a clock
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        seen.append((flags[0], flags[1], int(dut.error_count.value), flags[2]))
         await RisingEdge(dut.clk)
     return seen
 

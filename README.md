@@ -1,13 +1,14 @@
 # tomtit-lane
 
-tomtit-lane is the 10 GBd NRZ receive slice of one element of a parallel optical interconnect on IHP SG13G2. It takes the photocurrent of an 850 nm photodiode and delivers 1.25 Gb/s CMOS streams, and its logic trains the slice and assembles the 128-bit word at 78.125 MHz (the CMOS 1:8 trees between the two are not built yet). The TIA core is drawn; the other blocks are schematics. A high-pass filter after the TIA turns each transition into a pulse and a hysteresis latch restores NRZ, so a slow, diffusion-limited photodiode needs no linear equaliser. The analog path is npn13G2 CML at 2.5 V; bias, DACs and CMOS are sg13_lv at 1.2 V.
+tomtit-lane is the 10 GBd NRZ receive slice of one element of a parallel optical interconnect on IHP SG13G2. It takes the photocurrent of an 850 nm photodiode and delivers 1.25 Gb/s CMOS streams, ten CMOS 1:8 trees on one divider bring them to 156.25 MHz, and its logic trains the slice and assembles the 128-bit word at 78.125 MHz. The TIA core is drawn and the logic is placed and routed by the kit's stock OpenROAD flow; the other blocks are schematics. A high-pass filter after the TIA turns each transition into a pulse and a hysteresis latch restores NRZ, so a slow, diffusion-limited photodiode needs no linear equaliser. The analog path is npn13G2 CML at 2.5 V; bias, DACs and CMOS are sg13_lv at 1.2 V.
 
 ```
 photocurrent -> pad_esd -> tia -> hpf -> la (offset DAC) -> hyst_latch (threshold DAC) -> 4 samplers (D0 D1 E0 E1)
 bench I/Q 5 GHz -> pi, I core -> D samplers, div2 5->2.5 GHz -> div2 2.5->1.25 GHz -> demux14 x2
                 -> pi, Q core -> E samplers -> 5 GHz flop on CKI -> 2.5 and 1.25 GHz flops of the data stream's phases
 demux14 and edge retime -> 10 cml2cmos + cmos_dff at 1.25 GHz -> d[7:0], e[1:0], ck1g25
-lane_logic (RTL): offset calibration, threshold search, CDR -> off, thr, pi codes; 1:2 to the 128-bit word
+ck1g25 -> div8 -> ck625, ck312, ck156; 10 x tree18 -> din[79:0] at 156.25 MHz, launched on ck156 falling
+lane_logic (RTL, clocked by ck156): offset calibration, threshold search, CDR -> off, thr, pi codes; 1:2 to the 128-bit word
 ```
 
 ## Commands
@@ -19,7 +20,7 @@ Each command sets up what it needs on a fresh machine (Debian packages where mis
 | `make lane` | the lane bench at the typical corner: block simulations, the model, the logic trained on it in Icarus, then PRBS7 through the long photodiode on the transistor lane with the codes found; prints errors and bits compared |
 | `make test` | the project's pytest suite |
 
-`make layout` draws the TIA core into `build/layout/tia.gds` with KLayout and the kit's PCells, and `make layout-png` draws `doc/tia_layout.png` from it. Longer runs stay outside CI, and their results are recorded in the documents: `make params` (the model's parameter files at three corners), `make logic` (the logic benches), `make crossed` (the crossed corners), `make lane-short` (the short channel) and `make pi-steps` (the interpolator's code steps).
+`make layout` draws the TIA core into `build/layout/tia.gds` with KLayout and the kit's PCells, and `make layout-png` draws `doc/tia_layout.png` from it. `make flow` runs the logic through the stock OpenROAD flow into `build/flow`, `make flow-png` draws `doc/flow_layout.png` from its GDS, and `make din-delays` runs the tree bench at slow and fast and writes the din input delays that the flow's constraints read (`flow/din_delays.tcl`, a generated file). Longer runs stay outside CI, and their results are recorded in the documents: `make params` (the model's parameter files at three corners), `make logic` (the logic benches), `make crossed` (the crossed corners), `make lane-short` (the short channel) and `make pi-steps` (the interpolator's code steps).
 
 ## Sign-off
 
