@@ -337,8 +337,8 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
      - lane bench, extracted TIA
    * - model
      - jitter tolerance at 10 MHz and estimated BER 1e-12, typ, slow, fast
-     - 0.395, 0.148, 0.503 UIpp
-     - model bench, model on the extracted TIA
+     - 0.394, 0.145, 0.486 UIpp
+     - model bench in the clean-clone CI run of commit b2cdd89, model on the extracted TIA
    * - logic
      - lock range on the model, pi_code peak to peak when locked
      - 225 ppm, 1 code
@@ -383,19 +383,19 @@ lane_logic is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (``make
    * - figure
      - value
    * - standard cells, area
-     - 8197 cells, 117833 um2
+     - 8213 cells, 118223 um2
    * - worst setup slack, slow and fast
-     - 0.198 ns, 1.480 ns
+     - 0.244 ns, 1.486 ns
    * - worst hold slack, slow and fast
-     - 0.238 ns, 0.059 ns
+     - 0.235 ns, 0.065 ns
    * - routing violations after detailed routing
      - 0
    * - CPU time of the flow
-     - 85 min
+     - 61 min
 
-The figures come from one run of ``.venv/bin/python -m flow.bench`` on the RTL with its register stages, with the provisional din delays below. Setup and hold are met at both corners. The worst setup path at slow is the register read from addr to rdata, and between registers the worst setup slack at slow is 0.538 ns.
+The figures come from the flow bench in the clean-clone run of .ci/run on commit b2cdd89, with the din delays below. Setup and hold are met at both corners. In an earlier run of ``.venv/bin/python -m flow.bench`` (85 CPU minutes, with provisional din delays of 3.3 and 4.2 ns) the worst setup path at slow was the register read from addr to rdata, and between registers the worst setup slack at slow was 0.538 ns.
 
-The flow's CPU time by step in that run was as follows.
+The flow's CPU time by step in that earlier run was as follows.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +431,7 @@ The constraints are flow/lane_logic.sdc with flow/derate.tcl and the generated f
    * - derate, cells and nets, both corners
      - 1.05 late, 0.95 early
    * - din[79:0], after clk rising at the port
-     - 3.3 ns earliest, 4.2 ns latest (provisional, until flow/din_delays.py writes them from the tree bench at slow and fast)
+     - 3.383 ns earliest (fast), 3.730 ns latest (slow), written by flow/din_delays.py (``make din-delays``) from the tree bench at slow and fast
    * - addr, wdata, we, after the clock at the registers
      - 0.3 ns earliest, 2.0 ns latest
    * - rdata, word, word_valid, the codes and status
@@ -450,4 +450,4 @@ ngspice finds no operating point for the whole lane. The lane bench therefore ra
 
 With a dark input the offset calibration completes, the threshold search finds no error-free window whichever state the latch froze in, and the sequencer halts with its failed flag and the failed step set, after SEARCH_TIMEOUT words.
 
-Only the TIA core is drawn, so it is the only block with an area.
+The TIA core is the only drawn analog block, and the logic's routed block the only other one with an area; every other block is a schematic with estimated wire loads.

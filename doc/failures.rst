@@ -554,7 +554,7 @@ Logic flow
      - The register port's pins share the left edge (flow/io.tcl), and repair works on every failing endpoint and aims 0.1 ns past zero (SETUP_SLACK_MARGIN), +0.072 ns after global routing. The floorplan's repair on wire load models is left out (REMOVE_ABC_BUFFERS).
    * - The tree bench at slow did not finish within its 15 minutes when flow/din_delays.py ran it, so the din delays stay provisional.
      - The tree bench's run time at slow.
-     - Open. flow/din_delays.tcl holds provisional delays of 3.3 and 4.2 ns.
+     - The tree bench now takes 6 to 7 CPU minutes a corner (CMOS trees), and flow/din_delays.py runs its two corners at once: 3.383 ns earliest at fast and 3.730 ns latest at slow.
 
 CMOS trees
 ----------

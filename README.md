@@ -32,35 +32,49 @@ The lane bench trains the lane as the chip would. At its corner it runs the bloc
 
 ## Results
 
-The TIA core is simulated from its extracted layout in every bench below, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane and model figures come from `signoff run signoff/lane.toml` in a clean-clone `.ci/run`, which took 178.6 CPU minutes in all (lane bench: PRBS7 through the long photodiode, 256 bits compared a corner, KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's errors count only the deterministic behaviour of the lane, and 256 bits prove no low error rate.
+Every figure below comes from the clean-clone `.ci/run` of commit b2cdd89, which printed 242.5 CPU minutes (50 minutes on 8 cores), above the 200 CPU minutes aimed at (`ci_cpu` on `signoff/pending`). `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/tia.toml` SIGNOFF PASS. The TIA core is simulated from its extracted layout in every lane, model and noise bench, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane bench carries PRBS7 through the long photodiode (KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's and the tree bench's errors count only deterministic behaviour, and 256 bits prove no low error rate. The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level.
 
-| figure | typ | slow | fast | run, source |
-|---|---|---|---|---|
-| codes the logic found (offset, threshold, interpolator) | 31, 27, 60 | 28, 18, 1 | 31, 28, 53 | bench `lane`, logic on the model |
-| PRBS7 errors in 256 bits, long channel | 0 | 0 | 0 | bench `lane`, extracted TIA |
-| smallest pulse above the threshold that lane-shaped pulses meet | 93.3 mV | 69.4 mV | 99.4 mV | bench `lane`, extracted TIA |
-| dynamic and static upper threshold | 102.5, 102.4 mV | 60.4, 63.2 mV | 111.3, 110.8 mV | bench `lane`, extracted TIA |
-| latch-input margin against the static threshold, model against lane | 1.33 % | 9.92 % | 1.22 % | bench `lane`, model and extracted TIA |
-| eye width at the latch output, model against lane | 7.68 % | 8.52 % | 0.67 % | bench `lane`, model and extracted TIA |
-| worst retiming setup, hold | 100.0, 57.4 ps | 101.0, 49.5 ps | 98.3, 50.8 ps | bench `lane`, extracted TIA |
-| edge phase at the held code; early and late votes | -1.31 codes; 10, 17 | -2.52 codes; 10, 17 | 1.01 codes; 26, 1 | bench `lane`, extracted TIA |
-| lane power, both supplies | 255.1 mW | 226.6 mW | 278.7 mW | bench `lane`, extracted TIA |
-| CPU of the lane transient, three lanes sharing the machine | 5.98 s/UI | 6.46 s/UI | 6.88 s/UI | bench `lane` |
-| jitter tolerance at 10 MHz, estimated BER 1e-12 | 0.395 UIpp | 0.148 UIpp | 0.503 UIpp | bench `model`, model |
-| Q of the two latch failure modes (miss, cross) | 8.11, 7.96 | 8.43, 8.46 | 7.88, 7.83 | bench `model`, model |
-| estimated BER at zero sinusoidal jitter | 1.3e-16 | 7.0e-16 | 8.9e-16 | bench `model`, model |
-| smaller Q, trained at one temperature end and run at the other | | 6.91 | | bench `drift`, model |
-| TIA input-referred noise to 7.5 GHz | | 0.902 uA rms | | bench `tia_noise`, extracted TIA |
-| residual offset after trim, 30 mismatch samples, worst and mean | 6.85, 3.17 mV | | | bench `offset`, extracted TIA |
-| interpolator INL | | 3.26 degrees | | bench `pi`, schematic |
-| logic bench: failures of tests; lock range | 0 of 7; 225 ppm | | | bench `logic`, RTL on the model |
-| unknown outputs after reset | 0 of 167 | | | bench `logic_reset`, RTL |
+| locked row, figure | limit | typ | slow | fast | bench, source |
+|---|---|---|---|---|---|
+| prbs_errors, prbs_typ_errors: PRBS7 errors, long channel | 0 | 0 | 0 | 0 | `lane`, extracted TIA |
+| prbs_bits, prbs_typ_bits: bits compared | at least 254 | 256 | 256 | 256 | `lane`, extracted TIA |
+| tree_errors: errors through two trees on one div8, eight start states | 0 | 0 | 0 | 0 | `tree`, schematic |
+| tree_bits: bits compared | at least 254 | 256 | 256 | 256 | `tree`, schematic |
+| pulse_margin: smallest pulse above the threshold that lane-shaped pulses meet | at least 20 mV at slow | 93.25 mV | 65.83 mV | 95.00 mV | `lane`, extracted TIA |
+| tia_noise: input-referred noise to 7.5 GHz | at most 1.8 uA rms at slow | | 0.902 uA | | `tia_noise`, extracted TIA |
+| offset_residual: residual offset after trim, 30 mismatch samples, worst (mean) | at most 8 mV at typ | 6.85 mV (3.17) | | | `offset`, extracted TIA |
+| pi_inl: interpolator INL | at most 18 degrees at slow | | 3.26 degrees | | `pi`, schematic |
+| lane_power: lane, both supplies | at most 500 mW at typ | 255.1 mW | 226.6 mW | 278.7 mW | `lane`, extracted TIA |
+| tree_power: one tree with a tenth of div8 | at most 50 mW at typ | 0.219 mW | 0.200 mW | 0.243 mW | `tree`, schematic |
+| energy_pj_per_bit: (lane + 10 trees) / 10 Gb/s | at most 50 pJ/bit | 25.7 pJ/bit | | | goal from `lane` and `tree` |
+| jtol: sinusoidal jitter at 10 MHz tolerated at an estimated BER of 1e-12 | at least 0.2 UIpp | 0.394 UIpp | 0.145 UIpp (open) | 0.486 UIpp | `model`, model |
+| margin_agreement: latch-input margin, model against lane | at most 20 % | 1.33 % | 10.62 % | 1.35 % | `lane`, model and extracted TIA |
+| eye_width_agreement: eye width, model against lane | at most 20 % | 7.68 % | 9.02 % | 0.60 % | `lane`, model and extracted TIA |
+| logic_failures, logic_tests: cocotb tests around the bit-level model | 0 failures, at least 3 tests | 0 of 7 | | | `logic`, RTL on the model |
+| lock_ppm (stretch): frequency offset locked | at least 100 ppm | 225 ppm | | | `logic`, RTL on the model |
+| reset_unknowns, reset_outputs: unknown outputs after reset | 0, at least 128 checked | 0 of 167 | | | `logic_reset`, RTL |
+| flow_violations: routing violations | 0 | 0 | | | `flow`, routed layout |
+| flow_setup_slow, flow_hold_slow: worst slack with a 5 % derate at the flow's slow corner | at least 0 ns | 0.244 ns, 0.235 ns | | | `flow`, routed layout |
+| flow_setup_fast, flow_hold_fast: the same at the flow's fast corner | at least 0 ns | 1.486 ns, 0.065 ns | | | `flow`, routed layout |
+| short_errors, short_bits (stretch): PRBS7 on the short channel | 0 in at least 254 | 0 in 256 | | | `make lane-short`, schematic, before the TIA was drawn, outside CI |
 
-`signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The layout is in the datasheet and in `doc/tia_layout.png`.
+The flow rows are held once and the flow times its own corners, the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty; the logic has 8213 cells and 118223 um2 and took 61 CPU minutes. The lane's other figures from the same run:
 
-The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The short channel (`make lane-short`, 0 errors in 256 bits at typ on the codes the logic found) and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss, and the blocks not built, are on `signoff/pending` with their best figures.
+| figure | typ | slow | fast |
+|---|---|---|---|
+| codes the logic found (offset, threshold, interpolator) | 31, 27, 60 | 28, 19, 1 | 31, 29, 54 |
+| dynamic and static upper threshold | 102.5, 102.4 mV | 64.1, 66.9 mV | 115.7, 114.7 mV |
+| worst retiming setup, hold | 100.0, 57.4 ps | 102.0, 53.5 ps | 100.2, 52.1 ps |
+| edge phase at the held code (limit 2 codes); early and late votes | -1.31 codes; 10, 17 | -2.35 codes (open); 10, 17 | -0.18 codes; 12, 15 |
+| devices beyond their ratings; npn13G2 below 0.4 V of Vce | 0; 178 | 5; 235 | 0; 20 |
+| CPU of the lane transient (limit 4 s/UI) | 4.96 s/UI | 5.33 s/UI | 6.17 s/UI |
+| Q of the two latch failure modes (miss, cross), model | 8.11, 7.96 | 8.43, 8.46 | 7.88, 7.83 |
+| estimated BER at zero sinusoidal jitter, model | 1.3e-16 | 6.2e-16 | 8.9e-16 |
+| tree outputs change after ck156 rising (earliest, latest) | 3.460, 3.566 ns | 3.575, 3.730 ns | 3.383, 3.460 ns |
 
-`doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the typical run's folder of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot`, and `doc/channel_loss.png` by `model/photodiode.py`.
+The drift bench gives Q 6.91 at slow trained at one end of the temperature range and run at the other (open), and the threshold tracks the pulse over temperature within 4.74 %, 9.86 % (open) and 2.91 % at typ, slow and fast. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
+
+`doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the folder of an earlier typical run of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot doc/training_trace.png`, `doc/channel_loss.png` by `model/photodiode.py`, `doc/tia_layout.png` by `make layout-png` and `doc/flow_layout.png` by `make flow-png`.
 
 ## Packages
 
