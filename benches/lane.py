@@ -45,6 +45,7 @@ LANE_PORTS = (["pd_out", "ckip", "ckin", "ckqp", "ckqn", "iref"]
               + [f"d{bit}" for bit in range(7, -1, -1)] + ["e1", "e0", "ck1g25", "vcc", "vdd", "0"])
 TRAINING_SEED = 1
 DIVIDERS = ("xlane.xdiv5.", "xlane.xdiv25.")
+GATE_DRIVERS = ("sn", "ga", "gam", "gb", "gbm")
 
 # the dynamic threshold search puts one pulse in each slot of whole UI, so every peak meets the clocks at the
 # phase that the lane's pulses meet them
@@ -251,6 +252,18 @@ def flop_states(flops, powered, vdd):
             states[f"{name}.{node}"] = vdd if level else 0.0
         states[terminals["q"]] = vdd if bit else 0.0
     return states
+
+
+def follows_code(node, interpolators):
+    # nodes of an interpolator's decode and of its weight cells' gate drivers, outside the code register
+    for name in interpolators:
+        if not node.startswith(name + "."):
+            continue
+        inner = node[len(name) + 1:].split(".")
+        if inner[0].startswith("xcore"):
+            return len(inner) == 3 and inner[2] in GATE_DRIVERS
+        return True
+    return False
 
 
 def settle_pairs(powered, pairs):
@@ -633,7 +646,13 @@ def main():
     powered, attempts, start_cpu, drift = operating_point(env, args.channel, codes, stop, folder, settings)
     powered = settle_pairs(powered, pairs)
     flops = netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cmos_dff": None})
-    powered |= flop_states(flops, powered, vdd)
+    held = flop_states(flops, powered, vdd)
+
+    # the ramp leaves the code registers at their power-up code and the flops start on the trained one, so the
+    # decode and the gate drivers behind them take their operating point from the registers: started on the
+    # ramp's code they switched at t = 0 and kicked floating stack nodes 190 mV past the supply at slow
+    interpolators = [name for name, _, _ in netlist.devices(library, "xlane", "lane", LANE_PORTS, {"pi": None})]
+    powered = {node: value for node, value in powered.items() if not follows_code(node, interpolators)} | held
 
     # klu takes an .ic only on a node that a transistor stamps, not on one between resistors alone
     devices = netlist.devices(library, "xlane", "lane", LANE_PORTS)

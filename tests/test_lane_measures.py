@@ -178,3 +178,14 @@ def test_flop_states_follow_the_input_level():
     assert states["xlane.xpi.r5"] == 0.0 and states["xlane.xpi.xrg5.s"] == 0.0 and states["xlane.xpi.xrg5.sb"] == 1.2
     with pytest.raises(MeasureError):
         lane.flop_states(flops, {"c0": 1.1}, 1.2)
+
+
+def test_follows_code_takes_the_decode_and_gate_drivers_only():
+    interpolators = ["xlane.xpi"]
+    for node in ["xlane.xpi.s6", "xlane.xpi.xs6.pmid", "xlane.xpi.nh4", "xlane.xpi.xcorei.xsi.gam",
+                 "xlane.xpi.xcoreq.xw3.ga", "xlane.xpi.r5", "xlane.xpi.xrg5.m"]:
+        assert lane.follows_code(node, interpolators), node
+    for node in ["xlane.xpi.xcorei.xw3.tail", "xlane.xpi.xcoreq.sp", "xlane.xpi.xcorei.xsi", "xlane.xpii.s6",
+                 "xlane.xfd0.m", "xlane.xp.s6", "ck1g25"]:
+        assert not lane.follows_code(node, interpolators), node
+    assert not lane.follows_code("xlane.xpi.s6", [])
