@@ -66,13 +66,13 @@ The flow rows are held once and the flow times its own corners, the platform's s
 | dynamic and static upper threshold | 102.5, 102.4 mV | 64.1, 66.9 mV | 115.7, 114.7 mV |
 | worst retiming setup, hold | 100.0, 57.4 ps | 102.0, 53.5 ps | 100.2, 52.1 ps |
 | edge phase at the held code (limit 2 codes); early and late votes | -1.31 codes; 10, 17 | -2.35 codes (open); 10, 17 | -0.18 codes; 12, 15 |
-| devices beyond their ratings; npn13G2 below 0.4 V of Vce | 0; 178 | 5; 235 | 0; 20 |
+| devices beyond their ratings (from the run of commit 3e27bab, below); npn13G2 below 0.4 V of Vce | 0; 178 | 0; 235 | 0; 20 |
 | CPU of the lane transient (limit 4 s/UI) | 4.96 s/UI | 5.33 s/UI | 6.17 s/UI |
 | Q of the two latch failure modes (miss, cross), model | 8.11, 7.96 | 8.43, 8.46 | 7.88, 7.83 |
 | estimated BER at zero sinusoidal jitter, model | 1.3e-16 | 6.2e-16 | 8.9e-16 |
 | tree outputs change after ck156 rising (earliest, latest) | 3.460, 3.566 ns | 3.575, 3.730 ns | 3.383, 3.460 ns |
 
-The drift bench gives Q 6.91 at slow trained at one end of the temperature range and run at the other (open), and the threshold tracks the pulse over temperature within 4.74 %, 9.86 % (open) and 2.91 % at typ, slow and fast. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
+The clean-clone run of commit 3e27bab, which starts the interpolator decode from its code register, gave 0 devices beyond their ratings at every corner, 248.8 CPU minutes in all, and the other lane figures within a few tenths of those above (edge phase -2.47 codes at slow). The drift bench gives Q 6.91 at slow trained at one end of the temperature range and run at the other (open), and the threshold tracks the pulse over temperature within 4.74 %, 9.86 % (open) and 2.91 % at typ, slow and fast. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
 
 `doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the folder of an earlier typical run of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot doc/training_trace.png`, `doc/channel_loss.png` by `model/photodiode.py`, `doc/tia_layout.png` by `make layout-png` and `doc/flow_layout.png` by `make flow-png`.
 
