@@ -395,7 +395,7 @@ lane_logic is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (``make
 
 The figures come from the flow bench in the clean-clone run of .ci/run on commit b2cdd89, with the din delays below. Setup and hold are met at both corners. In an earlier run of ``.venv/bin/python -m flow.bench`` (85 CPU minutes, with provisional din delays of 3.3 and 4.2 ns) the worst setup path at slow was the register read from addr to rdata, and between registers the worst setup slack at slow was 0.538 ns.
 
-The flow's CPU time by step in that earlier run was as follows.
+The flow's CPU time by step, in a run of ``.venv/bin/python -m flow.bench`` alone on the machine with global routing leaving Metal2 30 % of its tracks, was as follows.
 
 .. list-table::
    :header-rows: 1
@@ -403,21 +403,21 @@ The flow's CPU time by step in that earlier run was as follows.
    * - step
      - CPU time
    * - synthesis
-     - 44 s
+     - 22 s
    * - floorplan
-     - 17 s
+     - 10 s
    * - placement
-     - 131 s
+     - 85 s
    * - clock tree and its timing repair
-     - 47 s
-   * - global routing and its repair (5.7 min of pin access)
-     - 456 s
-   * - detailed routing (pin access and four iterations, then antenna repair and a second pass)
-     - 4227 s
+     - 21 s
+   * - global routing and its repair, with pin access
+     - 137 s
+   * - detailed routing (pin access and four passes)
+     - 1017 s
    * - fill and final report
-     - 86 s
+     - 59 s
 
-Detailed routing takes most of the time. Its first three iterations route every net whatever the density, and the pin access of global routing is done again in each of its two passes. A die at 35 % utilisation with a placement density of 0.5 routed at the same pace as the one at 45 % and 0.6.
+Detailed routing takes most of the time, since its first three passes reroute every net. With 70 % of Metal2 left to wires in global routing, as on the other layers, those passes each met over a thousand Metal2 shorts and the router took twice as long (design failures, logic flow).
 
 The constraints are flow/lane_logic.sdc with flow/derate.tcl and the generated flow/din_delays.tcl.
 
