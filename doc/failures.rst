@@ -441,6 +441,9 @@ Offset trim
    * - No operating point with the four samplers on the latch output, neither from scratch nor from node sets taken at the end of a supply ramp (open).
      - Not found. It fails as soon as one sampler's master tracks, and the npn13G2 model reports a NaN in its self-heating. The same sampler converges when ideal sources drive its input.
      - The bench loads the latch with the samplers' estimated 60 fF a side, as the model's latch decks do, so the tracking inputs' base currents are left out. Open.
+   * - Attempt: the lane's four samplers on the latch output with every master tracking, their clocks held at VCC-1.15 and VCC-0.85 V through 50 Ohm as the demultiplexer's are in the sampler bench. As the bench runs it, the code run failed in samples 1 and 15 with all three of its tolerances, and with node sets on the slave outputs in samples 2, 3 and 15.
+     - A gdb breakpoint in ngspice's temperature limiter showed the NaN. The limiter lets a thermal node move about 100 K an iteration, and Newton drove the thermal nodes of devices that carry almost no current past -300 K within three iterations, among them a tracking master's hold pair and a holding slave's track pair. Below 0 K the model's temperature terms are NaN, and every fall-back of ngspice starts again from that state or from junction guesses. From scratch the operating point also leaves holding slaves balanced at 0 V, and a node set that includes the thermal nodes brings on the NaN even from the exact solution.
+     - A 300 ns supply ramp with the samplers, as the lane bench starts, leaves the slaves latched, and node sets from its last state without the thermal nodes converge at once. The code run, started from ngspice's transient operating point, still failed on its step across the threshold in samples 2 and 15. It was therefore left without the samplers, and only the residual sweeps were loaded, from the ramp. In 27 of 30 samples the residual came within 0.006 mV of this bench's, but 3 failed at the start of the down sweep, and the 27 took 542 CPU s against 205 s for 30. One triangular sweep in place of the two still failed in sample 24 and needed the tolerance retry in three of six samples. Set aside, open.
    * - An operating point from scratch at each of the 64 codes took about 2 CPU s a code, and failed at some codes.
      - Every one needed gmin stepping.
      - One swept source steps the code, so that each code starts from the last code's solution, and the residual sweeps start from node sets at the found code.
