@@ -98,7 +98,7 @@ A tree takes d on ck falling, half a bit after the retiming flop launches it, an
 
 The tree bench (benches/tree.py) starts at two CML-to-CMOS converters with their retiming flops and the clock converter as the lane instantiates them, and drives two trees on one div8. Each data converter is fed through the 290 Ohm load of a CML latch with 290 mV of swing and 30 ps edges, and the clock converter through the 500 Ohm load of the clock buffer with 300 mV. Each stream carries PRBS7 at 1.25 Gb/s, the second one 64 bits ahead of the first. ck1g25 also carries the clock inputs of 20 more flops and of eight more trees, div8's outputs those of eight more trees, and ck156 the logic's clock root buffer. The bench runs div8 from each of its eight start states, set by .ic. Every flop and latch of the trees and both retiming flops starts at the levels that the bits their stream sent before t = 0 leave in them, found by replaying the last 48 of those bits through the tree's stages on ideal clocks. In each run it reads two words from each tree at the first two ck156 rising edges after ck156 first falls, so the tree has launched both words itself, and finds one alignment for both trees, so a tree out of step counts as errors. In some start states the first word read holds only bits that the replayed start left in the trees' first stages and that the later stages then carried out, so not every one of the 256 bits compared entered through the converters during the run. A run stops 2.2 ns after the source edge of ck1g25 that makes the last word's ck156 edge (1.8 ns at slow). power_mw is one tree with a tenth of div8. out_first_ns and out_last_ns are the earliest and latest output crossing after the ck156 rising edge before it.
 
-The figures below are schematic figures from ``signoff sim signoff/lane.toml tree --corner C``. With the lane's 255 mW at typ, the specification's energy formula gives 25.7 pJ/bit. The tree bench's planted fault (the first stage's older bit taken on ck625 rising) gives 5 errors in the first start state at typ, slow and fast, and the bench stops there.
+The figures below are schematic figures from the tree bench in the clean-clone run of .ci/run on commit 1203513, the same command as ``signoff sim signoff/lane.toml tree --corner C``. With the lane's 255 mW at typ, the specification's energy formula gives 25.7 pJ/bit. The tree bench's planted fault (the first stage's older bit taken on ck625 rising) gives 5 errors in the first start state at typ, slow and fast, and the bench stops there.
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +128,9 @@ The figures below are schematic figures from ``signoff sim signoff/lane.toml tre
      - 51.1
      - 47.8
    * - CPU s, eight start states
-     - 356
-     - 436
-     - 358
+     - 257
+     - 311
+     - 293
 
 Logic
 -----
@@ -338,7 +338,7 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
    * - model
      - jitter tolerance at 10 MHz and estimated BER 1e-12, typ, slow, fast
      - 0.394, 0.145, 0.486 UIpp
-     - model bench in the clean-clone CI run of commit b2cdd89, model on the extracted TIA
+     - model bench in the clean-clone CI run of commit 1203513, model on the extracted TIA
    * - logic
      - lock range on the model, pi_code peak to peak when locked
      - 225 ppm, 1 code
@@ -383,17 +383,17 @@ lane_logic is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (``make
    * - figure
      - value
    * - standard cells, area
-     - 8213 cells, 118223 um2
+     - 8188 cells, 117570 um2
    * - worst setup slack, slow and fast
-     - 0.244 ns, 1.486 ns
+     - 0.273 ns, 1.503 ns
    * - worst hold slack, slow and fast
-     - 0.235 ns, 0.065 ns
+     - 0.248 ns, 0.055 ns
    * - routing violations after detailed routing
      - 0
    * - CPU time of the flow
-     - 61 min
+     - 27.7 min
 
-The figures come from the flow bench in the clean-clone run of .ci/run on commit b2cdd89, with the din delays below. Setup and hold are met at both corners. In an earlier run of ``.venv/bin/python -m flow.bench`` (85 CPU minutes, with provisional din delays of 3.3 and 4.2 ns) the worst setup path at slow was the register read from addr to rdata, and between registers the worst setup slack at slow was 0.538 ns.
+The figures come from the flow bench in the clean-clone run of .ci/run on commit 1203513, with the din delays below. Setup and hold are met at both corners. In an earlier run of ``.venv/bin/python -m flow.bench`` (85 CPU minutes, with provisional din delays of 3.3 and 4.2 ns) the worst setup path at slow was the register read from addr to rdata, and between registers the worst setup slack at slow was 0.538 ns.
 
 The flow's CPU time by step, in a run of ``.venv/bin/python -m flow.bench`` alone on the machine with global routing leaving Metal2 30 % of its tracks, was as follows.
 

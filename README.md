@@ -32,7 +32,7 @@ The lane bench trains the lane as the chip would. At its corner it runs the bloc
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit b2cdd89, which printed 242.5 CPU minutes (50 minutes on 8 cores), above the 200 CPU minutes aimed at (`ci_cpu` on `signoff/pending`). `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/tia.toml` SIGNOFF PASS. The TIA core is simulated from its extracted layout in every lane, model and noise bench, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane bench carries PRBS7 through the long photodiode (KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's and the tree bench's errors count only deterministic behaviour, and 256 bits prove no low error rate. The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level.
+Every figure below comes from the clean-clone `.ci/run` of commit 1203513, which printed 174.0 CPU minutes (36 minutes on 8 cores), against the 200 CPU minutes aimed at. The three lane transients took 23.0, 23.4 and 27.3 CPU minutes (typ, slow, fast), the flow 27.7, the tree bench 4.3 to 5.2 a corner and the pi bench 3.9. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/tia.toml` SIGNOFF PASS. The TIA core is simulated from its extracted layout in every lane, model and noise bench, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane bench carries PRBS7 through the long photodiode (KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's and the tree bench's errors count only deterministic behaviour, and 256 bits prove no low error rate. The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level.
 
 | locked row, figure | limit | typ | slow | fast | bench, source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit b2cdd89, which
 | prbs_bits, prbs_typ_bits: bits compared | at least 254 | 256 | 256 | 256 | `lane`, extracted TIA |
 | tree_errors: errors through two trees on one div8, eight start states | 0 | 0 | 0 | 0 | `tree`, schematic |
 | tree_bits: bits compared | at least 254 | 256 | 256 | 256 | `tree`, schematic |
-| pulse_margin: smallest pulse above the threshold that lane-shaped pulses meet | at least 20 mV at slow | 93.25 mV | 65.83 mV | 95.00 mV | `lane`, extracted TIA |
+| pulse_margin: smallest pulse above the threshold that lane-shaped pulses meet | at least 20 mV at slow | 92.77 mV | 65.84 mV | 95.00 mV | `lane`, extracted TIA |
 | tia_noise: input-referred noise to 7.5 GHz | at most 1.8 uA rms at slow | | 0.902 uA | | `tia_noise`, extracted TIA |
 | offset_residual: residual offset after trim, 30 mismatch samples, worst (mean) | at most 8 mV at typ | 6.85 mV (3.17) | | | `offset`, extracted TIA |
 | pi_inl: interpolator INL | at most 18 degrees at slow | | 3.26 degrees | | `pi`, schematic |
@@ -49,30 +49,30 @@ Every figure below comes from the clean-clone `.ci/run` of commit b2cdd89, which
 | energy_pj_per_bit: (lane + 10 trees) / 10 Gb/s | at most 50 pJ/bit | 25.7 pJ/bit | | | goal from `lane` and `tree` |
 | jtol: sinusoidal jitter at 10 MHz tolerated at an estimated BER of 1e-12 | at least 0.2 UIpp | 0.394 UIpp | 0.145 UIpp (open) | 0.486 UIpp | `model`, model |
 | margin_agreement: latch-input margin, model against lane | at most 20 % | 1.33 % | 10.62 % | 1.35 % | `lane`, model and extracted TIA |
-| eye_width_agreement: eye width, model against lane | at most 20 % | 7.68 % | 9.02 % | 0.60 % | `lane`, model and extracted TIA |
+| eye_width_agreement: eye width, model against lane | at most 20 % | 7.68 % | 9.00 % | 0.60 % | `lane`, model and extracted TIA |
 | logic_failures, logic_tests: cocotb tests around the bit-level model | 0 failures, at least 3 tests | 0 of 7 | | | `logic`, RTL on the model |
 | lock_ppm (stretch): frequency offset locked | at least 100 ppm | 225 ppm | | | `logic`, RTL on the model |
 | reset_unknowns, reset_outputs: unknown outputs after reset | 0, at least 128 checked | 0 of 167 | | | `logic_reset`, RTL |
 | flow_violations: routing violations | 0 | 0 | | | `flow`, routed layout |
-| flow_setup_slow, flow_hold_slow: worst slack with a 5 % derate at the flow's slow corner | at least 0 ns | 0.244 ns, 0.235 ns | | | `flow`, routed layout |
-| flow_setup_fast, flow_hold_fast: the same at the flow's fast corner | at least 0 ns | 1.486 ns, 0.065 ns | | | `flow`, routed layout |
+| flow_setup_slow, flow_hold_slow: worst slack with a 5 % derate at the flow's slow corner | at least 0 ns | 0.273 ns, 0.248 ns | | | `flow`, routed layout |
+| flow_setup_fast, flow_hold_fast: the same at the flow's fast corner | at least 0 ns | 1.503 ns, 0.055 ns | | | `flow`, routed layout |
 | short_errors, short_bits (stretch): PRBS7 on the short channel | 0 in at least 254 | 0 in 256 | | | `make lane-short`, schematic, before the TIA was drawn, outside CI |
 
-The flow rows are held once and the flow times its own corners, the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty; the logic has 8213 cells and 118223 um2 and took 61 CPU minutes. The lane's other figures from the same run:
+The flow rows are held once and the flow times its own corners, the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty; the logic has 8188 cells and 117570 um2 and took 27.7 CPU minutes. The lane's other figures from the same run:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | codes the logic found (offset, threshold, interpolator) | 31, 27, 60 | 28, 19, 1 | 31, 29, 54 |
 | dynamic and static upper threshold | 102.5, 102.4 mV | 64.1, 66.9 mV | 115.7, 114.7 mV |
-| worst retiming setup, hold | 100.0, 57.4 ps | 102.0, 53.5 ps | 100.2, 52.1 ps |
-| edge phase at the held code (limit 2 codes); early and late votes | -1.31 codes; 10, 17 | -2.35 codes (open); 10, 17 | -0.18 codes; 12, 15 |
-| devices beyond their ratings (from the run of commit 3e27bab, below); npn13G2 below 0.4 V of Vce | 0; 178 | 0; 235 | 0; 20 |
-| CPU of the lane transient (limit 4 s/UI) | 4.96 s/UI | 5.33 s/UI | 6.17 s/UI |
+| worst retiming setup, hold | 100.0, 57.4 ps | 104.7, 58.8 ps | 100.2, 52.1 ps |
+| edge phase at the held code (limit 2 codes); early and late votes | -1.31 codes; 10, 17 | -2.47 codes (open); 17, 16 | -0.18 codes; 12, 15 |
+| devices beyond their ratings; npn13G2 below 0.4 V of Vce | 0; 178 | 0; 231 | 0; 20 |
+| CPU of the lane transient (limit 4 s/UI) | 4.67 s/UI | 4.74 s/UI | 5.54 s/UI |
 | Q of the two latch failure modes (miss, cross), model | 8.11, 7.96 | 8.43, 8.46 | 7.88, 7.83 |
 | estimated BER at zero sinusoidal jitter, model | 1.3e-16 | 6.2e-16 | 8.9e-16 |
 | tree outputs change after ck156 rising (earliest, latest) | 3.460, 3.566 ns | 3.575, 3.730 ns | 3.383, 3.460 ns |
 
-The clean-clone run of commit 3e27bab, which starts the interpolator decode from its code register, gave 0 devices beyond their ratings at every corner, 248.8 CPU minutes in all, and the other lane figures within a few tenths of those above (edge phase -2.47 codes at slow). The drift bench gives Q 6.91 at slow trained at one end of the temperature range and run at the other (open), and the threshold tracks the pulse over temperature within 4.74 %, 9.86 % (open) and 2.91 % at typ, slow and fast. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
+The lane's transient ran at 3.86 CPU s a UI at typ in a run of `signoff sim signoff/lane.toml lane --corner typ` with no other simulation on the machine, against 4.67 in CI beside the other benches. The drift bench gives Q 6.91 at slow trained at one end of the temperature range and run at the other (open), and the threshold tracks the pulse over temperature within 4.74 %, 9.86 % (open) and 2.91 % at typ, slow and fast. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught in the same run. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
 
 `doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the folder of an earlier typical run of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot doc/training_trace.png`, `doc/channel_loss.png` by `model/photodiode.py`, `doc/tia_layout.png` by `make layout-png` and `doc/flow_layout.png` by `make flow-png`.
 
