@@ -395,7 +395,7 @@ lane_logic is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (``make
 
 The figures come from the flow bench in the clean-clone run of .ci/run on commit 1203513, with the din delays below. Setup and hold are met at both corners. In an earlier run of ``.venv/bin/python -m flow.bench`` (85 CPU minutes, with provisional din delays of 3.3 and 4.2 ns) the worst setup path at slow was the register read from addr to rdata, and between registers the worst setup slack at slow was 0.538 ns.
 
-The flow's CPU time by step, in a run of ``.venv/bin/python -m flow.bench`` alone on the machine with global routing leaving Metal2 30 % of its tracks, was as follows.
+The flow's CPU time by step, in a run of ``.venv/bin/python -m flow.bench`` alone on the machine with global routing counting 30 % of Metal2's tracks as free for wires, was as follows.
 
 .. list-table::
    :header-rows: 1

@@ -555,9 +555,9 @@ Logic flow
    * - With the register stages in place, the register read from addr to rdata missed setup at slow by 0.36 ns after the clock tree and 0.04 ns after global routing.
      - Its 2.3 ns leave little for the wire between the pins and the read multiplexer, and repair worked on the worst tenth of the failing endpoints only, to zero slack.
      - The register port's pins share the left edge (flow/io.tcl), and repair works on every failing endpoint and aims 0.1 ns past zero (SETUP_SLACK_MARGIN), +0.072 ns after global routing. The floorplan's repair on wire load models is left out (REMOVE_ABC_BUFFERS).
-   * - Detailed routing still took 29 of the flow's 39 CPU minutes in a run of ``.venv/bin/python -m flow.bench`` alone on the machine (61 minutes in the clean-clone run of .ci/run on commit b2cdd89, on a slower machine). Its first three passes each met 1189 to 3141 violations, all shorts and spacing faults on Metal2, and each rerouted every net.
+   * - Detailed routing still took 32 of the flow's 39 CPU minutes in a run of ``.venv/bin/python -m flow.bench`` alone on the machine (the flow took 61 in the clean-clone run of .ci/run on commit b2cdd89, on a slower machine). Its first three passes each met 1189 to 3141 violations, all shorts and spacing faults on Metal2, and each rerouted every net.
      - Every via from a cell pin lands on Metal2, but global routing counted 70 % of Metal2's tracks as free for wires, so it sent more wires through the pin rows than the detailed router could fit beside the vias.
-     - Global routing leaves Metal2 30 % of its tracks (flow/fastroute.tcl) and the other layers 70 % as before. On the same clock-tree database, the first pass met 1670 violations instead of 3046 and the router reached zero in its fourth pass in 13.5 CPU minutes instead of 29. The whole flow then took 23.2 CPU minutes, with 0 violations and every slack met.
+     - Global routing counts 30 % of Metal2's tracks as free for wires (flow/fastroute.tcl), and 70 % of the other layers' as before. Routed again from the same clock-tree database, the first pass met 1670 violations instead of 3046 and the router reached zero in its fourth pass. In the whole flow detailed routing then took 17 CPU minutes and the flow 23.2, with 0 violations and every slack met.
    * - The tree bench at slow did not finish within its 15 minutes when flow/din_delays.py ran it, so the din delays stay provisional.
      - The tree bench's run time at slow.
      - The tree bench now takes 6 to 7 CPU minutes a corner (CMOS trees), and flow/din_delays.py runs its two corners at once: 3.383 ns earliest at fast and 3.730 ns latest at slow.
