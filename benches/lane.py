@@ -279,6 +279,29 @@ def settle_pairs(powered, pairs):
     return powered
 
 
+def even_heating(powered, latches):
+    # The ramp runs with steady light, so every data latch holds one state, and the transient's operating
+    # point heats each pair on the held side alone: at slow the hysteresis latch's output pair ran 13.2 and
+    # 1.2 K above ambient over the first pattern period and 5.6 and 2.5 K over the last, and the latch output's
+    # crossings spread 49.9 ps in the first period against 38.8 ps in the last. Each p and n device of a data
+    # latch starts at the pair's mean at the end of the ramp, as a pattern of balanced density heats it.
+    # Returns the thermal nodes set.
+    heated = set()
+    for name, kind, _ in latches:
+        if kind == "cml_latch" and name.startswith(DIVIDERS):
+            continue
+        prefix = name + "."
+        devices = {node[len(prefix):-2] for node in powered
+                   if node.startswith(prefix) and node.endswith(".t") and "." not in node[len(prefix):-2]}
+        for device in devices:
+            if not device.endswith("p") or device[:-1] + "n" not in devices:
+                continue
+            positive, negative = f"{prefix}{device}.t", f"{prefix}{device[:-1]}n.t"
+            powered[positive] = powered[negative] = (powered[positive] + powered[negative]) / 2
+            heated |= {positive, negative}
+    return heated
+
+
 def operating_point(env, channel, codes, stop, folder, settings):
     # newton on a dc sweep of the supplies stalls where a balanced latch in hold meets its other states and
     # where the hbt model's self-heating turns NaN; a transient ramp passes both, and a finer step is the fall-back
@@ -335,9 +358,26 @@ def run_ngspice(deck, folder, name):
 
 def front_delay(time, value, transitions, rising, span):
     lags = np.arange(0.0, span, 1e-12)
-    scores = [sum((1 if up else -1) * np.interp(instant + lag, time, value) for instant, up in zip(transitions, rising))
-              for lag in lags]
+    signs = np.where(np.asarray(rising, dtype=bool), 1.0, -1.0)
+    instants = np.asarray(transitions, dtype=float)[:, None] + lags[None, :]
+    scores = signs @ np.interp(instants.ravel(), time, value).reshape(instants.shape)
     return lags[int(np.argmax(scores))]
+
+
+def hold_margin(time, latch_input, latch_output, transitions, rising, starts, thresholds, window):
+    # Each pulse's crossing of its threshold nearest its peak, and the latch output's turn after it, give the
+    # latch delay at the run's opening pulse and the output's crossing grid; the holds are the statistical model's.
+    upper, lower = thresholds
+    inputs, outputs = np.zeros(len(starts)), np.zeros(len(starts))
+    for side, level, direction in ((rising, upper, +1), (~rising, lower, -1)):
+        peaks = starts[side] + UI / 2
+        inputs[side] = measure.nearest(peaks, measure.crossings(time, latch_input, level, direction), UI)
+        outputs[side] = measure.first_after(inputs[side], measure.crossings(time, latch_output, 0.0, direction), UI)
+    # the last transition only closes the run before it
+    openings = measure.grid_points(outputs[:-1], UI)
+    lengths = np.round(np.diff(transitions) / UI)
+    ends = measure.hold_ends(openings, lengths, (outputs - inputs)[:-1], UI, window)
+    return measure.hold_margin(time, latch_input, starts[:-1] + UI, ends, rising[:-1], upper, lower)
 
 
 def differential(waves, positive, negative):
@@ -645,6 +685,7 @@ def main():
     # operating point by a supply ramp, since ngspice's own stepping fails on the whole lane
     powered, attempts, start_cpu, drift = operating_point(env, args.channel, codes, stop, folder, settings)
     powered = settle_pairs(powered, pairs)
+    heated = even_heating(powered, latches)
     flops = netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cmos_dff": None})
     held = flop_states(flops, powered, vdd)
 
@@ -656,7 +697,7 @@ def main():
 
     # klu takes an .ic only on a node that a transistor stamps, not on one between resistors alone
     devices = netlist.devices(library, "xlane", "lane", LANE_PORTS)
-    touched = {node for _, _, terminals in devices for node in terminals.values()}
+    touched = {node for _, _, terminals in devices for node in terminals.values()} | heated
     powered = {node: value for node, value in powered.items() if node in touched}
     initial = powered | initial
 
@@ -666,7 +707,8 @@ def main():
     time = waves["time"]
     if time[-1] < stop * 0.999:
         raise measure.MeasureError(f"the lane stopped at {time[-1]:g} s of {stop:g} s")
-    margin, width = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, (attempts, start_cpu, drift))
+    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, (attempts, start_cpu, drift),
+                                 params.sampler_window)
 
     # the model at the same codes, noiseless, against the transistors
     predicted = eye.evaluate(params, codes=eye.Codes(codes["off"], codes["thr"]))
@@ -674,9 +716,11 @@ def main():
     print(f"model_eye_width_ps = {1e12 * predicted.eye_width:.2f}")
     print(f"margin_error_pct = {measure.relative_error_pct(predicted.margin, margin):.2f}")
     print(f"eye_width_error_pct = {measure.relative_error_pct(predicted.eye_width, width):.2f}")
+    print(f"model_hold_margin_mv = {1e3 * predicted.hold_margin:.2f}")
+    print(f"hold_margin_error_pct = {measure.relative_error_pct(predicted.hold_margin, hold):.2f}")
 
 
-def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup):
+def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, sampler_window):
     time = waves["time"]
     vdd = float(env["SIGNOFF_VDD"])
     pattern = PATTERN
@@ -723,6 +767,10 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     width = measure.eye_width(output_crossings, UI)
     phase = edge_phase(waves, time, latch_output, output_crossings)
 
+    # the smallest distance to the opposite threshold while the latch holds, up to each run's last sample
+    hold_distance, _, hold_instant = hold_margin(time, latch_input, latch_output, transitions[keep], rising[keep],
+                                                 starts, (upper, lower), sampler_window)
+
     # timing, power, ratings
     (setup, setup_at), (hold, hold_at) = retiming(waves, time, start, vdd)
     window = time > start
@@ -738,6 +786,7 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     print(f"bits = {data.size}")
     print(f"pulse_margin_mv = {1e3 * pulse_margin:.2f}")
     print(f"margin_mv = {1e3 * margin:.2f}")
+    print(f"hold_margin_mv = {1e3 * hold_distance:.2f}")
     print(f"eye_width_ps = {1e12 * width:.2f}")
     print(f"threshold_dynamic_upper_mv = {1e3 * dynamic['upper']:.2f}")
     print(f"threshold_dynamic_lower_mv = {1e3 * dynamic['lower']:.2f}")
@@ -765,11 +814,12 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     print(f"start_drift_mv = {1e3 * drift:.2f}")
     print(f"cpu_s_per_ui = {cpu / total_ui:.2f}")
     print(f"worst setup at {setup_at}, worst hold at {hold_at}, largest drift at the end of the ramp on {drift_node}")
+    print(f"smallest hold distance at {1e9 * hold_instant:.4f} ns")
     for name, worst in outside[:20]:
         print(f"outside rating: {name} at {worst:.3f} V")
     for name, vce in saturated[:20]:
         print(f"saturated: {name} at {vce:.3f} V vce")
-    return margin, width
+    return margin, width, hold_distance
 
 
 if __name__ == "__main__":

@@ -269,3 +269,86 @@ def circular_phase(instants, references, period):
     delays = instants - references[place]
     angle = np.angle(np.mean(np.exp(2j * np.pi * delays / period)))
     return float(angle % (2 * np.pi) * period / (2 * np.pi))
+
+
+def grid_points(crossings, ui):
+    # the instant of the best-fit grid of period ui nearest each crossing; the grid's phase comes from the
+    # circular mean, so a spread wider than half a ui about one crossing does not wrap
+    crossings = np.asarray(crossings, dtype=float)
+    if len(crossings) < 2 or not np.isfinite(crossings).all():
+        raise MeasureError("a crossing grid needs at least two finite crossings")
+    centre = np.angle(np.mean(np.exp(2j * np.pi * crossings / ui))) * ui / (2 * np.pi)
+    index = np.round((crossings - centre) / ui)
+    fit = float(np.mean(crossings - index * ui))
+    return fit + index * ui
+
+
+def first_after(references, instants, span):
+    # for each reference, the first instant after it and within span
+    references = np.asarray(references, dtype=float)
+    instants = np.sort(np.asarray(instants, dtype=float))
+    place = np.searchsorted(instants, references, side="right")
+    if len(references) == 0 or np.any(place >= len(instants)):
+        raise MeasureError("a reference has no instant after it")
+    found = instants[place]
+    late = found - references > span
+    if np.any(late):
+        raise MeasureError(f"no instant follows the reference at {references[late][0]:g} s within {span:g} s")
+    return found
+
+
+def nearest(references, instants, span):
+    # for each reference, the instant nearest it, which must lie within span
+    references = np.asarray(references, dtype=float)
+    instants = np.sort(np.asarray(instants, dtype=float))
+    if len(references) == 0 or len(instants) == 0:
+        raise MeasureError("nearest instants need references and instants")
+    place = np.clip(np.searchsorted(instants, references), 1, max(len(instants) - 1, 1))
+    left, right = instants[place - 1], instants[np.minimum(place, len(instants) - 1)]
+    found = np.where(np.abs(references - left) <= np.abs(right - references), left, right)
+    far = np.abs(found - references) > span
+    if np.any(far):
+        raise MeasureError(f"no instant lies within {span:g} s of the reference at {references[far][0]:g} s")
+    return found
+
+
+def hold_ends(openings, lengths, delays, ui, window):
+    # A hold lasts until the last data sampling instant of its run: half a ui past the grid instant of the
+    # run's last bit on the latch output. It is referred to the latch input by the latch's delay at the run's
+    # opening pulse and ends half the sampler window before it, since a later crossing only moves the next edge.
+    openings = np.asarray(openings, dtype=float)
+    lengths = np.asarray(lengths, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if len(openings) == 0 or len(lengths) != len(openings) or len(delays) != len(openings):
+        raise MeasureError("every run needs its opening instant, its length and its latch delay")
+    if np.any(lengths < 1) or np.any(lengths != np.round(lengths)):
+        raise MeasureError("a run lasts a whole number of bits, at least one")
+    if not window >= 0 or np.any(~np.isfinite(delays)):
+        raise MeasureError("the sampler window and the latch delays must be finite, the window not negative")
+    return openings + (lengths - 0.5) * ui - delays - window / 2
+
+
+def hold_margin(time, value, starts, ends, holding, upper, lower):
+    # the smallest distance to the opposite threshold over every hold, with the hold and the instant of it;
+    # a run too short to hold past its pulse has an empty hold
+    if not upper >= lower:
+        raise MeasureError(f"the upper threshold {upper:g} V lies below the lower {lower:g} V")
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    if len(starts) == 0 or len(ends) != len(starts) or len(holding) != len(starts):
+        raise MeasureError("every hold needs a start, an end and the state it holds")
+    worst = (np.inf, -1, np.nan)
+    for index, (start, end, one) in enumerate(zip(starts, ends, holding)):
+        if end <= start:
+            continue
+        if start < time[0] or end > time[-1]:
+            raise MeasureError(f"the hold from {start:g} s to {end:g} s lies outside the waveform")
+        inside = np.nonzero((time >= start) & (time <= end))[0]
+        if len(inside) == 0:
+            continue
+        distance = value[inside] - lower if one else upper - value[inside]
+        place = int(np.argmin(distance))
+        if distance[place] < worst[0]:
+            worst = (float(distance[place]), index, float(time[inside[place]]))
+    if worst[1] < 0:
+        raise MeasureError("no run holds past its pulse")
+    return worst

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.special import ndtr
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -14,6 +15,10 @@ from model.blocks import children_cpu  # noqa: E402
 
 CODES = 64
 START = 32
+TRIAL_SAMPLES = 512
+# dark noise at the latch input, as the model has it at typ (10.1 mV rms); the nearer code of a pair wins at any
+# noise that keeps both counts off 0 and 512, so this only sets how sharp the counts are
+DARK_NOISE = 10e-3
 # the test source sweeps this far either side of minus the la's output at the found code
 SWEEP = 0.06
 SWEEP_STEP = 0.5e-3
@@ -30,16 +35,40 @@ gray = bitlevel.binary_to_gray
 ungray = bitlevel.gray_to_binary
 
 
-def search(reads_one, falling):
+def search(ones, falling):
     # as offset_cal: from code 32, most significant bit first, each trial bit dropped where the latch reads one
-    # against the polarity
+    # against the polarity; then the other code of the pair about zero is tried, and the code whose count lies
+    # nearer half is kept, the lower one on a tie
+    half = TRIAL_SAMPLES / 2
     code = START
-    for index in range(5, -1, -1):
-        if reads_one(code) != falling:
+    for index in range(5, 0, -1):
+        if (ones(code) > half) != falling:
             code &= ~(1 << index)
-        if index:
-            code |= 1 << (index - 1)
-    return code
+        code |= 1 << (index - 1)
+
+    count = ones(code)
+    held, held_distance = code, abs(count - half)
+    if (count > half) != falling:
+        trial = code - 1
+    elif code < CODES - 1:
+        trial = code + 1
+    else:
+        return code
+    distance = abs(ones(trial) - half)
+    if distance > held_distance or (distance == held_distance and trial > held):
+        return held
+    return trial
+
+
+def densities(la, out, noise=DARK_NOISE):
+    # expected ones in a trial at every code: the latch input against the trip point where the code run's
+    # latch output crosses zero, under gaussian dark noise
+    trip = measure.crossings(la, out, 0.0)
+    if len(trip) > 1:
+        raise MeasureError(f"the latch decision changes {len(trip)} times across the offset codes, not once")
+    if not len(trip):
+        return np.where(out > 0, float(TRIAL_SAMPLES), 0.0)
+    return TRIAL_SAMPLES * ndtr((la - trip[0]) / noise)
 
 
 def code_generator():
@@ -196,7 +225,8 @@ def trim(env, folder, inject=0.0):
     waves = measure.read_raw(folder / "codes.raw")
     la, out = code_table(waves)
     falling = falling_dac(la)
-    code = search(lambda trial: bool(out[trial] > 0), falling)
+    ones = densities(la, out)
+    code = search(lambda trial: float(ones[trial]), falling)
 
     start_state = nodesets(waves, ungray(code))
     retries += simulate(sweep_deck(env, code, -(la[code] + inject), start_state, inject), folder, "sweep")

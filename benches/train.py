@@ -18,6 +18,11 @@ class TrainingError(RuntimeError):
     pass
 
 
+class NotTracking(TrainingError):
+    # the logic ran to its end and the sequencer stopped short of tracking, a result rather than a failed run
+    pass
+
+
 def train(params_path, folder, seed, channel):
     """Run the logic around the bit-level model until the sequencer tracks; return the codes it holds."""
     if channel not in CHANNELS:
@@ -30,12 +35,16 @@ def train(params_path, folder, seed, channel):
     if result_path.exists():
         result_path.unlink()
     settings = {"params": str(params_path), "seed": int(seed), "words": WORD_LIMIT, "result": str(result_path)}
-    build.simulate(folder, "benches.logic.training", settings, seed=seed)
+    try:
+        build.simulate(folder, "benches.logic.training", settings, seed=seed)
+    except RuntimeError as error:
+        # the cocotb runner raises a bare RuntimeError when iverilog or vvp exits non-zero
+        raise TrainingError(f"the RTL did not build or run in Icarus ({error}); its logs are in {folder}") from None
     if not result_path.is_file():
         raise TrainingError(f"training on {params_path.name} wrote no result")
     result = json.loads(result_path.read_text())
     if not result["tracking"]:
-        raise TrainingError(f"training on {params_path.name} ended in {result['state']} after {result['words']} words")
+        raise NotTracking(f"training on {params_path.name} ended in {result['state']} after {result['words']} words")
     return {key: result[key] for key in ("off", "thr", "pi", "words", "trace")}
 
 

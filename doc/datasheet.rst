@@ -145,9 +145,9 @@ lane_logic runs on one clock (clk, 156.25 MHz from the CMOS trees) with a word s
    * - seq
      - reset, offset calibration, threshold search, tracking; a time-out in words for each step, a sticky flag and the failed step on a time-out; loss of signal (16 words without a transition) leaves tracking and searches again once transitions return
    * - offset_cal
-     - six-step successive approximation of off_code with thr_code at 0, on the ones density of the data samples with a dark input
+     - six-step successive approximation of off_code with thr_code at 0, on the ones density of the data samples with a dark input, then rounding to the nearer code of the pair either side of zero
    * - thresh_search
-     - steps thr_code from its start up and down with the CDR running and sets the centre of the window in which the checker is in step with no errors; it saturates at 0 and 63 and takes the end of the range as the window's edge, and a start code outside the window moves the start 8 codes up, wrapping past 63
+     - sets thr_code where the error rates of the latch's two failure modes, extrapolated from the errors counted at the edges of the window, balance
    * - cdr
      - bang-bang vote over the 32 edges of a word, proportional and integral filter on a phase accumulator, slew limit of one code a word, pi_code registered in Gray code
    * - prbs_check
@@ -156,6 +156,10 @@ lane_logic runs on one clock (clk, 156.25 MHz from the CMOS trees) with a word s
      - register port
    * - deser2
      - the final 1:2 to the 128-bit word
+
+The offset calibration runs in the dark. After its six trials it counts the ones at the other code of the pair either side of zero offset and keeps the code whose ones density lies nearer half, the lower one on a tie. The noise at the latch (8.5 to 11.8 mV rms across the corners against a 6 mV step) makes the density follow the offset, so this rounds to the nearest code, while a noiseless latch keeps the code that the trials alone give. It takes 133 words against the 512 of CAL_TIMEOUT.
+
+The threshold search sets the threshold as an optical receiver's decision threshold is set from its BER against threshold. It first walks thr_code up and then down from its start with the CDR running, 12 words a code, to the first errored word on each side. From each side's last clean code it then counts errored words over 128 words at up to six codes outward, keeps up to four of them, and turns each count into Q by the inverse Gaussian tail (a 120-entry ROM at 1/32 of Q a step, each word taken as 64 chances of an error). Each side's line runs through its first and last points, and the search settles, to a quarter code, where the two lines meet. The slopes weight that point only where both sides hold three or more points, both slopes are at least 0.125 of Q a code and one is more than twice the other, since a slope from counts at codes one apart is too coarse to trust beyond that; otherwise both sides take their mean slope. A side with no miss up to code 63 puts the code at 63, which the short channel does. A count above 48 of 128 words at a code that the walk found clean is taken as a slip of the CDR, and that side starts again once the CDR has settled at the start code. A start code outside the window moves the start 8 codes up, wrapping past 63. The search takes 1599 to 2487 words on the model at the three corners, against the 4096 of SEARCH_TIMEOUT.
 
 The long paths of the logic are cut by registers, each stage one clock of the two that a word takes. The CDR counts a word's early and late votes on the word strobe, updates its integral on the next clock, and moves its phase on the strobe after that, so pi_code shows a vote two words after the word that cast it. It works out the integral and the step for a raised and a lowered code ahead of the vote, so that the vote only selects. The PRBS checker counts errors and transitions in 16-bit slices on the strobe and sets its word flags from their sums a clock later, so its checked strobe comes one clock later than the word's. Its error count follows one more clock later. The offset calibration counts a word's ones on the strobe and adds them on the next clock.
 
@@ -269,7 +273,9 @@ The register port is synchronous (addr[5:0], wdata[15:0], we, rdata[15:0]). Unli
 Training
 --------
 
-The lane is trained as the chip would train it. At its corner the lane bench first runs the block simulations that give the statistical model its parameters (the single-bit response at the latch input, the LA's large-signal curve, the noise at the latch input, the latch thresholds and delay, the sampler window and the interpolator's phase), then runs lane_logic in Icarus around the bit-level form of that model, with seeded noise, until the sequencer reaches tracking. The offset, threshold and interpolator codes held then drive the transistor lane. The same script compares the lane's latch-input margin and eye width with the model's at those codes.
+The lane is trained as the chip would train it. At its corner the lane bench first runs the block simulations that give the statistical model its parameters (the single-bit response at the latch input, the LA's large-signal curve, the noise at the latch input, the latch thresholds and delay, the sampler window and the interpolator's phase), then runs lane_logic in Icarus around the bit-level form of that model, with seeded noise, until the sequencer reaches tracking. The input is dark while the offset calibration runs, and the link partner's PRBS7 comes on as it ends. The offset, threshold and interpolator codes held then drive the transistor lane. The same script compares the lane's latch-input margin, eye width and smallest hold distance with the model's at those codes. A hold ends at the last data sampling instant of its run less half the sampler window, the sampling instants being half a UI after the latch output's crossing grid and referred back to the latch input by the latch's delay at the run's opening pulse, in the model and in the lane alike; a crossing after that instant only moves the next edge.
+
+The model bench trains the logic in the same way on both channels with noise seeds 1, 2 and 3, and judges Q of both failure modes, the BER estimate and the jitter tolerance at the codes that the logic holds, the worst seed's figure standing for each row. Beside them it prints the best threshold code at the logic's offset code (the code whose smaller Q is largest) with its figures, and the codes of zero offset. The drift bench trains at one end of the temperature range and judges at the other.
 
 Results
 -------

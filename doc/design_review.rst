@@ -237,3 +237,65 @@ Findings on the first transistor lane
      - The latch and each stage behind it start in the state of the bits sent before t = 0.
      - lane bench unit case whose pattern opens inside a run longer than the warm-up.
      - yes
+
+Findings on the threshold that the logic holds
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - test exists
+   * - 42
+     - The model and drift benches judged Q and jitter tolerance at the model's own threshold code (30, 24 and 30 at typ, slow and fast), while the logic held 27, 19 and 29, where the model's crossing-mode Q was 6.87, 6.56 and 7.51.
+     - high
+     - Both benches train the RTL in Icarus on the bit-level model at their corner, as the lane bench does, and judge at the codes that the logic holds, worst of three noise seeds, with the best code printed beside.
+     - model rows model_q_min, jtol and short_q_min at every corner; drift row drift_q_min.
+     - yes; model_q_min and jtol miss at slow, drift_q_min misses
+   * - 43
+     - The model's hold window ran into the next pulse and counted the next legitimate transition as a near crossing (69.6 mV against 85.6 mV in the lane at typ, 7.5 mV against at least 101 mV on the short channel).
+     - medium
+     - A hold ends at the last data sampling instant of its run less half the sampler window, in the model and in the lane alike; a unit case on a known pulse train gives the expected hold distance.
+     - lane row hold_margin_agreement at every corner; model row short_q_min.
+     - yes
+   * - 44
+     - The planted model fault stops proving anything once model_q_min is judged at the logic's codes, since it counts only against a row that passes on the clean design.
+     - high
+     - The fault is aimed at front_end_cold_q_min, Q at the codes of zero offset and the best threshold at the slow process and -20 C, which passes on the clean design; model_q_min at the logic's codes was never met and is on the pending list with its figures.
+     - fault model_hpf_shunt, run on the drift bench at slow without the jitter-tolerance search.
+     - yes
+   * - 45
+     - Within 2 codes of the balanced code is too loose a bar, measured against a threshold table of three codes and one noise seed.
+     - high
+     - The search meets lines through the Q of error counts at each edge of the window; the threshold table is measured at nine codes; the bar is the smaller Q at the logic's code within 0.25 of the best code's, on three seeds and both channels, with the jitter tolerance printed at both codes.
+     - model row threshold_balance at every corner; unit_search on scripted Q-against-code lines with unequal slopes and a window clipped at code 63.
+     - yes; threshold_balance misses at typ and slow
+   * - 46
+     - A test of agreement between the two models would mend the wrong side, and inside the window it expects too few errors to check anything.
+     - medium
+     - The transistor circuits decided each difference (the LA's noise under drive by .noise, the latch's delay against overdrive and the sampler window by the block simulations, the latch's response to noise by a transistor run of the latch alone). The two models' error counts are compared at the window's edge codes and beyond, misses and crossings apart, within Poisson bounds.
+     - tests/test_model_agreement.py at every corner.
+     - yes; the slow crossings count is a listed miss (Design failures, Statistical model)
+   * - 47
+     - The lane's hold distance excluded 90 ps about every output transition, a window that neither model used.
+     - medium
+     - The lane and the model share one definition of the hold's end (benches/measure.py hold_ends).
+     - lane row hold_margin_agreement.
+     - yes
+   * - 48
+     - Training the RTL in the model and drift benches adds CPU to a run already over its aim.
+     - medium
+     - A training takes 7 to 10 CPU s; the model fault runs on the drift bench at slow without the jitter-tolerance search in place of three model runs; benches share no results.
+     - the CPU total that .ci/run prints.
+     - yes
+   * - 49
+     - The offset search kept the last code short of zero offset, so the residual reached a whole step (6.85 mV at worst, 3.17 mV mean over 30 samples at typ).
+     - medium
+     - One more count at the other code of the pair either side of zero, keeping the code whose ones density lies nearer half.
+     - offset row offset_residual_rounded, at most 4 mV over the 30 samples (3.09 mV at worst, 1.66 mV mean); the Icarus check of the RTL against the bench's search in tests/test_offset.py.
+     - yes

@@ -324,6 +324,9 @@ Bias and lane
    * - The slow lane's operating point took 218 s of the 1878 s of analysis time that ngspice reported in the clean-clone run, against 10 s at typ (open).
      - A NaN in the npn13G2 self-heating starts dynamic gmin stepping, 256 Newton iterations at about 0.85 s each.
      - Open.
+   * - At the codes of the dark offset calibration (offset 32, threshold 19) the slow lane's eye width was 50.07 ps against the model's 64.58 ps, 28.98 % apart against the 20 % of eye_width_agreement, where it had been 9.00 % at offset 28.
+     - The lane's transient took its operating point with every data latch holding one state, so each pair was heated on its held side alone (the hysteresis latch's output pair 13.2 and 1.2 K above ambient over the first pattern period, 5.6 and 2.5 K over the last). The latch output's crossings spread 49.9 ps in the first period, 41.3 ps in the second and 38.8 ps in the last 127 UI, while the latch input's mean and extremes stayed within 0.02 mV.
+     - Each p and n device of a data latch starts at the pair's mean temperature rise at the end of the supply ramp. The slow lane then gives an eye width of 62.42 ps, 3.47 % from the model, and 0 errors in 256 bits (signoff sim signoff/lane.toml lane --corner slow).
 
 Statistical model
 -----------------
@@ -386,6 +389,33 @@ Statistical model
    * - The model fault (HPF shunt at a quarter of its value) went uncaught: at fast the model bench found no error-free threshold window and exited, so model_q_min had no figure.
      - Training raised an error where no threshold code reached the window's Q of 4.75.
      - Training takes the code of the best Q where no code is error-free, and the bench prints the window's width in codes, 0 there. With the fault the model bench at fast prints model_q_min 4.689 (signoff sim on a patched copy).
+   * - The model's holds ran into the next pulse, so it counted the next legitimate transition as a near crossing: a worst hold distance of 69.6 mV at typ, code 27, against 85.6 mV in the transistor lane, and 7.5 mV on the short channel at code 43 against at least 101 mV.
+     - Each hold ended at the next transition plus the time the pulse takes to reach a tenth of its peak, by when a large pulse is well on its way to the opposite threshold.
+     - Each hold ends at the last data sampling instant of its run less half the sampler window, in the model and in the lane bench alike. On the typical lane run of commit 1203513 (codes 31 and 27) the lane's smallest hold distance is 96.01 mV and the model's 97.55 mV, 1.61 % apart.
+   * - The bit-level model added its noise after the LA's curve, the statistical model scaled it by the curve's slope.
+     - A .noise run of the typical front end with a DC shift at the LA input gave 0.996, 0.984, 0.964, 0.931 and 0.885 of the undriven noise at 50, 100, 150, 197 and 243 mV of output, against slopes of 0.995, 0.983, 0.960, 0.927 and 0.878. Shifts of 36 mV and more at the input found no operating point.
+     - The bit-level model scales its noise by the slope too.
+   * - The statistical model's miss mode carried neither the latch's delay against overdrive nor the sampler window, which only the bit-level model's decisions carried.
+     - The block simulations give a latch delay of 69.5 ps at the smallest overdrive to 25.2 ps at the largest at typ (94.1 to 31.7 ps at slow) and a sampler window of 3.8 to 12.3 ps, so a weak pulse turns the latch output after the run's first sampling instant.
+     - A miss is now the chance that the noise keeps the latch input below the bound at every sample where a crossing would still turn the output in time, integrated over the noise's correlation (Genz's method on a fixed Sobol set). At slow this lowers the best Q at zero offset from 8.43 to 7.06 (code 16), open under model_q_min.
+   * - The bit-level model took a pulse's overdrive as the largest noisy value in the UI after its crossing, which shortened the latch delay of every noisy crossing.
+     - A transistor run of the latch alone (typ, code 27, a step 8 mV above the threshold) showed that a 16 ps, 20 mV blip after the crossing gains 8.4 ps of the 21 ps that a step to 28 mV gives, and a 6 mV dip loses 3.8 ps.
+     - Both models take the noiseless overdrive, with the noise held at the crossing.
+   * - The bit-level model's latch input carried 2.9 mV of DC at typ on the long channel.
+     - The single-bit response is cut after its tail, and the cut tail's area stayed in the sum.
+     - The cut area is removed, as in the statistical model.
+   * - A first count of the bit-level model's errors against the statistical model's expected counts was 3 to 5 times off on misses.
+     - Besides the causes above, crossings were found only at samples, and each transition was paired with the first flip after it, which can be the one before it since the front end lags by more than a UI.
+     - A crossing first seen at a sample is taken half a step earlier, as in the bit-level model, and each transition is paired with the flip of its direction nearest its pulse's peak. At typ and fast both modes agree within 99.9 % Poisson bounds at the window's edge codes and beyond (tests/test_model_agreement.py, 102256 bits a code).
+   * - At slow the bit-level model counts 23 crossings at threshold code 3 where the statistical model expects 44.1 over 102256 bits, and 9 at code 4 against 16.6 (open).
+     - Likely, not confirmed: in runs of four or more bits whose closest approach lies mid-run, the latch holds only about 4 sigma of hysteresis and flips back before the next sample, which the statistical model leaves out.
+     - Open. The slow case of the comparison test stays in as a listed miss (xfail).
+   * - Eleven latches with their bias blocks in one threshold deck stalled on an HBT with a time step too small at every tolerance, at typ.
+     - The step control stalls on one latch's flip while the others hold.
+     - The threshold table is measured in three decks of three latches, at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63, in 28 CPU s at typ against 7 s for the three codes before.
+   * - The threshold table held codes 0 to 7 at code 8's value, so in the bit-level model the latch was no comparator at code 0, where the offset calibration runs, and the threshold search saw no crossing slope below code 8.
+     - The table was measured at codes 8, 32 and 63 only and interpolated with its ends held.
+     - The table is measured at nine codes from 0 to 63.
 
 Logic
 -----
@@ -415,9 +445,9 @@ Logic
    * - The codes held on entering tracking lay up to 4 codes from the settled lock point.
      - The threshold search ended as soon as it had set the window's centre, while the CDR was still pulling in.
      - The search waits 64 words at the centre before it reports done.
-   * - The offset calibration ends 3 to 4 codes from the code of zero offset at typ and slow (offset code 29 and 28, about -15 and -21 mV at the latch input), and on it at fast (31) (open).
-     - Not found. The successive approximation counts ones over 16 words of every fourth data bit with the model's seeded noise.
-     - Open. The offset bench now runs the same search on the transistors over 30 mismatch samples and ends within one DAC step of zero offset in every one (6.85 mV at worst), so the miss lies in the model's noisy ones count rather than in the search; that cause is not confirmed.
+   * - The offset calibration ended 3 to 4 codes from the code of zero offset at typ and slow (offset code 29 and 28, about -15 and -21 mV at the latch input), and on it at fast (31).
+     - The training bench sent PRBS7 from the start, while the calibration is made dark. With data on, the ones count measures the pattern's balance, which moves by about 4 counts in 512 between codes 28 and 32 at slow, within the counting noise.
+     - The training bench keeps the input dark until the calibration ends, then turns the PRBS7 on. The calibration now ends on code 32 at every corner on the long channel.
    * - The short-channel lock case ended in halt after 4217 words on the parameter files made with the extracted TIA (fast corner).
      - The threshold search only ever measured at its start code (16), and the short channel's window at fast now lies above it; each miss at the start code began the same acquisition again until the time-out.
      - A miss at the search's origin moves the origin 8 codes up, wrapping past 63, and the legs run from there. The case locks after 1509 words on a window of 25 to 63 (code 44), and unit cases hold a window above the start, one reached by the wrap, and none at all.
@@ -427,6 +457,24 @@ Logic
    * - The register stages that close setup add one word to the CDR loop's latency, two words in all. On the long-channel parameter files in model/corners, the model's jitter tolerance at 10 MHz fell from 0.1477 to 0.1451 UIpp at slow and from 0.3953 to 0.3938 UIpp at typ.
      - The phase moves on the strobe after the one that counts the vote: the count, the selection of the integral and the limited steps, and the phase's addition take a clock each.
      - Open. Working out the three phase candidates from the registered integral candidates, so that the vote only selects one a clock after its count, would give one word back if that path meets setup at slow.
+   * - The threshold search settled on the centre in codes of its window, 1 to 5 codes from the code at which the two failure modes balance on the long channel, and at 15 to 44 on the short channel, where the balance lies at code 63.
+     - The window's edges lie where 8 words first show an error, near a BER of 1e-3, and the centre of two such edges is not the balanced point when the two modes change at different rates or when the window is clipped at code 63.
+     - The search counts errors at the window's edges, converts the counts to Q and meets the two sides' lines (Logic in the datasheet). The short channel now ends on 63 at every corner and seed. The balance row misses at typ (0.353) and slow (0.747) in the make params run, open under threshold_balance.
+   * - A first form of the new search, with least-squares slopes, a 20-bit divider and a multiplier, came to 3080 generic cells for the search alone.
+     - Each side's fit was built as arithmetic in parallel.
+     - Slopes from each side's end points, a shift-and-subtract divider with a 3-bit divisor and a meeting point found by stepping the lines' gap a quarter code at a time: 1727 cells mapped, against 367 for the old search (lane_logic 6816 cells against 5485 in Yosys).
+   * - Three unit cases ended at the top of the window (42 instead of 21, 63 instead of 57, 44 instead of 35).
+     - A signed and an unsigned operand were compared in the search's last step.
+     - Both operands are signed.
+   * - With the slopes always used as weights, slow seed 3 went to code 15 on a miss slope of 0.11 against 0.30 Q a code, and a variant that skipped one count let a flat stretch give a 0.03 slope that sent fast seed 1 to 42.
+     - A slope from counts at codes one apart is coarser than the slopes' real difference.
+     - The weights apply only where both sides hold three or more consecutive points, both slopes are at least 0.125 Q a code and one is more than twice the other.
+   * - At -200 ppm a slip of the CDR during the counts (60 and 51 errored words at codes 18 and 19) sent the code to 12, and the lock range fell to 175 ppm.
+     - The slip's errors were taken for a failure mode.
+     - A count above 48 of 128 at a code that the walk found clean restarts that side once the CDR has settled; the lock range is 225 ppm again.
+   * - On the short channel at fast, seed 2, the search stopped at 25 on one stray crossing error.
+     - The start code lay on the crossing side's edge.
+     - Errors that fade outward again are taken for the other mode, and the walk goes on; the search ends on 63.
 
 Offset trim
 -----------
@@ -456,9 +504,9 @@ Offset trim
    * - A transient bench in the lane's manner, a supply ramp then code steps and a slow ramp of the test source, took 100 CPU s a sample, and the latch output changed sign six times in one slow ramp.
      - The bias lines and vref had not settled 60 ns after the ramp.
      - Set aside for the DC sweeps.
-   * - The residual reaches 6.85 mV against the 3 mV design target, and averages 3.17 mV over the 30 samples (open).
-     - The search keeps the last code below zero offset, so the residual lies anywhere within one DAC step, 4.8 to 6.8 mV across the samples.
-     - Open. Keeping the nearer of the two codes around zero would halve the worst residual, which is a change to the logic's search.
+   * - The residual reached 6.85 mV against the 3 mV design target, and averaged 3.17 mV over the 30 samples.
+     - The search kept the last code short of zero offset, so the residual lay anywhere within one DAC step, 4.8 to 6.8 mV across the samples.
+     - After its six trials offset_cal counts at the other code of the pair either side of zero and keeps the one whose ones density lies nearer half. The offset bench gives 3.09 mV at worst and 1.66 mV mean (signoff sim signoff/lane.toml offset --corner typ), one sample above 3 mV, a near tie.
 
 TIA layout
 ----------

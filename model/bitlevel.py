@@ -11,6 +11,7 @@ GROUP_BITS = 8
 CYCLE_GROUPS = 8
 PATTERNS = ("prbs7", "prbs31", "dark")
 TAPS = {"prbs7": (6, 7), "prbs31": (28, 31)}
+DENSITY_UI = 254
 
 
 class BitLevelError(ValueError):
@@ -77,8 +78,11 @@ class Latch:
         self.states = np.zeros(0, dtype=np.int8)
         self.indices = np.zeros(0, dtype=np.int64)
 
-    def run(self, start, signal, upper, lower, stop):
-        """Run the latch over signal[done - start:stop - start]; signal runs a UI past stop."""
+    def run(self, start, signal, upper, lower, stop, clean=None):
+        """Run the latch over signal[done - start:stop - start]; signal runs a UI past stop.
+
+        clean is the same input without its noise, of the same length."""
+        clean = signal if clean is None else clean
         first = self.done - start
         last = stop - start
         piece = signal[first:last]
@@ -102,9 +106,14 @@ class Latch:
             fraction = np.clip((threshold - before) / slope, 0.0, 1.0)
             crossing = (where + start - 1.0 + fraction) * self.params.step
 
-            # overdrive is the excess over the threshold within a UI after the crossing
-            span = sliding_window_view(signal, self.window)[np.minimum(where, len(signal) - self.window)]
-            excess = np.where(rising, span.max(axis=1) - upper, lower - span.min(axis=1))
+            # The overdrive is the noiseless excess over the threshold within a UI after the crossing, with the noise
+            # held at its value at the crossing. The latch integrates its input: on the typical latch at code 27, 8 mV
+            # above threshold, a 16 ps blip of 20 mV 30 ps on gained 8.4 ps of the 21 ps that a step to 28 mV gives,
+            # and a dip of 6 mV lost 3.8 ps, so the largest noisy value within the UI overstates the noise's gain.
+            span = sliding_window_view(clean, self.window)[np.minimum(where, len(clean) - self.window)]
+            before_clean = clean[np.maximum(where - 1, 0)]
+            at_crossing = before_clean + fraction * (clean[where] - before_clean)
+            excess = np.where(rising, span.max(axis=1) - at_crossing, at_crossing - span.min(axis=1))
             delay = np.interp(np.maximum(excess, 0.0), self.params.delay_overdrive, self.params.delay_seconds)
             output = crossing + delay
             floor = self.times[-1] if len(self.times) else -np.inf
@@ -177,6 +186,12 @@ class Link:
         self.rng = np.random.default_rng(seed)
         self.sampler_rng = np.random.default_rng(seed + 1)
         self.kernel = noise_kernel(params.rice_hz, params.step)
+        self.la_slope = np.clip(np.gradient(np.asarray(params.la_actual), np.asarray(params.la_linear)), 0.0, None)
+
+        # The path is ac coupled, but the pulse is cut after its span, and on the long channel at typ the cut
+        # tail held 5.7 mV of area a ui. Its share is removed at the running density of ones, as the statistical
+        # model removes the mean of its periodic waveform.
+        self.missing = float(np.sum(pulse)) / self.per_ui
         self.white_tail = self.rng.standard_normal(len(self.kernel) - 1)
         self.ppm = ppm
         self.delay_cycles = delay_cycles
@@ -184,8 +199,10 @@ class Link:
 
         # steady light before t = 0, so no start-up transient
         self.bits = self.pattern.take(self.span)
+        self.density = float(np.mean(self.bits))
         self.sent = []
         self.base = np.zeros(0)
+        self.clean = np.zeros(0)
         self.base_start = 0
         self.latch = Latch(params, state=int(self.bits[-1]) if freeze is None else freeze)
         self.off_code = 32
@@ -224,20 +241,30 @@ class Link:
         self.sent.append(new_bits)
         bits = np.concatenate([self.bits, new_bits])
         windows = sliding_window_view(bits[1:], self.span)[:, ::-1]
-        linear = (windows.astype(float) @ self.pulse_matrix).reshape(-1)
+        density, _ = signal_tools.lfilter([1.0 / DENSITY_UI], [1.0, 1.0 / DENSITY_UI - 1.0], new_bits.astype(float),
+                                          zi=[self.density * (1.0 - 1.0 / DENSITY_UI)])
+        self.density = float(density[-1])
+        linear = (windows.astype(float) @ self.pulse_matrix - self.missing * density[:, None]).reshape(-1)
         signal = params.compress(linear)
+        clean = signal
         if self.noise:
             white = self.rng.standard_normal(count * self.per_ui)
             shaped = signal_tools.oaconvolve(np.concatenate([self.white_tail, white]), self.kernel, mode="valid")
             self.white_tail = white[-(len(self.kernel) - 1):]
             level_bits = bits[self.span - self.peak_ui:self.span - self.peak_ui + count]
             level = np.where(level_bits == 1, params.noise_one, params.noise_zero)
-            signal = signal + shaped * np.repeat(level, self.per_ui)
+
+            # The front end's noise passes the la's compression with the signal: a .noise run of the front end
+            # with its la driven to 243 mV of output gave 0.885 of the noise at zero drive, the curve's slope there
+            # 0.878. So the noise is scaled by the slope at the noiseless input.
+            slope = np.interp(linear, params.la_linear, self.la_slope)
+            signal = signal + shaped * np.repeat(level, self.per_ui) * slope
         self.bits = bits[-self.span:]
 
         # keep what the latch may still need
         keep = max(0, min(self.latch.done, int(self.now / params.step)) - 2 * self.per_ui - self.base_start)
         self.base = np.concatenate([self.base[keep:], signal])
+        self.clean = np.concatenate([self.clean[keep:], clean])
         self.base_start += keep
 
     def _latch_to(self, until):
@@ -249,7 +276,7 @@ class Link:
                 continue
             upper, lower = self.params.thresholds(self.thr_code)
             offset = self.params.offset(self.off_code)
-            self.latch.run(self.base_start, self.base + offset, upper, lower, end)
+            self.latch.run(self.base_start, self.base + offset, upper, lower, end, self.clean + offset)
 
     def _set_analog(self, off_code, thr_code):
         if (off_code, thr_code) == (self.off_code, self.thr_code):

@@ -29,7 +29,10 @@ PULSE_UI = 52
 
 OFFSET_CODES = [0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
 OFFSET_SETTING = 32
-THRESHOLD_CODES = [8, 32, 63]
+# three latches a deck, since eleven latches with their bias blocks in one typical deck stalled on an hbt at
+# every tolerance
+THRESHOLD_GROUPS = [[0, 24, 48], [8, 32, 56], [16, 40, 63]]
+THRESHOLD_CODES = sorted(code for group in THRESHOLD_GROUPS for code in group)
 TRIANGLE = 0.32
 TRIANGLE_EDGE = 12.8e-9
 DELAY_CODE = 24
@@ -247,23 +250,23 @@ def latch_instance(name, code, drive):
     ]
 
 
-def triangle_deck(env, common, temp=None):
+def triangle_deck(env, common, temp=None, codes=THRESHOLD_CODES):
     half = TRIANGLE_EDGE
     knots = [(0, -TRIANGLE), (2e-9, -TRIANGLE), (2e-9 + half, TRIANGLE), (2e-9 + 2 * half, -TRIANGLE)]
     body = [
         f"vtp trip 0 pwl({' '.join(f'{t:.4e} {common + v / 2:.5f}' for t, v in knots)})",
         f"vtn trin 0 pwl({' '.join(f'{t:.4e} {common - v / 2:.5f}' for t, v in knots)})",
     ]
-    for code in THRESHOLD_CODES:
+    for code in codes:
         body += latch_instance(f"c{code}", code, "tri")
-    saved = " ".join(f"v(inp{n}) v(inn{n}) v(outp{n}) v(outn{n})" for n in (f"c{code}" for code in THRESHOLD_CODES))
+    saved = " ".join(f"v(inp{n}) v(inn{n}) v(outp{n}) v(outn{n})" for n in (f"c{code}" for code in codes))
     control = ["tran 10p {:.4e} 0 10p".format(2e-9 + 2 * half), f"write @name@.raw {saved}"]
     return deck(env, "hysteresis thresholds against code", body, control, temp)
 
 
-def latch_thresholds(waves):
+def latch_thresholds(waves, codes=THRESHOLD_CODES):
     upper, lower = [], []
-    for code in THRESHOLD_CODES:
+    for code in codes:
         name = f"c{code}"
         view = {"time": waves["time"]}
         for node in ("inp", "inn", "outp", "outn"):
@@ -560,12 +563,17 @@ def measure_corner(env, folder, channels=("long", "short"), temp=None, timing=Tr
     la_linear, la_actual, gain = la_curve(measure.read_raw(folder / "la.raw"))
 
     # latch thresholds and sampler, then the latch delay at a code near the working one and the interpolator
-    jobs = [("triangle", triangle_deck(env, common, temp))]
+    jobs = [(f"triangle{index}", triangle_deck(env, common, temp, group)) for index, group in enumerate(THRESHOLD_GROUPS)]
     if timing:
         sampler_text, sampler_marks = sampler_deck(env, temp)
         jobs.append(("sampler", sampler_text))
     run_all(folder, jobs)
-    upper, lower = latch_thresholds(measure.read_raw(folder / "triangle.raw"))
+    table = {}
+    for index, group in enumerate(THRESHOLD_GROUPS):
+        found = latch_thresholds(measure.read_raw(folder / f"triangle{index}.raw"), group)
+        table.update(zip(group, zip(*found)))
+    upper = [table[code][0] for code in THRESHOLD_CODES]
+    lower = [table[code][1] for code in THRESHOLD_CODES]
     delay_upper = float(np.interp(DELAY_CODE, THRESHOLD_CODES, upper))
     delay_lower = float(np.interp(DELAY_CODE, THRESHOLD_CODES, lower))
     delay_text, delay_marks = delay_deck(env, common, delay_upper, delay_lower, temp)

@@ -2,10 +2,13 @@ import math
 import re
 import sys
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.special import erfc
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy.special import erfc, ndtr, ndtri
+from scipy.stats import qmc
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -25,6 +28,13 @@ GAIN_NAMES = ["PHASE_FRACTION", "FREQ_FRACTION", "KP_RESET", "KI_RESET", "SLEW_L
 # the logic's threshold search counts no error over its dwell wherever both latch failure modes
 # lie above this Q (a BER near 1e-6)
 WINDOW_Q = 4.75
+
+# Expected counts integrate the noise's correlation wherever a pulse's or a hold's single tightest bound lies
+# below COUNTED_Q. Samples whose bound exceeds IRRELEVANT_Q give the noise no chance to matter.
+COUNTED_Q = 5.0
+IRRELEVANT_Q = 6.0
+SOBOL_POINTS = 1024
+NUGGET = 1e-6
 
 
 class ModelError(ValueError):
@@ -122,10 +132,18 @@ def latch_input(params, pattern, code, periods=3):
     time, linear = waveform(params, pattern, periods)
     value = params.compress(linear) + params.offset(code.offset)
 
-    # noise follows the photocurrent level: one after a rising edge, zero after a falling one
-    level = np.repeat(np.tile(np.asarray(pattern, dtype=int), periods), int(round(params.ui / params.step)))
+    # The noise level follows the bit whose pulse peaks in each ui, as in the bit-level model. It is scaled by
+    # the la curve's slope, since a .noise run of the front end with its la driven to 243 mV of output gave
+    # 0.885 of the noise at zero drive against a slope of 0.878 there.
+    per_ui = int(round(params.ui / params.step))
+    level = np.repeat(np.roll(np.tile(np.asarray(pattern, dtype=int), periods), peak_ui(params)), per_ui)
     sigma = np.where(level == 1, params.noise_one, params.noise_zero) * la_slope(params, linear)
     return time, value, sigma
+
+
+def peak_ui(params):
+    per_ui = int(round(params.ui / params.step))
+    return int(np.argmax(np.abs(params.pulse_array())) // per_ui)
 
 
 def run_latch(time, value, upper, lower):
@@ -174,68 +192,239 @@ def margins(latch, ui):
     return min(up, down), delay
 
 
-def pulse_onset(params, share=0.1):
-    pulse = params.pulse_array()
-    peak = np.max(np.abs(pulse))
-    return float(np.argmax(np.abs(pulse) >= share * peak) * params.step)
+@dataclass
+class Edges:
+    crossing: np.ndarray
+    overdrive: np.ndarray
+    delay: np.ndarray
+    output: np.ndarray
+    opening: np.ndarray
+    slope: np.ndarray
+    sigma: np.ndarray
+
+
+def output_edges(latch, params, delay=None):
+    # The flip that each transition of the middle period causes, in the order of the transitions: the flip of
+    # its direction nearest its pulse's peak. The front end lags by more than a ui, so the first flip after a
+    # transition can be the one before it.
+    if not latch.decoded:
+        raise ModelError("the noiseless latch does not follow the pattern")
+    per_ui = int(round(params.ui / params.step))
+    flip_times = np.array([flip[0] for flip in latch.flips])
+    directions = np.array([flip[1] for flip in latch.flips])
+    peaks = latch.transitions + latch.period + (front_delay(latch) if delay is None else delay)
+    place = np.zeros(len(peaks), dtype=int)
+    for side, direction in ((latch.rising, +1), (~latch.rising, -1)):
+        candidates = np.nonzero(directions == direction)[0]
+        try:
+            found = measure.nearest(peaks[side], flip_times[candidates], params.ui)
+        except measure.MeasureError as error:
+            raise ModelError(f"a pulse has no latch flip near its peak: {error}") from None
+        place[side] = candidates[np.searchsorted(flip_times[candidates], found)]
+    crossing, overdrive, slope, sigma = [], [], [], []
+    for index in place:
+        instant, direction, sample = latch.flips[index]
+        later = latch.value[sample:sample + per_ui]
+        excess = float(np.max(later)) - latch.upper if direction > 0 else latch.lower - float(np.min(later))
+        crossing.append(instant)
+        overdrive.append(max(excess, 0.0))
+        slope.append(abs(latch.value[sample] - latch.value[sample - 1]) / params.step)
+        sigma.append(latch.sigma[sample])
+    crossing, overdrive = np.array(crossing), np.array(overdrive)
+    delay = np.interp(overdrive, params.delay_overdrive, params.delay_seconds)
+    output = crossing + delay
+    try:
+        opening = measure.grid_points(output, params.ui)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return Edges(crossing, overdrive, delay, output, opening, np.array(slope), np.array(sigma))
+
+
+def run_lengths(latch):
+    ui = latch.period / latch.bits
+    change = np.round(latch.transitions / ui).astype(int)
+    return np.diff(np.append(change, change[0] + latch.bits))
+
+
+@dataclass
+class Modes:
+    q_miss: float
+    q_cross: float
+    misses: float
+    crossings: float
+    hold_margin: float
+    hold_at: float
+    pulse_q: np.ndarray
+    hold_q: np.ndarray
+
+
+def in_time(time, signed, bounds, first, deadline, per_ui, params):
+    # The samples from first on at which a crossing turns the latch output by the deadline, the latch delay
+    # taken at the overdrive that the pulse reaches within a ui of the crossing, as times and bounds on the
+    # unit noise. A crossing first seen at a sample lies between it and the sample before, so half a step
+    # before it is taken, as in the bit-level model. Where a run of such samples ends, the instant at which
+    # the output meets the deadline is added, its bound interpolated.
+    last = int(np.searchsorted(time, deadline, side="right"))
+    if last <= first:
+        raise ModelError(f"the deadline at {deadline:g} s comes before its pulse at {time[first]:g} s")
+    index = np.arange(first, last + 1)
+    step = time[1] - time[0]
+    reach = sliding_window_view(signed[first:last + per_ui], per_ui).max(axis=1)
+    outputs = time[index] - step / 2 + np.interp(reach - signed[index], params.delay_overdrive, params.delay_seconds)
+    inside = outputs <= deadline
+    cuts = np.nonzero(inside[:-1] & ~inside[1:])[0]
+    share = (deadline - outputs[cuts]) / (outputs[cuts + 1] - outputs[cuts])
+    times = np.concatenate([time[index[:-1]][inside[:-1]], time[index[cuts]] + share * step])
+    limits = np.concatenate([bounds[index[:-1]][inside[:-1]],
+                             bounds[index[cuts]] + share * (bounds[index[cuts] + 1] - bounds[index[cuts]])])
+    return times, limits
+
+
+def correlation(rice_hz, lags):
+    # a gaussian spectrum of rms frequency rice_hz, as the bit-level model's noise
+    return np.exp(-(2 * np.pi * rice_hz * np.asarray(lags)) ** 2 / 2)
+
+
+@lru_cache(maxsize=None)
+def sobol_set(dimension, points):
+    return qmc.Sobol(dimension, seed=1).random(points)
+
+
+def below_all(bounds, times, rice_hz, points=SOBOL_POINTS):
+    # The chance that the unit noise stays at or below every bound, by separation of variables over a
+    # scrambled Sobol set (Genz's method). The tightest bounds go first, which keeps the variance small.
+    order = np.argsort(bounds)
+    bounds, times = np.asarray(bounds, dtype=float)[order], np.asarray(times, dtype=float)[order]
+    matrix = correlation(rice_hz, times[:, None] - times[None, :]) + NUGGET * np.eye(len(times))
+    factor = np.linalg.cholesky(matrix)
+    uniform = sobol_set(len(bounds), points)
+    drawn = np.zeros((points, len(bounds)))
+    chance = np.ones(points)
+    for index in range(len(bounds)):
+        share = ndtr((bounds[index] - drawn[:, :index] @ factor[index, :index]) / factor[index, index])
+        chance *= share
+        drawn[:, index] = ndtri(np.clip(uniform[:, index] * share, 1e-300, 1.0 - 1e-16))
+    return float(np.mean(chance))
+
+
+def miss_chance(bounds, times, rice_hz):
+    # a pulse misses if the noise stays at or below the bound at every sample where a crossing is in time
+    bounds, times = np.asarray(bounds, dtype=float), np.asarray(times, dtype=float)
+    if len(bounds) == 0:
+        return 1.0
+    if float(np.min(bounds)) > IRRELEVANT_Q:
+        return float(tail(-np.min(bounds)))
+    keep = bounds <= IRRELEVANT_Q
+    return below_all(bounds[keep], times[keep], rice_hz)
+
+
+def chance_q(chance):
+    return float(-ndtri(np.clip(chance, 1e-300, 1.0)))
+
+
+def modes(latch, params, counts=True):
+    # A miss: the pulse fails to turn the latch output by the run's first data sampling instant. A crossing:
+    # noise takes the latch input to the opposite threshold during a hold. Holds end at the last sampling
+    # instant of the run less half the sampler window (benches.measure.hold_ends), in the lane alike.
+    ui, window = params.ui, params.sampler_window
+    per_ui = int(round(ui / params.step))
+    delay = front_delay(latch)
+    edges = output_edges(latch, params, delay)
+    lengths = run_lengths(latch)
+    starts = latch.transitions + latch.period + delay - ui / 2
+    samples = edges.opening + ui / 2
+
+    # a pulse may turn the latch from the end of the hold before it, where a crossing only moves its edge, or
+    # from its own window's start if that comes first
+    ends = measure.hold_ends(edges.opening, lengths, edges.delay, ui, window)
+    opens = np.roll(ends, 1)
+    opens[0] -= latch.period
+    opens = np.minimum(opens, starts)
+
+    # each pulse's bounds on the unit noise at the samples where its crossing is in time, against the
+    # opening and the close of the sampler window
+    cases = []
+    for index, up in enumerate(latch.rising):
+        signed = latch.value if up else -latch.value
+        threshold = latch.upper if up else -latch.lower
+        first = int(np.searchsorted(latch.time, opens[index]))
+        bounds = (threshold - signed) / latch.sigma
+        sides = []
+        for deadline in (samples[index] - window / 2, samples[index] + window / 2):
+            times, limits = in_time(latch.time, signed, bounds, first, deadline, per_ui, params)
+            sides.append((limits, times))
+        cases.append(sides)
+
+    # A pulse's single tightest bound gives it a Q no higher than the integral does, so pulses are integrated
+    # in the order of that bound until it passes the lowest Q found, and the rest keep the bound. For counts,
+    # every pulse whose bound lies below COUNTED_Q is integrated. Pulses of one shape are integrated once.
+    single = [np.array([-np.min(sides[side][0]) if len(sides[side][0]) else -np.inf for sides in cases])
+              for side in (0, 1)]
+    chances = [np.array(tail(bound), dtype=float) for bound in single]
+    single, pulse_q, known, best = single[0], single[0].copy(), {}, np.inf
+    for index in np.argsort(single):
+        if single[index] >= best and not (counts and single[index] < COUNTED_Q):
+            break
+        for side, (bounds, times) in enumerate(cases[index][:2 if counts else 1]):
+            shape = np.round((times - times[0]) * 1e15).tobytes() if len(times) else b""
+            key = (side, np.round(bounds, 9).tobytes(), shape)
+            if key not in known:
+                known[key] = miss_chance(bounds, times, params.rice_hz)
+            chances[side][index] = known[key]
+        pulse_q[index] = chance_q(chances[0][index])
+        best = min(best, pulse_q[index])
+
+    # a flip inside the sampler window resolves either way
+    misses = 0.5 * float(np.sum(chances[0]) + np.sum(chances[1]))
+    pulse_q = list(pulse_q)
+
+    firsts = edges.opening + ui / 2 - edges.delay - window / 2
+    holds = starts + ui
+    hold_q, crossings = [], 0.0
+    for start, end, first, up in zip(holds, ends, firsts, latch.rising):
+        inside = (latch.time >= start) & (latch.time <= end)
+        if not inside.any():
+            continue
+        distance = latch.value[inside] - latch.lower if up else latch.upper - latch.value[inside]
+        q = distance / latch.sigma[inside]
+        hold_q.append(float(np.min(q)))
+
+        # A crossing before the first sampling instant takes the run's first bit, as a miss does. Where the hold
+        # comes near the threshold, the chance of a first crossing is integrated over the noise's correlation,
+        # since clustered crossings of the stationary rate take the latch over only once.
+        early = latch.time[inside] < first
+        if counts and hold_q[-1] < COUNTED_Q:
+            times = latch.time[inside]
+            keep = q <= IRRELEVANT_Q
+            total = 1.0 - below_all(q[keep], times[keep], params.rice_hz)
+            keep &= early
+            before = 1.0 - below_all(q[keep], times[keep], params.rice_hz) if keep.any() else 0.0
+            misses += before
+            crossings += max(total - before, 0.0)
+        else:
+            rate = crossing_rate(params.rice_hz, params.step, np.clip(q, 0, None))
+            misses += float(np.sum(rate[early]))
+            crossings += float(np.sum(rate[~early]))
+    if not pulse_q or not hold_q:
+        raise ModelError("the pattern has no pulse or no hold between pulses")
+    try:
+        margin, _, at = measure.hold_margin(latch.time, latch.value, holds, ends, latch.rising, latch.upper, latch.lower)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return Modes(float(np.min(pulse_q)), float(np.min(hold_q)), misses, crossings, margin, at,
+                 np.array(pulse_q), np.array(hold_q))
 
 
 def failure_modes(latch, params):
-    ui = params.ui
-    delay = front_delay(latch)
-    starts = latch.transitions + latch.period + delay - ui / 2
-    q_miss = np.inf
-    for start, up in zip(starts, latch.rising):
-        inside = (latch.time >= start) & (latch.time <= start + ui)
-        if up:
-            q = (latch.value[inside] - latch.upper) / latch.sigma[inside]
-            q_miss = min(q_miss, float(np.max(q)))
-        else:
-            q = (latch.lower - latch.value[inside]) / latch.sigma[inside]
-            q_miss = min(q_miss, float(np.max(q)))
-
-    # between pulses the latch holds its state, and noise must not reach the opposite threshold;
-    # each hold runs from the end of its pulse's window until the next pulse leaves the baseline
-    q_cross, crossings = np.inf, 0.0
-    edges = latch.transitions + latch.period + pulse_onset(params)
-    ends = np.append(edges[1:], edges[0] + latch.period)
-    for start, end, up in zip(starts, ends, latch.rising):
-        inside = (latch.time >= start + ui) & (latch.time < end)
-        if not inside.any():
-            continue
-        if up:
-            q = (latch.value[inside] - latch.lower) / latch.sigma[inside]
-        else:
-            q = (latch.upper - latch.value[inside]) / latch.sigma[inside]
-        q_cross = min(q_cross, float(np.min(q)))
-        crossings += float(np.sum(crossing_rate(params.rice_hz, params.step, np.clip(q, 0, None))))
-    if not np.isfinite(q_miss) or not np.isfinite(q_cross):
-        raise ModelError("the pattern has no pulse or no hold between pulses")
-    # every pulse is given the smallest pulse's chance of missing
-    misses = float(tail(q_miss)) * len(starts)
-    return q_miss, q_cross, (misses + crossings) / latch.bits
+    found = modes(latch, params)
+    return found.q_miss, found.q_cross, (found.misses + found.crossings) / latch.bits
 
 
 def edge_timing(latch, params):
     # latch output crossings: the input's threshold crossing plus the latch delay at that pulse's overdrive
-    ui = params.ui
-    if not latch.decoded:
-        raise ModelError("the noiseless latch does not follow the pattern")
-    middle = [flip for flip in latch.flips if latch.period <= flip[0] < 2 * latch.period]
-    times, slopes, sigmas = [], [], []
-    for instant, direction, index in middle:
-        later = latch.value[index:index + int(round(ui / params.step))]
-        if direction > 0:
-            overdrive = float(np.max(later)) - latch.upper
-        else:
-            overdrive = latch.lower - float(np.min(later))
-        times.append(instant + params.latch_delay(max(overdrive, 0.0)))
-        slope = abs(latch.value[index] - latch.value[index - 1]) / params.step
-        slopes.append(slope)
-        sigmas.append(latch.sigma[index])
-    times = np.asarray(times)
-    residual, fit = grid_residual(times, ui)
-    return times, residual, np.asarray(slopes), np.asarray(sigmas), fit
+    edges = output_edges(latch, params)
+    residual, fit = grid_residual(edges.output, params.ui)
+    return edges.output, residual, edges.slope, edges.sigma, fit
 
 
 def grid_residual(times, ui):
@@ -267,8 +456,15 @@ def threshold_scores(params, pattern, offset):
     scores = {}
     for code in range(CODES):
         latch = analyse(params, pattern, Codes(offset, code))
-        if latch.decoded:
-            scores[code] = min(failure_modes(latch, params)[:2])
+        if not latch.decoded:
+            continue
+
+        # a code at which a pulse's flip cannot be told from its neighbour's is no code to work at
+        try:
+            found = modes(latch, params, counts=False)
+        except ModelError:
+            continue
+        scores[code] = min(found.q_miss, found.q_cross)
     return scores
 
 
@@ -486,6 +682,9 @@ class Figures:
     noise_jitter: float
     inl: float
     residual_pp: float
+    hold_margin: float = float("nan")
+    misses: float = float("nan")
+    crossings: float = float("nan")
 
 
 def evaluate(params, pattern=None, gains=None, codes=None, jtol=True):
@@ -497,7 +696,9 @@ def evaluate(params, pattern=None, gains=None, codes=None, jtol=True):
     latch = analyse(params, pattern, codes)
     if not latch.decoded:
         raise ModelError(f"the noiseless latch does not follow the pattern at threshold code {codes.threshold}")
-    q_miss, q_cross, amplitude_ber = failure_modes(latch, params)
+    found = modes(latch, params)
+    q_miss, q_cross = found.q_miss, found.q_cross
+    amplitude_ber = (found.misses + found.crossings) / latch.bits
     margin, _ = margins(latch, params.ui)
     timing, noise = timing_model(latch, params)
     width = params.ui - float(np.ptp(timing.residual))
@@ -509,7 +710,8 @@ def evaluate(params, pattern=None, gains=None, codes=None, jtol=True):
         if jtol:
             tolerance = jitter_tolerance(params, timing, pattern, gains, amplitude_ber)
     return Figures(codes, window, q_miss, q_cross, margin, width, ber, tolerance, dither,
-                   float(np.max(noise)), timing.inl, float(np.ptp(timing.residual)))
+                   float(np.max(noise)), timing.inl, float(np.ptp(timing.residual)),
+                   found.hold_margin, found.misses / latch.bits, found.crossings / latch.bits)
 
 
 def load_checked(path):
@@ -562,6 +764,7 @@ def main(argv=None):
     print(f"thr_code = {figures.codes.threshold}, window {figures.window}, off_code = {figures.codes.offset}")
     print(f"q_miss = {figures.q_miss:.3f}, q_cross = {figures.q_cross:.3f}, margin_mv = {1e3 * figures.margin:.2f}")
     print(f"eye_width_ps = {1e12 * figures.eye_width:.2f}, ber_estimate = {figures.ber:.3e}, jtol_uipp = {figures.jtol:.4f}")
+    print(f"hold_margin_mv = {1e3 * figures.hold_margin:.2f}, misses = {figures.misses:.3e}, crossings = {figures.crossings:.3e}")
     if args.bathtub:
         plot_bathtub(params, args.bathtub, args.params)
     return 0

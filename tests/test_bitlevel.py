@@ -148,6 +148,25 @@ def test_larger_overdrive_switches_sooner():
     assert times[1] == pytest.approx(crossing_large + 10e-12, abs=1e-14)
 
 
+@pytest.mark.parametrize("blip", [0.05, -0.005])
+def test_overdrive_holds_the_noise_at_its_crossing(blip):
+    # a clean step from 50 to 150 mV crosses 100 mV half a step in with 50 mV of overdrive and 25 ps of
+    # delay, and a blip of noise three samples later changes nothing
+    params = square(delay_overdrive=[0.0, 0.1], delay_seconds=[40e-12, 10e-12])
+    clean = np.concatenate([[0.05, 0.15], np.full(60, 0.15)])
+    noise = np.zeros_like(clean)
+    noise[4] = blip
+    latch = bitlevel.Latch(params, state=0)
+    latch.run(0, clean + noise, 0.1, -0.1, 2, clean)
+    assert latch.times[0] == pytest.approx(0.5 * STEP + 25e-12, abs=1e-15)
+
+    # 20 mV of noise throughout crosses at 0.3 of the step, where the clean input is 80 mV, 70 mV under
+    # its peak, so the delay is 19 ps
+    latch = bitlevel.Latch(params, state=0)
+    latch.run(0, clean + 0.02, 0.1, -0.1, 2, clean)
+    assert latch.times[0] == pytest.approx(0.3 * STEP + 19e-12, abs=1e-15)
+
+
 def test_noise_levels_and_crossing_rate():
     params = square(pulse=list(np.zeros(48 * 40)), noise_zero=0.004, noise_one=0.012, rice_hz=5e9)
     link = bitlevel.Link(params, TABLE, pattern="prbs7", noise=True, seed=3)
@@ -160,6 +179,15 @@ def test_noise_levels_and_crossing_rate():
                               if link.peak_ui else np.where(link.sent_bits() == 1, 0.012, 0.004), link.per_ui)
     rate = np.std(np.diff(unit)) / STEP / (2 * math.pi) / np.std(unit)
     assert rate == pytest.approx(5e9, rel=0.1)
+
+
+def test_noise_is_scaled_by_the_slope_of_the_la_curve():
+    # an la of half gain everywhere halves the noise at the latch input
+    params = square(pulse=list(np.zeros(48 * 40)), noise_zero=0.008, noise_one=0.008, rice_hz=5e9,
+                    la_linear=[-1.0, 1.0], la_actual=[-0.5, 0.5])
+    link = bitlevel.Link(params, TABLE, pattern="prbs7", noise=True, seed=3)
+    link._block()
+    assert np.std(link.base) == pytest.approx(0.004, rel=0.05)
 
 
 def test_prbs_generators():

@@ -47,6 +47,46 @@ def test_front_delay_finds_a_known_lag():
     assert lane.front_delay(time, -value, transitions, ~rising, 300e-12) == pytest.approx(63e-12, abs=1.5e-12)
 
 
+def sagging_lane(rising_delay, falling_delay):
+    # Four ones and four zeros: each edge's response rises to 200 mV in 50 ps and sags back to zero by
+    # 450 ps, so the latch input crosses 100 mV 27.78 ps after each edge; the latch output turns on a 10 ps
+    # ramp, its delay after the input's crossing given for each direction.
+    time = np.arange(0, 2001) * 1e-12
+    transitions = np.arange(-1, 5) * 400e-12
+    rising = np.arange(-1, 5) % 2 == 0
+    value = np.zeros_like(time)
+    knots, levels = [-1e-9], [1.0]
+    for instant, up in zip(transitions, rising):
+        sign = 1.0 if up else -1.0
+        value += sign * np.interp(time - instant, [0.0, 50e-12, 450e-12], [0.0, 0.2, 0.0], left=0.0, right=0.0)
+        turn = instant + 0.125 / 0.0045 * 1e-12 + (rising_delay if up else falling_delay)
+        knots += [turn - 5e-12, turn + 5e-12]
+        levels += [-sign, sign]
+    output = np.interp(time, knots, levels)
+    return time, value, output, transitions[1:], rising[1:]
+
+
+@pytest.mark.parametrize("delays, worst", [((20e-12, 30e-12), 0), ((30e-12, 20e-12), 1)])
+def test_hold_margin_of_a_known_sag_with_unequal_latch_delays(delays, worst):
+    # The output turns 47.78 ps after a rising edge and 57.78 ps after a falling one, so its grid lies at
+    # 52.78 ps. With 20 ps of rising delay and a 20 ps window the held one ends at 372.78 ps, where the input
+    # has sagged to 39 mV, 139 mV above the lower threshold; the held zero ends at 362.78 ps, 144 mV under
+    # the upper. Swapped delays swap the two.
+    time, value, output, transitions, rising = sagging_lane(*delays)
+    margin, index, at = lane.hold_margin(time, value, output, transitions, rising, transitions, (0.1, -0.1), 20e-12)
+    assert margin == pytest.approx(0.139, abs=1e-6)
+    assert index % 2 == worst
+    assert at - transitions[index] == pytest.approx(372e-12, abs=1e-15)
+
+
+def test_hold_margin_without_a_latch_flip_fails():
+    time, value, output, transitions, rising = sagging_lane(20e-12, 30e-12)
+    with pytest.raises(MeasureError):
+        lane.hold_margin(time, value, np.full_like(time, -1.0), transitions, rising, transitions, (0.1, -0.1), 20e-12)
+    with pytest.raises(MeasureError):
+        lane.hold_margin(time, value, output, transitions, rising, transitions, (0.25, -0.25), 20e-12)
+
+
 def test_edge_map_is_read_from_the_shared_table():
     after, lead = lane.edge_map()
     assert len(after) == 2 and all(0 <= bit < 7 for bit in after)
@@ -115,6 +155,21 @@ def test_settle_pairs_keeps_a_settled_latch_and_sets_a_balanced_one():
     assert settled["cp"] < settled["cn"]
     with pytest.raises(MeasureError):
         lane.settle_pairs({"ap": 2.5}, [("ap", "an", 1)])
+
+
+def test_even_heating_starts_data_latch_pairs_at_their_mean():
+    latches = netlist.devices(LATCH_TEXT, "xlane", "lane", ["a", "b", "vcc", "0"], {"cml_latch": None, "hyst_latch": None})
+    powered = {"xlane.xlatch.xqap.t": 13.2, "xlane.xlatch.xqan.t": 1.2, "xlane.xlatch.xqta.t": 2.5,
+               "xlane.xsd0.xqhp.t": 1.0, "xlane.xsd0.xqhn.t": 4.0, "xlane.xsd0.xqt.t": 3.0,
+               "xlane.xdiv5.xlatchi.xqhp.t": 6.0, "xlane.xdiv5.xlatchi.xqhn.t": 2.0, "xlane.hlp": 2.3}
+    even = dict(powered)
+    heated = lane.even_heating(even, latches)
+    assert heated == {"xlane.xlatch.xqap.t", "xlane.xlatch.xqan.t", "xlane.xsd0.xqhp.t", "xlane.xsd0.xqhn.t"}
+    assert even["xlane.xlatch.xqap.t"] == even["xlane.xlatch.xqan.t"] == pytest.approx(7.2)
+    assert even["xlane.xsd0.xqhp.t"] == even["xlane.xsd0.xqhn.t"] == pytest.approx(2.5)
+    assert even["xlane.xlatch.xqta.t"] == 2.5 and even["xlane.xsd0.xqt.t"] == 3.0
+    assert (even["xlane.xdiv5.xlatchi.xqhp.t"], even["xlane.xdiv5.xlatchi.xqhn.t"]) == (6.0, 2.0)
+    assert even["xlane.hlp"] == 2.3
 
 
 def test_gray_code_round_trip():

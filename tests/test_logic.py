@@ -67,7 +67,10 @@ def test_prbs_check_units(tmp_path):
 
 def test_thresh_search_units(tmp_path):
     cases = unit_run(tmp_path, "benches.logic.unit_search", "thresh_search")
-    assert set(cases) == {"window_to_top", "window_from_zero", "window_inside", "window_above_start", "window_below_start_by_wrap", "no_window"}
+    assert set(cases) == {"window_inside", "window_inside_after_slip", "window_inside_stray_errors",
+                          "window_inside_steep_misses", "window_inside_steep_crossings",
+                          "window_inside_near_slopes", "window_to_top", "window_clipped_at_top", "window_from_zero",
+                          "window_above_start", "window_below_start_by_wrap", "no_window"}
     assert all(cases.values()), cases
 
 

@@ -268,3 +268,92 @@ def test_relative_error_against_the_measured_figure():
 def test_relative_error_refuses_an_undefined_figure(predicted, measured):
     with pytest.raises(measure.MeasureError):
         measure.relative_error_pct(predicted, measured)
+
+
+def test_grid_points_of_a_known_spread():
+    # crossings 10 ps either side of a grid at 40 ps, in either order
+    crossings = np.array([30e-12, 150e-12, 330e-12, 450e-12])
+    for order in (crossings, crossings[::-1]):
+        grid = measure.grid_points(order, 100e-12)
+        assert np.allclose(np.sort(grid), [40e-12, 140e-12, 340e-12, 440e-12], atol=1e-16)
+    with pytest.raises(MeasureError):
+        measure.grid_points(crossings[:1], 100e-12)
+
+
+def test_first_after_takes_the_next_instant_within_its_span():
+    found = measure.first_after([10.0, 20.0], [5.0, 12.0, 26.0, 27.0], 8.0)
+    assert list(found) == [12.0, 26.0]
+    with pytest.raises(MeasureError):
+        measure.first_after([10.0, 20.0], [5.0, 12.0, 26.0], 5.0)
+    with pytest.raises(MeasureError):
+        measure.first_after([10.0, 30.0], [5.0, 12.0, 26.0], 8.0)
+
+
+def test_nearest_takes_the_closer_instant_on_either_side():
+    found = measure.nearest([10.0, 20.0], [5.0, 12.0, 19.0, 27.0], 3.0)
+    assert list(found) == [12.0, 19.0]
+    found = measure.nearest([10.0, 20.0], [27.0, 19.0, 12.0, 5.0], 3.0)
+    assert list(found) == [12.0, 19.0]
+    with pytest.raises(MeasureError):
+        measure.nearest([10.0, 40.0], [5.0, 12.0, 19.0, 27.0], 3.0)
+    with pytest.raises(MeasureError):
+        measure.nearest([10.0], [], 3.0)
+
+
+def test_hold_ends_at_the_last_sample_less_half_the_window():
+    # a run of three bits opening on the grid at 55 ps is last sampled at 305 ps on the latch output,
+    # 275 ps at the latch input behind 30 ps of delay, and the hold ends 4 ps sooner for an 8 ps window
+    ends = measure.hold_ends([55e-12, 455e-12], [3, 1], [30e-12, 20e-12], 100e-12, 8e-12)
+    assert ends == pytest.approx([271e-12, 481e-12], abs=1e-16)
+
+
+@pytest.mark.parametrize("lengths, delays", [([0], [30e-12]), ([1.5], [30e-12]), ([2, 3], [30e-12]),
+                                             ([2], [float("nan")])])
+def test_hold_ends_refuse_garbled_runs(lengths, delays):
+    with pytest.raises(MeasureError):
+        measure.hold_ends([55e-12] * len(lengths), lengths, delays, 100e-12, 8e-12)
+
+
+def hold_wave():
+    # held one from 0 to 400 ps, sagging 0.5 mV a ps from 150 mV; held zero from 400 to 800 ps, rising
+    # 0.25 mV a ps from -150 mV
+    time = np.arange(0, 801) * 1e-12
+    value = np.where(time < 400e-12, 0.15 - 0.5e9 * time, -0.15 + 0.25e9 * (time - 400e-12))
+    return time, value
+
+
+def test_hold_margin_of_a_known_sag_in_both_orders():
+    time, value = hold_wave()
+    starts, ends = np.array([0.0, 400e-12]), np.array([200e-12, 600e-12])
+
+    # the one falls to 50 mV, 150 mV above the lower threshold; the zero rises to -100 mV, 200 mV under the upper
+    margin, index, at = measure.hold_margin(time, value, starts, ends, [True, False], 0.1, -0.1)
+    assert (margin, index, at) == (pytest.approx(0.15, abs=1e-9), 0, pytest.approx(200e-12))
+    margin, index, at = measure.hold_margin(time, -value, starts, ends, [False, True], 0.1, -0.1)
+    assert (margin, index) == (pytest.approx(0.15, abs=1e-9), 0)
+
+    # the zero worse once its hold runs to 760 ps: -60 mV, 160 mV under the upper threshold
+    margin, index, _ = measure.hold_margin(time, value, starts, [100e-12, 760e-12], [True, False], 0.1, -0.1)
+    assert (margin, index) == (pytest.approx(0.16, abs=1e-9), 1)
+
+
+def test_hold_margin_skips_a_run_too_short_to_hold():
+    time, value = hold_wave()
+    margin, index, _ = measure.hold_margin(time, value, [0.0, 400e-12], [200e-12, 390e-12], [True, False], 0.1, -0.1)
+    assert (margin, index) == (pytest.approx(0.15, abs=1e-9), 0)
+
+
+@pytest.mark.parametrize("change", ["no_hold", "outside", "inverted", "short_list"])
+def test_hold_margin_refuses_a_missing_or_garbled_input(change):
+    time, value = hold_wave()
+    starts, ends, holding, upper, lower = [0.0, 400e-12], [200e-12, 600e-12], [True, False], 0.1, -0.1
+    if change == "no_hold":
+        ends = [-1e-12, 300e-12]
+    elif change == "outside":
+        ends = [200e-12, 900e-12]
+    elif change == "inverted":
+        upper, lower = -0.1, 0.1
+    else:
+        holding = [True]
+    with pytest.raises(MeasureError):
+        measure.hold_margin(time, value, starts, ends, holding, upper, lower)

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from benches.measure import MeasureError, eye_width, prbs7
 from model import blocks, eye
 from model.params import Params, validate
 
+ROOT = Path(__file__).resolve().parents[1]
 UI = 100e-12
 STEP = 2.5e-12
 
@@ -90,8 +92,9 @@ def test_a_known_pulse_gives_a_known_margin_and_eye():
     assert eye.eye_width(latch, params) == pytest.approx(UI, abs=0.05e-12)
     q_miss, q_cross, _ = eye.failure_modes(latch, params)
     assert q_miss == pytest.approx((0.2 - upper) / 5e-3, rel=0.01)
-    # a hold ends where the next pulse has risen to a tenth of its peak
-    assert q_cross == pytest.approx((-lower - 0.1 * 0.2) / 5e-3, rel=0.01)
+
+    # the latch input rests at zero between pulses, and every hold ends before the next pulse leaves it
+    assert q_cross == pytest.approx(-lower / 5e-3, rel=0.01)
 
 
 def test_offset_and_threshold_codes_move_the_margin():
@@ -136,8 +139,8 @@ def test_training_centres_the_threshold_in_its_window():
 
 
 def test_training_without_an_error_free_window_keeps_the_best_code():
-    # 20 mV of noise on a 200 mV pulse leaves Q below the window's bar at every code
-    params = make_params(rise=0.2, fall=0.2, noise_zero=20e-3, noise_one=20e-3)
+    # 25 mV of noise on a 200 mV pulse leaves Q below the window's bar at every code
+    params = make_params(rise=0.2, fall=0.2, noise_zero=25e-3, noise_one=25e-3)
     scores = eye.threshold_scores(params, prbs7(), 32)
     assert scores and max(scores.values()) < eye.WINDOW_Q
     codes, window = eye.train(params, prbs7())
@@ -164,6 +167,83 @@ def test_the_window_is_the_widest_run_of_good_codes():
     assert eye.threshold_window({3: good, 4: good, 5: 1.0, 6: good, 7: good, 8: good}) == (6, 8)
     assert eye.threshold_window({6: good, 7: good, 8: good, 9: 1.0, 10: good}) == (6, 8)
     assert eye.threshold_window({3: 1.0, 4: 2.0}) is None
+
+
+def sagging_params(**changes):
+    # A step response that rises to 200 mV in 50 ps and sags linearly back to zero by 450 ps. On four ones
+    # and four zeros the latch input crosses 100 mV 27.78 ps after each edge, and in each run it sags from
+    # 200 mV at 50 ps after its edge to 25 mV at 400 ps, 0.5 mV a ps.
+    time = np.arange(int(round(50 * UI / STEP))) * STEP
+    step = lambda at: np.interp(at, [0.0, 50e-12, 450e-12], [0.0, 0.2, 0.0], left=0.0, right=0.0)
+    fields = dict(pulse=list(step(time) - step(time - UI)), sampler_window=20e-12)
+    fields.update(changes)
+    return make_params(**fields)
+
+
+SAGGING = [1, 1, 1, 1, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("offset_code", [24, 32, 40])
+def test_a_hold_ends_at_its_last_sample_less_half_the_window(offset_code):
+    # The output turns at 57.78 ps, 30 ps after the input, so the run's last sample is at 407.78 ps on the
+    # output and 377.78 ps at the input, and the hold ends 10 ps sooner. The last step at or before it,
+    # 367.5 ps, sags to 41.25 mV, 141.25 mV from the opposite threshold of 100 mV less the offset, which
+    # moves the held one and the held zero in opposite directions.
+    params = sagging_params()
+    shift = params.offset(offset_code)
+    latch = eye.analyse(params, SAGGING, eye.Codes(offset_code, 25))
+    found = eye.modes(latch, params)
+    assert found.hold_margin == pytest.approx(0.14125 - abs(shift), abs=1e-6)
+    assert found.q_cross == pytest.approx((0.14125 - abs(shift)) / 5e-3, rel=1e-4)
+    assert (found.hold_at - latch.period) % (4 * UI) == pytest.approx(367.5e-12, abs=1e-15)
+
+
+def test_the_miss_mode_carries_the_latch_delay_against_overdrive():
+    # Noise of 100 MHz holds its value over a pulse. With 30 ps of delay at every overdrive the pulse only has
+    # to cross: 100 mV of margin, Q 20. With the delay falling from 80 ps at no overdrive to 20 ps at 100 mV, a
+    # shift of the input by d volts turns the output at 47.78 ps - 822.2 d ps. It must turn by the first
+    # sample, 50 ps after the 47.78 ps grid, less 10 ps, and a crossing first seen at a sample lies half a
+    # step of 2.5 ps before it, so d reaches -50.17 mV, Q 10.03.
+    params = sagging_params(rice_hz=1e8)
+    assert eye.modes(eye.analyse(params, SAGGING, eye.Codes(32, 25)), params).q_miss == pytest.approx(20.0, rel=2e-3)
+    params = sagging_params(rice_hz=1e8, delay_overdrive=[0.0, 0.1], delay_seconds=[80e-12, 20e-12])
+    found = eye.modes(eye.analyse(params, SAGGING, eye.Codes(32, 25)), params)
+    assert found.q_miss == pytest.approx(0.05017 / 5e-3, rel=5e-3)
+
+
+def test_faster_noise_gives_a_pulse_more_chances_to_cross():
+    # the sag keeps the pulse within 2 sigma of its peak for 20 ps, over which 10 GHz noise decorrelates
+    frozen = eye.modes(eye.analyse(sagging_params(rice_hz=1e8), SAGGING, eye.Codes(32, 25)), sagging_params(rice_hz=1e8))
+    params = sagging_params(rice_hz=10e9)
+    fast = eye.modes(eye.analyse(params, SAGGING, eye.Codes(32, 25)), params)
+    assert fast.q_miss > frozen.q_miss + 2
+
+
+def test_the_model_and_the_lane_read_the_same_hold():
+    from benches import lane
+
+    params = sagging_params(delay_overdrive=[0.0, 0.1], delay_seconds=[80e-12, 20e-12])
+    pattern = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0]
+    latch = eye.analyse(params, pattern, eye.Codes(36, 8))
+    found = eye.modes(latch, params)
+
+    # a latch output that turns where the model's does, on ramps of 10 ps that put its crossings exactly there,
+    # read as the lane reads its transistor waveform
+    edges = eye.output_edges(latch, params)
+    knots, levels = [], []
+    for shift in (-latch.period, 0.0, latch.period):
+        for instant, up in zip(edges.output + shift, latch.rising):
+            knots += [instant - 5e-12, instant + 5e-12]
+            levels += [-1.0, 1.0] if up else [1.0, -1.0]
+    output = np.interp(latch.time, knots, levels)
+    transitions = latch.transitions + latch.period
+    transitions = np.append(transitions, transitions[0] + latch.period)
+    rising = np.append(latch.rising, latch.rising[0])
+    starts = transitions + eye.front_delay(latch) - UI / 2
+    margin, _, at = lane.hold_margin(latch.time, latch.value, output, transitions, rising, starts,
+                                     (latch.upper, latch.lower), params.sampler_window)
+    assert margin == pytest.approx(found.hold_margin, abs=1e-9)
+    assert at == pytest.approx(found.hold_at, abs=1e-15)
 
 
 def test_crossings_count_a_hold_near_the_opposite_threshold():
@@ -236,6 +316,32 @@ def test_a_garbled_offset_line_fails():
         blocks.offsets(log.replace("offset 16 0.001", "offset 16 nan0.001x"))
     with pytest.raises(MeasureError):
         blocks.offsets("\n".join(log.split("\n")[1:]))
+
+
+def test_the_threshold_table_places_a_code_to_one_step():
+    codes = blocks.THRESHOLD_CODES
+    assert len(codes) >= 8 and codes[0] == 0 and codes[-1] == 63
+    assert max(np.diff(codes)) <= 8
+    assert sorted(code for group in blocks.THRESHOLD_GROUPS for code in group) == codes
+
+    # each deck holds its own group's latches alone
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    for group in blocks.THRESHOLD_GROUPS:
+        text = blocks.triangle_deck(env, 1.4, codes=group)
+        found = sorted(int(line.split()[0][4:]) for line in text.splitlines() if line.startswith("xhlc"))
+        assert found == sorted(group)
+
+
+def test_thresholds_of_a_missing_code_fail():
+    time = np.arange(0, 25e-9, 5e-12)
+    given = np.interp(time, [0, 5e-9, 15e-9, 25e-9], [0.0, -0.3, 0.3, -0.3])
+    output = np.where((time > 9e-9) & (time < 21e-9), 0.15, -0.15)
+    waves = {"time": time, "v(inpc8)": given / 2, "v(innc8)": -given / 2, "v(outpc8)": output, "v(outnc8)": -output}
+    upper, lower = blocks.latch_thresholds(waves, [8])
+    assert upper[0] == pytest.approx(float(np.interp(9e-9, time, given)), abs=1e-3)
+    assert lower[0] == pytest.approx(float(np.interp(21e-9, time, given)), abs=1e-3)
+    with pytest.raises(MeasureError):
+        blocks.latch_thresholds(waves, [8, 16])
 
 
 def test_a_cut_pulse_run_fails():
@@ -325,3 +431,18 @@ def test_the_interpolator_quadrant_error_moves_the_data_clock_either_way(quadran
     loop = eye.run_cdr(params, timing, prbs7(), GAINS, 0.0, words=600, edge_after=[1, 0])
     centre = np.median(loop.samples[200:, 0])
     assert centre == pytest.approx(UI / 2 - (quadrant - UI / 2), abs=4e-12)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("channel", ["long", "short"])
+def test_the_committed_parameter_files_still_run(corner, channel):
+    from model.params import load
+
+    params = load(ROOT / "model" / "corners" / f"{corner}_{channel}.json")
+    pattern = prbs7()
+    offset = eye.offset_code(params)
+    latch = eye.analyse(params, pattern, eye.Codes(offset, 32))
+    assert latch.decoded
+    found = eye.modes(latch, params, counts=False)
+    assert 0 < found.hold_margin < 0.5
+    assert np.isfinite(found.q_cross) and found.q_miss > 0

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -7,12 +6,14 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import ndtr
 
 from benches import offset
 from benches.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 6e-3
+NOISE = 10e-3
 
 
 def comparator(offset_volts, falling=False, lsb=LSB):
@@ -23,49 +24,86 @@ def comparator(offset_volts, falling=False, lsb=LSB):
     return total
 
 
-def trimmed(offset_volts, falling=False):
+def counts(total, noise):
+    # expected ones in a trial of 512 samples under gaussian noise, or a noiseless latch at noise 0
+    if noise == 0:
+        return lambda code: 512.0 if total(code) > 0 else 0.0
+    return lambda code: 512.0 * float(ndtr(total(code) / noise))
+
+
+def trimmed(offset_volts, falling=False, noise=NOISE):
     total = comparator(offset_volts, falling)
+    ones = counts(total, noise)
     visited = []
 
-    def reads_one(code):
+    def counted(code):
         visited.append(code)
-        return total(code) > 0
-    code = offset.search(reads_one, falling)
+        return ones(code)
+    code = offset.search(counted, falling)
     return code, total(code), visited
 
 
+def nearest(total):
+    return min(range(64), key=lambda code: (abs(total(code)), code))
+
+
 @pytest.mark.parametrize("falling", [False, True])
-@pytest.mark.parametrize("injected, rising_code", [(0.040, 24), (-0.040, 38)])
-def test_search_of_a_known_offset(injected, rising_code, falling):
+@pytest.mark.parametrize("injected, rising_code, falling_code",
+                         [(0.040, 25, 38), (0.043, 24, 39), (-0.040, 38, 25), (-0.043, 39, 24)])
+def test_search_of_a_known_offset(injected, rising_code, falling_code, falling):
     code, left, _ = trimmed(injected, falling)
-    expected = rising_code if not falling else 62 - rising_code
-    assert code == expected
-    assert abs(left) < LSB
+    assert code == (falling_code if falling else rising_code)
+    assert abs(left) <= LSB / 2
 
 
-def test_search_visits_the_codes_of_offset_cal():
-    # start at 32, msb first, each trial bit dropped where the latch reads one
-    _, _, visited = trimmed(0.040)
-    assert visited == [32, 16, 24, 28, 26, 25]
+@pytest.mark.parametrize("injected, visited", [
+    (0.040, [32, 16, 24, 28, 26, 25, 24]),
+    (0.0354, [32, 16, 24, 28, 26, 25, 26]),
+])
+def test_search_visits_the_codes_of_offset_cal(injected, visited):
+    # start at 32, msb first, each trial bit dropped where the latch reads one, then the pair's other code
+    assert trimmed(injected)[2] == visited
+
+
+def test_search_without_a_code_above_63_stops_there():
+    code, _, visited = trimmed(-0.25)
+    assert code == 63
+    assert visited == [32, 48, 56, 60, 62, 63]
 
 
 @pytest.mark.parametrize("injected, end", [(-0.010, 0), (0.010, 63)])
 def test_search_with_the_wrong_polarity_runs_to_an_end(injected, end):
-    total = comparator(injected)
-    assert offset.search(lambda trial: total(trial) > 0, True) == end
+    ones = counts(comparator(injected), NOISE)
+    assert offset.search(ones, True) == end
 
 
 @pytest.mark.parametrize("falling, ones, expected",
-                         [(False, True, 0), (False, False, 63), (True, True, 63), (True, False, 0)])
+                         [(False, 512, 0), (False, 0, 63), (True, 512, 63), (True, 0, 0), (False, 256, 63)])
 def test_search_of_a_latch_stuck_at_one_level(falling, ones, expected):
     assert offset.search(lambda trial: ones, falling) == expected
 
 
-def test_search_every_offset_within_one_lsb():
+@pytest.mark.parametrize("falling", [False, True])
+@pytest.mark.parametrize("noise", [3e-3, 10e-3, 20e-3])
+def test_search_every_offset_within_half_an_lsb(noise, falling):
+    # the ends of the range included, and no offset exactly between two codes
+    past = short = 0
+    for injected in np.linspace(-0.2, 0.2, 201) + 0.3e-3:
+        total = comparator(float(injected), falling)
+        code, left, _ = trimmed(float(injected), falling, noise)
+        assert code == nearest(total), (injected, code)
+        if 0 < code < 63:
+            assert abs(left) <= LSB / 2 + 1e-12, (injected, code)
+        lower = code if (total(code) > 0) == falling else code - 1
+        past, short = past + (code != lower), short + (code == lower)
+    assert past > 50 and short > 50
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_search_of_a_noiseless_latch_keeps_the_last_code_short_of_zero(falling):
     for injected in np.linspace(-0.18, 0.18, 181):
-        code, left, _ = trimmed(float(injected))
-        assert -LSB <= left <= 0, (injected, code)
-        assert code == math.floor(31.5 - injected / LSB)
+        code, left, _ = trimmed(float(injected), falling, noise=0)
+        assert -LSB <= (-left if falling else left) <= 0, (injected, code)
 
 
 def test_search_matches_offset_cal_in_icarus(tmp_path):
@@ -75,12 +113,32 @@ def test_search_matches_offset_cal_in_icarus(tmp_path):
     subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests" / "cases" / "offset_cal_tb.sv"),
                     str(ROOT / "rtl" / "offset_cal.sv")], check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
-    found = re.findall(r"^search (\d) (-?\d+) (\d+)$", run.stdout, re.MULTILINE)
-    assert len(found) == 2 * 66
-    for polarity, threshold, code in found:
-        falling, threshold = polarity == "1", int(threshold)
-        reads_one = (lambda trial: trial < threshold) if falling else (lambda trial: trial > threshold)
-        assert offset.search(reads_one, falling) == int(code), (polarity, threshold)
+    found = re.findall(r"^search (\d) (\d+) (-?\d+) (\d+) (\d+)$", run.stdout, re.MULTILINE)
+    assert len(found) == 2 * 3 * 273
+    timeout = int(re.search(r"cal_timeout\s*<=\s*16'd(\d+)", (ROOT / "rtl" / "regs.sv").read_text()).group(1))
+    seen = set()
+    for polarity, gain, zero, code, words in found:
+        falling, gain, zero, code = polarity == "1", int(gain), int(zero), int(code)
+
+        # the testbench's latch: 16 + gain * input ones a word among the picked bits, the input in quarter codes
+        def ones(trial):
+            visited.append(trial)
+            level = gain * ((zero - 4 * trial) if falling else (4 * trial - zero))
+            return 16 * min(32, max(0, 16 + level))
+        visited = []
+        assert offset.search(ones, falling) == code, (polarity, gain, zero)
+        assert int(words) == 19 * len(visited) <= timeout // 2, (polarity, gain, zero, words)
+
+        # a 16-word count resolves the pair at gains 1 and 3; at 64 only an exact zero stands out of a tie
+        lower = min(max(zero // 4 if not falling else -(-zero // 4) - 1, 0), 63)
+        best = min(range(64), key=lambda trial: (abs(4 * trial - zero), trial))
+        if gain < 64 or zero % 4 == 0:
+            assert code == best, (polarity, gain, zero)
+        else:
+            assert code == lower, (polarity, gain, zero)
+        seen.add((falling, "past" if code != lower else "short", code in (0, 63)))
+    assert seen == {(falling, side, end) for falling in (False, True) for side in ("past", "short")
+                    for end in (False, True)}
 
 
 def sweep_waves(crossing, direction, gain=13.0, trip=0.0, points=321, center=None):
@@ -167,6 +225,39 @@ def test_code_table_of_a_known_dac():
     assert np.count_nonzero(np.diff(out > 0)) == 1
 
 
+def test_densities_of_a_known_dac_and_latch_trip():
+    la, out = offset.code_table(code_waves())
+    ones = offset.densities(la, out)
+    assert ones[32] == pytest.approx(512 * ndtr(0.3), abs=0.5)
+    assert ones[31] == pytest.approx(512 * ndtr(-0.3), abs=0.5)
+
+    # a latch that trips 2 mV up, on a falling dac
+    tripped = np.clip(13 * (la[::-1] - 2e-3), -0.31, 0.31)
+    ones = offset.densities(la[::-1], tripped)
+    assert ones[31] == pytest.approx(512 * ndtr(0.1), abs=0.5)
+    assert ones[32] == pytest.approx(512 * ndtr(-0.5), abs=0.5)
+    assert offset.search(lambda trial: float(ones[trial]), True) == 31
+
+
+def test_search_on_densities_rounds_to_the_nearer_code():
+    # zero at code 24.83 and 24.33
+    la, out = offset.code_table(code_waves())
+    for shift, code in ((0.040, 25), (0.043, 24)):
+        ones = offset.densities(la + shift, np.clip(13 * (la + shift), -0.31, 0.31))
+        assert offset.search(lambda trial: float(ones[trial]), False) == code
+
+
+def test_densities_without_one_decision_change():
+    la, out = offset.code_table(code_waves())
+    ones = offset.densities(la, np.full(64, 0.31))
+    assert np.all(ones == 512)
+    assert offset.search(lambda trial: float(ones[trial]), False) == 0
+    ringing = out.copy()
+    ringing[10] = 0.31
+    with pytest.raises(MeasureError):
+        offset.densities(la, ringing)
+
+
 def test_code_table_short_garbled_or_flat_fails():
     with pytest.raises(MeasureError):
         offset.code_table(code_waves(40))
@@ -229,7 +320,7 @@ def typical_env(folder):
             "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}
 
 
-@pytest.mark.parametrize("injected, code", [(0.040, 24), (-0.040, 38)])
+@pytest.mark.parametrize("injected, code", [(0.040, 25), (-0.040, 38)])
 def test_trim_of_a_known_offset_on_the_schematic(tmp_path, monkeypatch, injected, code):
     env = typical_env(tmp_path)
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
@@ -238,9 +329,9 @@ def test_trim_of_a_known_offset_on_the_schematic(tmp_path, monkeypatch, injected
     # the nominal dac runs from -188.7 to 188.7 mV, 5.99 mV a code, symmetric about 31.5
     lsb = 1e-3 * figures["dac_lsb_mv"]
     expected = 1e3 * (injected + (figures["offset_code"] - 31.5) * lsb)
-    assert figures["offset_code"] == pytest.approx(code, abs=1)
-    assert figures["residual_signed_mv"] == pytest.approx(expected, abs=1e3 * lsb)
-    assert figures["residual_mv"] <= 1e3 * lsb
+    assert figures["offset_code"] == code
+    assert figures["residual_signed_mv"] == pytest.approx(expected, abs=1e3 * lsb / 2)
+    assert figures["residual_mv"] <= 1e3 * lsb / 2
 
     # the sweep's switching point against the code run's la output and the latch's own trip point
     given = figures["la_offset_mv"] + 1e3 * injected - figures["latch_trip_mv"]

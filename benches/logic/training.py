@@ -11,10 +11,16 @@ from model import bitlevel
 async def train(dut):
     settings = loop.settings()
     parameters = loop.load_params(settings["params"])
-    link = bitlevel.Link(parameters, loop.table(), pattern=settings.get("pattern", "prbs7"), seed=settings["seed"])
+    link = bitlevel.Link(parameters, loop.table(), pattern="dark", seed=settings["seed"])
     bench = loop.Loop(dut, link)
     await bench.start()
-    state = await bench.run(settings["words"], until=lambda s: s["state"] in (loop.TRACK, loop.HALT))
+
+    # the offset calibration runs dark, and the link partner's light comes on once it is done
+    calibrating = (loop.RESET, loop.CAL)
+    state = await bench.run(settings["words"], until=lambda s: s["state"] not in calibrating)
+    if state["state"] not in calibrating:
+        link.set_pattern(settings.get("pattern", "prbs7"))
+        state = await bench.run(settings["words"] - bench.words, until=lambda s: s["state"] in (loop.TRACK, loop.HALT))
     result = {
         "tracking": state["state"] == loop.TRACK,
         "state": loop.STATE_NAMES[state["state"]],

@@ -1,12 +1,138 @@
+import math
+import random
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
+from scipy.special import erfcinv
 
-LIMIT_WORDS = 3000
+LIMIT_WORDS = 8000
+WORD_CHANCES = 64
+EDGE_Q = 3.0
+
+# the search's own constants
+COUNT_STATE = 4
+SETTLE_WORDS = 4
+COUNT_WORDS = 128
+POINTS = 4
+TRIES = 6
+FEWEST = 4
+MOST = 120
+SLOPE_MIN = 16
+SLOPE_TRUSTED = 32
+SLOPE_MAX = 255
+SLOPE_NOMINAL = 96
 
 
-async def search(dut, start_code, lower, upper):
-    """Run thresh_search against a checker that is clean only for lower <= code <= upper."""
+def tail(q):
+    return 0.5 * math.erfc(q / math.sqrt(2.0))
+
+
+class Curve:
+    """Word errors against the code from two straight Q lines: crossings fall off upwards, misses downwards.
+
+    Each line reaches EDGE_Q at its edge code; slopes are in Q a code."""
+
+    def __init__(self, crossing_edge, crossing_slope, miss_edge, miss_slope, seed, stray=None):
+        self.crossing_edge = crossing_edge
+        self.crossing_slope = crossing_slope
+        self.miss_edge = miss_edge
+        self.miss_slope = miss_slope
+        self.random = random.Random(seed)
+        self.stray = stray or {}
+
+    def error_rate(self, code):
+        crossing = EDGE_Q + self.crossing_slope * (code - self.crossing_edge)
+        miss = EDGE_Q - self.miss_slope * (code - self.miss_edge)
+        clean = 1.0
+        for q in (crossing, miss):
+            clean *= (1.0 - tail(max(q, 0.0))) ** WORD_CHANCES
+        return 1.0 - clean * (1.0 - self.stray.get(code, 0.0))
+
+    def word_error(self, code):
+        return self.random.random() < self.error_rate(code)
+
+
+# reference arithmetic, bit for bit
+
+def tail_q(count):
+    chance = 1.0 - (1.0 - count / COUNT_WORDS) ** (1.0 / WORD_CHANCES)
+    return round(32 * math.sqrt(2.0) * erfcinv(2.0 * chance))
+
+
+def side_points(counts, lower):
+    """The (code, count) pairs that one side keeps, from its counts in the order measured."""
+    kept, previous, flat = [], 0, False
+    for tried, (code, total) in enumerate(counts):
+        taken = min(max(total, 1), MOST)
+        final = tried == TRIES - 1 or code == (0 if lower else 63)
+        if not kept:
+            if total >= FEWEST or final and (lower or code != 63 or total > 0):
+                kept.append((code, taken))
+                previous = taken
+            if total > MOST:
+                break
+        elif total <= MOST and (total > previous or not flat):
+            flat = taken <= previous
+            kept.append((code, taken))
+            previous = taken
+        else:
+            break
+        if len(kept) == POINTS or final:
+            break
+    return kept
+
+
+def line(points, lower):
+    count = len(points)
+    q = [tail_q(taken) for _, taken in points]
+    fall = 8 * (q[0] - q[-1]) if q[0] > q[-1] else 0
+    slope = min(max(fall // max(count - 1, 1), SLOPE_MIN), SLOPE_MAX)
+    mean = 8 * sum(q) // count
+    centroid = 2 * points[0][0] - (count - 1) if lower else 2 * points[0][0] + count - 1
+    return count, slope, mean, centroid
+
+
+def reference_code(lower_counts, upper_counts):
+    upper_points = side_points(upper_counts, lower=False)
+    if not upper_points:
+        return 63
+    found0, slope0, mean0, centroid0 = line(side_points(lower_counts, lower=True), lower=True)
+    found1, slope1, mean1, centroid1 = line(upper_points, lower=False)
+    trusted0 = found0 >= 2 and slope0 >= SLOPE_TRUSTED
+    trusted1 = found1 >= 2 and slope1 >= SLOPE_TRUSTED
+    closing = slope0 + slope1
+    if not (trusted0 and trusted1 and found0 >= 3 and found1 >= 3 and 3 * abs(slope1 - slope0) > closing):
+        if trusted0 and trusted1:
+            common = closing >> 1
+        elif trusted1:
+            common = slope1
+        elif trusted0:
+            common = slope0
+        else:
+            common = SLOPE_NOMINAL
+        slope0 = slope1 = common
+    closing = slope0 + slope1
+
+    # the gap walked a quarter code at a time, as the search does
+    gap = 4 * (mean1 - mean0)
+    position = 2 * centroid0
+    while position < 2 * centroid1:
+        gap += 2 * slope1
+        position += 2
+    gap -= closing >> 1
+    position = 2 * centroid0
+    while gap >= 0 and position < 2 * centroid1:
+        gap -= closing
+        position += 1
+    return (position + 2) >> 2
+
+
+async def search(dut, start_code, curve, slip=False):
+    """Run thresh_search against the curve's checker, every word errored through the first count if slip.
+
+    Return (code, lower, upper, words, counts) or None, counts holding each side's runs of (code, errored
+    words) pairs."""
     cocotb.start_soon(Clock(dut.clk, 6.4, unit="ns").start())
     dut.rst_n.value = 0
     dut.start.value = 0
@@ -18,46 +144,121 @@ async def search(dut, start_code, lower, upper):
     dut.start.value = 1
     await RisingEdge(dut.clk)
     dut.start.value = 0
-    for _ in range(LIMIT_WORDS):
+    counts = {False: [], True: []}
+    for words in range(LIMIT_WORDS):
         await FallingEdge(dut.clk)
         code = int(dut.thr_code.value)
-        dut.word_error.value = int(not lower <= code <= upper)
+        counting = int(dut.state.value) == COUNT_STATE
+        first_count = counting and len(counts[False]) == 1 and len(counts[False][0]) == 1
+        error = curve.word_error(code) or (slip and first_count)
+        dut.word_error.value = int(error)
         dut.checked.value = 1
+        if counting:
+            dwell = int(dut.words.value)
+            runs = counts[bool(int(dut.going_down.value))]
+            if dwell == 0 and int(dut.tried.value) == 0:
+                runs.append([])
+            if dwell == 0:
+                runs[-1].append([code, 0])
+            if dwell >= SETTLE_WORDS:
+                runs[-1][-1][1] += int(error)
         await RisingEdge(dut.clk)
         await ReadOnly()
         if int(dut.done.value):
-            return int(dut.thr_code.value), int(dut.lower.value), int(dut.upper.value)
+            return int(dut.thr_code.value), int(dut.lower.value), int(dut.upper.value), words + 1, counts
         await FallingEdge(dut.clk)
         dut.checked.value = 0
         await RisingEdge(dut.clk)
     return None
 
 
-@cocotb.test()
-async def window_to_top(dut):
-    assert await search(dut, 20, 11, 63) == (37, 11, 63)
+async def balanced(dut, start_code, curve, expected, tolerance, slip=False, upper_runs=1):
+    found = await search(dut, start_code, curve, slip)
+    assert found is not None, "the search never finished"
+    code, lower, upper, words, counts = found
+    dut._log.info("code %d, window %d to %d, %d words, counts %s", code, lower, upper, words, counts)
+    assert len(counts[False]) == upper_runs, f"{len(counts[False])} runs of upper counts"
 
-
-@cocotb.test()
-async def window_from_zero(dut):
-    assert await search(dut, 5, 0, 18) == (9, 0, 18)
+    # a side that was walked again keeps only its last run of counts
+    assert code == reference_code(counts[True][-1], counts[False][-1]), f"code {code} against the reference arithmetic"
+    assert abs(code - expected) <= tolerance, f"code {code}, expected {expected}"
+    assert lower <= upper
 
 
 @cocotb.test()
 async def window_inside(dut):
-    assert await search(dut, 16, 9, 26) == (17, 9, 26)
+    # equal slopes meet half way, at 18
+    await balanced(dut, 16, Curve(9, 0.36, 27, 0.36, seed=1), expected=18, tolerance=1)
+
+
+@cocotb.test()
+async def window_inside_after_slip(dut):
+    # every word of the first upper count errs, as after a cdr slip, so that side is walked again
+    await balanced(dut, 16, Curve(9, 0.36, 27, 0.36, seed=1), expected=18, tolerance=1, slip=True, upper_runs=2)
+
+
+@cocotb.test()
+async def window_inside_stray_errors(dut):
+    # A tenth of the words err at code 20 alone, which stops the upward walk there. The count fades
+    # again at code 21, so the walk goes on to the misses, and equal slopes meet at (9 + 35) / 2 = 22.
+    curve = Curve(9, 0.36, 35, 0.36, seed=11, stray={20: 0.1})
+    await balanced(dut, 16, curve, expected=22, tolerance=1, upper_runs=2)
+
+
+@cocotb.test()
+async def window_inside_steep_misses(dut):
+    # Slopes of 0.2 and 0.5 meet at (0.2 * 10 + 0.5 * 38) / 0.7 = 30, above the middle at 24. The shallow
+    # side's slope from counts of 128 words is good to about 0.05 of Q a code, and each 0.05 moves the
+    # code by 1.4.
+    await balanced(dut, 20, Curve(10, 0.2, 38, 0.5, seed=2), expected=30, tolerance=3)
+
+
+@cocotb.test()
+async def window_inside_steep_crossings(dut):
+    # the same slopes the other way round meet at (0.5 * 10 + 0.2 * 38) / 0.7 = 18
+    await balanced(dut, 20, Curve(10, 0.5, 38, 0.2, seed=3), expected=18, tolerance=3)
+
+
+@cocotb.test()
+async def window_inside_near_slopes(dut):
+    # Slopes of 0.34 and 0.38 lie within the slope resolution, so both are taken as 0.36 and the code
+    # lands near the middle, 23.5, where the lines meet at 24.31.
+    await balanced(dut, 16, Curve(9, 0.34, 38, 0.38, seed=4), expected=24, tolerance=1)
+
+
+@cocotb.test()
+async def window_to_top(dut):
+    # no miss shows at code 63 (its Q there is 7.3), so the code goes to the top
+    await balanced(dut, 20, Curve(11, 0.36, 75, 0.36, seed=5), expected=63, tolerance=0)
+
+
+@cocotb.test()
+async def window_clipped_at_top(dut):
+    # misses show only at codes 62 and 63, too few for a slope, so the crossing slope serves both
+    # sides and the lines meet at (51 + 63) / 2 = 57
+    await balanced(dut, 40, Curve(51, 0.36, 63, 0.36, seed=6), expected=57, tolerance=1)
+
+
+@cocotb.test()
+async def window_from_zero(dut):
+    # No crossing shows at code 0 (its Q there is 7.3), so code 0 is taken at the Q of one errored word
+    # in 128, 3.67, and the miss line meets it where 3.67 + 0.36 x = 3 - 0.36 (x - 18), at 8.07.
+    await balanced(dut, 5, Curve(-12, 0.36, 18, 0.36, seed=7), expected=8, tolerance=1)
 
 
 @cocotb.test()
 async def window_above_start(dut):
-    assert await search(dut, 16, 30, 40) == (35, 30, 40)
+    # the start code fails, so the search probes 8 codes up; equal slopes meet at 35
+    await balanced(dut, 16, Curve(28, 0.36, 42, 0.36, seed=8), expected=35, tolerance=1)
 
 
 @cocotb.test()
 async def window_below_start_by_wrap(dut):
-    assert await search(dut, 40, 3, 20) == (11, 3, 20)
+    # probes from 40 wrap past 63 to code 0; equal slopes meet at 12
+    await balanced(dut, 40, Curve(2, 0.36, 22, 0.36, seed=9), expected=12, tolerance=1)
 
 
 @cocotb.test()
 async def no_window(dut):
-    assert await search(dut, 16, 70, 80) is None
+    # both modes fail at every code, so the search never finishes
+    assert await search(dut, 16, Curve(80, 0.36, -20, 0.36, seed=10)) is None

@@ -28,7 +28,7 @@ The project needs the `signoff` command on the machine (`signoff help`). `.ci/ru
 
 ## Training
 
-The lane bench trains the lane as the chip would. At its corner it runs the block simulations that give the statistical model its parameters, runs `lane_logic` in Icarus around the bit-level form of that model until the sequencer tracks, and drives the transistor lane with the offset, threshold and interpolator codes that the logic holds then. No code is set by hand. The same script compares the lane's latch-input margin and eye width with the model's at those codes. The model bench runs the same block simulations and the statistical eye, bathtub, CDR loop and jitter tolerance, without the transistor lane.
+The lane bench trains the lane as the chip would. At its corner it runs the block simulations that give the statistical model its parameters, runs `lane_logic` in Icarus around the bit-level form of that model until the sequencer tracks (dark while the offset calibration runs, PRBS7 from then on), and drives the transistor lane with the offset, threshold and interpolator codes that the logic holds then. No code is set by hand. The same script compares the lane's latch-input margin, eye width and smallest hold distance with the model's at those codes. The model bench runs the same block simulations and training, on both channels with three noise seeds, and judges the statistical eye, CDR loop and jitter tolerance at the codes that the logic holds, with the best threshold code beside them, without the transistor lane.
 
 ## Results
 
