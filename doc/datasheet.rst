@@ -330,9 +330,9 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
      - 4.93 mW
      - bias bench, schematic
    * - offset trim
-     - residual offset at the latch input after the trim search, 30 mismatch samples at typ, worst and mean
-     - 6.85 and 3.17 mV, codes 15 to 51
-     - offset bench, extracted TIA
+     - residual offset at the latch input after the rounded trim search, 30 mismatch samples at typ, worst and mean
+     - 3.09 and 1.66 mV
+     - offset bench in the clean-clone CI run of commit 5ebb078, extracted TIA
    * - lane
      - PRBS7 errors in 256 bits, long channel, typ, slow, fast, trained codes
      - 0, 0, 0
@@ -341,10 +341,18 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
      - power, both supplies, typ
      - 255 mW
      - lane bench, extracted TIA
+   * - lane
+     - smallest hold distance at the latch input, lane and model, typ, slow, fast
+     - 94.6 and 96.8, 72.2 and 74.0, 106.3 and 109.8 mV
+     - lane bench in the clean-clone CI run of commit 5ebb078, extracted TIA
    * - model
-     - jitter tolerance at 10 MHz and estimated BER 1e-12, typ, slow, fast
-     - 0.394, 0.145, 0.486 UIpp
-     - model bench in the clean-clone CI run of commit 1203513, model on the extracted TIA
+     - jitter tolerance at 10 MHz and estimated BER 1e-12 at the codes that the logic holds, typ, slow, fast
+     - 0.415, 0.042, 0.527 UIpp
+     - model bench in the clean-clone CI run of commit 5ebb078, model on the extracted TIA
+   * - model
+     - smaller Q of the latch's two failure modes at the codes that the logic holds, worst of three seeds, long and short channel, typ, slow, fast
+     - 8.26, 6.31, 8.10; 15.93, 20.86, 13.74
+     - model bench in the clean-clone CI run of commit 5ebb078, model on the extracted TIA
    * - logic
      - lock range on the model, pi_code peak to peak when locked
      - 225 ppm, 1 code
@@ -389,19 +397,19 @@ lane_logic is placed and routed by the stock OpenROAD flow on ihp-sg13g2 (``make
    * - figure
      - value
    * - standard cells, area
-     - 8188 cells, 117570 um2
+     - 10032 cells, 143468 um2
    * - worst setup slack, slow and fast
-     - 0.273 ns, 1.503 ns
+     - 0.154 ns, 1.420 ns
    * - worst hold slack, slow and fast
-     - 0.248 ns, 0.055 ns
+     - 0.329 ns, 0.044 ns
    * - routing violations after detailed routing
      - 0
    * - CPU time of the flow
-     - 27.7 min
+     - 30.7 min
 
-The figures come from the flow bench in the clean-clone run of .ci/run on commit 1203513, with the din delays below. Setup and hold are met at both corners. In an earlier run of ``.venv/bin/python -m flow.bench`` (85 CPU minutes, with provisional din delays of 3.3 and 4.2 ns) the worst setup path at slow was the register read from addr to rdata, and between registers the worst setup slack at slow was 0.538 ns.
+The figures come from the flow bench in the clean-clone run of .ci/run on commit 5ebb078, with the din delays below. Setup and hold are met at both corners. In an earlier run of ``.venv/bin/python -m flow.bench`` (85 CPU minutes, with provisional din delays of 3.3 and 4.2 ns) the worst setup path at slow was the register read from addr to rdata, and between registers the worst setup slack at slow was 0.538 ns.
 
-The flow's CPU time by step, in a run of ``.venv/bin/python -m flow.bench`` alone on the machine with global routing counting 30 % of Metal2's tracks as free for wires, was as follows.
+The flow's CPU time by step, in a run of ``make flow`` on the logic of commit 5ebb078 beside two other simulations, with global routing counting 30 % of Metal2's tracks as free for wires, was as follows.
 
 .. list-table::
    :header-rows: 1
@@ -409,19 +417,19 @@ The flow's CPU time by step, in a run of ``.venv/bin/python -m flow.bench`` alon
    * - step
      - CPU time
    * - synthesis
-     - 22 s
+     - 24 s
    * - floorplan
-     - 10 s
+     - 8 s
    * - placement
-     - 85 s
+     - 97 s
    * - clock tree and its timing repair
-     - 21 s
+     - 31 s
    * - global routing and its repair, with pin access
-     - 137 s
+     - 208 s
    * - detailed routing (pin access and four passes)
-     - 1017 s
+     - 1375 s
    * - fill and final report
-     - 59 s
+     - 81 s
 
 Detailed routing takes most of the time, since its first three passes reroute every net. With 70 % of Metal2 left to wires in global routing, as on the other layers, those passes each met over a thousand Metal2 shorts and the router took twice as long (design failures, logic flow).
 

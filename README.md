@@ -32,7 +32,7 @@ The lane bench trains the lane as the chip would. At its corner it runs the bloc
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 1203513, which printed 174.0 CPU minutes (36 minutes on 8 cores), against the 200 CPU minutes aimed at. The three lane transients took 23.0, 23.4 and 27.3 CPU minutes (typ, slow, fast), the flow 27.7, the tree bench 4.3 to 5.2 a corner and the pi bench 3.9. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/tia.toml` SIGNOFF PASS. The TIA core is simulated from its extracted layout in every lane, model and noise bench, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane bench carries PRBS7 through the long photodiode (KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's and the tree bench's errors count only deterministic behaviour, and 256 bits prove no low error rate. The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level.
+Every figure below comes from the clean-clone `.ci/run` of commit 5ebb078, which printed 173.3 CPU minutes (35 minutes on 8 cores), against the 200 CPU minutes aimed at. The three lane transients ran at 3.81, 4.08 and 4.40 CPU s a UI (typ, slow, fast), the flow took 30.7 CPU minutes, the model bench 3.2 to 3.6 a corner with its six trainings, the drift bench 5.1 and the tree bench 4.4 to 5.1 a corner. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/tia.toml` SIGNOFF PASS. The TIA core is simulated from its extracted layout in every lane, model and noise bench, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane bench carries PRBS7 through the long photodiode (KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's and the tree bench's errors count only deterministic behaviour, and 256 bits prove no low error rate. The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The model's figures are judged at the codes that the logic holds after training on the bit-level model, the worst of noise seeds 1, 2 and 3.
 
 | locked row, figure | limit | typ | slow | fast | bench, source |
 |---|---|---|---|---|---|
@@ -40,39 +40,55 @@ Every figure below comes from the clean-clone `.ci/run` of commit 1203513, which
 | prbs_bits, prbs_typ_bits: bits compared | at least 254 | 256 | 256 | 256 | `lane`, extracted TIA |
 | tree_errors: errors through two trees on one div8, eight start states | 0 | 0 | 0 | 0 | `tree`, schematic |
 | tree_bits: bits compared | at least 254 | 256 | 256 | 256 | `tree`, schematic |
-| pulse_margin: smallest pulse above the threshold that lane-shaped pulses meet | at least 20 mV at slow | 92.77 mV | 65.84 mV | 95.00 mV | `lane`, extracted TIA |
+| pulse_margin: smallest pulse above the threshold that lane-shaped pulses meet | at least 20 mV at slow | 100.68 mV | 83.28 mV | 97.65 mV | `lane`, extracted TIA |
 | tia_noise: input-referred noise to 7.5 GHz | at most 1.8 uA rms at slow | | 0.902 uA | | `tia_noise`, extracted TIA |
-| offset_residual: residual offset after trim, 30 mismatch samples, worst (mean) | at most 8 mV at typ | 6.85 mV (3.17) | | | `offset`, extracted TIA |
+| offset_residual: residual offset after trim, 30 mismatch samples, worst (mean) | at most 8 mV at typ | 3.09 mV (1.66) | | | `offset`, extracted TIA |
 | pi_inl: interpolator INL | at most 18 degrees at slow | | 3.26 degrees | | `pi`, schematic |
 | lane_power: lane, both supplies | at most 500 mW at typ | 255.1 mW | 226.6 mW | 278.7 mW | `lane`, extracted TIA |
 | tree_power: one tree with a tenth of div8 | at most 50 mW at typ | 0.219 mW | 0.200 mW | 0.243 mW | `tree`, schematic |
 | energy_pj_per_bit: (lane + 10 trees) / 10 Gb/s | at most 50 pJ/bit | 25.7 pJ/bit | | | goal from `lane` and `tree` |
-| jtol: sinusoidal jitter at 10 MHz tolerated at an estimated BER of 1e-12 | at least 0.2 UIpp | 0.394 UIpp | 0.145 UIpp (open) | 0.486 UIpp | `model`, model |
-| margin_agreement: latch-input margin, model against lane | at most 20 % | 1.33 % | 10.62 % | 1.35 % | `lane`, model and extracted TIA |
-| eye_width_agreement: eye width, model against lane | at most 20 % | 7.68 % | 9.00 % | 0.60 % | `lane`, model and extracted TIA |
+| jtol: sinusoidal jitter at 10 MHz tolerated at an estimated BER of 1e-12 | at least 0.2 UIpp | 0.415 UIpp | 0.042 UIpp (open) | 0.527 UIpp | `model`, model |
+| model_q_min: smaller Q of the two latch failure modes | at least 7.45 | 8.263 | 6.313 (open) | 8.103 | `model`, model |
+| margin_agreement: latch-input margin, model against lane | at most 20 % | 0.79 % | 9.59 % | 1.33 % | `lane`, model and extracted TIA |
+| eye_width_agreement: eye width, model against lane | at most 20 % | 1.16 % | 3.47 % | 1.36 % | `lane`, model and extracted TIA |
 | logic_failures, logic_tests: cocotb tests around the bit-level model | 0 failures, at least 3 tests | 0 of 7 | | | `logic`, RTL on the model |
 | lock_ppm (stretch): frequency offset locked | at least 100 ppm | 225 ppm | | | `logic`, RTL on the model |
 | reset_unknowns, reset_outputs: unknown outputs after reset | 0, at least 128 checked | 0 of 167 | | | `logic_reset`, RTL |
 | flow_violations: routing violations | 0 | 0 | | | `flow`, routed layout |
-| flow_setup_slow, flow_hold_slow: worst slack with a 5 % derate at the flow's slow corner | at least 0 ns | 0.273 ns, 0.248 ns | | | `flow`, routed layout |
-| flow_setup_fast, flow_hold_fast: the same at the flow's fast corner | at least 0 ns | 1.503 ns, 0.055 ns | | | `flow`, routed layout |
+| flow_setup_slow, flow_hold_slow: worst slack with a 5 % derate at the flow's slow corner | at least 0 ns | 0.154 ns, 0.329 ns | | | `flow`, routed layout |
+| flow_setup_fast, flow_hold_fast: the same at the flow's fast corner | at least 0 ns | 1.420 ns, 0.044 ns | | | `flow`, routed layout |
 | short_errors, short_bits (stretch): PRBS7 on the short channel | 0 in at least 254 | 0 in 256 | | | `make lane-short`, schematic, before the TIA was drawn, outside CI |
 
-The flow rows are held once and the flow times its own corners, the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty; the logic has 8188 cells and 117570 um2 and took 27.7 CPU minutes. The lane's other figures from the same run:
+The flow rows are held once and the flow times its own corners, the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty; the logic has 10032 cells and 143468 um2. The project's own rows from the same run:
+
+| project row, figure | limit | typ | slow | fast | bench, source |
+|---|---|---|---|---|---|
+| hold_margin_agreement: smallest hold distance, model against lane | at most 20 % | 2.27 % | 2.46 % | 3.36 % | `lane`, model and extracted TIA |
+| short_q_min: smaller Q on the short channel | at least 7.45 | 15.93 | 20.86 | 13.74 | `model`, model |
+| threshold_balance: smaller Q at the best threshold code less that at the logic's | at most 0.25 | 0.353 (open) | 0.747 (open) | 0 | `model`, model |
+| front_end_cold_q_min: smaller Q at zero offset and the best threshold, slow process at -20 C | at least 7.45 | | 8.855 | | `drift`, model |
+| drift_q_min: smaller Q trained at one end of the temperature range and run at the other | at least 7.45 | | 4.903 (open) | | `drift`, model |
+| threshold_tracking: threshold against pulse from -20 to 85 C | at most 5 % | 4.74 % | 9.86 % (open) | 2.91 % | `threshold_tracking`, extracted TIA |
+| offset_residual_rounded: residual offset after the rounded trim, worst of 30 samples | at most 4 mV at typ | 3.09 mV | | | `offset`, extracted TIA |
+
+The lane's and the model's other figures from the same run:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| codes the logic found (offset, threshold, interpolator) | 31, 27, 60 | 28, 19, 1 | 31, 29, 54 |
-| dynamic and static upper threshold | 102.5, 102.4 mV | 64.1, 66.9 mV | 115.7, 114.7 mV |
-| worst retiming setup, hold | 100.0, 57.4 ps | 104.7, 58.8 ps | 100.2, 52.1 ps |
-| edge phase at the held code (limit 2 codes); early and late votes | -1.31 codes; 10, 17 | -2.47 codes (open); 17, 16 | -0.18 codes; 12, 15 |
-| devices beyond their ratings; npn13G2 below 0.4 V of Vce | 0; 178 | 0; 231 | 0; 20 |
-| CPU of the lane transient (limit 4 s/UI) | 4.67 s/UI | 4.74 s/UI | 5.54 s/UI |
-| Q of the two latch failure modes (miss, cross), model | 8.11, 7.96 | 8.43, 8.46 | 7.88, 7.83 |
-| estimated BER at zero sinusoidal jitter, model | 1.3e-16 | 6.2e-16 | 8.9e-16 |
+| codes the logic found for the lane (offset, threshold, interpolator) | 32, 26, 59 | 32, 19, 2 | 32, 29, 54 |
+| threshold codes the logic found on the model, seeds 1, 2, 3, long channel; short channel | 26, 27, 26; 63 | 19, 19, 19; 63 | 29, 29, 29; 63 |
+| Q of the two latch failure modes (miss, cross) at the worst seed's code, model | 8.26, 9.28 | 6.31, 8.45 | 8.10, 8.35 |
+| best threshold code at offset 32, its smaller Q and jitter tolerance, model | 25, 8.62, 0.423 UIpp | 16, 7.06, 0.045 UIpp | 29, 8.10, 0.527 UIpp |
+| estimated BER at zero sinusoidal jitter at the worst seed's code, model | 4.9e-19 | 9.2e-13 | 3.8e-18 |
+| smallest hold distance, lane and model | 94.62, 96.77 mV | 72.24, 74.02 mV | 106.25, 109.82 mV |
+| dynamic and static upper threshold | 98.7, 98.6 mV | 64.1, 66.9 mV | 115.7, 114.7 mV |
+| worst retiming setup, hold | 100.9, 57.6 ps | 104.6, 58.6 ps | 100.5, 52.4 ps |
+| edge phase at the held code (limit 2 codes); early and late votes | -1.45 codes; 10, 17 | -3.67 codes (open); 17, 16 | -0.25 codes; 16, 11 |
+| devices beyond their ratings; npn13G2 below 0.4 V of Vce | 0; 177 | 0; 231 | 0; 20 |
+| CPU of the lane transient (limit 4 s/UI) | 3.81 s/UI | 4.08 s/UI (open) | 4.40 s/UI (open) |
 | tree outputs change after ck156 rising (earliest, latest) | 3.460, 3.566 ns | 3.575, 3.730 ns | 3.383, 3.460 ns |
 
-The lane's transient ran at 3.86 CPU s a UI at typ in a run of `signoff sim signoff/lane.toml lane --corner typ` with no other simulation on the machine, against 4.67 in CI beside the other benches. The drift bench gives Q 6.91 at slow trained at one end of the temperature range and run at the other (open), and the threshold tracks the pulse over temperature within 4.74 %, 9.86 % (open) and 2.91 % at typ, slow and fast. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught in the same run. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
+The drift bench's Q of 4.90 at slow comes from codes trained at -20 C (threshold 25) and run at 85 C, where the best code is 16 at 7.06. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught in the same run; the HPF shunt took front_end_cold_q_min from 8.855 to 5.735. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
 
 `doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the folder of an earlier typical run of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot doc/training_trace.png`, `doc/channel_loss.png` by `model/photodiode.py`, `doc/tia_layout.png` by `make layout-png` and `doc/flow_layout.png` by `make flow-png`.
 
