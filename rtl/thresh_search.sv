@@ -113,7 +113,7 @@ module thresh_search (
       stop   = range_end || total > MOST || tried == 3'(TRIES - 1);
     end else begin
       // A count that does not rise is kept once, and a second in a row ends the side, so that codes
-      // where the threshold stops moving (below code 8 in the lane model) add few points.
+      // where the threshold stops moving add few points.
       accept = total <= MOST && (total > previous || !flat);
       stop   = range_end || !accept || tried == 3'(TRIES - 1);
     end
