@@ -98,14 +98,9 @@ def judge(params, pattern, gains, trained, jtol):
     return judged
 
 
-def zero_offset_code(params):
-    # the offset code nearest zero offset at the latch input; a tie goes to the lower code
-    return min(range(CODES), key=lambda code: (abs(params.offset(code)), code))
-
-
 def ideal(params, pattern, gains):
     """Figures at the zero-offset code and the best threshold code for it, with no search of the logic's."""
-    offset = zero_offset_code(params)
+    offset = eye.offset_code(params)
     codes = eye.Codes(offset, best_code(eye.threshold_scores(params, pattern, offset)))
     return eye.evaluate(params, pattern, gains=gains, codes=codes, jtol=False)
 

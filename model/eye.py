@@ -428,15 +428,13 @@ def edge_timing(latch, params):
 
 
 def grid_residual(times, ui):
-    # Take the grid's phase from the circular mean of all crossings, not from the first one, so that a
-    # spread wider than half a UI about the first crossing does not wrap its far side into the next UI.
+    # each crossing less the grid instant nearest it, and the grid instant nearest the first crossing
     times = np.asarray(times, dtype=float)
-    if len(times) < 2:
-        raise ModelError("a crossing grid needs at least two crossings")
-    centre = np.angle(np.mean(np.exp(2j * np.pi * times / ui))) * ui / (2 * np.pi)
-    grid = np.round((times - centre) / ui)
-    fit = float(np.mean(times - grid * ui))
-    return times - grid * ui - fit, fit
+    try:
+        points = measure.grid_points(times, ui)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return times - points, float(points[0])
 
 
 def eye_width(latch, params):

@@ -201,9 +201,9 @@ def test_judge_on_a_known_pulse_train():
 
 def test_zero_offset_code_of_a_known_dac():
     # -100 mV at code 1 to +100 mV at code 63: zero at code 32
-    assert bench.zero_offset_code(make_params()) == 32
-    assert bench.zero_offset_code(make_params(offset_codes=[0, 63], offset_volts=[-0.2, 0.052])) == 50
-    assert bench.zero_offset_code(make_params(offset_codes=[0, 63], offset_volts=[0.052, -0.2])) == 13
+    assert eye.offset_code(make_params()) == 32
+    assert eye.offset_code(make_params(offset_codes=[0, 63], offset_volts=[-0.2, 0.052])) == 50
+    assert eye.offset_code(make_params(offset_codes=[0, 63], offset_volts=[0.052, -0.2])) == 13
 
 
 def test_ideal_codes_hold_the_largest_q_at_zero_offset():
