@@ -4,13 +4,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import train  # noqa: E402
+from benches.logic import train  # noqa: E402
 from benches.logic.build import SimulationError  # noqa: E402
-from benches.measure import MeasureError  # noqa: E402
-from benches.model import cpu_seconds, ideal, judge, q_min, train_seeds, worst  # noqa: E402
-from benches.model import report as report_figures  # noqa: E402
 from model import blocks, eye  # noqa: E402
+from model.judging import ideal, judge, q_min, worst  # noqa: E402
+from model.judging import report as report_figures  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 from model.params import ParamsError  # noqa: E402
+from model.simulation import cpu_seconds, environment  # noqa: E402
 
 COLD, HOT = -20.0, 85.0
 NAMES = {COLD: "cold", HOT: "hot"}
@@ -23,7 +24,7 @@ def report(tag, item):
 
 
 def main():
-    env = blocks.environment()
+    env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     command = f"signoff sim signoff/lane.toml drift --corner {env['SIGNOFF_CORNER']}"
 
@@ -52,7 +53,7 @@ def main():
     start = cpu_seconds()
     trained = {}
     for temp in (COLD, HOT):
-        trained[temp] = train_seeds(paths[temp], folder / "training" / NAMES[temp], "long", f"{NAMES[temp]}_")
+        trained[temp] = train.train_seeds(paths[temp], folder / "training" / NAMES[temp], "long", f"{NAMES[temp]}_")
     print(f"training_cpu_s = {cpu_seconds() - start:.1f}")
 
     # those codes held at the other extreme

@@ -1,7 +1,4 @@
 import argparse
-import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,14 +7,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, netlist, train  # noqa: E402
-from model import bitlevel, blocks, eye, lane_map, photodiode  # noqa: E402
+from benches.logic import train  # noqa: E402
+from model import blocks, eye, measure, netlist, photodiode  # noqa: E402
+from model.blocks import thresholds  # noqa: E402
+from model.eye import edge_map  # noqa: E402
+from model.measure import differential, front_delay  # noqa: E402
 from model.params import ParamsError  # noqa: E402
+from model.pi_map import binary  # noqa: E402
+from model.simulation import REFERENCE, UI, WARMUP_UI, clock, code_sources, environment, run_ngspice  # noqa: E402
 
-UI = 100e-12
 CODE = 3.125e-12
 RISE = photodiode.RISE_TIME
-CLOCK_EDGE = 25e-12
 RAMP_TIME = 30e-9
 RAMP_STOP = 600e-9
 RAMP_STEPS = [0.5e-9, 0.25e-9, 0.1e-9]
@@ -25,7 +25,6 @@ SETTLE_SPAN = 50e-9
 # the ramp runs gear whatever the lane runs, since trap rang itself to a halt in the clock converter
 RAMP_SETTINGS = {"method": "gear", "reltol": 1e-3}
 LOW, HIGH = 28.8e-6, 228.8e-6
-WARMUP_UI = 10
 LATENCY_UI = 30
 WORD_BITS = 8
 MAX_STEP = 2e-12
@@ -39,11 +38,9 @@ PATTERN = measure.prbs7(127)
 COMPOSITES = ["sampler", "div2", "demux14", "lane"]
 LIMITS = {"npn": 1.6, "mos": 1.32}
 SATURATION = {"vce": 0.4, "vbe_on": 0.5}
-REFERENCE = ["iref_src vcc iref 100u", "rref iref 0 20k", "cref iref 0 1p"]
 LANE_PORTS = (["pd_out", "ckip", "ckin", "ckqp", "ckqn", "iref"]
               + [f"{bus}{bit}" for bus in ("off", "thr", "pi") for bit in range(5, -1, -1)]
               + [f"d{bit}" for bit in range(7, -1, -1)] + ["e1", "e0", "ck1g25", "vcc", "vdd", "0"])
-TRAINING_SEED = 1
 DIVIDERS = ("xlane.xdiv5.", "xlane.xdiv25.")
 GATE_DRIVERS = ("sn", "ga", "gam", "gb", "gbm")
 
@@ -86,26 +83,6 @@ CML_RETIMING = (
 CMOS_RETIMING = [f"c{bit}" for bit in range(8)] + ["ce0", "ce1"]
 
 
-def edge_map():
-    try:
-        table = lane_map.read()
-    except lane_map.LaneMapError as error:
-        raise measure.MeasureError(str(error)) from None
-    return list(table.edge_after), table.lead
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise measure.MeasureError(f"the bench runs under signoff, which sets {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-gray = bitlevel.binary_to_gray
-binary = bitlevel.gray_to_binary
-
-
 def lane_codes(env, channel, folder):
     # the corner's block simulations give the model, and the logic trains on it as the chip would
     corner = env["SIGNOFF_CORNER"]
@@ -114,7 +91,7 @@ def lane_codes(env, channel, folder):
     params = sets[channel]
     path = folder / f"{corner}_{channel}.json"
     params.save(path)
-    trained = train.train(path, folder / "training", TRAINING_SEED, channel)
+    trained = train.train(path, folder / "training", train.TRAINING_SEED, channel)
     print(f"training_words = {trained['words']}")
     print(f"block_cpu_s = {block_cpu:.1f}")
     return {"off": trained["off"], "thr": trained["thr"], "pi_gray": trained["pi"]}, params
@@ -126,30 +103,6 @@ def checked_codes(codes):
         if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 64:
             raise measure.MeasureError(f"the {name} code must be an integer from 0 to 63, not {value!r}")
     return codes
-
-
-def code_sources(prefix, value, ramped=False):
-    lines = []
-    for bit in range(6):
-        level = "{vdd}" if value >> bit & 1 else "0"
-        source = f"e{prefix}{bit} {prefix}{bit}_src 0 ramp 0 {level}" if ramped else f"v{prefix}{bit} {prefix}{bit}_src 0 {level}"
-        lines.append(source)
-        lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
-    return lines
-
-
-def clock(name, positive, negative, crossing, levels):
-    # the first differential crossing at 'crossing', rising on the positive side
-    low, high = levels
-    period = 2 * UI
-    width = period / 2 - CLOCK_EDGE
-    delay = crossing - CLOCK_EDGE / 2
-    return [
-        f"v{name}p {name}p_src 0 pulse({low} {high} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.4e} {period:.4e})",
-        f"v{name}n {name}n_src 0 pulse({high} {low} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.4e} {period:.4e})",
-        f"r{name}p {name}p_src {positive} 50",
-        f"r{name}n {name}n_src {negative} 50",
-    ]
 
 
 def flop_input(node):
@@ -342,28 +295,6 @@ def settled_state(waves):
     return state
 
 
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failures = [line for line in (done.stdout + done.stderr).split("\n")
-                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failures:
-        raise measure.MeasureError(f"ngspice failed on {name}: {(failures or ['exit ' + str(done.returncode)])[0]}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
-def front_delay(time, value, transitions, rising, span):
-    lags = np.arange(0.0, span, 1e-12)
-    signs = np.where(np.asarray(rising, dtype=bool), 1.0, -1.0)
-    instants = np.asarray(transitions, dtype=float)[:, None] + lags[None, :]
-    scores = signs @ np.interp(instants.ravel(), time, value).reshape(instants.shape)
-    return lags[int(np.argmax(scores))]
-
-
 def hold_margin(time, latch_input, latch_output, transitions, rising, starts, thresholds, window):
     # Each pulse's crossing of its threshold nearest its peak, and the latch output's turn after it, give the
     # latch delay at the run's opening pulse and the output's crossing grid; the holds are the statistical model's.
@@ -378,10 +309,6 @@ def hold_margin(time, latch_input, latch_output, transitions, rising, starts, th
     lengths = np.round(np.diff(transitions) / UI)
     ends = measure.hold_ends(openings, lengths, (outputs - inputs)[:-1], UI, window)
     return measure.hold_margin(time, latch_input, starts[:-1] + UI, ends, rising[:-1], upper, lower)
-
-
-def differential(waves, positive, negative):
-    return measure.signal(waves, positive) - measure.signal(waves, negative)
 
 
 def retiming(waves, time, after, vdd):
@@ -451,19 +378,6 @@ def threshold_deck(env, codes, common):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def thresholds(waves):
-    time = waves["time"]
-    given = differential(waves, "inp", "inn")
-    output = differential(waves, "outp", "outn")
-    # the first 5 ns set the latch low from whatever state the operating point left
-    up = measure.crossings(time, output, 0.0, +1)
-    down = measure.crossings(time, output, 0.0, -1)
-    up, down = up[up > 5e-9], down[down > 5e-9]
-    if len(up) != 1 or len(down) != 1:
-        raise measure.MeasureError(f"the latch flipped {len(up)} times up and {len(down)} times down in one triangle")
-    return float(np.interp(up[0], time, given)), float(np.interp(down[0], time, given))
 
 
 def staircase(shapes, heights, resets, start=SEARCH_START):

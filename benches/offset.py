@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,10 +7,10 @@ from scipy.special import ndtr
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure  # noqa: E402
-from benches.measure import MeasureError  # noqa: E402
-from model import bitlevel  # noqa: E402
-from model.blocks import children_cpu  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+from model.pi_map import binary, gray  # noqa: E402
+from model.simulation import REFERENCE, children_cpu, code_sources, environment, run_tolerant  # noqa: E402
 
 CODES = 64
 START = 32
@@ -29,10 +28,6 @@ RETRIES = ["", "rshunt=1e10", "reltol=1e-3 rshunt=1e10"]
 HYSTERESIS_LIMIT = 0.5e-3
 SAMPLER_LOAD = "60f"
 SAVED = "v(latp) v(lan) v(lap) v(hlp) v(hln)"
-
-environment = lane.environment
-gray = bitlevel.binary_to_gray
-ungray = bitlevel.gray_to_binary
 
 
 def search(ones, falling):
@@ -90,11 +85,11 @@ def circuit(env, code, inject=0.0):
         f".include {ROOT / 'benches' / 'pd_long.spice'}",
         "vccsrc vcc 0 {vcc}",
         "vddsrc vdd 0 {vdd}",
-        *lane.REFERENCE,
+        *REFERENCE,
         "xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias",
-        f"vstep step 0 {ungray(code)}",
+        f"vstep step 0 {binary(code)}",
         *code_generator(),
-        *lane.code_sources("thr", 0),
+        *code_sources("thr", 0),
 
         # dark front end
         "iphoto vcc photo 0",
@@ -199,21 +194,9 @@ def residual(up, down):
 
 
 def simulate(deck, folder, name):
-    failures = []
-    for extra in RETRIES:
-        attempt = deck.replace("\n.control", f"\n.option {extra}\n.control", 1) if extra else deck
-        path = folder / f"{name}.sp"
-        path.write_text(attempt)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-        text = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(text)
-        errors = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal"))
-                  or "timestep too small" in line.lower()]
-        if done.returncode == 0 and not errors:
-            return len(failures)
-        failures.append(f"{extra or 'as written'}: {(errors or ['exit ' + str(done.returncode)])[0]}")
-    raise MeasureError(f"ngspice failed on {name} with every tolerance: " + "; ".join(failures))
+    attempts = [(extra or "as written", deck.replace("\n.control", f"\n.option {extra}\n.control", 1) if extra else deck)
+                for extra in RETRIES]
+    return len(run_tolerant(attempts, folder, name))
 
 
 def trim(env, folder, inject=0.0):
@@ -228,7 +211,7 @@ def trim(env, folder, inject=0.0):
     ones = densities(la, out)
     code = search(lambda trial: float(ones[trial]), falling)
 
-    start_state = nodesets(waves, ungray(code))
+    start_state = nodesets(waves, binary(code))
     retries += simulate(sweep_deck(env, code, -(la[code] + inject), start_state, inject), folder, "sweep")
     figures = residual(measure.read_raw(folder / "up.raw"), measure.read_raw(folder / "down.raw"))
     figures.update({

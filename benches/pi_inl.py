@@ -6,12 +6,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure, netlist  # noqa: E402
-from benches.measure import MeasureError  # noqa: E402
-from model import blocks  # noqa: E402
+from model import measure, netlist, simulation  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 from model.pi_map import CELLS, CODES, selects  # noqa: E402
+from model.simulation import clock_pair  # noqa: E402
 
-PERIOD = 2 * lane.UI
+PERIOD = 2 * simulation.UI
 STEP_DEG = 360.0 / CODES
 # the output answers a select edge one to two periods late, so a hold reads its last two periods from the
 # fourth on; where a side of the core goes idle, at each quadrant's first code, it settles more slowly
@@ -46,7 +46,7 @@ def clock(name, positive, negative, crossing, levels):
     # time constant
     low, high = levels
     middle = (low + high) / 2
-    edge = lane.CLOCK_EDGE
+    edge = simulation.CLOCK_EDGE
     times = [0.0, crossing, crossing + edge / 2, crossing + PERIOD / 2 - edge / 2, crossing + PERIOD / 2 + edge / 2,
              crossing + PERIOD - edge / 2, crossing + PERIOD + edge / 2]
     lines = []
@@ -123,14 +123,8 @@ def load_lines(loads):
             lines.append(f"x{tag} {positive} {negative} {tag}ip {tag}in {tag}qp {tag}qn vbn_ck vcc 0 div2")
             continue
 
-        # a cml_latch's clock pair with its tail, collectors at the track and hold emitters' level
-        lines += [
-            f"xq{tag}a track {positive} tail{tag} 0 npn13G2 Nx=1",
-            f"xq{tag}b track {negative} tail{tag} 0 npn13G2 Nx=1",
-            f"xq{tag}t tail{tag} vbn_dig emit{tag} 0 npn13G2 Nx=5",
-            f"xr{tag}t emit{tag} 0 0 rppd w=5u l=2u",
-            f"xc{tag}t tail{tag} 0 cparasitic c=1f",
-        ]
+        # collectors at the track and hold emitters' level
+        lines += clock_pair(tag, positive, negative, "vbn_dig", "1f")
     return lines
 
 
@@ -140,9 +134,9 @@ def build_deck(env, loads, count=CODES):
     windows = schedule(count)
     stop = windows[-1][1]
     body = [
-        *blocks.CORE,
-        *clock("cki", "ip", "in", lane.UI, levels),
-        *clock("ckq", "qp", "qn", lane.UI + lane.UI / 2, levels),
+        *simulation.CORE,
+        *clock("cki", "ip", "in", simulation.UI, levels),
+        *clock("ckq", "qp", "qn", simulation.UI + simulation.UI / 2, levels),
         *select_sources(windows),
         f"xdut ip in qp qn {' '.join(PINS)} outp outn vbn_ck vcc vdd 0 pi_core",
         f"vtrack track 0 {vcc - TRACK_DROP:.4f}",
@@ -152,8 +146,8 @@ def build_deck(env, loads, count=CODES):
     body.append(f".save {saved}")
     control = [f"tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}", f"write @name@.raw {saved}"]
     # the core's operating point needs a shunt on every node to converge, as in the model's block set
-    text = blocks.deck(env, "interpolator core phase at every code", body, control,
-                       includes=[ROOT / "cells" / "div2.spice"], options="method=gear reltol=2e-3 rshunt=1e10")
+    text = simulation.deck(env, "interpolator core phase at every code", body, control,
+                           includes=[ROOT / "cells" / "div2.spice"], options="method=gear reltol=2e-3 rshunt=1e10")
     return text, windows
 
 
@@ -212,15 +206,15 @@ def linearity(phases):
 
 
 def main():
-    env = blocks.environment()
+    env = simulation.environment()
     folder = Path(env["SIGNOFF_DIR"])
     texts = [(ROOT / "cells" / f"{name}.spice").read_text() for name in ("lane", "pi", "sampler", "div2")]
     loads = lane_load(*texts)
     text, windows = build_deck(env, loads)
 
-    start = blocks.children_cpu()
-    blocks.run_all(folder, [("pi_inl", text)])
-    cpu = blocks.children_cpu() - start
+    start = simulation.children_cpu()
+    simulation.run_all(folder, [("pi_inl", text)])
+    cpu = simulation.children_cpu() - start
 
     time, waves = read_waves(folder / "pi_inl.raw")
     given = measure.signal(waves, "ip") - measure.signal(waves, "in")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.measure import MeasureError, crossings
+from model.measure import MeasureError, crossings
 from model.pi_map import gray
 
 DECK = Path(__file__).resolve().parent / "pi_steps.sp"

@@ -11,14 +11,16 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure  # noqa: E402
+from model import measure  # noqa: E402
+from model.blocks import thresholds  # noqa: E402
+from model.simulation import UI, WARMUP_UI  # noqa: E402
 
 
 def pulses(waves, threshold, path):
     time = waves["time"]
-    value = lane.differential(waves, "xlane.lap", "xlane.lan")
-    start = lane.WARMUP_UI * lane.UI
-    window = (time >= start) & (time <= start + 40 * lane.UI)
+    value = measure.differential(waves, "xlane.lap", "xlane.lan")
+    start = WARMUP_UI * UI
+    window = (time >= start) & (time <= start + 40 * UI)
     figure, axis = plt.subplots(figsize=(6, 2.6), dpi=100)
     axis.plot((time[window] - start) * 1e9, value[window] * 1e3, linewidth=0.8)
     for level in threshold:
@@ -33,12 +35,12 @@ def pulses(waves, threshold, path):
 
 def eye(waves, path):
     time = waves["time"]
-    value = lane.differential(waves, "xlane.hlp", "xlane.hln")
-    start = lane.WARMUP_UI * lane.UI
+    value = measure.differential(waves, "xlane.hlp", "xlane.hln")
+    start = WARMUP_UI * UI
     step = 1e-12
-    grid = np.arange(start, time[-1] - 2 * lane.UI, step)
+    grid = np.arange(start, time[-1] - 2 * UI, step)
     sampled = np.interp(grid, time, value)
-    span = int(round(2 * lane.UI / step))
+    span = int(round(2 * UI / step))
     traces = sampled[:len(sampled) // span * span].reshape(-1, span)
     figure, axis = plt.subplots(figsize=(4, 3), dpi=100)
     axis.plot(np.arange(span) * step * 1e12, traces.T * 1e3, color="tab:blue", linewidth=0.3, alpha=0.4)
@@ -55,7 +57,7 @@ def main():
     parser.add_argument("folder", type=Path, help="run folder of the lane bench, with lane.raw and threshold.raw")
     args = parser.parse_args()
     waves = measure.read_raw(args.folder / "lane.raw")
-    threshold = lane.thresholds(measure.read_raw(args.folder / "threshold.raw"))
+    threshold = thresholds(measure.read_raw(args.folder / "threshold.raw"))
     pulses(waves, threshold, ROOT / "doc" / "lane_pulses.png")
     eye(waves, ROOT / "doc" / "lane_eye.png")
 

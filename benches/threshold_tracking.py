@@ -8,8 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
-from benches.lane import front_delay  # noqa: E402
+from model import measure  # noqa: E402
+from model.measure import front_delay  # noqa: E402
 
 UI = 100e-12
 PATTERN = measure.prbs7(127)

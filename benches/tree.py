@@ -7,9 +7,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure, netlist  # noqa: E402
-from benches.measure import MeasureError  # noqa: E402
-from model.blocks import children_cpu  # noqa: E402
+from model import measure, netlist, simulation  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+from model.simulation import children_cpu  # noqa: E402
 
 BIT = 800e-12
 WORD = 8 * BIT
@@ -341,7 +341,7 @@ def build_deck(env, text, state):
         "vidd_tree vdd vdd_tree 0",
         "vidd_div vdd vdd_div 0",
         "vidd_load vdd vdd_load 0",
-        *lane.REFERENCE,
+        *simulation.REFERENCE,
         "xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias",
         *sources(count),
 
@@ -533,14 +533,14 @@ def combine(runs):
 
 
 def main():
-    env = lane.environment()
+    env = simulation.environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     text = Path(env["SIGNOFF_NETLIST"]).read_text()
     start = children_cpu()
     runs = []
     for state in range(STATES):
-        lane.run_ngspice(build_deck(env, text, state), folder, f"state{state}")
+        simulation.run_ngspice(build_deck(env, text, state), folder, f"state{state}")
         run = measure_run(measure.read_raw(folder / f"state{state}.raw"), state, vdd)
         print(f"state {state}: errors {run['errors']} of {run['bits']}, lag {run['lag']} bits")
         runs.append(run)

@@ -6,6 +6,7 @@ from scipy import signal as signal_tools
 
 from model import lane_map as lane_map_module
 from model.params import CODES, Params, ParamsError, validate
+from model.pi_map import binary
 
 GROUP_BITS = 8
 CYCLE_GROUPS = 8
@@ -16,19 +17,6 @@ DENSITY_UI = 254
 
 class BitLevelError(ValueError):
     pass
-
-
-def gray_to_binary(gray):
-    value = gray
-    shift = gray >> 1
-    while shift:
-        value ^= shift
-        shift >>= 1
-    return value
-
-
-def binary_to_gray(value):
-    return value ^ (value >> 1)
 
 
 class Pattern:
@@ -320,14 +308,14 @@ class Link:
                 raise BitLevelError(f"{name} {value!r} is not a 6-bit code")
         self._set_analog(int(off_code), int(thr_code))
         if self.code is None:
-            self.set_code(gray_to_binary(int(pi_gray)))
+            self.set_code(binary(int(pi_gray)))
 
         # groups sampled now reach din delay_cycles later, and edges run EDGE_WORD_LEAD groups ahead
         first = (self.cycle_count - self.delay_cycles) * CYCLE_GROUPS
         need = first + CYCLE_GROUPS + self.table.lead
         if need > self.group:
             self._groups(need - self.group)
-        self.set_code(gray_to_binary(int(pi_gray)))
+        self.set_code(binary(int(pi_gray)))
         din = 0
         for j in range(CYCLE_GROUPS):
             group = first + j

@@ -1,7 +1,5 @@
 import os
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +7,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure  # noqa: E402
-from benches.measure import MeasureError  # noqa: E402
-from model import photodiode  # noqa: E402
+from model import measure, photodiode  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 from model.params import CODES, Params, validate  # noqa: E402
 from model.pi_map import selects  # noqa: E402
+from model.simulation import CORE, children_cpu, clock, clock_pair, code_sources, deck, run_all  # noqa: E402
 
 UI = 100e-12
 STEP = 2.5e-12
@@ -44,47 +42,10 @@ SAMPLER_OFFSETS = np.arange(-20e-12, 20.1e-12, 2.5e-12)
 SAMPLER_NOMINAL = -90e-12
 PI_CODES = [0, 8, 16]
 PI_STOP = 0.8e-9
-PARALLEL = 2
-RETRIES = ["", "rshunt=1e10", "reltol=1e-3 rshunt=1e10"]
-
-CORE = ["xbias iref vbn_fe vbn_ck vbn_dig vbp vbp_thr vref vcc vdd 0 bias"]
-SUPPLIES = ["vccsrc vcc 0 {vcc}", "vddsrc vdd 0 {vdd}"]
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"the block set runs under signoff, which sets {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
 
 
 def ports(prefix, suffix=""):
     return " ".join(f"{prefix}{bit}{suffix}" for bit in range(5, -1, -1))
-
-
-def code_lines(prefix, code, suffix=""):
-    lines = []
-    for bit in range(6):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"v{prefix}{bit}{suffix} {prefix}{bit}{suffix}_src 0 {level}")
-        lines.append(f"r{prefix}{bit}{suffix} {prefix}{bit}{suffix}_src {prefix}{bit}{suffix} 1k")
-    return lines
-
-
-def deck(env, title, body, control, temp=None, includes=(), options="method=gear reltol=2e-3"):
-    lines = [
-        f"* {title}",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        *[f".include {path}" for path in includes],
-    ]
-    # the drift bench runs a corner's process and supplies at another temperature
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    lines += [f".option {options}", *SUPPLIES, *lane.REFERENCE, *body,
-              ".control", "set num_threads=1", *control, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 # front end
@@ -93,8 +54,8 @@ def front_end(channel, photo, thr=63):
     # the latch loads the la at its top code, where a small pulse never flips it
     return [
         *CORE,
-        *code_lines("off", OFFSET_SETTING),
-        *code_lines("thr", thr),
+        *code_sources("off", OFFSET_SETTING),
+        *code_sources("thr", thr),
         *photo,
         "xpad in vcc 0 pad_esd",
         "xtia in dummy tiap tian vbn_fe vcc 0 tia",
@@ -186,8 +147,8 @@ def rice(frequency, density):
 def la_deck(env, temp=None):
     body = [
         *CORE,
-        *code_lines("off", OFFSET_SETTING),
-        *code_lines("thr", 63),
+        *code_sources("off", OFFSET_SETTING),
+        *code_sources("thr", 63),
         "vd vd 0 dc 0",
         "ep inp_src vref vd 0 0.5",
         "en inn_src vref vd 0 -0.5",
@@ -241,7 +202,7 @@ def latch_instance(name, code, drive):
         f"iref_src{name} vcc iref{name} 100u",
         f"rref{name} iref{name} 0 20k",
         f"cref{name} iref{name} 0 1p",
-        *code_lines("thr", code, name),
+        *code_sources("thr", code, name),
         f"rinp{name} {drive}p inp{name} 50",
         f"rinn{name} {drive}n inn{name} 50",
         f"xhl{name} inp{name} inn{name} outp{name} outn{name} {ports('thr', name)} vbn_fe{name} vbp_thr{name} vcc vdd 0 hyst_latch",
@@ -264,6 +225,19 @@ def triangle_deck(env, common, temp=None, codes=THRESHOLD_CODES):
     return deck(env, "hysteresis thresholds against code", body, control, temp)
 
 
+def thresholds(waves):
+    time = waves["time"]
+    given = measure.differential(waves, "inp", "inn")
+    output = measure.differential(waves, "outp", "outn")
+    # the first 5 ns set the latch low from whatever state the operating point left
+    up = measure.crossings(time, output, 0.0, +1)
+    down = measure.crossings(time, output, 0.0, -1)
+    up, down = up[up > 5e-9], down[down > 5e-9]
+    if len(up) != 1 or len(down) != 1:
+        raise MeasureError(f"the latch flipped {len(up)} times up and {len(down)} times down in one triangle")
+    return float(np.interp(up[0], time, given)), float(np.interp(down[0], time, given))
+
+
 def latch_thresholds(waves, codes=THRESHOLD_CODES):
     upper, lower = [], []
     for code in codes:
@@ -272,7 +246,7 @@ def latch_thresholds(waves, codes=THRESHOLD_CODES):
         for node in ("inp", "inn", "outp", "outn"):
             view[f"v({node})"] = measure.signal(waves, f"{node}{name}")
         try:
-            high, low = lane.thresholds(view)
+            high, low = thresholds(view)
         except MeasureError as error:
             raise MeasureError(f"threshold code {code}: {error}") from None
         upper.append(high)
@@ -417,17 +391,11 @@ def flip_offset(rows):
 # interpolator
 
 def clock_load(name, node_p, node_n, bias):
-    # the six clock pairs that one interpolator drives in the lane, collectors held at the track level
+    # the six clock pairs that one interpolator drives in the lane
     lines = []
     for index in range(6):
-        tag = f"{name}l{index}"
         pin_p, pin_n = (node_p, node_n) if index % 2 == 0 else (node_n, node_p)
-        lines += [
-            f"xq{tag}a track {pin_p} tail{tag} 0 npn13G2 Nx=1",
-            f"xq{tag}b track {pin_n} tail{tag} 0 npn13G2 Nx=1",
-            f"xq{tag}t tail{tag} {bias} emit{tag} 0 npn13G2 Nx=5",
-            f"xr{tag}t emit{tag} 0 0 rppd w=5u l=2u",
-        ]
+        lines += clock_pair(f"{name}l{index}", pin_p, pin_n, bias)
     return lines
 
 
@@ -435,8 +403,8 @@ def pi_deck(env, codes, temp=None):
     vcc = float(env["SIGNOFF_VCC"])
     levels = (vcc - 0.3, vcc)
     body = [f"vtrack track 0 {vcc - 0.6:.4f}"]
-    body += [line for line in lane.clock("cki", "ckip", "ckin", 0.0, levels) if line.startswith("v")]
-    body += [line for line in lane.clock("ckq", "ckqp", "ckqn", UI / 2, levels) if line.startswith("v")]
+    body += [line for line in clock("cki", "ckip", "ckin", 0.0, levels) if line.startswith("v")]
+    body += [line for line in clock("ckq", "ckqp", "ckqn", UI / 2, levels) if line.startswith("v")]
     saved = []
     for code in codes:
         cells, invert_i, invert_q = selects(code)
@@ -510,43 +478,11 @@ def phase_table(phases):
 
 # the whole set
 
-def run_all(folder, jobs):
-    folder.mkdir(parents=True, exist_ok=True)
-
-    def one(job):
-        name, text = job
-        text = text.replace("@name@", name)
-        failures = []
-        for extra in RETRIES:
-            # the hbt self-heating node can stall the step control at one instant; a changed
-            # tolerance moves the steps off it
-            attempt = text.replace("\n.option ", f"\n.option {extra} ", 1) if extra else text
-            try:
-                lane.run_ngspice(attempt, folder, name)
-            except MeasureError as error:
-                if "timestep too small" not in str(error).lower() and "operating point" not in str(error).lower():
-                    raise
-                failures.append(f"{extra or 'as written'}: {error}")
-                continue
-            if failures:
-                print(f"{name} ran with '{extra}' after {len(failures)} failed attempts")
-            return name
-        raise MeasureError(f"{name} failed with every tolerance: " + "; ".join(failures))
-
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        return list(pool.map(one, jobs))
-
-
 def log_text(folder, name):
     path = folder / f"{name}.log"
     if not path.is_file():
         raise MeasureError(f"{name}.log is missing")
     return path.read_text()
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def measure_corner(env, folder, channels=("long", "short"), temp=None, timing=True, generated_by=""):

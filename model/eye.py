@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from dataclasses import dataclass
 from functools import lru_cache
@@ -13,7 +12,7 @@ from scipy.stats import qmc
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure  # noqa: E402
+from model import lane_map, measure  # noqa: E402
 from model.params import CODES, ParamsError  # noqa: E402
 
 CHARGE = 1.602176634e-19
@@ -23,7 +22,6 @@ SJ_FREQUENCY = 10e6
 WORD_BITS = 128
 WORD_EDGES = 32
 GROUP_BITS = 8
-GAIN_NAMES = ["PHASE_FRACTION", "FREQ_FRACTION", "KP_RESET", "KI_RESET", "SLEW_LIMIT", "LATENCY_WORDS"]
 
 # the logic's threshold search counts no error over its dwell wherever both latch failure modes
 # lie above this Q (a BER near 1e-6)
@@ -180,7 +178,7 @@ def analyse(params, pattern, code, periods=3):
 
 def front_delay(latch):
     instants = latch.transitions + latch.period
-    return lane.front_delay(latch.time, latch.value, instants, latch.rising, 3 * (latch.period / latch.bits))
+    return measure.front_delay(latch.time, latch.value, instants, latch.rising, 3 * (latch.period / latch.bits))
 
 
 def margins(latch, ui):
@@ -325,7 +323,7 @@ def chance_q(chance):
 def modes(latch, params, counts=True):
     # A miss: the pulse fails to turn the latch output by the run's first data sampling instant. A crossing:
     # noise takes the latch input to the opposite threshold during a hold. Holds end at the last sampling
-    # instant of the run less half the sampler window (benches.measure.hold_ends), in the lane alike.
+    # instant of the run less half the sampler window (measure.hold_ends), in the lane alike.
     ui, window = params.ui, params.sampler_window
     per_ui = int(round(ui / params.step))
     delay = front_delay(latch)
@@ -500,20 +498,22 @@ def train(params, pattern):
 
 # cdr
 
-def read_gains(path=ROOT / "rtl" / "cdr_gains.svh"):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing: the model reads the cdr gains from it")
-    text = path.read_text()
-    gains = {}
-    for name in GAIN_NAMES:
-        found = re.findall(rf"localparam\s+(?:int\s+)?(?:unsigned\s+)?(?:\[[^\]]*\]\s*)?{name}\s*=\s*(\d+)\s*;", text)
-        if len(found) != 1:
-            raise ModelError(f"{path} states {name} {len(found)} times, not once")
-        gains[name] = int(found[0])
+def read_gains(path=lane_map.GAINS_PATH):
+    try:
+        gains = lane_map.gains(path)
+    except lane_map.LaneMapError as error:
+        raise ModelError(f"the model reads the cdr gains from {path}: {error}") from None
     if gains["PHASE_FRACTION"] > gains["FREQ_FRACTION"]:
         raise ModelError("the frequency register must carry at least the phase accumulator's fraction bits")
     return gains
+
+
+def edge_map():
+    try:
+        table = lane_map.read()
+    except lane_map.LaneMapError as error:
+        raise measure.MeasureError(str(error)) from None
+    return list(table.edge_after), table.lead
 
 
 @dataclass
@@ -571,7 +571,7 @@ def run_cdr(params, timing, pattern, gains, sj_amplitude, words=1200, seed=7, ed
     pattern = np.asarray(pattern, dtype=int)
     ui = params.ui
     if edge_after is None:
-        edge_after, _ = lane.edge_map()
+        edge_after, _ = edge_map()
     rng = np.random.default_rng(seed)
     count = len(pattern)
     change = np.roll(pattern, 1) != pattern

@@ -7,6 +7,7 @@ MAP_PATH = ROOT / "rtl" / "lane_map.svh"
 GAINS_PATH = ROOT / "rtl" / "cdr_gains.svh"
 GROUP_BITS = 8
 WORD_GROUPS = 16
+GAIN_NAMES = ["PHASE_FRACTION", "FREQ_FRACTION", "KP_RESET", "KI_RESET", "SLEW_LIMIT", "LATENCY_WORDS"]
 
 
 class LaneMapError(ValueError):
@@ -64,14 +65,15 @@ def localparams(path=GAINS_PATH):
     for name, value in found:
         if not re.fullmatch(r"-?\d+", value.strip()):
             raise LaneMapError(f"{path}: {name} is {value!r}, not a number")
+        if name in values:
+            raise LaneMapError(f"{path} states {name} twice")
         values[name] = int(value)
     return values
 
 
 def gains(path=GAINS_PATH):
     values = localparams(path)
-    names = ["PHASE_FRACTION", "FREQ_FRACTION", "KP_RESET", "KI_RESET", "SLEW_LIMIT", "LATENCY_WORDS"]
-    missing = [name for name in names if name not in values]
+    missing = [name for name in GAIN_NAMES if name not in values]
     if missing:
         raise LaneMapError(f"{path} lacks {', '.join(missing)}")
-    return {name: values[name] for name in names}
+    return {name: values[name] for name in GAIN_NAMES}

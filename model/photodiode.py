@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import prbs7  # noqa: E402
+from model.measure import prbs7  # noqa: E402
 
 BENCHES = ROOT / "benches"
 PLOT = ROOT / "doc" / "channel_loss.png"

@@ -10,6 +10,15 @@ def gray(code):
     return code ^ (code >> 1)
 
 
+def binary(word):
+    code = word
+    shift = word >> 1
+    while shift:
+        code ^= shift
+        shift >>= 1
+    return code
+
+
 def selects(code):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
         raise CodeError(f"interpolator code {code!r} is not an integer from 0 to {CODES - 1}")

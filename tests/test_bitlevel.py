@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from model import bitlevel, lane_map
+from model import bitlevel, lane_map, pi_map
 from model.params import ParamsError, load
 from tests.cases.synthetic_params import synthetic
 
@@ -33,7 +33,7 @@ def square(**changes):
 
 def run(params, code, cycles=64, table=TABLE, **options):
     link = bitlevel.Link(params, table, noise=options.pop("noise", False), **options)
-    dins = [link.cycle(32, 20, bitlevel.binary_to_gray(code)) for _ in range(cycles)]
+    dins = [link.cycle(32, 20, pi_map.gray(code)) for _ in range(cycles)]
     data = np.concatenate([bitlevel.unpack(din)[0] for din in dins[link.delay_cycles:]])
     edges = np.concatenate([bitlevel.unpack(din)[1] for din in dins[link.delay_cycles:]])
     return link, data, edges
@@ -57,7 +57,7 @@ def test_square_pulse_gives_the_bits_back():
 def test_code_wrap_keeps_every_bit():
     link = bitlevel.Link(square(), TABLE, noise=False)
     codes = [60 + step // 8 for step in range(64)]
-    dins = [link.cycle(32, 20, bitlevel.binary_to_gray(code % 64)) for code in codes]
+    dins = [link.cycle(32, 20, pi_map.gray(code % 64)) for code in codes]
     data = np.concatenate([bitlevel.unpack(din)[0] for din in dins[2:]])
     sent = link.sent_bits()
     # codes 60 to 67 sample 187.5 to 209.4 ps into each UI, the next bit's eye on both sides of the wrap
@@ -198,13 +198,6 @@ def test_prbs_generators():
     assert np.array_equal(bits[31:], bits[3:-28] ^ bits[:-31])
     with pytest.raises(bitlevel.BitLevelError):
         bitlevel.prbs("prbs9", 10)
-
-
-def test_gray_code_round_trip():
-    for code in range(64):
-        gray = bitlevel.binary_to_gray(code)
-        assert bitlevel.gray_to_binary(gray) == code
-        assert bin(gray ^ bitlevel.binary_to_gray((code + 1) % 64)).count("1") == 1
 
 
 def test_garbled_params_fail():

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from benches import lane, measure, netlist
-from benches.measure import MeasureError
+from benches import lane
+from model import blocks, eye, measure, netlist, simulation
+from model.measure import MeasureError
 
 
 def triangle_waves(upper, lower, inverted=False):
@@ -20,20 +21,20 @@ def triangle_waves(upper, lower, inverted=False):
 
 
 def test_thresholds_of_a_known_loop():
-    upper, lower = lane.thresholds(triangle_waves(0.05, -0.04))
+    upper, lower = blocks.thresholds(triangle_waves(0.05, -0.04))
     assert upper == pytest.approx(0.05, abs=2e-3)
     assert lower == pytest.approx(-0.04, abs=2e-3)
 
 
 def test_thresholds_of_an_inverted_latch_come_out_swapped():
-    upper, lower = lane.thresholds(triangle_waves(0.05, -0.04, inverted=True))
+    upper, lower = blocks.thresholds(triangle_waves(0.05, -0.04, inverted=True))
     assert upper < 0 < lower
 
 
 def test_thresholds_without_a_flip_fail():
     waves = triangle_waves(0.5, -0.5)
     with pytest.raises(MeasureError):
-        lane.thresholds(waves)
+        blocks.thresholds(waves)
 
 
 def test_front_delay_finds_a_known_lag():
@@ -43,8 +44,8 @@ def test_front_delay_finds_a_known_lag():
     value = np.zeros_like(time)
     for instant, up in zip(transitions, rising):
         value += (1 if up else -1) * np.exp(-((time - instant - 63e-12) / 15e-12) ** 2)
-    assert lane.front_delay(time, value, transitions, rising, 300e-12) == pytest.approx(63e-12, abs=1.5e-12)
-    assert lane.front_delay(time, -value, transitions, ~rising, 300e-12) == pytest.approx(63e-12, abs=1.5e-12)
+    assert measure.front_delay(time, value, transitions, rising, 300e-12) == pytest.approx(63e-12, abs=1.5e-12)
+    assert measure.front_delay(time, -value, transitions, ~rising, 300e-12) == pytest.approx(63e-12, abs=1.5e-12)
 
 
 def sagging_lane(rising_delay, falling_delay):
@@ -88,7 +89,7 @@ def test_hold_margin_without_a_latch_flip_fails():
 
 
 def test_edge_map_is_read_from_the_shared_table():
-    after, lead = lane.edge_map()
+    after, lead = eye.edge_map()
     assert len(after) == 2 and all(0 <= bit < 7 for bit in after)
     assert abs(after[0] - after[1]) == 1
     assert lead in (0, 1, 2)
@@ -172,12 +173,6 @@ def test_even_heating_starts_data_latch_pairs_at_their_mean():
     assert even["xlane.hlp"] == 2.3
 
 
-def test_gray_code_round_trip():
-    assert [lane.gray(code) for code in range(5)] == [0, 1, 3, 2, 6]
-    assert lane.gray(20) == 30
-    assert all(lane.binary(lane.gray(code)) == code for code in range(64))
-
-
 def test_codes_come_in_range():
     assert lane.checked_codes({"off": 0, "thr": 63, "pi_gray": 33}) == {"off": 0, "thr": 63, "pi_gray": 33}
     with pytest.raises(MeasureError):
@@ -189,10 +184,10 @@ def test_codes_come_in_range():
 
 
 def test_clock_crosses_at_the_given_instant():
-    line = lane.clock("cki", "ckip", "ckin", 2 * lane.UI, (2.2, 2.5))[0]
+    line = simulation.clock("cki", "ckip", "ckin", 2 * simulation.UI, (2.2, 2.5))[0]
     values = [float(word.rstrip(")")) for word in line.split("pulse(")[1].split()]
     low, high, delay, rise = values[:4]
-    assert delay + rise / 2 == pytest.approx(2 * lane.UI)
+    assert delay + rise / 2 == pytest.approx(2 * simulation.UI)
     assert (low, high) == (2.2, 2.5)
 
 

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import lane, measure
-from benches.measure import MeasureError
+from benches import lane
+from model import measure
+from model.measure import MeasureError
 
 CASE = json.loads((Path(__file__).parent / "cases" / "dynamic_threshold.json").read_text())
 UI = CASE["ui"]

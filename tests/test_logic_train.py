@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import train
+from benches.logic import train
 from tests.cases.synthetic_params import synthetic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +15,7 @@ LONG = ROOT / "tests" / "cases" / "synthetic_long.json"
 
 def test_training_reaches_tracking_from_another_folder(tmp_path):
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "train.py"), str(LONG), "--folder", "run"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic" / "train.py"), str(LONG), "--folder", "run"],
                             cwd=tmp_path, capture_output=True, text=True, env=environment)
     assert result.returncode == 0, result.stderr[-2000:]
     codes = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)

@@ -3,8 +3,8 @@ import struct
 import numpy as np
 import pytest
 
-from benches import measure
-from benches.measure import MeasureError
+from model import measure
+from model.measure import MeasureError
 
 
 def test_prbs7_period_and_recurrence():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.stats import poisson
 
-from model import bitlevel, eye, lane_map
+from model import bitlevel, eye, lane_map, pi_map
 from model.params import CODES, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +21,7 @@ def on_grid(params, codes, table):
     # latch output's crossing grid, where the statistical model takes them
     link = bitlevel.Link(params, table, noise=False)
     for _ in range(20):
-        link.cycle(codes.offset, codes.threshold, bitlevel.binary_to_gray(0))
+        link.cycle(codes.offset, codes.threshold, pi_map.gray(0))
     grid = np.angle(np.mean(np.exp(2j * np.pi * link.latch.times / params.ui))) * params.ui / (2 * np.pi)
     target = grid + params.ui / 2 - params.aperture
     error = [((phase - target + params.ui / 2) % params.ui) - params.ui / 2 for phase in params.pi_phase]
@@ -32,7 +32,7 @@ def on_grid(params, codes, table):
 def counted(params, codes, code, table):
     # error bursts of the bit-level model, those that start on a run's first bit apart from the rest
     link = bitlevel.Link(params, table, noise=True, seed=SEED)
-    gray = bitlevel.binary_to_gray(code)
+    gray = pi_map.gray(code)
     words = [link.cycle(codes.offset, codes.threshold, gray) for _ in range(CYCLES)]
     data = np.concatenate([bitlevel.unpack(word)[0] for word in words[link.delay_cycles:]])[16:]
     sent = link.sent_bits()

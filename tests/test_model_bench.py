@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from benches import drift, lane, train
+from benches import drift
 from benches import model as bench
-from model import eye
+from benches.logic import train
+from model import eye, judging, simulation
 from tests.test_model_eye import make_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,42 +61,42 @@ def scripted(monkeypatch):
 # best code
 
 def test_best_code_is_the_largest_smaller_q():
-    assert bench.best_code({10: 5.0, 11: 7.5, 12: 6.0}) == 11
-    assert bench.best_code({12: 6.0, 11: 7.5, 10: 5.0}) == 11
-    assert bench.best_code({10: -1.0, 11: -3.0}) == 10
+    assert judging.best_code({10: 5.0, 11: 7.5, 12: 6.0}) == 11
+    assert judging.best_code({12: 6.0, 11: 7.5, 10: 5.0}) == 11
+    assert judging.best_code({10: -1.0, 11: -3.0}) == 10
 
 
 def test_best_code_tie_goes_to_the_lower_threshold():
-    assert bench.best_code({30: 8.0, 20: 8.0, 25: 7.9}) == 20
-    assert bench.best_code({20: 8.0, 30: 8.0, 25: 7.9}) == 20
+    assert judging.best_code({30: 8.0, 20: 8.0, 25: 7.9}) == 20
+    assert judging.best_code({20: 8.0, 30: 8.0, 25: 7.9}) == 20
 
 
 @pytest.mark.parametrize("scores", [{}, {10: float("nan")}, {10: "8.0"}, {10: None}, {"10": 8.0}, {10.0: 8.0}])
 def test_best_code_refuses_missing_or_garbled_scores(scores):
     with pytest.raises(eye.ModelError):
-        bench.best_code(scores)
+        judging.best_code(scores)
 
 
 # worst over seeds
 
 def test_worst_picks_the_smallest_in_both_orders():
-    assert bench.worst({1: 7.9, 2: 6.1, 3: 8.4}) == 2
-    assert bench.worst({3: 8.4, 2: 6.1, 1: 7.9}) == 2
-    assert bench.worst({1: 6.1, 2: 7.9}) == 1
-    assert bench.worst({2: 7.9, 1: 6.1}) == 1
+    assert judging.worst({1: 7.9, 2: 6.1, 3: 8.4}) == 2
+    assert judging.worst({3: 8.4, 2: 6.1, 1: 7.9}) == 2
+    assert judging.worst({1: 6.1, 2: 7.9}) == 1
+    assert judging.worst({2: 7.9, 1: 6.1}) == 1
 
 
 def test_worst_picks_the_largest_loss_in_both_orders():
-    assert bench.worst({1: 0.1, 2: 0.6, 3: 0.2}, largest=True) == 2
-    assert bench.worst({3: 0.2, 2: 0.6, 1: 0.1}, largest=True) == 2
-    assert bench.worst({1: 0.6, 2: 0.1}, largest=True) == 1
-    assert bench.worst({2: 0.1, 1: 0.6}, largest=True) == 1
+    assert judging.worst({1: 0.1, 2: 0.6, 3: 0.2}, largest=True) == 2
+    assert judging.worst({3: 0.2, 2: 0.6, 1: 0.1}, largest=True) == 2
+    assert judging.worst({1: 0.6, 2: 0.1}, largest=True) == 1
+    assert judging.worst({2: 0.1, 1: 0.6}, largest=True) == 1
 
 
 @pytest.mark.parametrize("values", [{}, {1: float("nan"), 2: 7.0}, {1: None}, {1: "7.0"}, {1: True}])
 def test_worst_refuses_missing_or_garbled_figures(values):
     with pytest.raises(eye.ModelError):
-        bench.worst(values)
+        judging.worst(values)
 
 
 def test_balance_is_the_larger_loss_of_the_channels_in_both_orders():
@@ -111,21 +112,21 @@ def test_balance_refuses_missing_or_garbled_losses(losses):
         bench.balance(losses)
 
 def test_the_lane_seed_is_among_three_or_more_seeds():
-    assert len(set(bench.SEEDS)) >= 3
-    assert lane.TRAINING_SEED in bench.SEEDS
+    assert len(set(train.SEEDS)) >= 3
+    assert train.TRAINING_SEED in train.SEEDS
 
 
 # trained codes
 
 def test_logic_codes_from_a_training():
-    assert bench.logic_codes({"off": 28, "thr": 19, "pi": 3, "words": 700}) == eye.Codes(28, 19)
+    assert train.logic_codes({"off": 28, "thr": 19, "pi": 3, "words": 700}) == eye.Codes(28, 19)
 
 
 @pytest.mark.parametrize("result", [{"thr": 19}, {"off": 28}, {"off": 64, "thr": 19}, {"off": 28, "thr": -1},
                                     {"off": "28", "thr": 19}, {"off": True, "thr": 19}, None])
 def test_logic_codes_refuse_a_garbled_training(result):
     with pytest.raises(train.TrainingError):
-        bench.logic_codes(result)
+        train.logic_codes(result)
 
 
 def test_a_training_whose_rtl_does_not_build_fails(tmp_path, monkeypatch):
@@ -143,7 +144,7 @@ def test_a_seed_that_halts_is_counted_and_left_out(monkeypatch):
         return {"off": 30, "thr": 20 + seed, "pi": 3, "words": 700 + seed}
 
     monkeypatch.setattr(train, "train", fake)
-    names, (trained, halted) = printed(bench.train_seeds, Path("x.json"), Path("run"), "short", "short_")
+    names, (trained, halted) = printed(train.train_seeds, Path("x.json"), Path("run"), "short", "short_")
     assert trained == {1: eye.Codes(30, 21), 3: eye.Codes(30, 23)}
     assert halted == [2]
     assert names == {"short_seed1_training_words": 701, "short_seed3_training_words": 703, "short_training_halts": 1}
@@ -155,12 +156,12 @@ def test_a_training_that_cannot_run_stops_the_bench(monkeypatch):
 
     monkeypatch.setattr(train, "train", fake)
     with pytest.raises(train.TrainingError):
-        bench.train_seeds(Path("x.json"), Path("run"), "long", "")
+        train.train_seeds(Path("x.json"), Path("run"), "long", "")
 
 # judging at the logic's codes
 
 def test_judge_measures_the_loss_against_the_best_code(scripted):
-    judged = bench.judge(None, None, None, {1: eye.Codes(30, 20), 2: eye.Codes(31, 28), 3: eye.Codes(30, 24)}, True)
+    judged = judging.judge(None, None, None, {1: eye.Codes(30, 20), 2: eye.Codes(31, 28), 3: eye.Codes(30, 24)}, True)
     assert [item.seed for item in judged] == [1, 2, 3]
     assert [item.best.codes for item in judged] == [eye.Codes(30, 24), eye.Codes(31, 24), eye.Codes(30, 24)]
     assert [item.loss for item in judged] == pytest.approx([3.0, 2.0, 0.0])
@@ -173,13 +174,13 @@ def test_judge_measures_the_loss_against_the_best_code(scripted):
 
 def test_judge_refuses_no_training(scripted):
     with pytest.raises(eye.ModelError):
-        bench.judge(None, None, None, {}, False)
+        judging.judge(None, None, None, {}, False)
 
 
 def test_judge_fails_where_no_code_decodes(monkeypatch):
     monkeypatch.setattr(eye, "threshold_scores", lambda params, pattern, offset: {})
     with pytest.raises(eye.ModelError):
-        bench.judge(None, None, None, {1: eye.Codes(30, 20)}, False)
+        judging.judge(None, None, None, {1: eye.Codes(30, 20)}, False)
 
 
 def test_judge_on_a_known_pulse_train():
@@ -189,12 +190,12 @@ def test_judge_on_a_known_pulse_train():
     pattern = eye.prbs7()
     offset = eye.offset_code(params)
     scores = eye.threshold_scores(params, pattern, offset)
-    best = bench.best_code(scores)
+    best = judging.best_code(scores)
     low = best - 8
-    judged = bench.judge(params, pattern, None, {1: eye.Codes(offset, best), 2: eye.Codes(offset, low)}, False)
+    judged = judging.judge(params, pattern, None, {1: eye.Codes(offset, best), 2: eye.Codes(offset, low)}, False)
     assert judged[0].best.codes.threshold == best
     assert judged[0].loss == pytest.approx(0.0)
-    assert bench.q_min(judged[0].best) == pytest.approx(max(scores.values()))
+    assert judging.q_min(judged[0].best) == pytest.approx(max(scores.values()))
     assert judged[1].loss == pytest.approx(scores[best] - scores[low])
     assert judged[1].loss > 1.0
 
@@ -210,16 +211,16 @@ def test_ideal_codes_hold_the_largest_q_at_zero_offset():
     params = make_params(offset_codes=[0, 63], offset_volts=[-0.2, 0.052])
     pattern = eye.prbs7()
     scores = eye.threshold_scores(params, pattern, 50)
-    figures = bench.ideal(params, pattern, None)
-    assert figures.codes == eye.Codes(50, bench.best_code(scores))
-    assert bench.q_min(figures) == pytest.approx(max(scores.values()))
+    figures = judging.ideal(params, pattern, None)
+    assert figures.codes == eye.Codes(50, judging.best_code(scores))
+    assert judging.q_min(figures) == pytest.approx(max(scores.values()))
 
 # the printed figures
 
 def test_report_channel_takes_each_worst_in_both_orders(scripted):
     trained = {1: eye.Codes(30, 20), 2: eye.Codes(31, 28), 3: eye.Codes(30, 22)}
     for order in (trained, dict(reversed(list(trained.items())))):
-        names, loss = printed(bench.report_channel, "", bench.judge(None, None, None, order, True), True)
+        names, loss = printed(bench.report_channel, "", judging.judge(None, None, None, order, True), True)
         assert names["q_min_seed"] == 1
         assert names["q_min"] == pytest.approx(6.0)
         assert names["thr_code"] == 20
@@ -237,7 +238,7 @@ def test_report_channel_takes_each_worst_in_both_orders(scripted):
 
 
 def test_report_channel_keeps_jtol_out_of_the_short_channel(scripted):
-    names, _ = printed(bench.report_channel, "short_", bench.judge(None, None, None, {1: eye.Codes(30, 26)}, False),
+    names, _ = printed(bench.report_channel, "short_", judging.judge(None, None, None, {1: eye.Codes(30, 26)}, False),
                        False)
     assert not [name for name in names if "jtol" in name]
     assert names["short_q_min"] == pytest.approx(8.0)
@@ -245,14 +246,14 @@ def test_report_channel_keeps_jtol_out_of_the_short_channel(scripted):
 
 
 def test_report_channel_leaves_the_judged_figures_out_after_a_halt(scripted):
-    judged = bench.judge(None, None, None, {1: eye.Codes(30, 20), 3: eye.Codes(30, 24)}, True)
+    judged = judging.judge(None, None, None, {1: eye.Codes(30, 20), 3: eye.Codes(30, 24)}, True)
     names, loss = printed(bench.report_channel, "", judged, True, False)
     assert loss is None
     assert names["seed1_q_min"] == pytest.approx(6.0)
     assert not {"q_min", "best_q_min", "jtol_uipp", "q_loss"} & set(names)
 
 def test_drift_report_names_each_figure_once(scripted):
-    judged = bench.judge(None, None, None, {1: eye.Codes(30, 18)}, False)
+    judged = judging.judge(None, None, None, {1: eye.Codes(30, 18)}, False)
     names, _ = printed(drift.report, "cold_to_hot_", judged[0])
     assert names["cold_to_hot_q_min"] == pytest.approx(5.0)
     assert names["cold_to_hot_best_thr_code"] == 24
@@ -262,10 +263,10 @@ def test_drift_report_names_each_figure_once(scripted):
 # cpu and running outside signoff
 
 def test_cpu_seconds_counts_child_processes():
-    before = bench.cpu_seconds()
+    before = simulation.cpu_seconds()
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\n"
                     "while time.process_time() < end: pass"], check=True)
-    assert bench.cpu_seconds() - before >= 0.4
+    assert simulation.cpu_seconds() - before >= 0.4
 
 
 @pytest.mark.parametrize("script", ["model.py", "drift.py"])

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.measure import MeasureError, eye_width, prbs7
 from model import blocks, eye
+from model.measure import MeasureError, eye_width, prbs7
 from model.params import Params, validate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -281,7 +281,7 @@ def test_jitter_tolerance_falls_with_more_random_jitter(monkeypatch):
     params = make_params()
     latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
     timing, _ = eye.timing_model(latch, params)
-    monkeypatch.setattr(eye.lane, "edge_map", lambda: ([1, 0], 1))
+    monkeypatch.setattr(eye, "edge_map", lambda: ([1, 0], 1))
     clean = eye.jitter_tolerance(params, timing, prbs7(), GAINS, 0.0, words=300)
     timing.sigma = timing.sigma * 3
     noisy = eye.jitter_tolerance(params, timing, prbs7(), GAINS, 0.0, words=300)

@@ -1,7 +1,7 @@
 import pytest
 
-from benches import netlist
-from benches.measure import MeasureError
+from model import netlist
+from model.measure import MeasureError
 
 TEXT = """
 .subckt pair inp inn outp outn tail gnd

@@ -9,7 +9,8 @@ import pytest
 from scipy.special import ndtr
 
 from benches import offset
-from benches.measure import MeasureError
+from model import pi_map
+from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 6e-3
@@ -204,16 +205,16 @@ def test_residual_of_a_missing_or_garbled_sweep_fails():
 def code_waves(count=64):
     # the run steps the code in gray order
     steps = np.arange(count, dtype=float)
-    la = (np.array([offset.gray(index) for index in range(count)]) - 31.5) * LSB
+    la = (np.array([pi_map.gray(index) for index in range(count)]) - 31.5) * LSB
     return {"v-sweep": steps, "v(lap)": 1.5 + la / 2, "v(lan)": 1.5 - la / 2,
             "v(hlp)": 2.4 + np.clip(13 * la, -0.31, 0.31) / 2, "v(hln)": 2.4 - np.clip(13 * la, -0.31, 0.31) / 2}
 
 
 def test_gray_order_moves_one_bit_a_step():
-    codes = [offset.gray(index) for index in range(64)]
+    codes = [pi_map.gray(index) for index in range(64)]
     assert sorted(codes) == list(range(64))
     assert all(bin(first ^ second).count("1") == 1 for first, second in zip(codes, codes[1:]))
-    assert all(offset.ungray(code) == index for index, code in enumerate(codes))
+    assert all(pi_map.binary(code) == index for index, code in enumerate(codes))
 
 
 def test_code_table_of_a_known_dac():

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from benches import pi_inl
-from benches.measure import MeasureError
+from model import simulation
+from model.measure import MeasureError
 from model.pi_map import CODES, selects
 
 STEP = 360.0 / CODES
@@ -73,7 +74,7 @@ def clocks(delays, kicks=None, drift=0.0):
     windows = pi_inl.schedule(len(delays))
     time = np.arange(0.0, windows[-1][1], 0.25e-12)
     period = pi_inl.PERIOD
-    given = np.sin(2 * np.pi * (time - pi_inl.lane.UI) / period)
+    given = np.sin(2 * np.pi * (time - simulation.UI) / period)
     lag = np.zeros_like(time)
     for code, ((start, end), delay) in enumerate(zip(windows, delays)):
         inside = (time >= start) & (time < end)
@@ -81,7 +82,7 @@ def clocks(delays, kicks=None, drift=0.0):
         lag[inside & (time < start + (kicks or {}).get(code, 0) * period)] += 5e-12
         if code == len(delays) - 1:
             lag[inside] += drift * (time[inside] - start) / period
-    output = np.sin(2 * np.pi * (time - pi_inl.lane.UI - lag) / period)
+    output = np.sin(2 * np.pi * (time - simulation.UI - lag) / period)
     return time, given, output, windows
 
 
@@ -109,7 +110,7 @@ def test_settling_runs_to_the_first_edge_inside_the_tolerance(kicks):
     expected = []
     period = pi_inl.PERIOD
     for code, ((start, _), delay) in list(enumerate(zip(windows, delays)))[1:]:
-        edge = pi_inl.lane.UI + delay
+        edge = simulation.UI + delay
         expected.append(edge + period * np.ceil((start + kicks[code] * period - edge) / period) - start)
     assert settle == pytest.approx(max(expected), abs=0.5e-12)
     assert settle > 2 * period

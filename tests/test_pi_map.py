@@ -2,8 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import netlist
-from model import pi_map
+from model import netlist, pi_map
 
 CELL = Path(__file__).resolve().parents[1] / "cells" / "pi.spice"
 
@@ -106,3 +105,15 @@ def test_a_swapped_select_in_the_netlist_is_seen(text):
 def test_a_code_out_of_range_fails(code):
     with pytest.raises(pi_map.CodeError):
         pi_map.selects(code)
+
+
+def test_gray_code_of_known_codes():
+    assert [pi_map.gray(code) for code in range(5)] == [0, 1, 3, 2, 6]
+    assert pi_map.gray(20) == 30
+
+
+def test_gray_code_round_trip():
+    for code in range(64):
+        word = pi_map.gray(code)
+        assert pi_map.binary(word) == code
+        assert bin(word ^ pi_map.gray((code + 1) % 64)).count("1") == 1

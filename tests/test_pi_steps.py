@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import pi_steps
-from benches.measure import MeasureError, crossings
+from model.measure import MeasureError, crossings
 
 STEP = 2e-12
 CODE = pi_steps.CODE

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from benches import measure, threshold_tracking
-from benches.measure import MeasureError
+from benches import threshold_tracking
+from model import measure
+from model.measure import MeasureError
 
 UI = 100e-12
 BITS = measure.prbs7(127)

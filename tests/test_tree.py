@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import tree
-from benches.measure import MeasureError
+from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2

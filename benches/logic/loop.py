@@ -6,7 +6,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge
 
-from model import bitlevel, lane_map, params as model_params
+from model import lane_map, params as model_params, pi_map
 
 CLOCK_NS = 6.4
 CONTROL, OFF, THR, PI, THR_START, KP, KI, CAL_TIMEOUT, SEARCH_TIMEOUT = range(9)
@@ -97,7 +97,7 @@ class Loop:
             self.words += 1
             state = self.status()
             self.trace.append((self.words, int(self.dut.off_code.value), int(self.dut.thr_code.value),
-                               bitlevel.gray_to_binary(int(self.dut.pi_code.value)), state["state"]))
+                               pi_map.binary(int(self.dut.pi_code.value)), state["state"]))
             if until is not None and until(state):
                 return state
         return self.status()

@@ -1,6 +1,6 @@
 import re
 
-from benches.measure import MeasureError
+from model.measure import MeasureError
 
 KIT_DEVICES = {
     "npn13g2": ("npn", ["c", "b", "e", "bn"]),

@@ -3,15 +3,18 @@ import json
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.logic import build  # noqa: E402
-from model import params as model_params  # noqa: E402
+from model import eye, params as model_params  # noqa: E402
 
 CHANNELS = ("long", "short")
 WORD_LIMIT = 6000
+# the lane trains once, on the first of the seeds that the model and drift benches judge
+TRAINING_SEED = 1
+SEEDS = (1, 2, 3)
 
 
 class TrainingError(RuntimeError):
@@ -46,6 +49,31 @@ def train(params_path, folder, seed, channel):
     if not result["tracking"]:
         raise NotTracking(f"training on {params_path.name} ended in {result['state']} after {result['words']} words")
     return {key: result[key] for key in ("off", "thr", "pi", "words", "trace")}
+
+
+def logic_codes(trained):
+    for name in ("off", "thr"):
+        value = trained.get(name) if isinstance(trained, dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < model_params.CODES:
+            raise TrainingError(f"the training returned {name} = {value!r}, not a code")
+    return eye.Codes(trained["off"], trained["thr"])
+
+
+def train_seeds(path, folder, channel, prefix):
+    # a seed whose training ends short of tracking has no codes, and the figures judged over the seeds
+    # go unprinted, so that their rows fail
+    trained, halted = {}, []
+    for seed in SEEDS:
+        try:
+            result = train(path, folder / f"{channel}_seed{seed}", seed, channel)
+        except NotTracking as error:
+            print(f"seed {seed}: {error}", file=sys.stderr)
+            halted.append(seed)
+            continue
+        trained[seed] = logic_codes(result)
+        print(f"{prefix}seed{seed}_training_words = {result['words']}")
+    print(f"{prefix}training_halts = {len(halted)}")
+    return trained, halted
 
 
 def main():

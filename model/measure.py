@@ -352,3 +352,15 @@ def hold_margin(time, value, starts, ends, holding, upper, lower):
     if worst[1] < 0:
         raise MeasureError("no run holds past its pulse")
     return worst
+
+
+def differential(waves, positive, negative):
+    return signal(waves, positive) - signal(waves, negative)
+
+
+def front_delay(time, value, transitions, rising, span):
+    lags = np.arange(0.0, span, 1e-12)
+    signs = np.where(np.asarray(rising, dtype=bool), 1.0, -1.0)
+    instants = np.asarray(transitions, dtype=float)[:, None] + lags[None, :]
+    scores = signs @ np.interp(instants.ravel(), time, value).reshape(instants.shape)
+    return lags[int(np.argmax(scores))]
