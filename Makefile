@@ -38,7 +38,7 @@ lane-short: setup layout
 	signoff sim sweeps/sweeps.toml lane_short --corner typ
 
 pi-steps: setup layout
-	signoff sim sweeps/sweeps.toml pi_steps --corner slow
+	signoff sim signoff/lane.toml pi_steps --corner slow
 
 logic: setup
 	$(PYTHON) benches/logic/bench.py logic

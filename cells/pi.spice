@@ -73,13 +73,16 @@ xs14 s14 nh4 nt14 nt15 vdd gnd pi_oai21
 xs15 s15 nh4 nt15 vdd gnd pi_nor2
 
 * sign, gray bit 4 inverts i and bit 5 inverts q
-* the sign takes as many gates as a cell select, so it turns over with the last cell to leave
+* each sign drives 70 um of gate in the two cores against 14 um on a select. It must turn over ahead of the
+* select on a downward quadrant step, or the end cell rejoins with the old sign, and the sign multiplexer acts
+* well after a weight cell does. Too early a sign overshoots an upward step instead, so each last stage is sized
+* to its selects' timing.
 xd4a d4a nr4 vdd gnd pi_inv
 xd4b d4b d4a vdd gnd pi_inv
-xd4c si d4b vdd gnd pi_inv
+xd4c si d4b vdd gnd pi_inv_sized wn=1u wp=2u $ leads s15 by 70 to 330 ps at slow (a 150 ps lead on 16 to 15 still stepped a code the wrong way)
 xd5a d5a nr5 vdd gnd pi_inv
 xd5b d5b d5a vdd gnd pi_inv
-xd5c sq d5b vdd gnd pi_inv
+xd5c sq d5b vdd gnd pi_inv_sized wn=0.8u wp=1.5u $ leads s0 by 34 to 193 ps at slow (at 1/2 um a 179 ps lead on 31 to 32 overshot 1.7 codes)
 
 * two cores on one register and decode: the q core takes (q, -i), so the same selects put it 16 codes
 * after the i core, and the two can never hold different codes
@@ -209,6 +212,11 @@ xr emitter gnd gnd rppd w={units*weight*1e-6} l=2u
 xmn y a gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xmp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends pi_inv
+
+.subckt pi_inv_sized y a vdd gnd wn=0.5u wp=1u
+xmn y a gnd gnd sg13_lv_nmos w={wn} l=0.13u
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends pi_inv_sized
 
 .subckt pi_nand2 y a b vdd gnd
 xmna y a mid gnd sg13_lv_nmos w=1u l=0.13u
