@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -37,12 +38,31 @@ SWING = 0.3
 PATTERN = measure.prbs7(127)
 COMPOSITES = ["sampler", "div2", "demux14", "lane"]
 LIMITS = {"npn": 1.6, "mos": 1.32}
-SATURATION = {"vce": 0.4, "vbe_on": 0.5}
+# a device conducts within vbe_span of its own largest vbe, a tenth of its peak current, and one whose vbe
+# never reaches vbe_floor is off
+SATURATION = {"vce": 0.4, "vbe_span": 0.06, "vbe_floor": 0.5}
 LANE_PORTS = (["pd_out", "ckip", "ckin", "ckqp", "ckqn", "iref"]
               + [f"{bus}{bit}" for bus in ("off", "thr", "pi") for bit in range(5, -1, -1)]
               + [f"d{bit}" for bit in range(7, -1, -1)] + ["e1", "e0", "ck1g25", "vcc", "vdd", "0"])
 DIVIDERS = ("xlane.xdiv5.", "xlane.xdiv25.")
 GATE_DRIVERS = ("sn", "ga", "gam", "gb", "gbm")
+
+# power groups by instance name, a prefix and an optional number
+POWER_GROUPS = {
+    "front_end": ("xpad", "xtia", "xhpf", "xla", "xlatch"),
+    "bias": ("xbias",),
+    "interpolators": ("xpi",),
+    "samplers": ("xsd", "xse"),
+    "dividers": ("xdiv",),
+    "demultiplexers": ("xdm",),
+    "edge_retime": ("xre", "xrh", "xrq"),
+    "converters": ("xcv", "xcve", "xcvck", "xckbuf"),
+    "cmos_retime": ("xfd", "xfe"),
+}
+SUPPLY_PORTS = ("vcc", "vdd")
+METERED = "lane_metered"
+# the photocurrent and the reference current, about 0.6 mW, come from vcc outside the lane
+POWER_TOLERANCE = 1e-3
 
 # the dynamic threshold search puts one pulse in each slot of whole UI, so every peak meets the clocks at the
 # phase that the lane's pulses meet them
@@ -123,25 +143,46 @@ def solver_options(settings):
     return [f".option klu acct method={settings['method']} reltol={settings['reltol']:g}"]
 
 
-def build_deck(env, channel, codes, stop, initial, settings, powerup=False, step=RAMP_STEPS[0]):
+def photo_lines(channel, pattern, stop, powerup):
+    if powerup:
+        # the ramp ends at the output that the photodiode's periodic state gives at t = 0, so the front end
+        # sees no step when the transient starts the photodiode in that state
+        start = photodiode.periodic_output(channel, pattern, UI, LOW, HIGH, RISE, 0.0)
+        return [f"gphoto vcc photo ramp 0 {start:.6e}"]
+    return ["iphoto vcc photo " + photodiode.pwl_text(photodiode.photocurrent_pwl(pattern, UI, LOW, HIGH, RISE, 0.0, stop))]
+
+
+def lane_circuit(env, powerup):
+    # (includes, lines) of the lane with its clocks and output loads; the transient meters its groups' supplies
     vcc = float(env["SIGNOFF_VCC"])
     low, high = vcc - 0.3, vcc
     if powerup:
-        # supplies, reference, photocurrent and codes ramp up together in time; the clocks stand at their
-        # levels of t = 0, cki and ckq low
-        supplies = [f"vramp ramp 0 pwl(0 0 {RAMP_TIME:.3e} 1)", "evcc vccpin 0 ramp 0 {vcc}", "evdd vddpin 0 ramp 0 {vdd}"]
-        reference = ["giref vcc iref ramp 0 100u", *REFERENCE[1:]]
-        photo = [f"gphoto vcc photo ramp 0 {(LOW + HIGH) / 2:.4e}"]
+        # the clocks stand at their levels of t = 0, cki and ckq low
         clocks = [f"e{name} {name}_src 0 ramp 0 {level}" for name, level in
                   (("ckip", low), ("ckin", high), ("ckqp", low), ("ckqn", high))]
         clocks += [f"r{name} {name}_src {name} 50" for name in ("ckip", "ckin", "ckqp", "ckqn")]
+        subcircuit, cell = [], "lane"
+    else:
+        clocks = (clock("cki", "ckip", "ckin", 2 * UI, (low, high))
+                  + clock("ckq", "ckqp", "ckqn", 2 * UI + UI / 2, (low, high)))
+        subcircuit, _ = metered_lane(composite_path("lane").read_text())
+        cell = METERED
+    return ([f".include {composite_path(name)}" for name in COMPOSITES],
+            [*clocks, *subcircuit, f"xlane {' '.join(LANE_PORTS)} {cell}",
+             *[line for output in [f"d{bit}" for bit in range(8)] + ["e0", "e1"] for line in flop_input(output)]])
+
+
+def build_deck(env, channel, codes, stop, initial, settings, powerup=False, step=RAMP_STEPS[0], circuit=lane_circuit,
+               pattern=PATTERN):
+    includes, body = circuit(env, powerup)
+    if powerup:
+        # supplies, reference, photocurrent and codes ramp up together in time
+        supplies = [f"vramp ramp 0 pwl(0 0 {RAMP_TIME:.3e} 1)", "evcc vccpin 0 ramp 0 {vcc}", "evdd vddpin 0 ramp 0 {vdd}"]
+        reference = ["giref vcc iref ramp 0 100u", *REFERENCE[1:]]
         analysis = [".control", f"tran {step / 5:.3e} {RAMP_STOP:.3e} 0 {step:.3e} uic", "write powerup.raw", "rusage all", ".endc"]
     else:
         supplies = ["vccsrc vccpin 0 {vcc}", "vddsrc vddpin 0 {vdd}"]
         reference = REFERENCE
-        photo = ["iphoto vcc photo " + photodiode.pwl_text(photodiode.photocurrent_pwl(PATTERN, UI, LOW, HIGH, RISE, 0.0, stop))]
-        clocks = (clock("cki", "ckip", "ckin", 2 * UI, (low, high))
-                  + clock("ckq", "ckqp", "ckqn", 2 * UI + UI / 2, (low, high)))
         # set minbreak: with the default, the typical lane stopped at 15.6375 ns, a clock breakpoint that the
         # 2 ps steps reached 2.5e-24 s short of, and took the last step as too small
         analysis = [".option interp minbreak=1e-15", f".tran {OUTPUT_STEP:.1e} {stop:.4e} 0 {settings['max_step']:.3e}",
@@ -150,26 +191,66 @@ def build_deck(env, channel, codes, stop, initial, settings, powerup=False, step
         f"* tomtit-lane, prbs7 through pd_{channel}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        *[f".include {composite_path(name)}" for name in COMPOSITES],
+        *includes,
         f".include {ROOT / 'benches' / ('pd_' + channel + '.spice')}",
         *solver_options(RAMP_SETTINGS if powerup else settings),
         *supplies,
         "rvcc vccpin vcc 20m",
         "rdd vddpin vdd 20m",
         f"xpd photo pd_out vcc pd_{channel}",
-        *photo,
+        *photo_lines(channel, pattern, stop, powerup),
         *reference,
         *code_sources("off", codes["off"], ramped=powerup),
         *code_sources("thr", codes["thr"], ramped=powerup),
         *code_sources("pi", codes["pi_gray"], ramped=powerup),
-        *clocks,
-        f"xlane {' '.join(LANE_PORTS)} lane",
-        *[line for output in [f"d{bit}" for bit in range(8)] + ["e0", "e1"] for line in flop_input(output)],
+        *body,
         *[f".ic v({node})={value:.6e}" for node, value in initial.items()],
         *analysis,
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def power_group(name):
+    for group, prefixes in POWER_GROUPS.items():
+        if any(re.fullmatch(re.escape(prefix) + r"\d*", name) for prefix in prefixes):
+            return group
+    raise measure.MeasureError(f"the lane's element {name} belongs to no power group")
+
+
+def metered_lane(text, cell="lane", name=METERED):
+    # A copy of the lane whose elements take vcc and vdd through a 0 V source for each group. Every element
+    # keeps its name and its other nodes, so the transient's nodes are named as in the lane. Returns the lines
+    # and {group: supplies metered}.
+    lines = subcircuit_lines(text, cell)
+    head = lines[0].split()
+    missing = [port for port in SUPPLY_PORTS if port not in head[2:]]
+    if missing:
+        raise measure.MeasureError(f"the subcircuit {cell} has no port {missing[0]}")
+    body, meters = [], {}
+    for line in lines[1:]:
+        words = line.split()
+        group = power_group(words[0])
+        used = meters.setdefault(group, [])
+        used += [word for word in SUPPLY_PORTS if word in words and word not in used]
+        body.append(" ".join(f"{word}_{group}" if word in SUPPLY_PORTS else word for word in words))
+    sources = [f"vmeter_{supply}_{group} {supply} {supply}_{group} 0" for group, used in meters.items() for supply in used]
+    return [" ".join([".subckt", name, *head[2:]]), *body, *sources, f".ends {name}"], meters
+
+
+def group_power(waves, window, meters, volts, instance="xlane"):
+    # watts of each group, each metered supply at its nominal level as power_mw takes it
+    return {group: sum(volts[supply] * float(np.mean(measure.signal(waves, f"i(v.{instance}.vmeter_{supply}_{group})")[window]))
+                       for supply in used)
+            for group, used in meters.items()}
+
+
+def checked_power(total, groups, tolerance=POWER_TOLERANCE):
+    outside = total - sum(groups.values())
+    if not abs(outside) <= tolerance:
+        raise measure.MeasureError(f"the groups draw {1e3 * sum(groups.values()):.2f} mW of the supplies' "
+                                   f"{1e3 * total:.2f} mW, beyond {1e3 * tolerance:g} mW apart")
+    return outside
 
 
 def start_bit(pattern, lag_ui):
@@ -255,19 +336,49 @@ def even_heating(powered, latches):
     return heated
 
 
-def operating_point(env, channel, codes, stop, folder, settings):
+def operating_point(env, channel, codes, stop, folder, settings, circuit=lane_circuit, pattern=PATTERN):
     # newton on a dc sweep of the supplies stalls where a balanced latch in hold meets its other states and
     # where the hbt model's self-heating turns NaN; a transient ramp passes both, and a finer step is the fall-back
     failures = []
     for attempt, step in enumerate(RAMP_STEPS, start=1):
+        deck = build_deck(env, channel, codes, stop, {}, settings, powerup=True, step=step, circuit=circuit, pattern=pattern)
         try:
-            cpu = run_ngspice(build_deck(env, channel, codes, stop, {}, settings, powerup=True, step=step), folder, "powerup")
+            cpu = run_ngspice(deck, folder, "powerup")
         except measure.MeasureError as error:
             failures.append(f"step {step:g}: {error}")
             continue
         waves = measure.read_raw(folder / "powerup.raw")
         return settled_state(waves), attempt, cpu, settling(waves, SETTLE_SPAN)
     raise measure.MeasureError("no supply ramp finished: " + "; ".join(failures))
+
+
+def start_state(env, channel, codes, stop, folder, settings, library, circuit=lane_circuit, pattern=PATTERN, cell="lane"):
+    # .ic values of the transient: the supply ramp's end with every latch in the state of the bits sent
+    # before t = 0 and the photodiode in its periodic state; returns them, the devices, and the ramp's
+    # attempts, cpu and drift
+    vdd = float(env["SIGNOFF_VDD"])
+    latches = netlist.devices(library, "xlane", cell, LANE_PORTS, {"cml_latch": None, "hyst_latch": None})
+    pairs = latch_pairs(latches, start_bit(pattern, FRONT_LAG_UI))
+
+    # operating point by a supply ramp, since ngspice's own stepping fails on the whole lane
+    powered, attempts, start_cpu, drift = operating_point(env, channel, codes, stop, folder, settings, circuit, pattern)
+    powered = settle_pairs(powered, pairs)
+    heated = even_heating(powered, latches)
+    flops = netlist.devices(library, "xlane", cell, LANE_PORTS, {"cmos_dff": None})
+    held = flop_states(flops, powered, vdd)
+
+    # the ramp leaves the code registers at their power-up code and the flops start on the trained one, so the
+    # decode and the gate drivers behind them take their operating point from the registers: started on the
+    # ramp's code they switched at t = 0 and kicked floating stack nodes 190 mV past the supply at slow
+    interpolators = [name for name, _, _ in netlist.devices(library, "xlane", cell, LANE_PORTS, {"pi": None})]
+    powered = {node: value for node, value in powered.items() if not follows_code(node, interpolators)} | held
+
+    # klu takes an .ic only on a node that a transistor stamps, not on one between resistors alone
+    devices = netlist.devices(library, "xlane", cell, LANE_PORTS)
+    touched = {node for _, _, terminals in devices for node in terminals.values()} | heated
+    powered = {node: value for node, value in powered.items() if node in touched}
+    photo = photodiode.periodic_state(channel, pattern, UI, LOW, HIGH, RISE, 0.0)
+    return powered | {f"xpd.{node}": value for node, value in photo.items()}, devices, (attempts, start_cpu, drift)
 
 
 def settling(waves, span):
@@ -581,39 +692,17 @@ def main():
     codes, params = lane_codes(env, args.channel, folder)
     codes = checked_codes(codes)
     settings = {"max_step": args.max_step, "method": args.method, "reltol": args.reltol}
-    vdd = float(env["SIGNOFF_VDD"])
 
     # stimulus
     pattern = PATTERN
     total_ui = WARMUP_UI + LATENCY_UI + WORD_BITS * args.words
     sent = np.resize(pattern, total_ui + 16)
-    initial = {f"xpd.{node}": value for node, value in photodiode.periodic_state(args.channel, PATTERN, UI, LOW, HIGH, RISE, 0.0).items()}
     stop = total_ui * UI
 
     # every latch and the hysteresis latch in the state of the bits sent before t = 0
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     library = netlist_text + "".join(composite_path(name).read_text() for name in COMPOSITES)
-    latches = netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cml_latch": None, "hyst_latch": None})
-    pairs = latch_pairs(latches, start_bit(pattern, FRONT_LAG_UI))
-
-    # operating point by a supply ramp, since ngspice's own stepping fails on the whole lane
-    powered, attempts, start_cpu, drift = operating_point(env, args.channel, codes, stop, folder, settings)
-    powered = settle_pairs(powered, pairs)
-    heated = even_heating(powered, latches)
-    flops = netlist.devices(library, "xlane", "lane", LANE_PORTS, {"cmos_dff": None})
-    held = flop_states(flops, powered, vdd)
-
-    # the ramp leaves the code registers at their power-up code and the flops start on the trained one, so the
-    # decode and the gate drivers behind them take their operating point from the registers: started on the
-    # ramp's code they switched at t = 0 and kicked floating stack nodes 190 mV past the supply at slow
-    interpolators = [name for name, _, _ in netlist.devices(library, "xlane", "lane", LANE_PORTS, {"pi": None})]
-    powered = {node: value for node, value in powered.items() if not follows_code(node, interpolators)} | held
-
-    # klu takes an .ic only on a node that a transistor stamps, not on one between resistors alone
-    devices = netlist.devices(library, "xlane", "lane", LANE_PORTS)
-    touched = {node for _, _, terminals in devices for node in terminals.values()} | heated
-    powered = {node: value for node, value in powered.items() if node in touched}
-    initial = powered | initial
+    initial, devices, powerup = start_state(env, args.channel, codes, stop, folder, settings, library)
 
     # transistor lane
     cpu = run_ngspice(build_deck(env, args.channel, codes, stop, initial, settings), folder, "lane")
@@ -621,8 +710,7 @@ def main():
     time = waves["time"]
     if time[-1] < stop * 0.999:
         raise measure.MeasureError(f"the lane stopped at {time[-1]:g} s of {stop:g} s")
-    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, (attempts, start_cpu, drift),
-                                 params.sampler_window)
+    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, params.sampler_window)
 
     # the model at the same codes, noiseless, against the transistors
     predicted = eye.evaluate(params, codes=eye.Codes(codes["off"], codes["thr"]))
@@ -688,10 +776,17 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     # timing, power, ratings
     (setup, setup_at), (hold, hold_at) = retiming(waves, time, start, vdd)
     window = time > start
-    power = -(float(env["SIGNOFF_VCC"]) * np.mean(measure.signal(waves, "i(vccsrc)")[window])
+    volts = {"vcc": float(env["SIGNOFF_VCC"]), "vdd": vdd}
+    power = -(volts["vcc"] * np.mean(measure.signal(waves, "i(vccsrc)")[window])
               + vdd * np.mean(measure.signal(waves, "i(vddsrc)")[window]))
+    groups = group_power(waves, window, metered_lane(composite_path("lane").read_text())[1], volts)
+    power_outside = checked_power(power, groups)
     outside = measure.ratings_outside(devices, waves, time > 0.2e-9, LIMITS)
-    saturated = measure.saturated(devices, waves, window, SATURATION["vce"], SATURATION["vbe_on"])
+    saturated = measure.saturated(devices, waves, window, SATURATION["vce"], SATURATION["vbe_span"], SATURATION["vbe_floor"])
+
+    # the latch input as the transient starts
+    first = time <= UI
+    start_peak = latch_input[first][np.argmax(np.abs(latch_input[first]))]
 
     print(f"off_code = {codes['off']}")
     print(f"thr_code = {codes['thr']}")
@@ -713,6 +808,9 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     print(f"threshold_search_runs = {dynamic['runs']}")
     print(f"threshold_search_cpu_s = {dynamic['cpu']:.1f}")
     print(f"power_mw = {1e3 * power:.2f}")
+    for group, watts in groups.items():
+        print(f"power_{group}_mw = {1e3 * watts:.2f}")
+    print(f"power_outside_mw = {1e3 * power_outside:.2f}")
     print(f"retime_setup_ps = {1e12 * setup:.2f}")
     print(f"retime_hold_ps = {1e12 * hold:.2f}")
     print(f"edge_pairing_errors = {pairing}")
@@ -726,13 +824,16 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     print(f"start_attempts = {attempts}")
     print(f"start_cpu_s = {start_cpu:.1f}")
     print(f"start_drift_mv = {1e3 * drift:.2f}")
+    print(f"start_photocurrent_ua = {1e6 * photodiode.periodic_output(args.channel, pattern, UI, LOW, HIGH, RISE, 0.0):.2f}")
+    print(f"start_latch_input_mv = {1e3 * latch_input[0]:.2f}")
+    print(f"start_first_ui_peak_mv = {1e3 * start_peak:.2f}")
     print(f"cpu_s_per_ui = {cpu / total_ui:.2f}")
     print(f"worst setup at {setup_at}, worst hold at {hold_at}, largest drift at the end of the ramp on {drift_node}")
     print(f"smallest hold distance at {1e9 * hold_instant:.4f} ns")
     for name, worst in outside[:20]:
         print(f"outside rating: {name} at {worst:.3f} V")
-    for name, vce in saturated[:20]:
-        print(f"saturated: {name} at {vce:.3f} V vce")
+    for name, vce, vbe in saturated[:40]:
+        print(f"saturated: {name} at {vce:.3f} V vce, largest vbe {vbe:.3f} V")
     return margin, width, hold_distance
 
 

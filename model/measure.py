@@ -180,19 +180,26 @@ def phase_offset(offsets, late):
     return float(np.median(offsets) - instant)
 
 
-def saturated(devices, waves, window, vce_min, vbe_on):
-    # npn13G2 that conduct below vce_min, where the base-collector junction is forward beyond the model's range
+def saturated(devices, waves, window, vce_min, vbe_span, vbe_floor):
+    # npn13G2 below vce_min while within vbe_span of their own largest vbe in the window, where the
+    # base-collector junction is forward beyond the model's range; (name, worst vce, largest vbe)
+    if not np.any(window):
+        raise MeasureError("the saturation window holds no time point")
     found = []
     for name, kind, terminals in devices:
         if kind != "npn":
             continue
         collector, base, emitter = (signal(waves, terminals[key])[window] for key in ("c", "b", "e"))
-        conducting = base - emitter > vbe_on
-        if conducting.any():
-            vce = collector - emitter
-            worst = float(np.min(vce[conducting]))
-            if worst < vce_min:
-                found.append((name, worst))
+        vbe = base - emitter
+        peak = float(np.max(vbe))
+
+        # a device whose vbe never reaches the floor carries no current to take a share of, as the tia's
+        # neutralisation devices, whose base and emitter are one node
+        if peak < vbe_floor:
+            continue
+        worst = float(np.min((collector - emitter)[vbe >= peak - vbe_span]))
+        if worst < vce_min:
+            found.append((name, worst, peak))
     return sorted(found, key=lambda item: item[1])
 
 

@@ -526,6 +526,14 @@ def periodic_state(channel, bits=None, bit_time=BIT_TIME, low=LOW, high=HIGH, ri
     return {node: float(value) for node, value in zip(model.states, voltages)}
 
 
+def periodic_output(channel, bits=None, bit_time=BIT_TIME, low=LOW, high=HIGH, rise_time=RISE_TIME, start=0.0):
+    # output current of the periodic state at pattern time start; H(0) is 1, so a dc input of this
+    # current leaves the model in a state with the same output
+    model = realisation(channel)
+    state = periodic_state(model, bits, bit_time, low, high, rise_time, start)
+    return float(model.output_gain @ np.array([state[node] for node in model.states]))
+
+
 # outputs
 
 def write_subcircuits():

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import lane
-from model import blocks, eye, measure, netlist, simulation
+from model import blocks, eye, measure, netlist, photodiode, simulation
 from model.measure import MeasureError
 
 
@@ -239,3 +239,101 @@ def test_follows_code_takes_the_decode_and_gate_drivers_only():
                  "xlane.xfd0.m", "xlane.xp.s6", "ck1g25"]:
         assert not lane.follows_code(node, interpolators), node
     assert not lane.follows_code("xlane.xpi.s6", [])
+
+
+SPLIT_TEXT = """
+.subckt one vcc gnd
+r1 vcc gnd 1k
+.ends one
+.subckt two vcc vdd gnd
+r1 vcc gnd 1k
+r2 vdd gnd 2k
+.ends two
+.subckt half vdd gnd
+r1 vdd gnd 500
+.ends half
+.subckt lane in vcc vdd gnd
+xbias vcc vdd gnd two
+xtia vcc gnd one
+xlatch vcc
++ gnd one
+xsd0 vcc gnd one
+xfd0 vdd gnd half
+.ends lane
+"""
+
+
+def test_power_groups_follow_the_instance_names():
+    assert [lane.power_group(name) for name in ("xla", "xlatch", "xre2", "xrq1", "xcve1", "xcvck", "xdiv25", "xfe0")] == [
+        "front_end", "front_end", "edge_retime", "edge_retime", "converters", "converters", "dividers", "cmos_retime"]
+    for name in ("xckfollow", "xrefbuf", "xsd0a", "cdecouple"):
+        with pytest.raises(MeasureError, match=name):
+            lane.power_group(name)
+
+
+def test_metered_lane_keeps_every_instance_and_meters_each_group():
+    lines, meters = lane.metered_lane(SPLIT_TEXT)
+    assert lines[0] == ".subckt lane_metered in vcc vdd gnd"
+    assert lines[-1] == ".ends lane_metered"
+    assert "xlatch vcc_front_end gnd one" in lines
+    assert "xbias vcc_bias vdd_bias gnd two" in lines
+    assert meters == {"bias": ["vcc", "vdd"], "front_end": ["vcc"], "samplers": ["vcc"], "cmos_retime": ["vdd"]}
+    assert "vmeter_vdd_cmos_retime vdd vdd_cmos_retime 0" in lines
+    assert not any(line.startswith("vmeter_vcc_cmos_retime") for line in lines)
+
+
+def test_metered_lane_fails_on_an_unknown_instance_or_a_missing_supply():
+    with pytest.raises(MeasureError, match="xckfollow"):
+        lane.metered_lane(SPLIT_TEXT.replace("xsd0 vcc gnd one", "xckfollow vcc gnd one"))
+    with pytest.raises(MeasureError, match="vdd"):
+        lane.metered_lane(SPLIT_TEXT.replace(".subckt lane in vcc vdd gnd", ".subckt lane in vcc vdd2 gnd"))
+    with pytest.raises(MeasureError):
+        lane.metered_lane(SPLIT_TEXT, cell="nolane")
+
+
+@pytest.fixture(scope="module")
+def split_run(tmp_path_factory):
+    # 2.5 V and 1.2 V across known resistors: bias 6.25 + 0.72 mW, front end 12.5, samplers 6.25, cmos retime 2.88
+    folder = tmp_path_factory.mktemp("split")
+    lines, meters = lane.metered_lane(SPLIT_TEXT)
+    deck = "\n".join(["* power split", SPLIT_TEXT, *lines, "vccsrc vcc 0 2.5", "vddsrc vdd 0 1.2", "rin in 0 1k",
+                      "xlane in vcc vdd 0 lane_metered", ".tran 0.1n 1n", ".control", "run", "write split.raw", ".endc",
+                      ".end"]) + "\n"
+    simulation.run_ngspice(deck, folder, "split")
+    return measure.read_raw(folder / "split.raw"), meters
+
+
+def test_group_power_of_known_loads(split_run):
+    waves, meters = split_run
+    window = waves["time"] > 0
+    groups = lane.group_power(waves, window, meters, {"vcc": 2.5, "vdd": 1.2})
+    expected = {"bias": 6.97e-3, "front_end": 12.5e-3, "samplers": 6.25e-3, "cmos_retime": 2.88e-3}
+    assert groups == pytest.approx(expected, rel=1e-6)
+    total = -(2.5 * np.mean(waves["i(vccsrc)"][window]) + 1.2 * np.mean(waves["i(vddsrc)"][window]))
+    assert lane.checked_power(total, groups) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [2.0, -1.0, 0.0])
+def test_power_check_fails_on_a_garbled_current(split_run, scale):
+    waves, meters = split_run
+    window = waves["time"] > 0
+    total = -(2.5 * np.mean(waves["i(vccsrc)"][window]) + 1.2 * np.mean(waves["i(vddsrc)"][window]))
+    garbled = dict(waves)
+    garbled["i(v.xlane.vmeter_vcc_samplers)"] = scale * waves["i(v.xlane.vmeter_vcc_samplers)"]
+    with pytest.raises(MeasureError):
+        lane.checked_power(total, lane.group_power(garbled, window, meters, {"vcc": 2.5, "vdd": 1.2}))
+    del garbled["i(v.xlane.vmeter_vcc_samplers)"]
+    with pytest.raises(MeasureError):
+        lane.group_power(garbled, window, meters, {"vcc": 2.5, "vdd": 1.2})
+
+
+def test_ramp_ends_at_the_photodiode_output_of_t_0():
+    # prbs7 opens on a falling edge, where the long channel puts out 166.05 uA, not the mean 128.8 uA
+    (line,) = lane.photo_lines("long", lane.PATTERN, 1e-9, powerup=True)
+    words = line.split()
+    assert words[:5] == ["gphoto", "vcc", "photo", "ramp", "0"]
+    assert float(words[5]) == pytest.approx(photodiode.periodic_output("long", lane.PATTERN, lane.UI, lane.LOW, lane.HIGH,
+                                                                       lane.RISE, 0.0), rel=1e-6)
+    assert float(words[5]) == pytest.approx(166.05e-6, abs=0.01e-6)
+    (line,) = lane.photo_lines("long", lane.PATTERN, 1e-9, powerup=False)
+    assert line.startswith("iphoto vcc photo pwl(0.000000e+00 1.288000e-04 ")

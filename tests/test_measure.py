@@ -236,25 +236,65 @@ def test_phase_offset_with_one_kind_of_vote_is_a_bound():
         measure.phase_offset([], [])
 
 
-def test_saturated_counts_only_conducting_devices_below_the_floor():
-    time = np.arange(5.0)
-    waves = {"time": time, "v(c1)": np.array([1.2, 1.2, 1.0, 1.2, 1.2]), "v(b1)": np.full(5, 1.4),
-             "v(e1)": np.full(5, 0.6), "v(c2)": np.full(5, 0.65), "v(b2)": np.full(5, 0.9), "v(e2)": np.full(5, 0.6)}
-    devices = [("q1", "npn", {"c": "c1", "b": "b1", "e": "e1", "bn": "0"}),
-               ("q2", "npn", {"c": "c2", "b": "b2", "e": "e2", "bn": "0"}),
-               ("m1", "mos", {"d": "c1", "g": "b1", "s": "e1", "b": "0"})]
-    window = np.ones(5, bool)
-    found = measure.saturated(devices, waves, window, 0.5, 0.5)
-    assert [name for name, _ in found] == ["q1"]
-    assert found[0][1] == pytest.approx(0.4)
-    waves["v(b1)"] = np.full(5, 0.9)
-    assert measure.saturated(devices, waves, window, 0.5, 0.5) == []
-    waves["v(b2)"] = np.full(5, 1.2)
-    found = measure.saturated(devices, waves, window, 0.4, 0.5)
-    assert [name for name, _ in found] == ["q2"]
-    del waves["v(e2)"]
+def npn(name, node):
+    return (name, "npn", {"c": f"c{node}", "b": f"b{node}", "e": f"e{node}", "bn": "0"})
+
+
+def saturation_waves(**traces):
+    waves = {"time": np.arange(6.0)}
+    for name, values in traces.items():
+        waves[f"v({name})"] = np.asarray(values, dtype=float)
+    return waves
+
+
+def test_saturated_counts_a_device_at_full_current():
+    # vbe at its peak of 0.9 V throughout, vce down to 0.35 V once
+    waves = saturation_waves(c1=[1.5, 1.5, 0.95, 1.5, 1.5, 1.5], b1=[1.5] * 6, e1=[0.6] * 6)
+    found = measure.saturated([npn("q1", 1)], waves, np.ones(6, bool), 0.4, 0.06, 0.5)
+    assert [name for name, _, _ in found] == ["q1"]
+    assert found[0][1] == pytest.approx(0.35)
+    assert found[0][2] == pytest.approx(0.9)
+
+
+def test_saturated_leaves_a_device_low_in_vce_only_far_below_its_peak():
+    # 0.35 V of vce only while vbe is 100 mV under its 0.9 V peak, a hundredth of its current; within 60 mV
+    # of the peak the same device reads 0.35 V and counts
+    waves = saturation_waves(c1=[1.5, 0.95, 1.5, 1.5, 1.5, 1.5], b1=[1.5, 1.4, 1.5, 1.5, 1.5, 1.5], e1=[0.6] * 6)
+    window = np.ones(6, bool)
+    assert measure.saturated([npn("q1", 1)], waves, window, 0.4, 0.06, 0.5) == []
+    waves["v(b1)"][1] = 1.45
+    assert [name for name, _, _ in measure.saturated([npn("q1", 1)], waves, window, 0.4, 0.06, 0.5)] == ["q1"]
+
+
+def test_saturated_never_counts_a_device_that_stays_off():
+    # a junction capacitor with base on emitter and a device whose vbe peaks at 0.45 V
+    waves = saturation_waves(c1=[0.2] * 6, b1=[0.6] * 6, e1=[0.6] * 6, c2=[0.7] * 6, b2=[1.05] * 6, e2=[0.6] * 6)
+    assert measure.saturated([npn("q1", 1), npn("q2", 2)], waves, np.ones(6, bool), 0.4, 0.06, 0.5) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_saturated_takes_each_worst_in_either_order(order):
+    # q1 dips to 0.30 and 0.38 V, q2 to 0.36 and 0.25 V, in either time order and device order
+    waves = saturation_waves(c1=[1.5, 0.9, 1.5, 0.98, 1.5, 1.5][::order], b1=[1.5] * 6, e1=[0.6] * 6,
+                             c2=[1.5, 0.96, 1.5, 0.85, 1.5, 1.5][::order], b2=[1.5] * 6, e2=[0.6] * 6)
+    devices = [npn("q1", 1), npn("q2", 2)][::order]
+    found = measure.saturated(devices, waves, np.ones(6, bool), 0.4, 0.06, 0.5)
+    assert [name for name, _, _ in found] == ["q2", "q1"]
+    assert [vce for _, vce, _ in found] == pytest.approx([0.25, 0.30])
+
+
+def test_saturated_window_keeps_the_start_out():
+    waves = saturation_waves(c1=[0.7, 1.5, 1.5, 1.5, 1.5, 1.5], b1=[1.5] * 6, e1=[0.6] * 6)
+    window = waves["time"] > 0.5
+    assert measure.saturated([npn("q1", 1)], waves, window, 0.4, 0.06, 0.5) == []
     with pytest.raises(MeasureError):
-        measure.saturated(devices, waves, window, 0.4, 0.5)
+        measure.saturated([npn("q1", 1)], waves, np.zeros(6, bool), 0.4, 0.06, 0.5)
+
+
+def test_saturated_with_a_missing_node_fails():
+    waves = saturation_waves(c1=[1.5] * 6, b1=[1.5] * 6)
+    with pytest.raises(MeasureError):
+        measure.saturated([npn("q1", 1)], waves, np.ones(6, bool), 0.4, 0.06, 0.5)
 
 
 def test_relative_error_against_the_measured_figure():

@@ -216,6 +216,33 @@ def test_periodic_state_accepts_lane_arguments():
     assert photodiode.periodic_state("pd_long") == state
 
 
+@pytest.mark.parametrize("name", CHANNELS)
+def test_periodic_output_of_steady_light_is_its_level(name):
+    assert photodiode.periodic_output(name, np.ones(8, int)) == pytest.approx(photodiode.HIGH, rel=1e-6)
+    assert photodiode.periodic_output(name, np.zeros(8, int)) == pytest.approx(photodiode.LOW, rel=1e-6)
+
+
+def test_periodic_output_late_in_a_long_run_nears_its_level():
+    # 9 ns into a run of 100 ones on the short channel, whose slowest mode is 0.3 ns; one bit into the run
+    # the diffusion share has not yet arrived
+    bits = np.array([0] * 27 + [1] * 100)
+    late = photodiode.periodic_output("short", bits, start=117 * photodiode.BIT_TIME)
+    assert late == pytest.approx(photodiode.HIGH, abs=1e-4 * SWING)
+    early = photodiode.periodic_output("short", bits, start=28 * photodiode.BIT_TIME)
+    assert photodiode.LOW + 0.3 * SWING < early < photodiode.HIGH - 0.05 * SWING
+
+
+@pytest.mark.parametrize("name", CHANNELS)
+@pytest.mark.parametrize("start", [0.0, 37e-12, 5.05e-9])
+def test_periodic_output_matches_a_long_run_from_rest(name, start):
+    # forty periods of prbs7 from a zero state end in the periodic state; its output there is far from the
+    # pattern's mean at some starts
+    bits = photodiode.prbs7()
+    points = np.array(photodiode.photocurrent_pwl(bits, start=start, stop=40 * PERIOD))
+    settled = photodiode.linear_response(name, points[:, 0], points[:, 1], [40 * PERIOD])[0]
+    assert photodiode.periodic_output(name, bits, start=start) == pytest.approx(settled, abs=1e-6 * SWING)
+
+
 def test_pwl_follows_the_periodic_pattern():
     bits = photodiode.prbs7()
     points = np.array(photodiode.photocurrent_pwl(bits, start=-3e-12, stop=3 * PERIOD))
