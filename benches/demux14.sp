@@ -3,6 +3,8 @@
 * default solver: under klu the operating point fails at the fast corner
 .option method=gear
 .include ../cells/sampler.spice
+.include ../cells/sampler_half.spice
+.include ../cells/sampler_quarter.spice
 .include ../cells/div2.spice
 .include ../cells/demux14.spice
 
@@ -65,8 +67,10 @@ vdn dns 0 pwl(
 rdp dps dp 50
 rdn dns dn 50
 
-* sampler and dividers
+* samplers and dividers; the second sampler retimes the first on the other clock edge, as the lane's other
+* data and edge samplers do
 xsampler dp dn ckp ckn sp sn vbn_dig vcc 0 sampler
+xsampler1 sp sn ckn ckp s1p s1n vbn_dig vcc 0 sampler
 xdiv5 ckp ckn c2ip c2in ck2p ck2n vbn_ck vcc 0 div2
 xdiv25 ck2p ck2n c1ip c1in ck1p ck1n vbn_ck vcc 0 div2
 
@@ -74,17 +78,28 @@ xdiv25 ck2p ck2n c1ip c1in ck1p ck1n vbn_ck vcc 0 div2
 vicc vcc vccdut 0
 xdut sp sn ck2p ck2n ck1p ck1n q0p q0n q1p q1n q2p q2n q3p q3n vbn_dig vccdut 0 demux14
 
-* loads: converters on the outputs; on the clock lines the other demultiplexer, the edge retime and the clock converter
+* converters on the outputs
 xcv0 q0p q0n o0 vbn_dig vcc vdd 0 cml2cmos
 xcv1 q1p q1n o1 vbn_dig vcc vdd 0 cml2cmos
 xcv2 q2p q2n o2 vbn_dig vcc vdd 0 cml2cmos
 xcv3 q3p q3n o3 vbn_dig vcc vdd 0 cml2cmos
-vdatap sdatap 0 {vcc}
-vdatan sdatan 0 {vcc-0.3}
-xother sdatap sdatan c2ip c2in ck1p ck1n r0p r0n r1p r1n r2p r2n r3p r3n vbn_dig vcc 0 demux14
-xretime0 sdatap sdatan ck1p ck1n e0p e0n vbn_dig vcc 0 sampler
-xretime1 sdatap sdatan ck1p ck1n e1p e1n vbn_dig vcc 0 sampler
-xcvck ck1n ck1p ock vbn_dig vcc vdd 0 cml2cmos wire=100f
+
+* the other demultiplexer, on the 2.5 GHz phase that does not clock the second divider, like the lane's xdm0
+xother s1p s1n c2ip c2in ck1p ck1n r0p r0n r1p r1n r2p r2n r3p r3n vbn_dig vcc 0 demux14
+
+* edge retime from 5 GHz on as in the lane: a 2.5 GHz flop on each phase, each followed by a 1.25 GHz flop
+* and a converter
+vretime vcc vccretime 0
+xretimeh0 sp sn ck2p ck2n h0p h0n vbn_dig vccretime 0 sampler_half
+xretimeh1 s1p s1n c2ip c2in h1p h1n vbn_dig vccretime 0 sampler_half
+xretime0 h0p h0n ck1p ck1n k0p k0n vbn_dig vccretime 0 sampler_quarter
+xretime1 h1p h1n ck1p ck1n k1p k1n vbn_dig vccretime 0 sampler_quarter
+xcve0 k0p k0n ce0 vbn_dig vcc vdd 0 cml2cmos
+xcve1 k1p k1n ce1 vbn_dig vcc vdd 0 cml2cmos
+
+* clock buffer and converter, which make ck1g25 as the lane does
+xckbuf ck1n ck1p ck1lp ck1ln vbn_dig vcc 0 cml_buf
+xcvck ck1lp ck1ln ock vbn_dig vcc vdd 0 cml2cmos wire=100f drive=6
 
 .control
 set num_threads=1
@@ -101,67 +116,62 @@ let q1d = v(q1p) - v(q1n)
 let q2d = v(q2p) - v(q2n)
 let q3d = v(q3p) - v(q3n)
 
-* margins: from the last input transition to each capture edge, and from it to the next transition
-
-* sampler output into the 2.5 GHz stage, captured on both ck2 edges
-let setup = 1
-let hold = 1
-let j = 1
-while j le 50
-  meas tran tc when c2=0 cross=$&j td=3n
-  let ta = tc - 200p
-  meas tran tx when dd=0 cross=1 td=$&ta
-  if tx le tc
-    let setup = min(setup, tc - tx)
-    meas tran ty when dd=0 cross=1 td=$&tc
-  else
-    let ty = tx
+* margins: from the last input transition to each capture edge, and from it to the next transition, for
+* (data, clock, edges taken, edge count, bit): the sampler outputs into the 2.5 GHz stages and flops, the halves
+* into the 1.25 GHz stages on both ck1 edges, and the 2.5 GHz edge flops into the 1.25 GHz ones on ck1 rising
+let s1d = v(s1p) - v(s1n)
+let c2o = v(c2ip) - v(c2in)
+let oearly = v(xother.earlyp) - v(xother.earlyn)
+let olate = v(xother.latep) - v(xother.laten)
+let h0d = v(h0p) - v(h0n)
+let h1d = v(h1p) - v(h1n)
+set point_data = ( dd ed ld s1d oearly olate h0d h1d )
+set point_clock = ( c2 c1 c1 c2o c1 c1 c1 c1 )
+set point_edge = ( cross cross cross cross cross cross rise rise )
+set point_count = ( 50 25 25 50 25 25 12 12 )
+set point_bit = ( 200p 400p 400p 200p 400p 400p 400p 400p )
+let setups = vector(8)
+let holds = vector(8)
+let k = 0
+while k lt 8
+  let k = k + 1
+  set data = $point_data[$&k]
+  set clock = $point_clock[$&k]
+  set edge = $point_edge[$&k]
+  set count = $point_count[$&k]
+  set bit = $point_bit[$&k]
+  let setup = 1
+  let hold = 1
+  let j = 1
+  while j le $count
+    meas tran tc when $clock=0 $edge=$&j td=3n
+    let ta = tc - $bit
+    meas tran tx when $data=0 cross=1 td=$&ta
+    if tx le tc
+      let setup = min(setup, tc - tx)
+      meas tran ty when $data=0 cross=1 td=$&tc
+    else
+      let ty = tx
+    end
+    let hold = min(hold, ty - tc)
+    let j = j + 1
   end
-  let hold = min(hold, ty - tc)
-  let j = j + 1
+  let index = k - 1
+  let setups[$&index] = setup * 1e12
+  let holds[$&index] = hold * 1e12
 end
-let ck2_setup_ps = setup * 1e12
-let ck2_hold_ps = hold * 1e12
-
-* early half into the 1.25 GHz stage, captured on both ck1 edges
-let setup = 1
-let hold = 1
-let j = 1
-while j le 25
-  meas tran tc when c1=0 cross=$&j td=3n
-  let ta = tc - 400p
-  meas tran tx when ed=0 cross=1 td=$&ta
-  if tx le tc
-    let setup = min(setup, tc - tx)
-    meas tran ty when ed=0 cross=1 td=$&tc
-  else
-    let ty = tx
-  end
-  let hold = min(hold, ty - tc)
-  let j = j + 1
-end
-let ck1_early_setup_ps = setup * 1e12
-let ck1_early_hold_ps = hold * 1e12
-
-* late half into the 1.25 GHz stage
-let setup = 1
-let hold = 1
-let j = 1
-while j le 25
-  meas tran tc when c1=0 cross=$&j td=3n
-  let ta = tc - 400p
-  meas tran tx when ld=0 cross=1 td=$&ta
-  if tx le tc
-    let setup = min(setup, tc - tx)
-    meas tran ty when ld=0 cross=1 td=$&tc
-  else
-    let ty = tx
-  end
-  let hold = min(hold, ty - tc)
-  let j = j + 1
-end
-let ck1_late_setup_ps = setup * 1e12
-let ck1_late_hold_ps = hold * 1e12
+let ck2_setup_ps = setups[0]
+let ck2_hold_ps = holds[0]
+let ck1_early_setup_ps = setups[1]
+let ck1_early_hold_ps = holds[1]
+let ck1_late_setup_ps = setups[2]
+let ck1_late_hold_ps = holds[2]
+let other_ck2_setup_ps = setups[3]
+let other_ck2_hold_ps = holds[3]
+let other_ck1_setup_ps = min(setups[4], setups[5])
+let other_ck1_hold_ps = min(holds[4], holds[5])
+let edge_ck1_setup_ps = min(setups[6], setups[7])
+let edge_ck1_hold_ps = min(holds[6], holds[7])
 
 * the four outputs change together, after ck1 rises
 let dmin = 1
@@ -193,6 +203,11 @@ let s1 = vector(ngroups)
 let s2 = vector(ngroups)
 let s3 = vector(ngroups)
 let edge = vector(ngroups)
+let cv0 = vector(ngroups)
+let cv1 = vector(ngroups)
+let cv2 = vector(ngroups)
+let cv3 = vector(ngroups)
+let vhalf = v(vdd)[0] / 2
 let g = 0
 while g lt ngroups
   let k = g + 1
@@ -205,6 +220,15 @@ while g lt ngroups
   let s1[$&g] = v1 gt 0
   let s2[$&g] = v2 gt 0
   let s3[$&g] = v3 gt 0
+  meas tran tk when v(ock)=$&vhalf rise=1 td=$&tf
+  meas tran w0 find v(o0) at=$&tk
+  meas tran w1 find v(o1) at=$&tk
+  meas tran w2 find v(o2) at=$&tk
+  meas tran w3 find v(o3) at=$&tk
+  let cv0[$&g] = w0 gt vhalf
+  let cv1[$&g] = w1 gt vhalf
+  let cv2[$&g] = w2 gt vhalf
+  let cv3[$&g] = w3 gt vhalf
   let edge[$&g] = floor((tf - 12.5p) / 200p + 0.5)
   let g = g + 1
 end
@@ -234,6 +258,102 @@ end
 let errors = best
 let bits = 4 * ngroups
 
+* converter outputs at the clock converter's rising edge, against the same bits
+let cmos_errors = 0
+let g = 0
+while g lt ngroups
+  let b = edge[$&g] - latency
+  let cmos_errors = cmos_errors + (cv0[$&g] ne pattern[$&b])
+  let b = b + 1
+  let cmos_errors = cmos_errors + (cv1[$&g] ne pattern[$&b])
+  let b = b + 1
+  let cmos_errors = cmos_errors + (cv2[$&g] ne pattern[$&b])
+  let b = b + 1
+  let cmos_errors = cmos_errors + (cv3[$&g] ne pattern[$&b])
+  let g = g + 1
+end
+
+* data and edge converter outputs into the cmos retime at ock rising, mid-bit
+let setup = 1
+let hold = 1
+foreach out o0 o1 o2 o3 ce0 ce1
+  let j = 1
+  while j le 14
+    meas tran tc when v(ock)=$&vhalf rise=$&j td=4n
+    let ta = tc - 800p
+    meas tran tx when v($out)=$&vhalf cross=1 td=$&ta
+    if tx le tc
+      let setup = min(setup, tc - tx)
+      meas tran ty when v($out)=$&vhalf cross=1 td=$&tc
+    else
+      let ty = tx
+    end
+    let hold = min(hold, ty - tc)
+    let j = j + 1
+  end
+end
+let cmos_setup_ps = setup * 1e12
+let cmos_hold_ps = hold * 1e12
+
+* settled swing: 2.5 GHz latches on both halves, 1.25 GHz latches on the outputs
+let swing = 1
+foreach out ed ld
+  meas tran high max $out from=4n to=16n
+  meas tran low min $out from=4n to=16n
+  let swing = min(swing, min(high, -low))
+end
+let half_swing_mv = swing * 1e3
+let swing = 1
+foreach out q0d q1d q2d q3d
+  meas tran high max $out from=4n to=16n
+  meas tran low min $out from=4n to=16n
+  let swing = min(swing, min(high, -low))
+end
+let quarter_swing_mv = swing * 1e3
+
+* smallest vce of a conducting device (vbe within 60 mV of its own largest) in a latch of each rate, read
+* after 4 ns because the bias lines are still settling before then
+set collectors = ( xdut.earlyn xdut.earlyp xdut.earlyn xdut.earlyp xdut.xearlyslave.track xdut.xearlyslave.hold
++ xdut.xearlyslave.tail q0n q0p q0n q0p xdut.xearlyslave1.track xdut.xearlyslave1.hold xdut.xearlyslave1.tail )
+set bases = ( xdut.emp xdut.emn xdut.earlyp xdut.earlyn ck2p ck2n vbn_dig xdut.e1mp xdut.e1mn q0p q0n ck1p ck1n
++ vbn_dig )
+set emitters = ( xdut.xearlyslave.track xdut.xearlyslave.track xdut.xearlyslave.hold xdut.xearlyslave.hold
++ xdut.xearlyslave.tail xdut.xearlyslave.tail xdut.xearlyslave.emitter xdut.xearlyslave1.track
++ xdut.xearlyslave1.track xdut.xearlyslave1.hold xdut.xearlyslave1.hold xdut.xearlyslave1.tail
++ xdut.xearlyslave1.tail xdut.xearlyslave1.emitter )
+set rates = ( 2 2 2 2 2 2 2 1 1 1 1 1 1 1 )
+let settled = time ge 4e-9
+let half_vce_on_min_v = 10
+let quarter_vce_on_min_v = 10
+let k = 0
+while k lt 14
+  let k = k + 1
+  set collector = $collectors[$&k]
+  set base = $bases[$&k]
+  set emitter = $emitters[$&k]
+  let vbe = v($base) - v($emitter)
+  let vce = v($collector) - v($emitter)
+  let on = (vbe ge (vecmax(vbe - 10 * (1 - settled)) - 0.06)) and settled
+  let lowest = vecmin(vce + 10 * (1 - on))
+  if $rates[$&k] eq 2
+    let half_vce_on_min_v = min(half_vce_on_min_v, lowest)
+  else
+    let quarter_vce_on_min_v = min(quarter_vce_on_min_v, lowest)
+  end
+end
+
+* level-shift sinks of the converters behind the 1.25 GHz latches
+set sinks = ( xcv0.lp xcv0.ln xcv1.lp xcv1.ln xcv2.lp xcv2.ln xcv3.lp xcv3.ln )
+set sink_emitters = ( xcv0.tp xcv0.tn xcv1.tp xcv1.tn xcv2.tp xcv2.tn xcv3.tp xcv3.tn )
+let cv_tail_vce_min_v = 10
+let k = 0
+while k lt 8
+  let k = k + 1
+  set collector = $sinks[$&k]
+  set emitter = $sink_emitters[$&k]
+  let cv_tail_vce_min_v = min(cv_tail_vce_min_v, vecmin(v($collector) - v($emitter) + 10 * (1 - settled)))
+end
+
 * clock phases: ck2 after the sampler clock falls, ck1 after ck2 falls
 let c5 = v(ckp) - v(ckn)
 meas tran t2 when c2=0 cross=1 td=3n
@@ -247,6 +367,8 @@ let ck1_lag_ps = (t1 - t2f) * 1e12
 
 meas tran icc avg i(vicc) from=4n to=16n
 let icc_ma = icc * 1e3
+meas tran iretime avg i(vretime) from=4n to=16n
+let retime_icc_ma = iretime * 1e3
 
 echo errors = $&errors
 echo bits = $&bits
@@ -257,10 +379,25 @@ echo ck1_early_setup_ps = $&ck1_early_setup_ps
 echo ck1_early_hold_ps = $&ck1_early_hold_ps
 echo ck1_late_setup_ps = $&ck1_late_setup_ps
 echo ck1_late_hold_ps = $&ck1_late_hold_ps
+echo other_ck2_setup_ps = $&other_ck2_setup_ps
+echo other_ck2_hold_ps = $&other_ck2_hold_ps
+echo other_ck1_setup_ps = $&other_ck1_setup_ps
+echo other_ck1_hold_ps = $&other_ck1_hold_ps
+echo edge_ck1_setup_ps = $&edge_ck1_setup_ps
+echo edge_ck1_hold_ps = $&edge_ck1_hold_ps
 echo ck2_lag_ps = $&ck2_lag_ps
 echo ck1_lag_ps = $&ck1_lag_ps
 echo out_delay_min_ps = $&out_delay_min_ps
 echo out_delay_max_ps = $&out_delay_max_ps
 echo icc_ma = $&icc_ma
+echo retime_icc_ma = $&retime_icc_ma
+echo cmos_errors = $&cmos_errors
+echo cmos_setup_ps = $&cmos_setup_ps
+echo cmos_hold_ps = $&cmos_hold_ps
+echo half_swing_mv = $&half_swing_mv
+echo quarter_swing_mv = $&quarter_swing_mv
+echo half_vce_on_min_v = $&half_vce_on_min_v
+echo quarter_vce_on_min_v = $&quarter_vce_on_min_v
+echo cv_tail_vce_min_v = $&cv_tail_vce_min_v
 .endc
 .end

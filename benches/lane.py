@@ -36,7 +36,8 @@ RELTOL = 1e-3
 FRONT_LAG_UI = 2
 SWING = 0.3
 PATTERN = measure.prbs7(127)
-COMPOSITES = ["sampler", "div2", "demux14", "lane"]
+COMPOSITES = ["sampler", "sampler_half", "sampler_quarter", "div2", "demux14", "lane"]
+CML_LATCHES = ("cml_latch", "cml_latch_half", "cml_latch_quarter")
 LIMITS = {"npn": 1.6, "mos": 1.32}
 # a device conducts within vbe_span of its own largest vbe, a tenth of its peak current, and one whose vbe
 # never reaches vbe_floor is off
@@ -265,7 +266,7 @@ def latch_pairs(devices, bit):
     # the dividers one consistent state of their own
     pairs = []
     for name, kind, terminals in devices:
-        if kind == "cml_latch":
+        if kind in CML_LATCHES:
             pairs.append((terminals["qp"], terminals["qn"], 1 if name.startswith(DIVIDERS) else bit))
         elif kind == "hyst_latch":
             pairs += [(f"{name}.corep", f"{name}.coren", bit), (f"{name}.ap", f"{name}.an", bit),
@@ -322,7 +323,7 @@ def even_heating(powered, latches):
     # Returns the thermal nodes set.
     heated = set()
     for name, kind, _ in latches:
-        if kind == "cml_latch" and name.startswith(DIVIDERS):
+        if kind in CML_LATCHES and name.startswith(DIVIDERS):
             continue
         prefix = name + "."
         devices = {node[len(prefix):-2] for node in powered
@@ -357,7 +358,7 @@ def start_state(env, channel, codes, stop, folder, settings, library, circuit=la
     # before t = 0 and the photodiode in its periodic state; returns them, the devices, and the ramp's
     # attempts, cpu and drift
     vdd = float(env["SIGNOFF_VDD"])
-    latches = netlist.devices(library, "xlane", cell, LANE_PORTS, {"cml_latch": None, "hyst_latch": None})
+    latches = netlist.devices(library, "xlane", cell, LANE_PORTS, {**dict.fromkeys(CML_LATCHES), "hyst_latch": None})
     pairs = latch_pairs(latches, start_bit(pattern, FRONT_LAG_UI))
 
     # operating point by a supply ramp, since ngspice's own stepping fails on the whole lane

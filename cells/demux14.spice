@@ -2,25 +2,25 @@
 
 * 1:2 at 2.5 GHz: late half captured at ck2 rising, early half at the falling edge before it,
 * both passed on by slaves that change after ck2 rises
-xlatemaster dp dn ck2n ck2p lmp lmn vbn vcc gnd cml_latch
-xlateslave lmp lmn ck2p ck2n latep laten vbn vcc gnd cml_latch
-xearlyfirst dp dn ck2p ck2n efp efn vbn vcc gnd cml_latch
-xearlymaster efp efn ck2n ck2p emp emn vbn vcc gnd cml_latch
-xearlyslave emp emn ck2p ck2n earlyp earlyn vbn vcc gnd cml_latch
+xlatemaster dp dn ck2n ck2p lmp lmn vbn vcc gnd cml_latch_half
+xlateslave lmp lmn ck2p ck2n latep laten vbn vcc gnd cml_latch_half
+xearlyfirst dp dn ck2p ck2n efp efn vbn vcc gnd cml_latch_half
+xearlymaster efp efn ck2n ck2p emp emn vbn vcc gnd cml_latch_half
+xearlyslave emp emn ck2p ck2n earlyp earlyn vbn vcc gnd cml_latch_half
 
 * 1:2 of the early half at 1.25 GHz: q0 captured at ck1 falling, q2 at the next rising edge
-xearlyfirst1 earlyp earlyn ck1p ck1n e1fp e1fn vbn vcc gnd cml_latch
-xearlymaster1 e1fp e1fn ck1n ck1p e1mp e1mn vbn vcc gnd cml_latch
-xearlyslave1 e1mp e1mn ck1p ck1n q0p q0n vbn vcc gnd cml_latch
-xearlymaster2 earlyp earlyn ck1n ck1p e2mp e2mn vbn vcc gnd cml_latch
-xearlyslave2 e2mp e2mn ck1p ck1n q2p q2n vbn vcc gnd cml_latch
+xearlyfirst1 earlyp earlyn ck1p ck1n e1fp e1fn vbn vcc gnd cml_latch_quarter
+xearlymaster1 e1fp e1fn ck1n ck1p e1mp e1mn vbn vcc gnd cml_latch_quarter
+xearlyslave1 e1mp e1mn ck1p ck1n q0p q0n vbn vcc gnd cml_latch_quarter
+xearlymaster2 earlyp earlyn ck1n ck1p e2mp e2mn vbn vcc gnd cml_latch_quarter
+xearlyslave2 e2mp e2mn ck1p ck1n q2p q2n vbn vcc gnd cml_latch_quarter
 
 * 1:2 of the late half: q1 at ck1 falling, q3 at the next rising edge
-xlatefirst1 latep laten ck1p ck1n l1fp l1fn vbn vcc gnd cml_latch
-xlatemaster1 l1fp l1fn ck1n ck1p l1mp l1mn vbn vcc gnd cml_latch
-xlateslave1 l1mp l1mn ck1p ck1n q1p q1n vbn vcc gnd cml_latch
-xlatemaster2 latep laten ck1n ck1p l2mp l2mn vbn vcc gnd cml_latch
-xlateslave2 l2mp l2mn ck1p ck1n q3p q3n vbn vcc gnd cml_latch
+xlatefirst1 latep laten ck1p ck1n l1fp l1fn vbn vcc gnd cml_latch_quarter
+xlatemaster1 l1fp l1fn ck1n ck1p l1mp l1mn vbn vcc gnd cml_latch_quarter
+xlateslave1 l1mp l1mn ck1p ck1n q1p q1n vbn vcc gnd cml_latch_quarter
+xlatemaster2 latep laten ck1n ck1p l2mp l2mn vbn vcc gnd cml_latch_quarter
+xlateslave2 l2mp l2mn ck1p ck1n q3p q3n vbn vcc gnd cml_latch_quarter
 
 * wire
 xcwep earlyp gnd cparasitic c=5f

@@ -34,10 +34,10 @@ xdm1 d1p d1n c2ip c2in c1qp c1qn m0p m0n m2p m2n m4p m4n m6p m6n vbn_dig vcc gnd
 * and keeps one sample in four, the one beside the last bit of the group, so that the two kept edges are adjacent
 xre0 e0p e0n ckip_pi ckin_pi r0p r0n vbn_dig vcc gnd sampler
 xre1 e1p e1n ckin_pi ckip_pi r1p r1n vbn_dig vcc gnd sampler
-xrh0 r0p r0n c2qp c2qn h0p h0n vbn_dig vcc gnd sampler
-xrh1 r1p r1n c2ip c2in h1p h1n vbn_dig vcc gnd sampler
-xrq0 h0p h0n c1qp c1qn k0p k0n vbn_dig vcc gnd sampler
-xrq1 h1p h1n c1qp c1qn k1p k1n vbn_dig vcc gnd sampler
+xrh0 r0p r0n c2qp c2qn h0p h0n vbn_dig vcc gnd sampler_half
+xrh1 r1p r1n c2ip c2in h1p h1n vbn_dig vcc gnd sampler_half
+xrq0 h0p h0n c1qp c1qn k0p k0n vbn_dig vcc gnd sampler_quarter
+xrq1 h1p h1n c1qp c1qn k1p k1n vbn_dig vcc gnd sampler_quarter
 
 * cml to cmos
 xcv0 m0p m0n c0 vbn_dig vcc vdd gnd cml2cmos
