@@ -38,7 +38,6 @@ SWING = 0.3
 PATTERN = measure.prbs7(127)
 COMPOSITES = ["sampler", "sampler_half", "sampler_quarter", "div2", "demux14", "lane"]
 CML_LATCHES = ("cml_latch", "cml_latch_half", "cml_latch_quarter")
-LIMITS = {"npn": 1.6, "mos": 1.32}
 # a device conducts within vbe_span of its own largest vbe, a tenth of its peak current, and one whose vbe
 # never reaches vbe_floor is off
 SATURATION = {"vce": 0.4, "vbe_span": 0.06, "vbe_floor": 0.5}
@@ -782,7 +781,7 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
               + vdd * np.mean(measure.signal(waves, "i(vddsrc)")[window]))
     groups = group_power(waves, window, metered_lane(composite_path("lane").read_text())[1], volts)
     power_outside = checked_power(power, groups)
-    outside = measure.ratings_outside(devices, waves, time > 0.2e-9, LIMITS)
+    outside = measure.ratings_outside(devices, waves, time > 0.2e-9, measure.RATINGS)
     saturated = measure.saturated(devices, waves, window, SATURATION["vce"], SATURATION["vbe_span"], SATURATION["vbe_floor"])
 
     # the latch input as the transient starts

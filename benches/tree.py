@@ -33,7 +33,7 @@ SETTLE = BIT
 
 # the converters' sources as the lane's blocks drive them: a cml_latch's 290 ohm load at 1 mA for the data,
 # the cml_buf's 500 ohm load at 0.6 mA for the clock, each with its output wire
-DATA_SOURCE = {"resistance": 290, "swing": 0.29, "wire": "15f"}
+DATA_SOURCE = {"resistance": 870, "swing": 0.35, "wire": "15f"}
 CLOCK_SOURCE = {"resistance": 500, "swing": 0.30, "wire": "10f"}
 EDGE = 30e-12
 # besides its two retiming flops and the ten trees, ck1g25 clocks the other eight retiming flops and the
@@ -52,6 +52,8 @@ TREE_LATCHES = [("xl1", "e1", "b0", "ck625", 1), ("xl20", "e20", "s0", "ck312", 
 TREE_PORTS = ["d", "ck", "ck625", "ck312", "ck156", *[f"q{bit}" for bit in reversed(range(8))], "vdd", "gnd"]
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RAILS = ("vdd", "gnd")
+# the lane's start-up window for its ratings count
+STARTUP = 0.2e-9
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -188,19 +190,22 @@ def tree_start(history, state):
 
 
 def tree_nodes(levels, clocks, instance, ports):
-    # node levels of one tree: a flop's master holds the complement of its input while its clock is low
-    # and of its output while high, its slave the output; a latch's inner node the complement of its output
+    # node levels of one tree. A flop's master follows its input while its clock is on the level before its
+    # edge and holds its output after it, and its slave holds the complement of its output; a latch's inner
+    # node follows its output.
     nodes = {}
 
     def net(name):
         return ports.get(name, f"{instance}.{name}")
 
     for flop, d, q, clock, edge in TREE_FLOPS:
-        high = clocks[clock] == edge
-        nodes |= {f"{instance}.{flop}.m": not levels[q if high else d], f"{instance}.{flop}.s": levels[q],
-                  f"{instance}.{flop}.qb": not levels[q], net(q): levels[q]}
+        master = levels[q] if clocks[clock] == edge else levels[d]
+        path = f"{instance}.{flop}"
+        nodes |= {f"{path}.m": master, f"{path}.mb": not master, f"{path}.k1": master, f"{path}.s": not levels[q],
+                  f"{path}.sb": levels[q], f"{path}.k2": not levels[q], net(q): levels[q]}
     for latch, _, q, _, _ in TREE_LATCHES:
-        nodes |= {f"{instance}.{latch}.x": not levels[q], net(q): levels[q]}
+        path = f"{instance}.{latch}"
+        nodes |= {f"{path}.x": levels[q], f"{path}.xb": not levels[q], f"{path}.k": levels[q], net(q): levels[q]}
     return nodes
 
 
@@ -225,6 +230,42 @@ def start_levels(text, state, vdd):
     return initial
 
 
+def blocks():
+    # the deck's converters, retiming flops, chain and trees as (instance, subcircuit, nodes, parameters)
+    return [("xcva", "cml2cmos", ["dap", "dan", "ca", "vbn_dig", "vcc", "vdd", "0"], ""),
+            ("xcvb", "cml2cmos", ["dbp", "dbn", "cb", "vbn_dig", "vcc", "vdd", "0"], ""),
+            ("xcvck", "cml2cmos", ["ckp", "ckn", "ck1g25", "vbn_dig", "vcc", "vdd", "0"], " wire=100f drive=6"),
+            ("xfa", "cmos_dff", ["ca", "ck1g25", "da", "vdd", "0"], ""),
+            ("xfb", "cmos_dff", ["cb", "ck1g25", "db", "vdd", "0"], ""),
+            ("xdiv", "div8", ["ck1g25", "ck625", "ck312", "ck156", "vdd_div", "0"], ""),
+            ("xtreea", "tree18", ["da", "ck1g25", "ck625", "ck312", "ck156", *reversed(outputs("a")), "vdd_tree", "0"], ""),
+            ("xtreeb", "tree18", ["db", "ck1g25", "ck625", "ck312", "ck156", *reversed(outputs("b")), "vdd", "0"], "")]
+
+
+def block_lines(names):
+    return [f"{instance} {' '.join(nodes)} {cell}{parameters}"
+            for instance, cell, nodes, parameters in blocks() if instance in names]
+
+
+def rated_devices(text):
+    # every sg13_lv device of the simulated blocks with its terminal nets
+    wanted = {master: netlist.KIT_DEVICES[master] for master in MOS}
+    found = []
+    for instance, cell, nodes, _ in blocks():
+        found += netlist.devices(text, instance, cell, nodes, wanted)
+    return found
+
+
+def rated_nodes(devices):
+    return sorted({node for _, _, terminals in devices for node in terminals.values()} - {"0"})
+
+
+def ratings(devices, waves):
+    # devices beyond their ratings after the start-up, each with the largest voltage across two terminals
+    window = waves["time"] > STARTUP
+    return dict(measure.ratings_outside(devices, waves, window, measure.RATINGS))
+
+
 def check_tree(text):
     # the replay's table against the netlist's data nets; clocks are left to the simulation
     found = {name.split(".")[-1]: (terminals["d"], terminals["q"])
@@ -239,7 +280,8 @@ def check_tree(text):
 
 def chain_flops(text):
     # div8's toggle flops in chain order: the first on ck, each next one on the toggle net of the one before
-    flops = netlist.devices(text, "xdiv", "div8", ["ck1g25", "ck625", "ck312", "ck156", "vdd_div", "0"], {"cmos_dff": None})
+    _, _, nodes, _ = next(block for block in blocks() if block[0] == "xdiv")
+    flops = netlist.devices(text, "xdiv", "div8", nodes, {"cmos_dff": None})
     order, clock = [], "ck1g25"
     for _ in range(3):
         following = [(name, terminals) for name, _, terminals in flops if terminals["ck"] == clock]
@@ -329,6 +371,7 @@ def build_deck(env, text, state):
     initial = start_levels(text, state, vdd)
     count = int(np.ceil(stop / BIT)) + 1
     saved = ["ck1g25", "ck625", "ck312", "ck156", *outputs("a"), *outputs("b"), "i(vidd_tree)", "i(vidd_div)"]
+    saved += [node for node in rated_nodes(rated_devices(text)) if node not in saved]
     lines = [
         f"* tree bench, div8 start state {state}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -346,16 +389,10 @@ def build_deck(env, text, state):
         *sources(count),
 
         # converters and retiming flops as in the lane
-        "xcva dap dan ca vbn_dig vcc vdd 0 cml2cmos",
-        "xcvb dbp dbn cb vbn_dig vcc vdd 0 cml2cmos",
-        "xcvck ckp ckn ck1g25 vbn_dig vcc vdd 0 cml2cmos wire=100f drive=6",
-        "xfa ca ck1g25 da vdd 0 cmos_dff",
-        "xfb cb ck1g25 db vdd 0 cmos_dff",
+        *block_lines({"xcva", "xcvb", "xcvck", "xfa", "xfb"}),
 
         # the shared chain and two trees
-        "xdiv ck1g25 ck625 ck312 ck156 vdd_div 0 div8",
-        f"xtreea da ck1g25 ck625 ck312 ck156 {' '.join(reversed(outputs('a')))} vdd_tree 0 tree18",
-        f"xtreeb db ck1g25 ck625 ck312 ck156 {' '.join(reversed(outputs('b')))} vdd 0 tree18",
+        *block_lines({"xdiv", "xtreea", "xtreeb"}),
 
         # loads: the logic's din pins as small inverters, its clock root as an inverter with the 17 fF input
         # of the kit's sg13g2_buf_16, the clock inputs of eight more trees and twenty more flops
@@ -518,6 +555,10 @@ def combine(runs):
     # a run with errors ends the bench early, since the row has failed and more states only cost time
     if not runs or (len(runs) < STATES and runs[-1]["errors"] == 0):
         raise MeasureError(f"{len(runs)} start states were run, not {STATES}")
+    outside = {}
+    for run in runs:
+        for name, worst in run["outside"].items():
+            outside[name] = max(worst, outside.get(name, worst))
     return {
         "errors": sum(run["errors"] for run in runs),
         "bits": sum(run["bits"] for run in runs),
@@ -529,6 +570,7 @@ def combine(runs):
         "fall": max(run["fall"] for run in runs),
         "duty": max((run["duty"] for run in runs), key=lambda value: abs(value - 0.5)),
         "states": len(runs),
+        "outside": outside,
     }
 
 
@@ -537,12 +579,15 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    devices = rated_devices(text)
     start = children_cpu()
     runs = []
     for state in range(STATES):
         simulation.run_ngspice(build_deck(env, text, state), folder, f"state{state}")
-        run = measure_run(measure.read_raw(folder / f"state{state}.raw"), state, vdd)
-        print(f"state {state}: errors {run['errors']} of {run['bits']}, lag {run['lag']} bits")
+        waves = measure.read_raw(folder / f"state{state}.raw")
+        run = measure_run(waves, state, vdd) | {"outside": ratings(devices, waves)}
+        print(f"state {state}: errors {run['errors']} of {run['bits']}, lag {run['lag']} bits, "
+              f"{len(run['outside'])} devices beyond their ratings")
         runs.append(run)
         if run["errors"]:
             print(f"stopped after start state {state}, which has errors")
@@ -557,7 +602,11 @@ def main():
     print(f"ck1g25_rise_ps = {1e12 * figures['rise']:.1f}")
     print(f"ck1g25_fall_ps = {1e12 * figures['fall']:.1f}")
     print(f"ck1g25_duty_pct = {100 * figures['duty']:.1f}")
+    print(f"ratings_outside = {len(figures['outside'])}")
+    print(f"rated_devices = {len(devices)}")
     print(f"cpu_s = {children_cpu() - start:.1f}")
+    for name, worst in sorted(figures["outside"].items(), key=lambda item: -item[1])[:20]:
+        print(f"outside rating: {name} at {worst:.3f} V")
 
 
 if __name__ == "__main__":

@@ -1,30 +1,32 @@
 .subckt tree18 d ck ck625 ck312 ck156 q7 q6 q5 q4 q3 q2 q1 q0 vdd gnd
 
 * local clocks, one inverter on each shared line
-xick_n ckb ck gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one flop clock and the next inverter
+xick_n ckb ck gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ the next inverter
 xick_p ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xickc_n ckc ckb gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ the input flop's second phase
+xickc_n ckc ckb gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ the input flop's early phase and its late clock's inverter
 xickc_p ckc ckb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xickd_n ckd ckc gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ late falling-edge clock for the input flop: at slow d arrives about 40 ps before ck falls, and a rising d needs its master's pmos open about 50 ps longer
+xickd_p ckd ckc vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xi625a_n c625b ck625 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ two flop phases, a latch and the next inverter
 xi625a_p c625b ck625 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi625b_n c625 c625b gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ two flop phases, a latch and the next inverter
-xi625b_p c625 c625b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi625c_n c625d c625 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ late falling-edge clock, one flop
-xi625c_p c625d c625 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi625b_n c625 c625b gnd gnd sg13_lv_nmos w=1u l=0.13u $ two flop phases, a latch and the next inverter, following c625b within about 30 ps, the time a stored node floats
+xi625b_p c625 c625b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi625c_n c625d c625 gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ late falling-edge clock, one flop; small, since a larger one overshoots c625d by 50 mV on fast c625 edges
+xi625c_p c625d c625 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xi312a_n c312b ck312 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ two flop phases, two latches and the next inverter
 xi312a_p c312b ck312 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi312b_n c312 c312b gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ four flop phases, two latches and the next inverter
-xi312b_p c312 c312b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi312c_n c312d c312 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ late falling-edge clock, two flops
-xi312c_p c312d c312 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi312b_n c312 c312b gnd gnd sg13_lv_nmos w=1u l=0.13u $ four flop phases, two latches and the next inverter, following c312b within about 40 ps, as xi625b
+xi312b_p c312 c312b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi312c_n c312d c312 gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ late falling-edge clock, two flops, small as xi625c
+xi312c_p c312d c312 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xi156a_n c156b ck156 gnd gnd sg13_lv_nmos w=1u l=0.13u $ eight flop phases, four latches and the next inverter
 xi156a_p c156b ck156 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xi156b_n c156 c156b gnd gnd sg13_lv_nmos w=1u l=0.13u $ eight flop phases and four latches
-xi156b_p c156 c156b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi156b_n c156 c156b gnd gnd sg13_lv_nmos w=2u l=0.13u $ eight flop phases and four latches, following c156b within about 40 ps, as xi625b
+xi156b_p c156 c156b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * input, taken on ck falling: d changes after ck rises and ck625 toggles after ck rises,
 * so this half-cycle stage puts the first 1:2 stage's edges in the middle of its input's bits
-xin d ckb ckc r vdd gnd tree_flop
+xin d ckd ckc r vdd gnd tree_flop
 
 * 1:2 on ck625, both bits released on its rising edge: the older one taken on the falling edge and
 * passed on by a latch open while ck625 is high, the newer one taken on the rising edge. The older
@@ -60,6 +62,7 @@ xl33 e33 c156b c156 q3 vdd gnd tree_latch
 * wiring
 xwckb ckb gnd cparasitic c=1f
 xwckc ckc gnd cparasitic c=1f
+xwckd ckd gnd cparasitic c=1f
 xwc625b c625b gnd cparasitic c=2f
 xwc625 c625 gnd cparasitic c=2f
 xwc625d c625d gnd cparasitic c=1f
@@ -81,48 +84,61 @@ xwq7 q7 gnd cparasitic c=20f
 
 .subckt tree_flop d ck ckb q vdd gnd
 
-* clocked-CMOS master and slave on the tree's shared phases: a clocked inverter drives only while its
-* clock pair lets it, so a skew between ck and ckb in either direction opens no path from d to q
-* master, driving while ck is low
-xm_pd ma d vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm_pc m ck ma vdd sg13_lv_pmos w=1u l=0.13u $ clock devices next to the stored node, so d moving behind a shut clock shares no charge with it
-xm_nc m ckb mb gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_nd mb d gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* master, transparent while ck is low
+xt1n d ckb m gnd sg13_lv_nmos w=0.3u l=0.13u $ clocked devices small: a stored node floats for the skew between ck and ckb, and their overlap sets its kick
+xt1p d ck m vdd sg13_lv_pmos w=0.3u l=0.13u
+xm1n mb m gnd gnd sg13_lv_nmos w=1.5u l=0.13u $ gate load holds m within 40 mV of the rails at fast
+xm1p mb m vdd vdd sg13_lv_pmos w=3u l=0.13u
+xk1n k1 mb gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, through a tgate so no stack node is left floating
+xk1p k1 mb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xf1n k1 ck m gnd sg13_lv_nmos w=0.15u l=0.13u
+xf1p k1 ckb m vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* slave, driving while ck is high
-xs_pd sa m vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs_pc s ckb sa vdd sg13_lv_pmos w=1u l=0.13u
-xs_nc s ck sb gnd sg13_lv_nmos w=0.5u l=0.13u
-xs_nd sb m gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* slave, transparent while ck is high
+xt2n mb ck s gnd sg13_lv_nmos w=0.3u l=0.13u
+xt2p mb ckb s vdd sg13_lv_pmos w=0.3u l=0.13u
+xs1n sb s gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ keeper drive only
+xs1p sb s vdd vdd sg13_lv_pmos w=1u l=0.13u
+xk2n k2 sb gnd gnd sg13_lv_nmos w=0.15u l=0.13u
+xk2p k2 sb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xf2n k2 ckb s gnd sg13_lv_nmos w=0.15u l=0.13u
+xf2p k2 ck s vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * output
-xo1n qb s gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ keeps the stored node's load small
-xo1p qb s vdd vdd sg13_lv_pmos w=1u l=0.13u
-xo2n q qb gnd gnd sg13_lv_nmos w=1u l=0.13u $ two flop inputs and 10 fF of wire in about 50 ps
-xo2p q qb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xqn q s gnd gnd sg13_lv_nmos w=1u l=0.13u $ two stage inputs and 10 fF of wire in about 50 ps, and with xs1 the gate load on s
+xqp q s vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wiring
 xwm m gnd cparasitic c=1f
+xwmb mb gnd cparasitic c=1f
+xwk1 k1 gnd cparasitic c=1f
 xws s gnd cparasitic c=1f
-xwqb qb gnd cparasitic c=1f
+xwsb sb gnd cparasitic c=1f
+xwk2 k2 gnd cparasitic c=1f
 xwq q gnd cparasitic c=10f
 
 .ends tree_flop
 
 .subckt tree_latch d en enb q vdd gnd
 
-* clocked-CMOS latch, open while en is high; x is dynamic while shut, for at most half a ck156 period
-xl_pd xa d vdd vdd sg13_lv_pmos w=1u l=0.13u
-xl_pc x enb xa vdd sg13_lv_pmos w=1u l=0.13u
-xl_nc x en xb gnd sg13_lv_nmos w=0.5u l=0.13u
-xl_nd xb d gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* latch, transparent while en is high
+xtn d en x gnd sg13_lv_nmos w=0.3u l=0.13u $ as the flops' tgates
+xtp d enb x vdd sg13_lv_pmos w=0.3u l=0.13u
+xbn xb x gnd gnd sg13_lv_nmos w=1.5u l=0.13u $ gate load on x, as xm1 in the flop
+xbp xb x vdd vdd sg13_lv_pmos w=3u l=0.13u
+xkn k xb gnd gnd sg13_lv_nmos w=0.15u l=0.13u
+xkp k xb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xfn k enb x gnd sg13_lv_nmos w=0.15u l=0.13u
+xfp k en x vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * output
-xon q x gnd gnd sg13_lv_nmos w=1u l=0.13u $ as the flops' output drivers
-xop q x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xon q xb gnd gnd sg13_lv_nmos w=1u l=0.13u $ as the flops' output drivers
+xop q xb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wiring
 xwx x gnd cparasitic c=1f
+xwxb xb gnd cparasitic c=1f
+xwk k gnd cparasitic c=1f
 xwq q gnd cparasitic c=10f
 
 .ends tree_latch

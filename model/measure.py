@@ -122,6 +122,10 @@ def edge_pairing_errors(data, edges, edge_after):
     return errors
 
 
+# sg13_lv across any two terminals, npn13G2 collector to emitter
+RATINGS = {"npn": 1.6, "mos": 1.32}
+
+
 def ratings_outside(devices, waves, window, limits):
     outside = []
     for name, kind, terminals in devices:

@@ -15,8 +15,8 @@ LAUNCH = 0.25e-9
 COUNT = int(np.ceil(tree.STOP / tree.BIT)) + 1
 
 
-def cells():
-    return "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("cmos_dff", "div8", "tree18"))
+def cells(names=("cmos_dff", "div8", "tree18")):
+    return "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in names)
 
 
 def ramp(time, edges, levels):
@@ -167,7 +167,7 @@ def test_alignment_rejects_words_of_the_wrong_shape():
 
 def combined(**changes):
     runs = [{"errors": 0, "bits": 32, "lag": 10, "power": 1e-3, "first": 3.4e-9, "last": 3.6e-9,
-             "rise": 100e-12, "fall": 90e-12, "duty": 0.49} for _ in range(tree.STATES)]
+             "rise": 100e-12, "fall": 90e-12, "duty": 0.49, "outside": {}} for _ in range(tree.STATES)]
     for index, values in changes.items():
         runs[int(index)].update(values)
     return tree.combine(runs)
@@ -182,12 +182,16 @@ def test_combine_picks_the_worst_of_each_in_both_orders():
         assert figures["last"] == 3.7e-9
         assert figures["duty"] == 0.46
     assert combined(**{"2": {"errors": 3}, "5": {"errors": 1}})["errors"] == 4
+    for low, high in ((1, 6), (6, 1)):
+        figures = combined(**{str(low): {"outside": {"xtreea.xs1o.xm1n": 1.35}},
+                              str(high): {"outside": {"xtreea.xs1o.xm1n": 1.41, "xdiv.xf625.xt1p": 1.33}}})
+        assert figures["outside"] == {"xtreea.xs1o.xm1n": 1.41, "xdiv.xf625.xt1p": 1.33}
     assert combined()["bits"] == 8 * 32
 
 
 def test_combine_needs_every_state_unless_the_last_had_errors():
     runs = [{"errors": 0, "bits": 32, "lag": 10, "power": 1e-3, "first": 3.4e-9, "last": 3.6e-9,
-             "rise": 1e-10, "fall": 1e-10, "duty": 0.5} for _ in range(3)]
+             "rise": 1e-10, "fall": 1e-10, "duty": 0.5, "outside": {}} for _ in range(3)]
     with pytest.raises(MeasureError):
         tree.combine(runs)
     runs[-1]["errors"] = 2
@@ -301,16 +305,89 @@ def test_tree_nodes_follow_each_clock():
     levels, clocks = tree.tree_start(tree.stream(0, 40), 2)
     nodes = tree.tree_nodes(levels, clocks, "xt", {"d": "da", "q0": "qa0"})
     # ck625 low: the rising-edge flop xs1n has its master open on r, the late flop xs1o holds e1
-    assert nodes["xt.xs1n.m"] == (not levels["r"])
-    assert nodes["xt.xs1o.m"] == (not levels["e1"])
-    assert nodes["xt.xs1o.s"] == levels["e1"] and nodes["xt.xs1o.qb"] == (not levels["e1"])
-    assert nodes["xt.xl30.x"] == (not levels["q0"]) and nodes["qa0"] == levels["q0"]
+    assert nodes["xt.xs1n.m"] == levels["r"] and nodes["xt.xs1n.mb"] == (not levels["r"])
+    assert nodes["xt.xs1o.m"] == levels["e1"] and nodes["xt.xs1o.k1"] == levels["e1"]
+    assert nodes["xt.xs1o.s"] == (not levels["e1"]) and nodes["xt.xs1o.sb"] == levels["e1"]
+    assert nodes["xt.xs1o.k2"] == (not levels["e1"]) and nodes["xt.e1"] == levels["e1"]
+    assert nodes["xt.xl30.x"] == levels["q0"] and nodes["xt.xl30.xb"] == (not levels["q0"])
+    assert nodes["xt.xl30.k"] == levels["q0"] and nodes["qa0"] == levels["q0"]
     assert "xt.q0" not in nodes
 
 
 def test_retiming_nodes_hold_the_last_bit_and_follow_the_next():
     nodes = tree.retiming_nodes("xfa", "da", 1, 0)
     assert nodes["xfa.s"] == 1 and nodes["da"] == 1 and nodes["xfa.m"] == 1 and nodes["xfa.mb"] == 0
+
+
+def test_start_levels_name_only_nets_of_the_cells():
+    text = cells(("cml2cmos", "cmos_dff", "div8", "tree18"))
+    nets = set(tree.rated_nodes(tree.rated_devices(text)))
+    for state in (0, 5):
+        levels = tree.start_levels(text, state, VDD)
+        assert set(levels) <= nets
+        assert {f"xtreeb.xs3n{bit}.m" for bit in range(4)} <= set(levels)
+
+
+def rated(text=None):
+    return tree.rated_devices(text or cells(("cml2cmos", "cmos_dff", "div8", "tree18")))
+
+
+def quiet_waves(devices, length=200):
+    # every node at a rail for 2 ns: a high node at VDD, the rest at 0
+    time = np.linspace(0.0, 2e-9, length)
+    waves = {"time": time}
+    for node in tree.rated_nodes(devices):
+        waves[node] = np.full_like(time, VDD if node.startswith("vdd") else 0.0)
+    return waves
+
+
+def test_rated_devices_cover_every_block_of_the_deck():
+    devices = rated()
+    found = {name.split(".")[0] for name, _, _ in devices}
+    assert found == {"xcva", "xcvb", "xcvck", "xfa", "xfb", "xdiv", "xtreea", "xtreeb"}
+    assert all(kind == "mos" for _, kind, _ in devices)
+    per_tree = sum(master in tree.MOS for _, master, _, _ in tree.flat_devices(cells(), "tree18"))
+    assert sum(name.startswith("xtreea.") for name, _, _ in devices) == per_tree
+    terminals = {name: nodes for name, _, nodes in devices}
+    assert terminals["xtreeb.xs1o.xt1n"] == {"d": "xtreeb.r", "g": "xtreeb.c625", "s": "xtreeb.xs1o.m", "b": "0"}
+    assert terminals["xtreea.xs3n0.xqp"]["d"] == "qa4"
+
+
+def test_ratings_count_a_kicked_stack_node_and_not_a_clean_run():
+    devices = rated()
+    waves = quiet_waves(devices)
+    assert tree.ratings(devices, waves) == {}
+
+    # m kicked to 1.44 V: its tgates, keeper tgate and inverter gates see it against gnd or a low node
+    kicked = dict(waves)
+    kicked["xtreea.xs1o.m"] = np.where(waves["time"] > 1e-9, 1.44, 0.0)
+    outside = tree.ratings(devices, kicked)
+    assert set(outside) == {f"xtreea.xs1o.{name}" for name in ("xt1n", "xt1p", "xm1n", "xm1p", "xf1n", "xf1p")}
+    assert outside["xtreea.xs1o.xm1n"] == pytest.approx(1.44)
+
+    # a node below ground counts against vdd as well
+    kicked = dict(waves)
+    kicked["xtreeb.xl30.x"] = np.where(waves["time"] > 1e-9, -0.2, 0.0)
+    outside = tree.ratings(devices, kicked)
+    assert outside["xtreeb.xl30.xbp"] == pytest.approx(1.2 + 0.2)
+    assert "xtreeb.xl30.xbn" not in outside
+
+
+def test_ratings_leave_out_the_start_up():
+    devices = rated()
+    waves = quiet_waves(devices)
+    waves["xdiv.xf625.m"] = np.where(waves["time"] < 0.1e-9, 1.5, 0.0)
+    assert tree.ratings(devices, waves) == {}
+    waves["xdiv.xf625.m"] = np.where(waves["time"] < 0.3e-9, 1.5, 0.0)
+    assert "xdiv.xf625.xm1n" in tree.ratings(devices, waves)
+
+
+def test_ratings_fail_on_a_missing_node():
+    devices = rated()
+    waves = quiet_waves(devices)
+    del waves["xtreeb.xs2n1.sb"]
+    with pytest.raises(MeasureError):
+        tree.ratings(devices, waves)
 
 
 def test_check_tree_accepts_the_cell_and_rejects_a_stage_on_another_net():
