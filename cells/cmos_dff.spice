@@ -30,6 +30,7 @@ xk2n k2 sb gnd gnd sg13_lv_nmos w=1u l=0.13u
 xk2p k2 sb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xf2n k2 cn s gnd sg13_lv_nmos w=0.3u l=0.13u
 xf2p k2 ck s vdd sg13_lv_pmos w=0.3u l=0.13u $ on ck, not cp, so s is held before its tgate opens as ck falls
+xk2c gnd k2 gnd gnd sg13_lv_nmos w=1u l=0.5u $ gate capacitance: the clock edges through the keeper tgate kicked k2 past vdd as cn fell below ground
 
 * output driver
 xqn q sb gnd gnd sg13_lv_nmos w=1u l=0.13u $ next flop input plus 10 fF of wire in about 50 ps
