@@ -91,12 +91,14 @@ def demux_points(instance, data, ck2, ck1):
 
 CKI = ("xlane.ckip_pi", "xlane.ckin_pi")
 CKQ = ("xlane.ckqp_pi", "xlane.ckqn_pi")
+# the divider and the edge retime take cki from a follower of their own
+CKI_DIVIDER = ("xlane.ckip_div", "xlane.ckin_div")
 C2I, C2Q = ("xlane.c2ip", "xlane.c2in"), ("xlane.c2qp", "xlane.c2qn")
 C1Q = ("xlane.c1qp", "xlane.c1qn")
 CML_RETIMING = (
     demux_points("xdm0", ("xlane.d0p", "xlane.d0n"), C2Q, C1Q)
     + demux_points("xdm1", ("xlane.d1p", "xlane.d1n"), C2I, C1Q)
-    + [("xlane.e0p", "xlane.e0n", *CKI), ("xlane.e1p", "xlane.e1n", *CKI[::-1]),
+    + [("xlane.e0p", "xlane.e0n", *CKI_DIVIDER), ("xlane.e1p", "xlane.e1n", *CKI_DIVIDER[::-1]),
        ("xlane.r0p", "xlane.r0n", *C2Q), ("xlane.r1p", "xlane.r1n", *C2I),
        ("xlane.h0p", "xlane.h0n", *C1Q), ("xlane.h1p", "xlane.h1n", *C1Q)]
 )

@@ -6,10 +6,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, netlist, simulation  # noqa: E402
+from model import clock_spacing, measure, netlist, simulation  # noqa: E402
+from model.clock_spacing import PINS, TRACK_DROP, clock, lane_load, load_lines, select_sources  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
-from model.pi_map import CELLS, CODES, selects  # noqa: E402
-from model.simulation import clock_pair  # noqa: E402
+from model.pi_map import CELLS, CODES  # noqa: E402
 
 PERIOD = 2 * simulation.UI
 STEP_DEG = 360.0 / CODES
@@ -18,15 +18,11 @@ STEP_DEG = 360.0 / CODES
 HOLD = 5 * PERIOD
 QUADRANT_HOLD = 10 * PERIOD
 READ = 2
-SELECT_EDGE = 30e-12
-SELECT_RESISTANCE = 1e3
 TOLERANCE_DEG = 0.5
 # 5 ps moved every phase by the same 0.25 degrees against a 2 ps run, within 0.03 degrees, for two thirds of the CPU;
 # at 10 ps the step control failed
 MAX_STEP = 5e-12
-TRACK_DROP = 1.0
 SAVED = ["ip", "in", "outp", "outn"]
-PINS = [f"s{index}" for index in range(CELLS)] + ["si", "sq"]
 
 
 def schedule(count=CODES):
@@ -39,95 +35,6 @@ def schedule(count=CODES):
     return windows
 
 
-def clock(name, positive, negative, crossing, levels):
-    # each side starts at the middle level and leaves it at the first rising crossing, so that the operating
-    # point splits every pair's current as the running clock does on average; a clock held at one side left
-    # the two devices of a pair 12 K apart in self-heating, and the phase then drifted 7 degrees with a 7 ns
-    # time constant
-    low, high = levels
-    middle = (low + high) / 2
-    edge = simulation.CLOCK_EDGE
-    times = [0.0, crossing, crossing + edge / 2, crossing + PERIOD / 2 - edge / 2, crossing + PERIOD / 2 + edge / 2,
-             crossing + PERIOD - edge / 2, crossing + PERIOD + edge / 2]
-    lines = []
-    for side, node, values in (("p", positive, [middle, middle, high, high, low, low, high]),
-                               ("n", negative, [middle, middle, low, low, high, high, low])):
-        points = " ".join(f"{time:.5e} {value:.4f}" for time, value in zip(times, values))
-        lines += [f"v{name}{side} {name}{side}_src 0 pwl({points}) r={times[2]:.5e}",
-                  f"r{name}{side} {name}{side}_src {node} 50"]
-    return lines
-
-
-def select_levels(code):
-    cells, invert_i, invert_q = selects(code)
-    return dict(zip(PINS, [*cells, invert_i, invert_q]))
-
-
-def select_sources(windows):
-    # every select moves only where the code changes it, with a cmos edge into the cell's own gates
-    lines = []
-    starts = [start for start, _ in windows]
-    codes = range(len(starts))
-    levels = [select_levels(code) for code in codes]
-    for pin in PINS:
-        level = levels[0][pin]
-        points = [(0.0, level)]
-        for code in codes[1:]:
-            new = levels[code][pin]
-            if new != level:
-                points += [(starts[code], level), (starts[code] + SELECT_EDGE, new)]
-                level = new
-        text = " ".join(f"{time:.5e} {{{value}*vdd}}" for time, value in points)
-        lines += [f"v{pin} {pin}_src 0 pwl({text})", f"r{pin} {pin}_src {pin} {SELECT_RESISTANCE:g}"]
-    return lines
-
-
-def lane_load(lane_text, pi_text, sampler_text, div2_text):
-    """Clock pairs and dividers on the i interpolator's output in the lane, as (kind, positive, negative) per load."""
-    library = {}
-    for text in (lane_text, pi_text, sampler_text, div2_text):
-        library |= netlist.subcircuits(text)
-    for name in ("lane", "pi", "sampler", "div2"):
-        if name not in library:
-            raise MeasureError(f"the subcircuit {name} is missing")
-    pi_ports = library["pi"]["ports"]
-    cores = [nodes for _, nodes, master in library["lane"]["instances"]
-             if master == "pi" and nodes[pi_ports.index("ip")] == "ckip"]
-    if len(cores) != 1:
-        raise MeasureError(f"the lane has {len(cores)} interpolators on ckip, not one")
-    positive, negative = cores[0][pi_ports.index("outip")], cores[0][pi_ports.index("outin")]
-
-    loads = []
-    for instance, nodes, master in library["lane"]["instances"]:
-        if master == "pi" or not {positive, negative} & set(nodes):
-            continue
-        if master not in ("sampler", "div2"):
-            raise MeasureError(f"{instance} is a {master} on the interpolator output, which the bench does not model")
-        wired = dict(zip(library[master]["ports"], nodes))
-        if {wired["ckp"], wired["ckn"]} != {positive, negative}:
-            raise MeasureError(f"{instance} takes the interpolator output on pins other than its clock")
-        flip = wired["ckp"] == negative
-        if master == "sampler":
-            # the master latch takes the clock inverted, the slave straight
-            loads += [("pair", not flip), ("pair", flip)]
-        else:
-            loads.append(("div2", flip))
-    return [(kind, "outn" if flip else "outp", "outp" if flip else "outn") for kind, flip in loads]
-
-
-def load_lines(loads):
-    lines = []
-    for index, (kind, positive, negative) in enumerate(loads):
-        tag = f"l{index}"
-        if kind == "div2":
-            lines.append(f"x{tag} {positive} {negative} {tag}ip {tag}in {tag}qp {tag}qn vbn_ck vcc 0 div2")
-            continue
-
-        # collectors at the track and hold emitters' level
-        lines += clock_pair(tag, positive, negative, "vbn_dig", "1f")
-    return lines
-
-
 def build_deck(env, loads, count=CODES):
     vcc = float(env["SIGNOFF_VCC"])
     levels = (vcc - 0.3, vcc)
@@ -138,7 +45,8 @@ def build_deck(env, loads, count=CODES):
         *clock("cki", "ip", "in", simulation.UI, levels),
         *clock("ckq", "qp", "qn", simulation.UI + simulation.UI / 2, levels),
         *select_sources(windows),
-        f"xdut ip in qp qn {' '.join(PINS)} outp outn vbn_ck vcc vdd 0 pi_core",
+        f"xdut ip in qp qn {' '.join(PINS)} outp outn lop lon vbn_ck vcc vdd 0 pi_core",
+        "xfollowc lop lon outcp outcn vbn_ck vcc 0 pi_follower",
         f"vtrack track 0 {vcc - TRACK_DROP:.4f}",
         *load_lines(loads),
     ]
@@ -149,16 +57,6 @@ def build_deck(env, loads, count=CODES):
     text = simulation.deck(env, "interpolator core phase at every code", body, control,
                            includes=[ROOT / "cells" / "div2.spice"], options="method=gear reltol=2e-3 rshunt=1e10")
     return text, windows
-
-
-def read_waves(path):
-    if not Path(path).is_file():
-        raise MeasureError(f"{path} is missing")
-    waves = measure.read_raw(path)
-    time = waves["time"]
-    if time.size < 10 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path} holds no transient")
-    return time, waves
 
 
 def wrap(degrees):
@@ -210,23 +108,38 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     texts = [(ROOT / "cells" / f"{name}.spice").read_text() for name in ("lane", "pi", "sampler", "div2")]
     loads = lane_load(*texts)
-    text, windows = build_deck(env, loads)
+    divider_loads = lane_load(*texts, ports=("outcp", "outcn"), names=("outcp", "outcn"))
+    text, windows = build_deck(env, loads + divider_loads)
+    spacing_text, spacing_windows, spacing_loads = clock_spacing.lane_deck(env)
 
     start = simulation.children_cpu()
-    simulation.run_all(folder, [("pi_inl", text)])
+    simulation.run_all(folder, [("pi_inl", text), ("clock_spacing", spacing_text)])
     cpu = simulation.children_cpu() - start
 
-    time, waves = read_waves(folder / "pi_inl.raw")
+    time, waves = measure.read_transient(folder / "pi_inl.raw")
     given = measure.signal(waves, "ip") - measure.signal(waves, "in")
     output = measure.signal(waves, "outp") - measure.signal(waves, "outn")
     phases, settle = code_phases(time, given, output, windows)
     inl, dnl = linearity(phases)
+    spacing_table = clock_spacing.read_spacing(folder / "clock_spacing.raw", spacing_windows)
+    spacing, spacing_error = clock_spacing.summary(spacing_table)
+    with open(folder / "clock_spacing.csv", "w") as listing:
+        listing.write("code,rising_ps,falling_ps\n")
+        listing.writelines(f"{code},{row['rising'] * 1e12:.3f},{row['falling'] * 1e12:.3f}\n"
+                           for code, row in zip(clock_spacing.CODES, spacing_table))
     with open(folder / "pi_inl_phases.csv", "w") as table:
         table.write("code,phase_deg\n")
         table.writelines(f"{code},{phase:.4f}\n" for code, phase in enumerate(phases))
 
     print(f"load_pairs = {sum(kind == 'pair' for kind, _, _ in loads)}")
     print(f"load_dividers = {sum(kind == 'div2' for kind, _, _ in loads)}")
+    print(f"divider_load_pairs = {sum(kind == 'pair' for kind, _, _ in divider_loads)}")
+    print(f"divider_load_dividers = {sum(kind == 'div2' for kind, _, _ in divider_loads)}")
+    for (positive, _), group in spacing_loads.items():
+        print(f"spacing_load_pairs_{positive} = {sum(kind == 'pair' for kind, _, _ in group)}")
+        print(f"spacing_load_dividers_{positive} = {sum(kind == 'div2' for kind, _, _ in group)}")
+    print(f"spacing_ps = {spacing * 1e12:.3f}")
+    print(f"spacing_error_ps = {spacing_error * 1e12:.3f}")
     print(f"inl_deg = {inl:.3f}")
     print(f"dnl_deg = {dnl:.3f}")
     print(f"settle_ns = {settle * 1e9:.3f}")

@@ -7,8 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import pi_inl  # noqa: E402
-from model import measure, netlist, simulation  # noqa: E402
+from model import clock_spacing, measure, netlist, simulation  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.pi_map import CELLS, gray, selects  # noqa: E402
 
@@ -38,12 +37,14 @@ MAX_STEP = 5e-12
 DECODE_STEP = 20e-12
 SLIP_LOW, SLIP_HIGH = PERIOD / 2, 3 * PERIOD / 2
 
-DIVIDER_CLOCK = ("outip", "outin")
+DIVIDER_CLOCK = ("outcp", "outcn")
 CORE_OUTPUTS = {"i": ("outip", "outin"), "q": ("outqp", "outqn")}
 CORE_LOADS = [("pair", "outin", "outip"), ("pair", "outip", "outin"),
               ("pair", "outin", "outip"), ("pair", "outip", "outin"),
               ("pair", "outqn", "outqp"), ("pair", "outqp", "outqn"),
-              ("pair", "outqp", "outqn"), ("pair", "outqn", "outqp")]
+              ("pair", "outqp", "outqn"), ("pair", "outqn", "outqp"),
+              ("pair", "outcn", "outcp"), ("pair", "outcp", "outcn"),
+              ("pair", "outcp", "outcn"), ("pair", "outcn", "outcp")]
 PORT_NODES = {"gnd": "0", "vbn": "vbn_ck"}
 DECODE_PINS = [f"s{index}" for index in range(CELLS)] + ["si", "sq"]
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -317,7 +318,7 @@ def worst_cases(results):
 
 
 def read_decode(path, flops):
-    time, waves = pi_inl.read_waves(path)
+    time, waves = measure.read_transient(path)
     nodes = {pin: measure.signal(waves, f"xdut.{pin}") for pin in DECODE_PINS}
     outputs = [measure.signal(waves, f"xdut.{node}") for _, _, node in flops]
     return time, nodes, outputs, measure.signal(waves, "ck")
@@ -336,14 +337,14 @@ def analog_deck(env, text, case):
     loads = [("div2", *DIVIDER_CLOCK), *CORE_LOADS]
     body = [
         *simulation.CORE,
-        *pi_inl.clock("cki", "ip", "in", simulation.UI, levels),
-        *pi_inl.clock("ckq", "qp", "qn", simulation.UI + simulation.UI / 2, levels),
+        *clock_spacing.clock("cki", "ip", "in", simulation.UI, levels),
+        *clock_spacing.clock("ckq", "qp", "qn", simulation.UI + simulation.UI / 2, levels),
         *register_clock(CAPTURE),
         *bit_sources(slot, old),
         *preload(text, old),
         instance(pi_ports(text), "pi"),
-        f"vtrack track 0 {vcc - pi_inl.TRACK_DROP:.4f}",
-        *pi_inl.load_lines(loads),
+        f"vtrack track 0 {vcc - clock_spacing.TRACK_DROP:.4f}",
+        *clock_spacing.load_lines(loads),
         "* one unit tail on the clock bias line, its current read across its emitter resistor",
         "xqprobe probe_c vbn_ck probe_e 0 npn13G2 Nx=1",
         "xrprobe probe_e 0 0 rppd w=1u l=2u",
@@ -421,7 +422,7 @@ def divider_slips(time, divided, start):
 
 
 def read_analog(path):
-    time, waves = pi_inl.read_waves(path)
+    time, waves = measure.read_transient(path)
     reference = measure.signal(waves, "ip") - measure.signal(waves, "in")
     outputs = {core: measure.signal(waves, positive) - measure.signal(waves, negative)
                for core, (positive, negative) in CORE_OUTPUTS.items()}

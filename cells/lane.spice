@@ -12,7 +12,7 @@ xla hpfp hpfn lap lan off5 off4 off3 off2 off1 off0 vbn_fe vbp vcc vdd gnd la
 xlatch lap lan hlp hln thr5 thr4 thr3 thr2 thr1 thr0 vbn_fe vbp_thr vcc vdd gnd hyst_latch
 
 * interpolators, i and q cores on one code register
-xpi ckip ckin ckqp ckqn pi5 pi4 pi3 pi2 pi1 pi0 ck1g25 ckip_pi ckin_pi ckqp_pi ckqn_pi vbn_ck vcc vdd gnd pi
+xpi ckip ckin ckqp ckqn pi5 pi4 pi3 pi2 pi1 pi0 ck1g25 ckip_pi ckin_pi ckqp_pi ckqn_pi ckip_div ckin_div vbn_ck vcc vdd gnd pi
 
 * half-rate samplers
 xsd0 hlp hln ckip_pi ckin_pi d0p d0n vbn_dig vcc gnd sampler
@@ -21,7 +21,7 @@ xse0 hlp hln ckqp_pi ckqn_pi e0p e0n vbn_dig vcc gnd sampler
 xse1 hlp hln ckqn_pi ckqp_pi e1p e1n vbn_dig vcc gnd sampler
 
 * dividers
-xdiv5 ckip_pi ckin_pi c2ip c2in c2qp c2qn vbn_ck vcc gnd div2
+xdiv5 ckip_div ckin_div c2ip c2in c2qp c2qn vbn_ck vcc gnd div2
 xdiv25 c2ip c2in c1ip c1in c1qp c1qn vbn_ck vcc gnd div2
 
 * demultiplexers, d0 retimed by the phase that toggles after cki falls and d1 the other way round
@@ -32,8 +32,8 @@ xdm1 d1p d1n c2ip c2in c1qp c1qn m0p m0n m2p m2n m4p m4n m6p m6n vbn_dig vcc gnd
 * edge retime: each edge stream is first taken on cki (e0 rising, e1 falling), which leaves it timed like
 * the data stream of its parity one 5 GHz period later, then it follows that stream's 2.5 and 1.25 GHz phases
 * and keeps one sample in four, the one beside the last bit of the group, so that the two kept edges are adjacent
-xre0 e0p e0n ckip_pi ckin_pi r0p r0n vbn_dig vcc gnd sampler
-xre1 e1p e1n ckin_pi ckip_pi r1p r1n vbn_dig vcc gnd sampler
+xre0 e0p e0n ckip_div ckin_div r0p r0n vbn_dig vcc gnd sampler
+xre1 e1p e1n ckin_div ckip_div r1p r1n vbn_dig vcc gnd sampler
 xrh0 r0p r0n c2qp c2qn h0p h0n vbn_dig vcc gnd sampler_half
 xrh1 r1p r1n c2ip c2in h1p h1n vbn_dig vcc gnd sampler_half
 xrq0 h0p h0n c1qp c1qn k0p k0n vbn_dig vcc gnd sampler_quarter

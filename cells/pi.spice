@@ -1,4 +1,4 @@
-.subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outip outin outqp outqn vbn vcc vdd gnd
+.subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outip outin outqp outqn outcp outcn vbn vcc vdd gnd
 
 * code register
 xrg5 g5 ck r5 vdd gnd cmos_dff
@@ -86,11 +86,19 @@ xd5c sq d5b vdd gnd pi_inv_sized wn=0.8u wp=1.5u $ leads s0 by 34 to 193 ps at s
 
 * two cores on one register and decode: the q core takes (q, -i), so the same selects put it 16 codes
 * after the i core, and the two can never hold different codes
-xcorei ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outip outin vbn vcc vdd gnd pi_core
-xcoreq qp qn in ip s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outqp outqn vbn vcc vdd gnd pi_core
+xcorei ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outip outin lip lin vbn vcc vdd gnd pi_core
+xcoreq qp qn in ip s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outqp outqn lqp lqn vbn vcc vdd gnd pi_core
+
+* the divider and the edge retime hang from a follower of their own on the i limiter, so that the data
+* and edge samplers alone load the two cores' outputs, four clock pairs each
+xfollowc lip lin outcp outcn vbn vcc gnd pi_follower
+
+* the same follower at a tenth of the current on the q limiter, so that the two limiters carry equal
+* loads: without it the edge clock came 1.3 ps early at slow
+xfollowq lqp lqn dqp dqn vbn vcc gnd pi_follower units=1
 .ends pi
 
-.subckt pi_core ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outp outn vbn vcc vdd gnd
+.subckt pi_core ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outp outn lop lon vbn vcc vdd gnd
 
 * weight cells, about one 200 uA unit each, steered between i and q so no tail ever turns off;
 * the end cells are larger because a sum of near-sine clocks moves least per unit of weight near each axis
@@ -115,9 +123,11 @@ xw15 ci cq vbn s15 vdd gnd pi_cell weight=1.407
 xsi cia cib vbn si vdd gnd pi_cell units=5
 xsq cqa cqb vbn sq vdd gnd pi_cell units=5
 
-* cascode bias, one vbe below vcc
-xqcas vcc vcc vcas gnd npn13G2 Nx=1
-xrcas vcas gnd gnd rppd w=0.5u l=10u $ 300 uA
+* cascode bias, about 0.7 V below vcc
+* vcas sits above vcc - vbe so that the cascode emitters put the steering switches in saturation, and the
+* tails get all that the switches leave them (vdd less the switch vgs)
+xrcas1 vcc vcas gnd rppd w=0.5u l=8.75u $ 4.6 kohm and 12.1 kohm, 150 uA, with the cascodes' base current
+xrcas2 vcas gnd gnd rppd w=0.5u l=23.6u
 xccas vcas gnd cap_cmim w=10u l=10u
 
 * i sign mux, straight pair for codes 0 to 15 and 48 to 63
@@ -125,13 +135,14 @@ xqia1 xin ip eia gnd npn13G2 Nx=1
 xqia2 xip in eia gnd npn13G2 Nx=1
 xqib1 xip ip eib gnd npn13G2 Nx=1
 xqib2 xin in eib gnd npn13G2 Nx=1
-xqcia eia vcas cia gnd npn13G2 Nx=1 $ holds an idle tail below 1.6 V vce
+xqcia eia vcas cia gnd npn13G2 Nx=1 $ 0.5 V vce at slow, from vcas 0.68 V below the mux collectors
 xqcib eib vcas cib gnd npn13G2 Nx=1
 xria cia gnd gnd rppd w=0.5u l=17u $ 10 kohm bleed so an idle cascode cannot float up
 xrib cib gnd gnd rppd w=0.5u l=17u
-xrimp mi xip gnd rppd w=2u l=2u $ 290 ohm: 290 mV at 1 mA, cut to about half by the edge shaping
-xrimn mi xin gnd rppd w=2u l=2u
-xrimc vcc mi gnd rppd w=2u l=2u $ lowers the core pair emitters for the tails' vce
+xccia cia gnd cap_cmim w=10u l=10u $ takes half the kick of a switch gate on the idle side at a sign change
+xccib cib gnd cap_cmim w=10u l=10u
+xrimp vcc xip gnd rppd w=2u l=2u $ 290 ohm from vcc: 290 mV at 1 mA, and about 0.5 V vce on the core pairs at slow
+xrimn vcc xin gnd rppd w=2u l=2u
 xcim xip xin cap_cmim w=8u l=8u $ slows the edges toward a triangle
 
 * q sign mux, straight pair for codes 0 to 31
@@ -143,9 +154,10 @@ xqcqa eqa vcas cqa gnd npn13G2 Nx=1
 xqcqb eqb vcas cqb gnd npn13G2 Nx=1
 xrqa cqa gnd gnd rppd w=0.5u l=17u
 xrqb cqb gnd gnd rppd w=0.5u l=17u
-xrqmp mq xqp gnd rppd w=2u l=2u
-xrqmn mq xqn gnd rppd w=2u l=2u
-xrqmc vcc mq gnd rppd w=2u l=2u
+xccqa cqa gnd cap_cmim w=10u l=10u
+xccqb cqb gnd cap_cmim w=10u l=10u
+xrqmp vcc xqp gnd rppd w=2u l=2u
+xrqmn vcc xqn gnd rppd w=2u l=2u
 xcqm xqp xqn cap_cmim w=8u l=8u
 
 * interpolating pairs
@@ -153,7 +165,7 @@ xqi1 sn xip ei gnd npn13G2 Nx=2 $ 1.6 mA an emitter at full weight
 xqi2 sp xin ei gnd npn13G2 Nx=2
 xqq1 sn xqp eq gnd npn13G2 Nx=2
 xqq2 sp xqn eq gnd npn13G2 Nx=2
-xqci ei vcas ci gnd npn13G2 Nx=4 $ 3.2 mA with every cell on one side
+xqci ei vcas ci gnd npn13G2 Nx=4 $ 3.2 mA with every cell on one side, 0.5 V vce at slow
 xqcq eq vcas cq gnd npn13G2 Nx=4
 xrci ci gnd gnd rppd w=0.5u l=70u $ 25 uA, an eighth of a cell, holds the idle side at codes 0, 16, 32 and 48
 xrcq cq gnd gnd rppd w=0.5u l=70u
@@ -170,27 +182,31 @@ xrlc el clt gnd rppd w=3u l=2u $ keeps the tail below 1.6 V vce at the fast corn
 xqlt clt vbn ele gnd npn13G2 Nx=8 $ 1.6 mA
 xrlt ele gnd gnd rppd w=8u l=2u
 
-* output followers
-xqfp vcc lop outp gnd npn13G2 Nx=2 $ 1 mA an emitter
-xqfn vcc lon outn gnd npn13G2 Nx=2
-xrfp outp cfp gnd rppd w=4u l=2u $ keeps the source below 1.6 V vce
-xrfn outn cfn gnd rppd w=4u l=2u
-xqfsp cfp vbn efp gnd npn13G2 Nx=10 $ 2 mA into six clock pairs
-xrfsp efp gnd gnd rppd w=10u l=2u
-xqfsn cfn vbn efn gnd npn13G2 Nx=10
-xrfsn efn gnd gnd rppd w=10u l=2u
+* output follower
+xfollow lop lon outp outn vbn vcc gnd pi_follower
+.ends pi_core
+
+.subckt pi_follower inp inn outp outn vbn vcc gnd units=10
+xqp vcc inp outp gnd npn13G2 Nx=2 $ 1 mA an emitter
+xqn vcc inn outn gnd npn13G2 Nx=2
+xrp outp cp gnd rppd w=4u l=2u $ keeps the source below 1.6 V vce
+xrn outn cn gnd rppd w=4u l=2u
+xqsp cp vbn ep gnd npn13G2 Nx={units} $ 2 mA at ten units, into four clock pairs or six with the divider
+xrsp ep gnd gnd rppd w={units*1e-6} l=2u
+xqsn cn vbn en gnd npn13G2 Nx={units}
+xrsn en gnd gnd rppd w={units*1e-6} l=2u
 
 * wire
-xcwo1 outp gnd cparasitic c=30f
-xcwo2 outn gnd cparasitic c=30f
-.ends pi_core
+xcwp outp gnd cparasitic c=30f
+xcwn outn gnd cparasitic c=30f
+.ends pi_follower
 
 .subckt pi_cell a b vbn s vdd gnd units=1 weight=1
 
 * make before break: the rising gate leads the falling one, so the tail collector never loses its path
 xsnn sn s gnd gnd sg13_lv_nmos w={units*1e-6} l=0.13u
 xsnp sn s vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
-xgan1 ga s gam gnd sg13_lv_nmos w={units*2e-6} l=0.13u $ drives the 16 um switch gate in about 30 ps
+xgan1 ga s gam gnd sg13_lv_nmos w={units*2e-6} l=0.13u $ kept small for the decode's load, about 60 ps into the switch gate
 xgan2 gam gb gnd gnd sg13_lv_nmos w={units*2e-6} l=0.13u
 xgap1 ga s vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
 xgap2 ga gb vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
@@ -199,9 +215,10 @@ xgbn2 gbm ga gnd gnd sg13_lv_nmos w={units*2e-6} l=0.13u
 xgbp1 gb sn vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
 xgbp2 gb ga vdd vdd sg13_lv_pmos w={units*2e-6} l=0.13u
 
-* steering switches, wide so the tail keeps about 0.35 V of vce at the slow corner
-xma a ga tail gnd sg13_lv_nmos w={units*16e-6} l=0.13u
-xmb b gb tail gnd sg13_lv_nmos w={units*16e-6} l=0.13u
+* steering switches, in saturation below the raised cascodes: the tail sits at vdd less the switch vgs,
+* and the 32 um width holds that vgs to 0.6 V cold at slow, for 0.45 V of tail vce
+xma a ga tail gnd sg13_lv_nmos w={units*32e-6} l=0.13u
+xmb b gb tail gnd sg13_lv_nmos w={units*32e-6} l=0.13u
 
 * tail, always on
 xq tail vbn emitter gnd npn13G2 Nx={units}

@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, photodiode  # noqa: E402
+from model import clock_spacing, measure, photodiode  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.params import CODES, Params, validate  # noqa: E402
 from model.pi_map import selects  # noqa: E402
@@ -41,6 +41,8 @@ SHUNT = 294.0
 SAMPLER_OFFSETS = np.arange(-20e-12, 20.1e-12, 2.5e-12)
 SAMPLER_NOMINAL = -90e-12
 PI_CODES = [0, 8, 16]
+# one code a quadrant: the two cores share one decode, so the spacing moves little with the code
+SPACING_CODES = [4, 20, 36, 52]
 PI_STOP = 0.8e-9
 
 
@@ -391,9 +393,9 @@ def flip_offset(rows):
 # interpolator
 
 def clock_load(name, node_p, node_n, bias):
-    # the six clock pairs that one interpolator drives in the lane
+    # the four clock pairs that each interpolator output drives in the lane
     lines = []
-    for index in range(6):
+    for index in range(4):
         pin_p, pin_n = (node_p, node_n) if index % 2 == 0 else (node_n, node_p)
         lines += clock_pair(f"{name}l{index}", pin_p, pin_n, bias)
     return lines
@@ -425,7 +427,7 @@ def pi_deck(env, codes, temp=None):
             body.append(f"r{pin}{name} {pin}{name}_src {pin}{name} 1k")
         select_pins = " ".join(f"s{index}{name}" for index in range(16))
         body.append(f"xpi{name} ip{name} in{name} qp{name} qn{name} {select_pins} si{name} sq{name} "
-                    f"outp{name} outn{name} vbn_ck{name} vcc vdd 0 pi_core")
+                    f"outp{name} outn{name} lop{name} lon{name} vbn_ck{name} vcc vdd 0 pi_core")
         body += clock_load(name, f"outp{name}", f"outn{name}", f"vbn_dig{name}")
         saved += [f"v(ip{name})", f"v(in{name})", f"v(outp{name})", f"v(outn{name})"]
     control = [f"tran 2p {PI_STOP:.4e} 0 2p", f"write @name@.raw {' '.join(saved)}"]
@@ -515,17 +517,19 @@ def measure_corner(env, folder, channels=("long", "short"), temp=None, timing=Tr
     delay_text, delay_marks = delay_deck(env, common, delay_upper, delay_lower, temp)
     jobs = [("delay", delay_text)]
     if timing:
-        jobs.append(("pi", pi_deck(env, PI_CODES, temp)))
+        spacing_text, spacing_windows, _ = clock_spacing.lane_deck(env, SPACING_CODES, temp)
+        jobs += [("pi", pi_deck(env, PI_CODES, temp)), ("spacing", spacing_text)]
     run_all(folder, jobs)
     overdrives, delays = latch_delays(measure.read_raw(folder / "delay.raw"), delay_marks, delay_upper, delay_lower)
     if timing:
         window, aperture = sampler_timing(measure.read_raw(folder / "sampler.raw"), sampler_marks)
         measured = pi_phases(measure.read_raw(folder / "pi.raw"), PI_CODES)
         pi_phase = phase_table(measured)
-        quadrant = float((measured[16] - measured[0]) % (2 * UI))
+        spacing_table = clock_spacing.read_spacing(folder / "spacing.raw", spacing_windows)
+        spacing = [(row["rising"] + row["falling"]) / 2 for row in spacing_table]
     else:
         window, aperture, pi_phase = 1e-12, 0.0, [index * 2 * UI / CODES for index in range(CODES)]
-        quadrant = UI / 2
+        spacing = [UI / 2] * len(SPACING_CODES)
     cpu = children_cpu() - start
 
     frequency_zero, density_zero = noise["zero"]
@@ -550,7 +554,8 @@ def measure_corner(env, folder, channels=("long", "short"), temp=None, timing=Tr
                 "la_gain": gain,
                 "latch_common_mode": common,
                 "pi_codes_simulated": list(PI_CODES),
-                "pi_quadrant": quadrant,
+                "pi_spacing_codes": list(SPACING_CODES),
+                "pi_spacing": [float(value) for value in spacing],
                 "timing_simulated": bool(timing),
                 "block_cpu_s": cpu,
             },

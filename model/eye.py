@@ -526,10 +526,15 @@ class Timing:
 
 
 def clock_spacing(params):
-    table = np.asarray(params.pi_phase)
-    spacing = np.array([table[(code + 16) % CODES] - table[code] + (2 * params.ui if code + 16 >= CODES else 0.0)
-                        for code in range(CODES)])
-    return spacing + params.extra.get("pi_quadrant", params.ui / 2) - params.ui / 2
+    # the data to edge clock spacing at each code, measured on the two cores with the lane's loads at a few
+    # codes and interpolated round the circle of codes
+    codes = params.extra.get("pi_spacing_codes")
+    if codes is None:
+        return np.full(CODES, params.ui / 2)
+    values = params.extra["pi_spacing"]
+    if len(values) != len(codes) or len(codes) < 1:
+        raise ParamsError("the clock spacing needs one value for each of its codes")
+    return np.interp(np.arange(CODES), codes, values, period=CODES)
 
 
 def timing_model(latch, params):
@@ -538,7 +543,7 @@ def timing_model(latch, params):
     noise = np.array([noise_jitter(sigma, slope) for sigma, slope in zip(sigmas, slopes)])
     sigma = np.sqrt(random ** 2 + noise ** 2)
 
-    # the edge clock sits at code k + 16 and the data clock at k; their distance is not ui/2 exactly
+    # the edge clock is not exactly half a ui after the data clock
     inl = float(np.max(np.abs(clock_spacing(params) - params.ui / 2)))
     return Timing(residual, sigma, params.sampler_window, inl, params.ui), noise
 

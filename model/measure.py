@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -37,6 +38,16 @@ def read_raw(path):
         raise MeasureError(f"{path} is cut short: {values.size} of {count * length} values")
     table = values[:count * length].reshape(length, count)
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def read_transient(path):
+    if not Path(path).is_file():
+        raise MeasureError(f"{path} is missing")
+    waves = read_raw(path)
+    time = waves["time"]
+    if time.size < 10 or np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} holds no transient")
+    return time, waves
 
 
 def signal(waves, name):

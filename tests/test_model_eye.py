@@ -6,7 +6,7 @@ import pytest
 
 from model import blocks, eye
 from model.measure import MeasureError, eye_width, prbs7
-from model.params import Params, validate
+from model.params import Params, ParamsError, validate
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 100e-12
@@ -423,8 +423,8 @@ def test_phase_table_needs_both_ends_of_the_quadrant():
 
 
 @pytest.mark.parametrize("quadrant", [46e-12, 54e-12])
-def test_the_interpolator_quadrant_error_moves_the_data_clock_either_way(quadrant):
-    params = make_params(extra={"pi_quadrant": quadrant})
+def test_the_clock_spacing_error_moves_the_data_clock_either_way(quadrant):
+    params = make_params(extra={"pi_spacing_codes": [4, 36], "pi_spacing": [quadrant, quadrant]})
     latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
     timing, _ = eye.timing_model(latch, params)
     assert timing.inl == pytest.approx(4e-12, abs=1e-15)
@@ -446,3 +446,17 @@ def test_the_committed_parameter_files_still_run(corner, channel):
     found = eye.modes(latch, params, counts=False)
     assert 0 < found.hold_margin < 0.5
     assert np.isfinite(found.q_cross) and found.q_miss > 0
+
+
+def test_the_clock_spacing_is_interpolated_round_the_circle_of_codes():
+    params = make_params(extra={"pi_spacing_codes": [4, 20, 36, 52], "pi_spacing": [48e-12, 50e-12, 52e-12, 50e-12]})
+    spacing = eye.clock_spacing(params)
+    assert spacing[4] == pytest.approx(48e-12) and spacing[36] == pytest.approx(52e-12)
+    assert spacing[12] == pytest.approx(49e-12) and spacing[60] == pytest.approx(49e-12)
+    assert spacing[0] == pytest.approx(48.5e-12)
+
+
+def test_a_clock_spacing_without_its_codes_fails():
+    params = make_params(extra={"pi_spacing_codes": [4, 20], "pi_spacing": [48e-12]})
+    with pytest.raises(ParamsError):
+        eye.clock_spacing(params)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import pi_inl
-from model import simulation
+from model import measure, simulation
 from model.measure import MeasureError
 from model.pi_map import CODES, selects
 
@@ -153,20 +153,20 @@ def write_raw(path, names, table):
 def test_a_raw_file_is_read(tmp_path):
     time = np.linspace(0, 1e-9, 50)
     write_raw(tmp_path / "ok.raw", ["time", "v(outp)"], np.column_stack([time, np.sin(time * 1e10)]))
-    read, waves = pi_inl.read_waves(tmp_path / "ok.raw")
+    read, waves = measure.read_transient(tmp_path / "ok.raw")
     assert read == pytest.approx(time)
     assert "v(outp)" in waves
 
 
 def test_a_missing_raw_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        pi_inl.read_waves(tmp_path / "pi_inl.raw")
+        measure.read_transient(tmp_path / "pi_inl.raw")
 
 
 def test_a_garbled_raw_file_fails(tmp_path):
     (tmp_path / "bad.raw").write_text("Title: nothing here\nNo. Points: 3\n")
     with pytest.raises(MeasureError):
-        pi_inl.read_waves(tmp_path / "bad.raw")
+        measure.read_transient(tmp_path / "bad.raw")
 
 
 def test_a_truncated_raw_file_fails(tmp_path):
@@ -175,7 +175,7 @@ def test_a_truncated_raw_file_fails(tmp_path):
     data = (tmp_path / "cut.raw").read_bytes()
     (tmp_path / "cut.raw").write_bytes(data[:-80])
     with pytest.raises(MeasureError, match="cut short"):
-        pi_inl.read_waves(tmp_path / "cut.raw")
+        measure.read_transient(tmp_path / "cut.raw")
 
 
 # stimulus and load
@@ -201,14 +201,15 @@ def test_the_select_sources_follow_the_map_at_every_code():
 
 LANE = """
 .subckt lane ckip ckin ckqp ckqn vcc vdd gnd
-xpi ckip ckin ckqp ckqn p5 p4 p3 p2 p1 p0 ck ckip_pi ckin_pi ckqp_pi ckqn_pi vbn vcc vdd gnd pi
+xpi ckip ckin ckqp ckqn p5 p4 p3 p2 p1 p0 ck ckip_pi ckin_pi ckqp_pi ckqn_pi ckip_div ckin_div vbn vcc vdd gnd pi
 xsd0 hp hn ckip_pi ckin_pi d0p d0n vbn vcc gnd sampler
 xsd1 hp hn ckin_pi ckip_pi d1p d1n vbn vcc gnd sampler
 xse0 hp hn ckqp_pi ckqn_pi e0p e0n vbn vcc gnd sampler
-xdiv ckip_pi ckin_pi a b c d vbn vcc gnd div2
+xdiv ckip_div ckin_div a b c d vbn vcc gnd div2
+xre1 e1p e1n ckin_div ckip_div r1p r1n vbn vcc gnd sampler
 .ends lane
 """
-PI = ".subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outip outin outqp outqn vbn vcc vdd gnd\n.ends pi\n"
+PI = ".subckt pi ip in qp qn g5 g4 g3 g2 g1 g0 ck outip outin outqp outqn outcp outcn vbn vcc vdd gnd\n.ends pi\n"
 SAMPLER = ".subckt sampler dp dn ckp ckn qp qn vbn vcc gnd\n.ends sampler\n"
 DIV2 = ".subckt div2 ckp ckn qip qin qqp qqn vbn vcc gnd\n.ends div2\n"
 
@@ -216,7 +217,18 @@ DIV2 = ".subckt div2 ckp ckn qip qin qqp qqn vbn vcc gnd\n.ends div2\n"
 def test_the_load_is_what_the_i_interpolator_drives():
     loads = pi_inl.lane_load(LANE, PI, SAMPLER, DIV2)
     assert loads == [("pair", "outn", "outp"), ("pair", "outp", "outn"),
-                     ("pair", "outp", "outn"), ("pair", "outn", "outp"), ("div2", "outp", "outn")]
+                     ("pair", "outp", "outn"), ("pair", "outn", "outp")]
+
+
+def test_the_divider_and_retime_load_the_second_follower():
+    loads = pi_inl.lane_load(LANE, PI, SAMPLER, DIV2, ports=("outcp", "outcn"), names=("outcp", "outcn"))
+    assert loads == [("div2", "outcp", "outcn"), ("pair", "outcp", "outcn"), ("pair", "outcn", "outcp")]
+
+
+def test_an_interpolator_without_the_second_follower_fails():
+    text = PI.replace(" outcp outcn", "")
+    with pytest.raises(MeasureError, match="outcp"):
+        pi_inl.lane_load(LANE, text, SAMPLER, DIV2, ports=("outcp", "outcn"))
 
 
 def test_an_unknown_load_fails():

@@ -8,6 +8,7 @@ CELL = Path(__file__).resolve().parents[1] / "cells" / "pi.spice"
 
 GATES = {
     "pi_inv": lambda a: not a,
+    "pi_inv_sized": lambda a: not a,
     "pi_nand2": lambda a, b: not (a and b),
     "pi_nor2": lambda a, b: not (a or b),
     "pi_oai21": lambda a1, a2, b: not ((a1 or a2) and b),
@@ -26,7 +27,7 @@ def settle(text, code):
     levels["ck"] = False
     gates = []
     for name, nodes, master in body["instances"]:
-        if master == "pi_core":
+        if master in ("pi_core", "pi_follower"):
             continue
         if master not in GATES:
             raise AssertionError(f"{name} is a {master}, which the decode reader does not know")

@@ -34,7 +34,7 @@ xsi cia cib vbn si vdd gnd pi_cell units=5
 xqi1 outp ip ci gnd npn13G2 Nx=2
 xcw outp gnd cparasitic c=30f
 .ends pi_core
-.subckt pi ip in g5 g4 g3 g2 g1 g0 ck outip outin vbn vcc vdd gnd
+.subckt pi ip in g5 g4 g3 g2 g1 g0 ck outip outin outcp outcn vbn vcc vdd gnd
 xrg5 g5 ck r5 vdd gnd cmos_dff
 xrg4 g4 ck r4 vdd gnd cmos_dff
 xrg3 g3 ck r3 vdd gnd cmos_dff
@@ -145,8 +145,8 @@ def test_the_step_deck_starts_at_the_old_code_and_clocks_the_divider_from_the_i_
     step = {"old": 16, "new": 15, "order": "low_first", "phase": 60e-12, "capture": 0.86e-9, "settle": 1.1e-9}
     text, stop = pi_steps.analog_deck(env, CELLS_TEXT, step)
     assert stop == pytest.approx(pi_steps.CAPTURE + 1.1e-9 + pi_steps.RESPONSE + pi_steps.READ)
-    assert "xdut ip in g5 g4 g3 g2 g1 g0 ck outip outin vbn_ck vcc vdd 0 pi" in text
-    assert "xl0 outip outin l0ip l0in l0qp l0qn vbn_ck vcc 0 div2" in text
+    assert "xdut ip in g5 g4 g3 g2 g1 g0 ck outip outin outcp outcn vbn_ck vcc vdd 0 pi" in text
+    assert "xl0 outcp outcn l0ip l0in l0qp l0qn vbn_ck vcc 0 div2" in text
     assert ".ic v(xdut.xrg4.m)={0*vdd} v(xdut.xrg4.s)={1*vdd}" in text
     assert "vck ck_src 0 pulse(0 {vdd} 3.85000e-10" in text
 
