@@ -2,6 +2,8 @@
 
 .option method=gear klu
 .include ../cells/sampler.spice
+.include ../cells/sampler_half.spice
+.include ../cells/sampler_quarter.spice
 .include ../cells/div2.spice
 .include ../cells/demux14.spice
 
@@ -36,8 +38,8 @@ xdemux sp sn ck2p ck2n ck1p ck1n q0p q0n q1p q1n q2p q2n q3p q3n vbn_dig vcc 0 d
 vdatap sdatap 0 {vcc}
 vdatan sdatan 0 {vcc-0.3}
 xother sdatap sdatan c2ip c2in ck1p ck1n r0p r0n r1p r1n r2p r2n r3p r3n vbn_dig vcc 0 demux14
-xretime0 sdatap sdatan ck2p ck2n e0p e0n vbn_dig vcc 0 sampler
-xretime1 sdatap sdatan ck1p ck1n e1p e1n vbn_dig vcc 0 sampler
+xretime0 sdatap sdatan ck2p ck2n e0p e0n vbn_dig vcc 0 sampler_half
+xretime1 sdatap sdatan ck1p ck1n e1p e1n vbn_dig vcc 0 sampler_quarter
 xckbuf ck1n ck1p c1lp c1ln vbn_dig vcc 0 cml_buf
 xcvck c1lp c1ln ock vbn_dig vcc vdd 0 cml2cmos wire=100f drive=6
 
@@ -75,6 +77,8 @@ let worst = (worst + vce - abs(worst - vce)) / 2
 let vce = v(xretime0.xmaster.tail) - v(xretime0.xmaster.emitter)
 let worst = (worst + vce - abs(worst - vce)) / 2
 let vce = v(xretime0.xslave.tail) - v(xretime0.xslave.emitter)
+let worst = (worst + vce - abs(worst - vce)) / 2
+let vce = v(xretime1.xmaster.tail) - v(xretime1.xmaster.emitter)
 let worst = (worst + vce - abs(worst - vce)) / 2
 let vce = v(xckbuf.tail) - v(xckbuf.emitter)
 let worst = (worst + vce - abs(worst - vce)) / 2
