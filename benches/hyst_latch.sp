@@ -82,8 +82,6 @@ let dmeans = vector(2)
 let errs = vector(2)
 let ntrs = vector(2)
 let vce_max = 0
-let tail_vce_min = 10
-let tail_vds_min = 10
 let vbc_max = 0
 let lv_span = 0
 let gain = 1
@@ -373,7 +371,9 @@ while run < 10
   let vce = (vce + x + abs(vce - x))/2
   let x = vecmax(v(xdut.cinn) - v(xdut.einn))
   let vce = (vce + x + abs(vce - x))/2
-  let x = vecmax(v(xdut.tail_reference) - v(xdut.tail_emitter))
+  let x = vecmax(v(xdut.einp) - v(xdut.etinp))
+  let vce = (vce + x + abs(vce - x))/2
+  let x = vecmax(v(xdut.einn) - v(xdut.etinn))
   let vce = (vce + x + abs(vce - x))/2
   let x = vecmax(v(xdut.coren) - v(xdut.cinp))
   let vce = (vce + x + abs(vce - x))/2
@@ -405,14 +405,6 @@ while run < 10
   let vce = (vce + x + abs(vce - x))/2
   let x = vce
   let vce_max = (vce_max + x + abs(vce_max - x))/2
-
-  * headroom of the input tails' reference unit, and the tails' own drain level
-  let x = vecmin(v(xdut.tail_reference) - v(xdut.tail_emitter))
-  let tail_vce_min = (tail_vce_min + x - abs(tail_vce_min - x))/2
-  let x = vecmin(v(xdut.drain_tinp))
-  let tail_vds_min = (tail_vds_min + x - abs(tail_vds_min - x))/2
-  let x = vecmin(v(xdut.drain_tinn))
-  let tail_vds_min = (tail_vds_min + x - abs(tail_vds_min - x))/2
   let vbc = vecmax(v(inp) - v(xdut.cinp))
   let x = vecmax(v(inn) - v(xdut.cinn))
   let vbc = (vbc + x + abs(vbc - x))/2
@@ -434,7 +426,7 @@ while run < 10
   let vbc = (vbc + x + abs(vbc - x))/2
   let x = vecmax(v(xdut.an) - v(outp))
   let vbc = (vbc + x + abs(vbc - x))/2
-  let x = vecmax(v(vbn_fe) - v(xdut.tail_reference))
+  let x = vecmax(v(vbn_fe) - v(xdut.einp))
   let vbc = (vbc + x + abs(vbc - x))/2
   let x = vecmax(v(vbn_fe) - v(xdut.ta))
   let vbc = (vbc + x + abs(vbc - x))/2
@@ -468,10 +460,6 @@ while run < 10
   let x = vecmax(v(xdut.thrb0))
   let lvhi = (lvhi + x + abs(lvhi - x))/2
   let x = vecmax(v(thr5))
-  let lvhi = (lvhi + x + abs(lvhi - x))/2
-  let x = vecmax(v(xdut.einp))
-  let lvhi = (lvhi + x + abs(lvhi - x))/2
-  let x = vecmax(v(xdut.einn))
   let lvhi = (lvhi + x + abs(lvhi - x))/2
   let x = vecmin(v(xdut.dac))
   let lvlo = (0 + x - abs(0 - x))/2
@@ -522,8 +510,6 @@ let ivcc_code63_ma = ivcc63*1000
 let ivdd_code63_ua = ivdd63*1e6
 let power_mw = (ivcc32*vccv + ivdd32*vddv)*1000
 let npn_vce_max_v = vce_max
-let tail_reference_vce_min_v = tail_vce_min
-let input_tail_vds_min_v = tail_vds_min
 let npn_vbc_max_v = vbc_max
 let lv_vmax_v = lv_span
 print thr_code0_mv thr_code16_mv thr_code32_mv thr_max_mv thr_lsb_mv thr_step_max_mv thr_offset_mv
@@ -532,6 +518,5 @@ print train_code train_peak_mv train_transitions train_errors train_delay_ps tra
 print train_mixed_errors train_mixed_delay_ps train_mixed_ddj_ps
 print out_swing_mv ivcc_ma ivdd_ua ivcc_code0_ma ivcc_code63_ma ivdd_code63_ua power_mw
 print npn_vce_max_v npn_vbc_max_v lv_vmax_v
-print tail_reference_vce_min_v input_tail_vds_min_v
 .endc
 .end

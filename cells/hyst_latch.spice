@@ -13,21 +13,10 @@ xccasl vcasl gnd cap_cmim w=10u l=10u
 xqinp cinp inp einp gnd npn13G2 Nx=2 $ halves the self-heating offset
 xqinn cinn inn einn gnd npn13G2 Nx=2
 xrdeg einp einn gnd rppd w=1u l=1.65u $ 490 Ohm: 3.4 mV per 12.5 uA code step
-xmtinp drain_tinp tail_gate gnd gnd sg13_lv_nmos w=2u l=2u m=46 $ 0.6 mA each side, two thirds steered at the top code
-xmtinn drain_tinn tail_gate gnd gnd sg13_lv_nmos w=2u l=2u m=46
-xrtinp einp drain_tinp gnd rppd w=2u l=1.6u $ 200 Ohm parts the emitters from the tails' drain capacitance
-xrtinn einn drain_tinn gnd rppd w=2u l=1.6u
-
-* input tail bias
-* the input pair's emitters sit a vbe below the la output, under 0.4 V at the slow corner and -20 C, so no npn
-* tail keeps 0.4 V of vce there; nmos tails saturate at about 0.2 V, and one ptat unit from vbn is turned
-* around onto their gate
-xqtr tail_reference vbn tail_emitter gnd npn13G2 Nx=1 $ one 0.2 mA unit
-xrtr tail_emitter gnd gnd rppd w=1u l=2u
-xmtr tail_reference tail_reference vdd vdd sg13_lv_pmos w=1u l=2u m=384 $ low vsg keeps the unit's collector 0.6 V up at slow
-xmtc tail_gate tail_reference vdd vdd sg13_lv_pmos w=1u l=2u m=96 $ a quarter
-xmtd tail_gate tail_gate gnd gnd sg13_lv_nmos w=2u l=2u m=4 $ 46:4, not 48:4, offsets the tails' higher drain level
-xctg tail_gate gnd cap_cmim w=20u l=20u $ holds the gate against the emitters' steps through the tails' drain overlap
+xqtinp einp vbn etinp gnd npn13G2 Nx=3 $ 0.6 mA each side, two thirds steered at the top code
+xrtinp etinp gnd gnd rppd w=3u l=2u
+xqtinn einn vbn etinn gnd npn13G2 Nx=3
+xrtinn etinn gnd gnd rppd w=3u l=2u
 
 * cascodes keep the input pair below 1.6 V vce
 xqcinp coren vcash cinp gnd npn13G2 Nx=1
