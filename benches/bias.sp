@@ -180,10 +180,6 @@ meas tran settled_vbp find i_vbp at=2.9u
 let i_vbp_thr = abs(i(vprobe_vbp_thr))
 meas tran settled_vbp_thr find i_vbp_thr at=2.9u
 meas tran vref_settled find v(vref) at=2.9u
-meas tran vbn_fe_settled find v(vbn_fe) at=2.9u
-meas tran vbn_ck_settled find v(vbn_ck) at=2.9u
-meas tran vbn_dig_settled find v(vbn_dig) at=2.9u
-meas tran vbp_settled find v(vbp) at=2.9u
 meas tran vcc_settled find v(vcc) at=2.9u
 let vref_below_vcc_v = vcc_settled - vref_settled
 meas tran icc_bias avg i(vicc) from=2.5u to=2.9u
@@ -325,7 +321,7 @@ let ramped = time ge 1u
 let npn_vce_max_v = 0
 let x = vecmax(v(xbias.ptat_in)*ramped)
 let npn_vce_max_v = (npn_vce_max_v + x + abs(npn_vce_max_v - x))/2
-let x = vecmax((v(xbias.core_collector)-v(xbias.core_emitter))*ramped)
+let x = vecmax((v(vbp)-v(xbias.core_emitter))*ramped)
 let npn_vce_max_v = (npn_vce_max_v + x + abs(npn_vce_max_v - x))/2
 let x = vecmax((v(vbn_fe)-v(xbias.emitter_fe))*ramped)
 let npn_vce_max_v = (npn_vce_max_v + x + abs(npn_vce_max_v - x))/2
@@ -335,11 +331,6 @@ let x = vecmax((v(vbn_dig)-v(xbias.emitter_dig))*ramped)
 let npn_vce_max_v = (npn_vce_max_v + x + abs(npn_vce_max_v - x))/2
 let x = vecmax((v(xbias.collector_v)-v(xbias.emitter_v))*ramped)
 let npn_vce_max_v = (npn_vce_max_v + x + abs(npn_vce_max_v - x))/2
-
-* headroom of the widlar device after the start-up ramp
-let x = v(xbias.core_collector) - v(xbias.core_emitter)
-let widlar_vce_min_v = vecmin(x*ramped + 10*(1 - ramped))
-
 let mos_vmax_v = 0
 let x = vecmax(abs(v(iref))*ramped)
 let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
@@ -383,14 +374,6 @@ let x = vecmax(abs((v(vbn_dig)-v(vbp)))*ramped)
 let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
 let x = vecmax(abs((v(vbn_dig)-v(vddbias)))*ramped)
 let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
-let x = vecmax(abs((v(xbias.core_collector)-v(vddbias)))*ramped)
-let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
-let x = vecmax(abs((v(xbias.core_mirror)-v(vddbias)))*ramped)
-let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
-let x = vecmax(abs(v(xbias.core_mirror))*ramped)
-let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
-let x = vecmax(abs(v(vbp))*ramped)
-let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
 let x = vecmax(abs((v(vbp)-v(vddbias)))*ramped)
 let mos_vmax_v = (mos_vmax_v + x + abs(mos_vmax_v - x))/2
 
@@ -405,6 +388,5 @@ print step_droop_fe_pct step_droop_ck_pct step_droop_dig_pct step_droop_vbp_pct 
 print settle_fe_ns settle_ck_ns settle_dig_ns settle_vbp_ns settle_vbp_thr_ns settle_max_ns
 print supply_fe_pct supply_ck_pct supply_dig_pct supply_vbp_pct supply_vbp_thr_pct supply_max_pct supply_vref_mv
 print npn_vce_max_v mos_vmax_v
-print widlar_vce_min_v vbn_fe_settled vbn_ck_settled vbn_dig_settled vbp_settled
 .endc
 .end

@@ -21,19 +21,8 @@ xqin ptat_in ptat_in gnd gnd npn13G2 Nx=1
 
 * widlar cell, loop-free so that the bias has one state at every supply level
 xrb ptat_in widlar_base gnd rppd w=0.5u l=19u $ 10 kOhm limits the base current while vdd is still low
-xqw core_collector widlar_base core_emitter gnd npn13G2 Nx=8 $ vt ln(8 x 60 uA / 20 uA) = 83 mV
+xqw vbp widlar_base core_emitter gnd npn13G2 Nx=8 $ vt ln(8 x 60 uA / 20 uA) = 83 mV
 xrw core_emitter gnd gnd rppd w=0.5u l=8.6u $ 4.1 kOhm: 20 uA ptat over r
-
-* turnaround into vbp
-* vbp sits only 0.4 V above ground at the slow corner, too low for the widlar collector, so the current is
-* carried over to the vbp diode through a pmos and a cascoded nmos mirror
-* longer channels would match the transfer better but slow the start-up past the end of the supply ramp
-xmcd core_collector core_collector vdd vdd sg13_lv_pmos w=1u l=4u m=56 $ weak inversion puts the collector 0.6 V up at slow
-xmcc core_mirror core_collector vdd vdd sg13_lv_pmos w=1u l=4u m=56
-xmnc core_mirror core_mirror core_copy gnd sg13_lv_nmos w=1u l=2u m=32
-xmnd core_copy core_copy gnd gnd sg13_lv_nmos w=1u l=2u m=128 $ 0.23 V gate leaves the cascode 0.17 V at slow
-xmno core_sink core_copy gnd gnd sg13_lv_nmos w=1u l=2u m=128
-xmnk vbp core_mirror core_sink gnd sg13_lv_nmos w=1u l=2u m=32 $ holds core_sink on core_copy
 xmd vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u $ vbp unit, 1u/1u carries 5 uA
 xcp vdd vbp cap_cmim w=20u l=20u
 
