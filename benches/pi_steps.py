@@ -107,16 +107,9 @@ def schedule():
 def bit_sources(slots, start_code, edge=BIT_EDGE):
     lines = []
     for bit in range(6):
-        level = word(start_code) >> bit & 1
-        points = [(0.0, level)]
-        for start, _, _, new, order, _, _ in slots:
-            value = word(new) >> bit & 1
-            if value != level:
-                moment = start + bit_delay(order, bit)
-                points += [(moment, level), (moment + edge, value)]
-                level = value
-        text = " ".join(f"{time:.5e} {{{value}*vdd}}" for time, value in points)
-        lines += [f"vg{bit} g{bit}_src 0 pwl({text})", f"rg{bit} g{bit}_src g{bit} 100"]
+        changes = [(0.0, word(start_code) >> bit & 1)]
+        changes += [(start + bit_delay(order, bit), word(new) >> bit & 1) for start, _, _, new, order, _, _ in slots]
+        lines += simulation.logic_source(f"g{bit}", changes, edge, 100)
     return lines
 
 

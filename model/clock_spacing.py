@@ -118,14 +118,8 @@ def select_sources(windows, codes=None):
     levels = [select_levels(code) for code in codes]
     lines = []
     for pin in PINS:
-        level = levels[0][pin]
-        points = [(0.0, level)]
-        for start, new in zip(starts[1:], (row[pin] for row in levels[1:])):
-            if new != level:
-                points += [(start, level), (start + SELECT_EDGE, new)]
-                level = new
-        text = " ".join(f"{time:.5e} {{{value}*vdd}}" for time, value in points)
-        lines += [f"v{pin} {pin}_src 0 pwl({text})", f"r{pin} {pin}_src {pin} {SELECT_RESISTANCE:g}"]
+        changes = [(start, row[pin]) for start, row in zip(starts, levels)]
+        lines += simulation.logic_source(pin, changes, SELECT_EDGE, SELECT_RESISTANCE)
     return lines
 
 

@@ -154,3 +154,15 @@ def clock_pair(tag, positive, negative, bias, tail_capacitance=None):
     if tail_capacitance:
         lines.append(f"xc{tag}t tail{tag} 0 cparasitic c={tail_capacitance}")
     return lines
+
+
+def logic_source(pin, changes, edge, resistance):
+    """A CMOS level on pin that starts at the first of changes, (time, level), and ramps over edge at each change."""
+    level = changes[0][1]
+    points = [(0.0, level)]
+    for moment, new in changes[1:]:
+        if new != level:
+            points += [(moment, level), (moment + edge, new)]
+            level = new
+    text = " ".join(f"{time:.5e} {{{value}*vdd}}" for time, value in points)
+    return [f"v{pin} {pin}_src 0 pwl({text})", f"r{pin} {pin}_src {pin} {resistance:g}"]

@@ -72,3 +72,15 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(MeasureError, match="SIGNOFF_NETLIST"):
         simulation.environment()
+
+
+def test_logic_source_ramps_only_where_the_level_changes():
+    lines = simulation.logic_source("s3", [(0.0, 0), (1e-9, 0), (2e-9, 1), (3e-9, 1), (4e-9, 0)], 30e-12, 1e3)
+    assert lines[0] == ("vs3 s3_src 0 pwl(0.00000e+00 {0*vdd} 2.00000e-09 {0*vdd} 2.03000e-09 {1*vdd} "
+                        "4.00000e-09 {1*vdd} 4.03000e-09 {0*vdd})")
+    assert lines[1] == "rs3 s3_src s3 1000"
+
+
+def test_logic_source_that_never_changes_holds_its_first_level():
+    lines = simulation.logic_source("g0", [(0.0, 1), (5e-9, 1)], 30e-12, 100)
+    assert lines[0] == "vg0 g0_src 0 pwl(0.00000e+00 {1*vdd})"
