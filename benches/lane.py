@@ -15,7 +15,7 @@ from model.eye import edge_map  # noqa: E402
 from model.measure import differential, front_delay  # noqa: E402
 from model.params import ParamsError  # noqa: E402
 from model.pi_map import binary  # noqa: E402
-from model.simulation import REFERENCE, UI, WARMUP_UI, clock, code_sources, environment, run_ngspice  # noqa: E402
+from model.simulation import REFERENCE, UI, WARMUP_UI, clock, code_sources, environment, run_ngspice, run_retried  # noqa: E402
 
 CODE = 3.125e-12
 RISE = photodiode.RISE_TIME
@@ -640,7 +640,8 @@ def dynamic_thresholds(env, codes, common, static, waves, latch_input, starts, r
 
     def simulate(heights_up, heights_down):
         pulses = staircase(shapes, (heights_up, heights_down), resets)
-        spent[0] += run_ngspice(dynamic_deck(env, codes, common, (crossing, levels), pulses), folder, f"dynamic{spent[1]}")
+        spent[0] += run_retried(dynamic_deck(env, codes, common, (crossing, levels), pulses), folder,
+                                f"dynamic{spent[1]}")
         spent[1] += 1
         search = measure.read_raw(folder / "dynamic.raw")
         given = differential(search, "inp", "inn")

@@ -23,6 +23,7 @@ TOLERANCE_DEG = 0.5
 # at 10 ps the step control failed
 MAX_STEP = 5e-12
 SAVED = ["ip", "in", "outp", "outn"]
+INL_CORNERS = ("slow",)
 
 
 def schedule(count=CODES):
@@ -109,40 +110,47 @@ def main():
     texts = [(ROOT / "cells" / f"{name}.spice").read_text() for name in ("lane", "pi", "sampler", "div2")]
     loads = lane_load(*texts)
     divider_loads = lane_load(*texts, ports=("outcp", "outcn"), names=("outcp", "outcn"))
-    text, windows = build_deck(env, loads + divider_loads)
     spacing_text, spacing_windows, spacing_loads = clock_spacing.lane_deck(env)
+    jobs = [("clock_spacing", spacing_text)]
+
+    # the 64-code linearity run costs about 200 CPU s, and only the slow corner judges it
+    linearity_run = env["SIGNOFF_CORNER"] in INL_CORNERS
+    if linearity_run:
+        text, windows = build_deck(env, loads + divider_loads)
+        jobs.append(("pi_inl", text))
 
     start = simulation.children_cpu()
-    simulation.run_all(folder, [("pi_inl", text), ("clock_spacing", spacing_text)])
+    simulation.run_all(folder, jobs)
     cpu = simulation.children_cpu() - start
 
-    time, waves = measure.read_transient(folder / "pi_inl.raw")
-    given = measure.signal(waves, "ip") - measure.signal(waves, "in")
-    output = measure.signal(waves, "outp") - measure.signal(waves, "outn")
-    phases, settle = code_phases(time, given, output, windows)
-    inl, dnl = linearity(phases)
     spacing_table = clock_spacing.read_spacing(folder / "clock_spacing.raw", spacing_windows)
     spacing, spacing_error = clock_spacing.summary(spacing_table)
     with open(folder / "clock_spacing.csv", "w") as listing:
         listing.write("code,rising_ps,falling_ps\n")
         listing.writelines(f"{code},{row['rising'] * 1e12:.3f},{row['falling'] * 1e12:.3f}\n"
                            for code, row in zip(clock_spacing.CODES, spacing_table))
-    with open(folder / "pi_inl_phases.csv", "w") as table:
-        table.write("code,phase_deg\n")
-        table.writelines(f"{code},{phase:.4f}\n" for code, phase in enumerate(phases))
-
-    print(f"load_pairs = {sum(kind == 'pair' for kind, _, _ in loads)}")
-    print(f"load_dividers = {sum(kind == 'div2' for kind, _, _ in loads)}")
-    print(f"divider_load_pairs = {sum(kind == 'pair' for kind, _, _ in divider_loads)}")
-    print(f"divider_load_dividers = {sum(kind == 'div2' for kind, _, _ in divider_loads)}")
     for (positive, _), group in spacing_loads.items():
         print(f"spacing_load_pairs_{positive} = {sum(kind == 'pair' for kind, _, _ in group)}")
         print(f"spacing_load_dividers_{positive} = {sum(kind == 'div2' for kind, _, _ in group)}")
     print(f"spacing_ps = {spacing * 1e12:.3f}")
     print(f"spacing_error_ps = {spacing_error * 1e12:.3f}")
-    print(f"inl_deg = {inl:.3f}")
-    print(f"dnl_deg = {dnl:.3f}")
-    print(f"settle_ns = {settle * 1e9:.3f}")
+
+    if linearity_run:
+        time, waves = measure.read_transient(folder / "pi_inl.raw")
+        given = measure.signal(waves, "ip") - measure.signal(waves, "in")
+        output = measure.signal(waves, "outp") - measure.signal(waves, "outn")
+        phases, settle = code_phases(time, given, output, windows)
+        inl, dnl = linearity(phases)
+        with open(folder / "pi_inl_phases.csv", "w") as table:
+            table.write("code,phase_deg\n")
+            table.writelines(f"{code},{phase:.4f}\n" for code, phase in enumerate(phases))
+        print(f"load_pairs = {sum(kind == 'pair' for kind, _, _ in loads)}")
+        print(f"load_dividers = {sum(kind == 'div2' for kind, _, _ in loads)}")
+        print(f"divider_load_pairs = {sum(kind == 'pair' for kind, _, _ in divider_loads)}")
+        print(f"divider_load_dividers = {sum(kind == 'div2' for kind, _, _ in divider_loads)}")
+        print(f"inl_deg = {inl:.3f}")
+        print(f"dnl_deg = {dnl:.3f}")
+        print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -183,15 +183,15 @@ xqlt clt vbn ele gnd npn13G2 Nx=8 $ 1.6 mA
 xrlt ele gnd gnd rppd w=8u l=2u
 
 * output follower
-xfollow lop lon outp outn vbn vcc gnd pi_follower
+xfollow lop lon outp outn vbn vcc gnd pi_follower units=7 $ 1.4 mA a side into the four clock pairs of two samplers, the slew that 2 mA gave six
 .ends pi_core
 
 .subckt pi_follower inp inn outp outn vbn vcc gnd units=10
 xqp vcc inp outp gnd npn13G2 Nx=2 $ 1 mA an emitter
 xqn vcc inn outn gnd npn13G2 Nx=2
-xrp outp cp gnd rppd w=4u l=2u $ keeps the source below 1.6 V vce
-xrn outn cn gnd rppd w=4u l=2u
-xqsp cp vbn ep gnd npn13G2 Nx={units} $ 2 mA at ten units, into four clock pairs or six with the divider
+xrp outp cp gnd rppd w=4u l={20e-6/units} $ the same drop at every current, so the source stays below 1.6 V vce
+xrn outn cn gnd rppd w=4u l={20e-6/units}
+xqsp cp vbn ep gnd npn13G2 Nx={units} $ 2 mA at ten units, into the six clock pairs of the divider and the edge retime
 xrsp ep gnd gnd rppd w={units*1e-6} l=2u
 xqsn cn vbn en gnd npn13G2 Nx={units}
 xrsn en gnd gnd rppd w={units*1e-6} l=2u

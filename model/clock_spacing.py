@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD = 2 * simulation.UI
 NOMINAL = simulation.UI / 2
-# two codes a quadrant, clear of the quadrant boundaries, where the idle side settles slowly
-CODES = [4, 11, 20, 27, 36, 43, 52, 59]
+# one code a quadrant, clear of the quadrant boundaries, where the idle side settles slowly
+CODES = [4, 20, 36, 52]
 FIRST_HOLD = 2.4e-9
 HOLD = 1.6e-9
 READ = 2

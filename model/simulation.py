@@ -80,20 +80,24 @@ def stalled(error):
     return "timestep too small" in text or "operating point" in text
 
 
+def run_retried(text, folder, name):
+    # the hbt self-heating node can stall the step control at one instant; a changed
+    # tolerance moves the steps off it
+    attempts = [(extra or "as written", text.replace("\n.option ", f"\n.option {extra} ", 1) if extra else text)
+                for extra in RETRIES]
+    start = children_cpu()
+    failures = run_tolerant(attempts, folder, name, stalled)
+    if failures:
+        print(f"{name} ran with '{RETRIES[len(failures)]}' after {len(failures)} failed attempts")
+    return children_cpu() - start
+
+
 def run_all(folder, jobs):
     folder.mkdir(parents=True, exist_ok=True)
 
     def one(job):
         name, text = job
-        text = text.replace("@name@", name)
-
-        # the hbt self-heating node can stall the step control at one instant; a changed
-        # tolerance moves the steps off it
-        attempts = [(extra or "as written", text.replace("\n.option ", f"\n.option {extra} ", 1) if extra else text)
-                    for extra in RETRIES]
-        failures = run_tolerant(attempts, folder, name, stalled)
-        if failures:
-            print(f"{name} ran with '{RETRIES[len(failures)]}' after {len(failures)} failed attempts")
+        run_retried(text.replace("@name@", name), folder, name)
         return name
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
