@@ -72,7 +72,7 @@ CMOS trees
 
 Ten tree18 blocks split the ten 1.25 Gb/s streams of the retiming flops (d0 to d7, e0, e1) into 80 bits at 156.25 MHz. One div8 clocks all ten from ck1g25, so the trees always agree on the group boundary. div8 is a ripple chain of three toggling cmos_dff: ck625 toggles on ck rising, ck312 on ck625 falling and ck156 on ck312 falling. ck156 is the logic's clock clk.
 
-A tree takes d on ck falling, half a bit after the retiming flop launches it, and splits it in three 1:2 stages on ck625, ck312 and ck156. Since each divider stage toggles on the falling edge of the one before, every stage's clock edges fall in the middle of its input's bits. Each stage takes the newer bit of a pair on one edge of its clock and the older bit on the other, and a latch passes the older bit on with the newer one. The flops and latches are the tree's own clocked-CMOS stages on its shared clock phases, 12 devices a flop and 6 a latch, 242 a tree. A clocked inverter drives only while both its clock devices conduct, so a skew between the two phases opens no path from a stage's input to its output, and its stored node is dynamic for at most half a ck156 period. In start state 0 of the slow deck (85 C), rerun with the ck156 stage's stored nodes written out, no such node had lost more than 105 mV of its level 30 ps before the end of its 3.2 ns hold, clock coupling included. Larger departures from a rail (up to 155 mV, and 0.51 V on the input flop's master) come 0.1 to 0.2 ns after a stage's own clock switches, while it is driven, from charge sharing and clock coupling. This schematic check is not part of the tree bench. The last stage releases all eight outputs on ck156 falling, half a period from the logic's capture on ck156 rising. q0 is the oldest bit of each group, so tree s drives din[8s + j] from qj.
+A tree takes d on a late copy of ck falling, half a bit after the retiming flop launches it, and splits it in three 1:2 stages on ck625, ck312 and ck156. Each stage takes the newer bit of a pair on one edge of its clock and the older bit on the other, and a latch passes the older bit on with the newer one; the older bit's flop runs on a late copy of its clock, so the latch is shut before that flop's output moves. Every flop and latch is built like cmos_dff, from transmission gates with a clocked keeper on each stored node, so no node of a stack is left floating, and each shared clock takes one local inverter and a second phase that follows it within 30 to 40 ps. A tree holds 360 devices. At slow the ck625 edges that take the input flop's output fall only 23 to 35 ps before it changes, the tree's thinnest hand-over, against 157 to 166 ps at fast. The last stage releases all eight outputs on ck156 falling, half a period from the logic's capture on ck156 rising. q0 is the oldest bit of each group, so tree s drives din[8s + j] from qj.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ A tree takes d on ck falling, half a bit after the retiming flop launches it, an
      - ck625, ck312, ck156
      - ck1g25 divided by 2, 4 and 8, each buffered for ten trees and an estimated 100 fF of wire (ck156 150 fF, reaching the logic's clock root)
 
-The tree bench (benches/tree.py) starts at two CML-to-CMOS converters with their retiming flops and the clock converter as the lane instantiates them, and drives two trees on one div8. Each data converter is fed through the 290 Ohm load of a CML latch with 290 mV of swing and 30 ps edges, and the clock converter through the 500 Ohm load of the clock buffer with 300 mV. Each stream carries PRBS7 at 1.25 Gb/s, the second one 64 bits ahead of the first. ck1g25 also carries the clock inputs of 20 more flops and of eight more trees, div8's outputs those of eight more trees, and ck156 the logic's clock root buffer. The bench runs div8 from each of its eight start states, set by .ic. Every flop and latch of the trees and both retiming flops starts at the levels that the bits their stream sent before t = 0 leave in them, found by replaying the last 48 of those bits through the tree's stages on ideal clocks. In each run it reads two words from each tree at the first two ck156 rising edges after ck156 first falls, so the tree has launched both words itself, and finds one alignment for both trees, so a tree out of step counts as errors. In some start states the first word read holds only bits that the replayed start left in the trees' first stages and that the later stages then carried out, so not every one of the 256 bits compared entered through the converters during the run. A run stops 2.2 ns after the source edge of ck1g25 that makes the last word's ck156 edge (1.8 ns at slow). power_mw is one tree with a tenth of div8. out_first_ns and out_last_ns are the earliest and latest output crossing after the ck156 rising edge before it.
+The tree bench (benches/tree.py) starts at two CML-to-CMOS converters with their retiming flops and the clock converter as the lane instantiates them, and drives two trees on one div8. Each data converter is fed through the 870 Ohm load of a 1.25 GHz demultiplexer latch with 350 mV of swing and 30 ps edges, and the clock converter through the 500 Ohm load of the clock buffer with 300 mV. Each stream carries PRBS7 at 1.25 Gb/s, the second one 64 bits ahead of the first. ck1g25 also carries the clock inputs of 20 more flops and of eight more trees, div8's outputs those of eight more trees, and ck156 the logic's clock root buffer. The bench runs div8 from each of its eight start states, set by .ic. Every flop and latch of the trees and both retiming flops starts at the levels that the bits their stream sent before t = 0 leave in them, found by replaying the last 48 of those bits through the tree's stages on ideal clocks. In each run it reads two words from each tree at the first two ck156 rising edges after ck156 first falls, so the tree has launched both words itself, and finds one alignment for both trees, so a tree out of step counts as errors. In some start states the first word read holds only bits that the replayed start left in the trees' first stages and that the later stages then carried out, so not every one of the 256 bits compared entered through the converters during the run. A run stops 2.2 ns after the source edge of ck1g25 that makes the last word's ck156 edge (1.8 ns at slow). power_mw is one tree with a tenth of div8. out_first_ns and out_last_ns are the earliest and latest output crossing after the ck156 rising edge before it. ratings_outside counts the sg13_lv devices of both trees, div8, the converters and the retiming flops that see more than 1.32 V across any two terminals after the first 0.2 ns, over all eight start states.
 
 The figures below are schematic figures from the tree bench in the clean-clone run of .ci/run on commit 1203513, the same command as ``signoff sim signoff/lane.toml tree --corner C``. With the lane's 255 mW at typ, the specification's energy formula gives 25.7 pJ/bit. The tree bench's planted fault (the first stage's older bit taken on ck625 rising) gives 5 errors in the first start state at typ, slow and fast, and the bench stops there.
 

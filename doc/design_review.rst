@@ -238,6 +238,106 @@ Findings on the first transistor lane
      - lane bench unit case whose pattern opens inside a run longer than the warm-up.
      - yes
 
+Findings after the trees and the flow
+-------------------------------------
+
+The landed lane was read again after the CMOS trees and the OpenROAD flow, and the revised plan was reviewed once more. Rows 28 to 36 come from the first reading and rows 37 to 41 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - test exists
+   * - 28
+     - The interpolator cores' sign pairs and cascodes saturated: rail resistors held the sign multiplexers' collectors 0.29 V below their bases, and a conducting sign device had 0.31 V of Vce at slow.
+     - high
+     - The rail resistors are gone and the sign loads run from VCC, with the same swing and pole and no added current. The cascode base comes from a divider about 0.7 V below VCC.
+     - lane row saturated at every corner; the cores' smallest conducting Vce from the pi bench's deck (0.447 V at slow, 0.521 V at typ, 0.550 V at fast).
+     - yes; the cores leave the count at every corner, and the row still misses at slow on the bias block's Widlar device and the latch's input tails
+   * - 29
+     - The saturation count took Vbe above 0.5 V as conducting, so it counted devices three decades below their full current (177 to 231 in the lane).
+     - medium
+     - A device conducts within 60 mV of its own largest Vbe in the run, and one whose Vbe never reaches 0.5 V is off. It counts as saturated where it conducts below 0.4 V of Vce.
+     - lane row saturated; unit cases in tests/test_measure.py; the old and new counts of one run in Design failures, Saturation count.
+     - yes
+   * - 30
+     - CKI drove ten clock pairs and CKQ four from the same follower, so the edge clock led by about 2 ps at slow, and the model's spacing came from one core's phases at codes k and k + 16.
+     - high
+     - The 5 GHz divider and the edge retime take a follower of their own on the I limiter, and a tenth-current copy on the Q limiter balances the limiters' loads. The model measures the data-to-edge spacing on both cores with the lane's loads at one code a quadrant.
+     - pi bench spacing_ps and spacing_error_ps at every corner; lane row edge_phase.
+     - yes; edge_phase still misses at slow
+   * - 31
+     - The CMOS trees' clocked-CMOS stack nodes kicked beyond the rails, 186 devices of two trees beyond 1.32 V at typ.
+     - high
+     - Every tree stage is a transmission-gate flop or latch with a clocked keeper, the input flop on a late copy of ck. The keeper node of cmos_dff carries a gate load, since its edges reached 1.322 V at fast.
+     - tree row tree_ratings at every corner; unit cases in tests/test_tree.py.
+     - yes
+   * - 32
+     - With one decode for both cores, the sign could lag the selects on a quadrant step, a step of two codes the wrong way for a few hundred ps.
+     - medium
+     - The sign drivers' last stages are sized so that each sign turns over before the select that its step waits for at every corner.
+     - bench pi_steps at slow, rows pi_steps_droop, pi_steps_error and pi_steps_slips.
+     - yes
+   * - 33
+     - The jitter tolerance at slow is not shown out of reach: the crossing spread, the sampler window, the centring and the dither were never worked on.
+     - high
+     - Attempts on those levers, each recorded with its model figures.
+     - model row jtol at every corner.
+     - not built yet; the row is on the pending list without an out-of-reach entry
+   * - 34
+     - The front end's pulse falls 20 % from cold to hot at the slow process, while the flat threshold falls 12 %.
+     - medium
+     - Hold the front end's pulse over temperature, then let the flat threshold track.
+     - rows threshold_tracking and drift_q_min.
+     - not built yet; both rows are on the pending list without an out-of-reach entry
+   * - 35
+     - The model imported the lane bench, and five benches imported it for its helpers.
+     - low
+     - model/simulation.py holds the simulation helpers, model/measure.py and model/netlist.py the measurements; the model imports nothing from benches/ and no bench imports another.
+     - tests/test_imports.py imports every module of model/ with benches/ fenced off and reads every bench's imports.
+     - yes
+   * - 36
+     - The supply ramp drove the photodiode with the average photocurrent, so the photocurrent stepped at t = 0 and the front end sent a pulse that no transition sent.
+     - high
+     - The ramp ends at the current that the photodiode's periodic state gives at t = 0 (166.05 uA for the lane's PRBS7).
+     - tests/test_lane_start.py: the latch input's first UI against the same UI one period later, and a pattern opening with a 45-UI run that reaches the latch output.
+     - yes
+   * - 37
+     - The power cut reached latches that run at 5 GHz.
+     - high
+     - Only the 1.25 GHz latches (the twenty of the two CML 1:4 and xrq) run at 0.4 mA, and the 2.5 GHz ones (ten, and xrh) at 0.6 mA, as cells of their own; xre, the samplers and the dividers are unchanged.
+     - lane rows retime_setup and retime_hold at every corner; the demux14 bench's setup, hold and swing at each rate.
+     - yes
+   * - 38
+     - A 205 mW power row left no room for the clock balancing.
+     - medium
+     - The balancing is a follower of its own, and the row holds 215 mW with it.
+     - lane row power_target at typ.
+     - yes
+   * - 39
+     - The interpolator's always-on tails sat near VCC - 2 Vbe, about 0.35 V of Vce at slow, and a trial with 97 Ohm summing loads cut the summing swing to 310 mV.
+     - high
+     - The steering switches are 32 um wide, so the tails keep 0.45 V of Vce at slow and -20 C; the 145 Ohm summing loads and their swing stay.
+     - lane row saturated; pi_inl at slow; the cores' tails at -20 C from the pi bench's deck.
+     - yes for the lane and pi_inl; the cold headroom bench does not take the interpolator's tails (on the pending list)
+   * - 40
+     - The code-step bench could not run in 5 CPU minutes as the whole interpolator.
+     - medium
+     - The decode alone at every bit order and register phase, the analog cores only at each step's worst case from a preloaded register.
+     - bench pi_steps in CI; the CPU of each bench in the README.
+     - yes
+   * - 41
+     - The work orders could close rows that another order still works on and break the tree fault.
+     - medium
+     - jtol, drift_q_min and threshold_tracking stay on the pending list without out-of-reach entries; the tree fault's patch is re-based on the rebuilt tree.
+     - fault tree_stage1_edge in CI; the flow rows.
+     - yes
+
 Findings on the threshold that the logic holds
 ----------------------------------------------
 
@@ -284,7 +384,7 @@ Findings on the threshold that the logic holds
    * - 47
      - The lane's hold distance excluded 90 ps about every output transition, a window that neither model used.
      - medium
-     - The lane and the model share one definition of the hold's end (benches/measure.py hold_ends).
+     - The lane and the model share one definition of the hold's end (model/measure.py hold_ends).
      - lane row hold_margin_agreement.
      - yes
    * - 48

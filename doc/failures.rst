@@ -95,6 +95,9 @@ Hysteresis latch
    * - Threshold tracking 9.86 % at slow with the extracted TIA (4.74 % at typ, 2.91 % at fast), and drift Q 6.91 (open).
      - The smallest pulse's ratio from -20 to 85 °C is 0.804 at slow, 0.910 at typ and 0.881 at fast, and the threshold's is 0.883, 0.867 and 0.856. The threshold falls more than the pulse at typ and fast and less at slow, so any change of the unit's slope that helps slow harms typ.
      - Attempt: the PTAT share of the unit raised by a fifth (1.2 um PTAT source, 2.7 um diode for the same unit). Threshold tracking bench: 7.63 % at slow and 6.98 % at typ. Drift bench at slow: Q 6.94. Set aside, open.
+   * - The input pair's tails xqtinp and xqtinn conduct at 0.390 V of Vce at slow (open).
+     - The input emitters sit a Vbe below the LA output, and at the slow process and -20 C only 0.39 V above ground, so an npn tail with its emitter resistor cannot hold 0.4 V there.
+     - Open. NMOS tails (46 fingers of 2/2 um a side, 200 Ohm to each emitter, gate biased from one PTAT unit through a PMOS turn-around and a 0.6 pF gate cap) held the drains 0.2 V clear and met threshold_lsb and threshold_range at the three corners, but the hot fast crossing read 197.6 mV of range against 202.2, the pulse trains' deterministic jitter rose from 0.1 to 0.2 ps to 1.3 to 2.7 ps, and the model's pulse deck at fast saw the latch input drift 0.889 mV before its pulse. Without the gate cap the fast transient stopped at 'timestep too small'. The latch is back on its npn tails.
 
 Clocked CML
 -----------
@@ -115,15 +118,21 @@ Clocked CML
    * - Sampler setup plus hold window 11.5 ps at the slow corner (open).
      - Part of it is the 25 ps data ramp of the bench.
      - Open.
-   * - Divider and demultiplexer power over their budget (open).
+   * - Divider and demultiplexer power over their budget.
      - Every latch runs at 1 mA.
-     - Open; the 1.25 GHz latches can run at lower current.
+     - The 1.25 GHz latches of the demultiplexers and the edge retime run at 0.4 mA (cml_latch_quarter) and the 2.5 GHz ones at 0.6 mA (cml_latch_half). At typ one demux14 draws 6.73 mA against 14.23, and xrh and xrq together 3.84 mA against 7.59, 46.9 mW less for the lane, from the same demux14 deck with each kind of latch.
    * - Latch and buffer tails on the clock tree at 0.36 V vce at slow_cold, below the 0.4 V that the lane counts.
      - Each clock follower and each clock pair drops a Vbe at high current density, so a tail sits two Vbe below VCC.
      - Followers of ef2 at Nx=6 lift every clock by about 60 mV: 0.41 V.
    * - The clock buffer's pair at 0.63 V forward vbc at the slow corner once the clocks were lifted.
      - Cascode base at 0.84 VCC.
      - Cascode base at 0.88 VCC: 0.46 V.
+   * - A 1.25 GHz latch at 0.4 mA with 1 kOhm loads kept 0.382 V of Vce at slow in a DC trial.
+     - At 0.19 mA a side and 85 °C the conducting track or hold device has only 0.797 V of Vbe, and its Vce is about Vbe less the swing, so 0.35 V of swing and 0.4 V of Vce leave about 30 mV between them.
+     - 870 Ohm loads: 364 mV of swing and 0.415 V of Vce at slow in the demux14 deck. 900 Ohm gave 376 mV and 0.403 V.
+   * - The demux14 deck's clock converter never switched, and its CMOS margins read stale values.
+     - The deck drove xcvck with the clock's L1 levels, where the lane drives it through cml_buf.
+     - The deck drives it through cml_buf with drive=6, as the lane does, and reads the retime and converter timing only after 4 ns, once the bias lines have settled.
 
 CMOS hand-over
 --------------
@@ -200,15 +209,49 @@ Interpolator
    * - The operating point of the pi and step benches failed at slow, with gmin and source stepping, and also with the earlier switched-base cell on the revised bias block.
      - Not found.
      - The benches hold the bias lines and the weight summing nodes at .ic values while the operating point is found and give the tails and switch gates a nodeset. Typical and fast are not yet run in those benches (open).
-   * - Code-step bench read a 14-code step error at slow (open).
+   * - Code-step bench read a 14-code step error at slow.
      - The output moves 1.7 to 2.2 ns after a code bit changes, one register period plus about 1 ns of decode and core, so the settled windows of a 2.4 ns hold caught the move after the 16-code jumps and after late-registered steps. Settled steps at the boundaries were 0.37, 0.32, -0.41 and 0.76 codes against 1.
-     - Open: hold each code four register periods and read 400 ps windows; bring the 47 to 48 step up to monotonic.
+     - The bench finds each step's worst bit order and register phase from the decode alone and reads the analog cores only after the decode has settled (1.10 to 1.32 ns after the register edge at slow).
    * - The step bench took 23 CPU minutes at slow, the 64-code pi bench longer.
      - About 13 CPU s a nanosecond for the pi with its decode, the bias block and the divider load.
-     - Open.
+     - The decode runs alone with a 20 ps maximum step and only the cells' input gates as its load (1.25 CPU s a nanosecond), and the analog cores run once a step from a preloaded register: 482 CPU s at slow.
    * - The INL bench ran past 30 CPU minutes at slow and printed nothing.
      - It stepped the whole pi through its register and decode and held each code three register periods, 160 ns of simulation.
      - The bench drives pi_core with its selects from sources that follow the decode's map, holds a code 1 ns (2 ns at each quadrant's first code) and reads the last two clock periods. It runs in 344 CPU s at slow.
+   * - The sign multiplexers' conducting devices had 0.31 V of Vce and the cascodes xqci and xqcq 0.28 V at slow.
+     - Rail resistors from VCC held the multiplexers' collectors 0.29 V below their bases, which sit at VCC.
+     - The rail resistors are removed. The 290 Ohm sign loads run from VCC with the same pole capacitor, so the swing and pole hold with no added current. The cores' smallest conducting Vce is 0.447 V at slow, 0.521 V at typ and 0.550 V at fast, read from a transient of the pi bench's deck at codes 0, 8, 16 and 40 with every node saved.
+   * - Attempt: the cascode base raised by a sink on vbn (5 kOhm, 200 uA).
+     - The tails gained 0.015 V at slow (0.412 to 0.426 V). Cold the sink's current fell 22 %, the cascodes dropped to 0.28 V and the sink reached 1.65 to 1.84 V of Vce.
+     - Set aside. The cascode base comes from a resistor divider 0.68 V below VCC at slow and 0.75 V at fast.
+   * - The always-on weight tails kept 0.415 V of Vce at slow and -20 C with the cascode base raised.
+     - Below the raised cascodes the steering switches sit in saturation, and the tail gets VDD less the switch's Vgs.
+     - 32 um switches: 0.454 V at -20 C and 0.461 V at slow. The gate drivers are unchanged, so the decode sees the same load.
+   * - An 8-code jump at fast kicked an idle sign node to 1.61 V and the weight switches to 1.473 V, beyond the 1.32 V rating (open).
+     - The raised cascode base and the wider switches couple more of the gate edge into the idle side.
+     - 10 by 10 um cap_cmim on each idle sign node hold the sign switches to 1.345 V. Caps on ci and cq held the weights to 1.386 V but failed pi_inl at slow and were removed. Open for the weights on multi-code jumps; the lane holds its code and the trained loop moves one code at a time, and single-code steps are not yet read for ratings.
+   * - The edge clock led the data clock by 1.81 ps at slow.
+     - CKI drove ten clock pairs (the data samplers, the edge retime and the 5 GHz divider) and CKQ four.
+     - A follower of its own on the I limiter clocks the divider and the edge retime: 1.42 ps. A tenth-current copy of it on the Q limiter balances the limiters' loads: -0.19 ps at slow on 8 codes with a 5 ps step in the spacing deck, -0.14 ps with 2.5 ps.
+   * - The spacing deck through the real register, decode and samplers found no operating point at slow (NaN in xbias.xqin) with every tolerance, also with a bias block for each core.
+     - Not found.
+     - The spacing deck sets the selects by sources, models the samplers as clock pairs with the real divider, and gives the second core a bias block of its own.
+   * - The cold headroom bench with the interpolator cores added found no operating point at 85 C (open).
+     - Not found. It failed with KLU, rshunt, a bias block of its own, plain gear, optran, pivtol and pivrel, gmin and itl1, and separate clock inputs, while -20 C ran (latches 0.419 V, interpolator tails 0.471 V).
+     - Open. The bench takes the clock tree alone, and the interpolator tails are read from the pi bench's deck.
+   * - On a downward quadrant step the sign lagged its select by up to 118 ps at slow (15 to 16) and 94 ps (0 to 63).
+     - One 0.5/1 um inverter drove about 70 um of sign gates on both cores, while each select drives about 14 um.
+     - The last stage of the i sign driver is 1/2 um and that of the q sign 0.8/1.5 um: each sign now leads its select by 34 to 330 ps at slow, 22 to 236 at typ and 18.5 to 168 at fast. Both at 1/2 um overshot on 31 to 32 (1.695 codes of error); 0.7/1.6 and 0.8/1.5 um left 16 to 15 one code the wrong way (2.04 codes), since the cores turn their sign well after a weight cell.
+   * - The analog step deck found no operating point from the old template's .ic on the bias lines and core nodes (NaN in the bias block and self-heating).
+     - The decode outputs were left to the operating point.
+     - The decode outputs are held at the old code by .ic as well.
+   * - The fast lane counted the balancing follower's two tails beyond 1.6 V of Vce (1.665 V).
+     - At a tenth of the current its series resistor dropped a tenth of the voltage, so the tail took the rest.
+     - The follower's series resistor scales with the inverse of its current, the same drop at every size.
+   * - The lane drew 218.36 mW at typ against the 215 mW row, with the 1.25 and 2.5 GHz latches reduced and the new follower in.
+     - Each data and edge follower still ran at 2 mA a side, sized for the six clock pairs that it drove before the divider and the edge retime moved to a follower of their own.
+     - The two cores' output followers run at 1.4 mA a side into their four clock pairs: 212.91 mW at typ, with the interpolators at 58.88 mW against 64.39.
+
 
 Bias
 ----
@@ -235,6 +278,9 @@ Bias
    * - The unit currents of vbn_fe, vbn_ck and vbn_dig move 9 to 10 % across the supply range (open).
      - The pmos unit mirrors have 0.21 to 0.33 V of Vsd between VDD of 1.14 and 1.26 V.
      - Open.
+   * - The Widlar device xqw conducts at 0.297 V of Vce at slow, largest Vbe 0.620 V (open).
+     - Its collector sits on vbp, the PMOS diode's gate, which is only 0.395 V above ground at the slow process and 1.14 V, and its emitter sits 83 mV up.
+     - Open. The Widlar current was turned onto vbp through a low-Vsg PMOS diode and a cascoded NMOS mirror: 0.503 V of Vce at slow and the units within 1 % at every corner, but the threshold and pulse decks of the model's block set then stalled at 'timestep too small' in xbias.xqfe and xbias.xqin, and at another corner the latch input drifted 0.107 mV before the pulse. Simple NMOS mirrors moved the units by 4 to 12 %, long devices slowed the start-up past the end of the supply ramp (2.52 us, and 2.375 V of Vce on the vref sink at slow). The bias is back on the old cell.
 
 Bias and lane
 -------------
@@ -327,6 +373,10 @@ Bias and lane
    * - At the codes of the dark offset calibration (offset 32, threshold 19) the slow lane's eye width was 50.07 ps against the model's 64.58 ps, 28.98 % apart against the 20 % of eye_width_agreement, where it had been 9.00 % at offset 28.
      - The lane's transient took its operating point with every data latch holding one state, so each pair was heated on its held side alone (the hysteresis latch's output pair 13.2 and 1.2 K above ambient over the first pattern period, 5.6 and 2.5 K over the last). The latch output's crossings spread 49.9 ps in the first period, 41.3 ps in the second and 38.8 ps in the last 127 UI, while the latch input's mean and extremes stayed within 0.02 mV.
      - Each p and n device of a data latch starts at the pair's mean temperature rise at the end of the supply ramp. The slow lane then gives an eye width of 62.42 ps, 3.47 % from the model, and 0 errors in 256 bits (signoff sim signoff/lane.toml lane --corner slow).
+   * - The slow lane stopped in its first dynamic threshold deck at 'timestep too small' in the bias block, after a self-heating NaN, once its 25-minute transient had run.
+     - The latch-alone deck with its four samplers meets the self-heating trap that the block set's decks meet too.
+     - The dynamic threshold decks take the block set's tolerance retries (rshunt, then reltol as well).
+
 
 Statistical model
 -----------------
@@ -644,3 +694,52 @@ CMOS trees
    * - Attempt: .ic on the clocked inverters' floating stack nodes, to spare the operating point its gmin stepping.
      - The slow operating point of start state 7 still needed gmin stepping, 518 Newton iterations against 526 without.
      - Set aside.
+   * - 186 devices of the two simulated trees beyond 1.32 V at typ (87 in one, 99 in the other), the worst 1.644 V, counted by the tree bench on the clocked-CMOS trees.
+     - Clocked-CMOS stack nodes float while both of a stage's clocked devices are off and take the clock edges' kick.
+     - Every stage is a transmission-gate flop or latch with a clocked keeper: 0 devices at typ, slow and fast, 360 devices a tree.
+   * - First rebuild at fast: 10 devices at 1.320 V.
+     - A latch's stored node floats high during the 70 ps between c312b and c312, and the c312b edge kicks it 60 mV.
+     - Stronger second-phase clock inverters, small clocked devices (0.3 um tgates, 0.15 um keepers) on large gate loads.
+   * - Attempts on the input stage at fast: the input inverter's output overshot 59 mV; without the input inverters the master node overshot 67 mV (32 devices over); a 1.5/3 um load on it left the late-clock inverter output 52 mV over.
+     - Each node that loses gate load takes the edge's kick.
+     - The first-phase inverters at their old sizes with a lighter second phase: the worst tree device at 1.306 V.
+   * - The slow corner then lost 5 bits in start state 0.
+     - The input flop missed data that arrives about 40 ps before ck falls, since a rising master node through a 0.3 um tgate is too slow; a 0.6 um tgate PMOS and a lighter master did not help.
+     - The input flop runs on a late copy of ck (ckd). At slow the ck625 edges that take its output fall only 23 to 35 ps before it changes, the tree's thinnest hand-over, against 157 to 166 ps at fast.
+   * - div8's last cmos_dff put 1.322 V across xf2n at fast, and the retiming flops 1.3195 V.
+     - The clock edges through the keeper tgate kicked k2 past VDD while cn fell below ground.
+     - A gate load on k2: the tree bench reads 0 devices at fast, with the output times unchanged (3.401 to 3.461 ns after ck156).
+
+Saturation count
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The lane counted 177 npn13G2 at typ, 231 at slow and 20 at fast as saturated in the clean-clone run of commit 5ebb078.
+     - A device counted as conducting wherever its Vbe exceeded 0.5 V, three decades below its full current. The devices that left the count read 0.30 to 0.39 V of Vce only at Vbe of 0.57 to 0.66 V, and their largest Vbe is 0.846 to 0.896 V: at typ the demultiplexers (120), xrh (16), xrq (16), xdiv25 (4) and xdiv5 (1); at slow the demultiplexers (120), the samplers (32), the edge retime (48) and the dividers (8).
+     - A device conducts within 60 mV of its own largest Vbe in the window. On the same waveforms the new rule counts 20 at typ, 23 at slow and 20 at fast: both interpolator cores' sign devices and cascodes at every corner (the sign devices at 0.212, 0.172 and 0.264 V), and at slow the bias block's Widlar device and the hysteresis latch's input tails.
+   * - The rule as written counted the TIA's neutralisation devices.
+     - Their base is tied to the emitter, so their largest Vbe is 0 and they sat within 60 mV of it.
+     - A device whose Vbe never reaches 0.5 V is off.
+
+Lane start
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The latch input's first UI differed from the same UI one period later by 242.10 mV with PRBS7, and a pattern opening with a 45-UI run of ones never raised the latch.
+     - The supply ramp drove the photodiode with the average 128.8 uA, while its periodic state puts out 166.05 uA at t = 0.
+     - The ramp ends at the periodic state's current at t = 0: 29.05 mV with PRBS7 and 28.05 mV with the opening run, and the latch rises at 0.89 UI and falls at 45.84 UI.
+   * - A residual of 29 mV stays over the first 2 UI (below 0.81 mV after them).
+     - t = 0 falls in the middle of an edge in both patterns, and a DC start cannot hold the TIA's lag behind that edge.
+     - The short test allows 50 mV, half the 98 mV threshold at typ, so that a start pulse can neither flip the latch alone nor take half of the first pulse's margin.

@@ -41,9 +41,9 @@ SHUNT = 294.0
 SAMPLER_OFFSETS = np.arange(-20e-12, 20.1e-12, 2.5e-12)
 SAMPLER_NOMINAL = -90e-12
 PI_CODES = [0, 8, 16]
-# two codes: the cores share one decode, so the spacing moves little with the code (49.867 to 49.873 ps at
+# one code: the cores share one decode, so the spacing moves little with the code (49.867 to 49.873 ps at
 # slow over one code a quadrant)
-SPACING_CODES = [4, 36]
+SPACING_CODES = [4]
 PI_STOP = 0.8e-9
 
 

@@ -20,7 +20,7 @@ Each command sets up what it needs on a fresh machine (Debian packages where mis
 | `make lane` | the lane bench at the typical corner: block simulations, the model, the logic trained on it in Icarus, then PRBS7 through the long photodiode on the transistor lane with the codes found; prints errors and bits compared |
 | `make test` | the project's pytest suite |
 
-`make layout` draws the TIA core into `build/layout/tia.gds` with KLayout and the kit's PCells, and `make layout-png` draws `doc/tia_layout.png` from it. `make flow` runs the logic through the stock OpenROAD flow into `build/flow`, `make flow-png` draws `doc/flow_layout.png` from its GDS, and `make din-delays` runs the tree bench at slow and fast and writes the din input delays that the flow's constraints read (`flow/din_delays.tcl`, a generated file). Longer runs stay outside CI, and their results are recorded in the documents: `make params` (the model's parameter files at three corners), `make logic` (the logic benches), `make crossed` (the crossed corners), `make lane-short` (the short channel) and `make pi-steps` (the interpolator's code steps).
+`make layout` draws the TIA core into `build/layout/tia.gds` with KLayout and the kit's PCells, and `make layout-png` draws `doc/tia_layout.png` from it. `make flow` runs the logic through the stock OpenROAD flow into `build/flow`, `make flow-png` draws `doc/flow_layout.png` from its GDS, and `make din-delays` runs the tree bench at slow and fast and writes the din input delays that the flow's constraints read (`flow/din_delays.tcl`, a generated file). `make pi-steps` runs the interpolator's code-step bench at slow, which CI runs too. Longer runs stay outside CI, and their results are recorded in the documents: `make params` (the model's parameter files at three corners), `make logic` (the logic benches), `make crossed` (the crossed corners) and `make lane-short` (the short channel).
 
 ## Sign-off
 
