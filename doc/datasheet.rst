@@ -67,6 +67,13 @@ Codes
      - phase = 5.625 degrees of the 5 GHz clock a code, later with higher code. One register and decode set the cell selects of two cores, and the Q core takes (Q, -I), so it sits 16 codes after the I core. The code arrives in Gray code and is registered inside on ck1g25
      - 64 codes
 
+Clocks and retiming
+-------------------
+
+The interpolator's I core gives CKI, which clocks the two data samplers, and its Q core gives CKQ, which clocks the two edge samplers, each through an output follower at 1.4 mA a side into four clock pairs. A second follower on the I core's limiter, at 2 mA a side, clocks the 5 GHz divider and the edge retime's 5 GHz flops, and a copy of it at a tenth of the current on the Q core's limiter gives both limiters the same load, so that the data-to-edge spacing stays at half a UI. The code register and decode are shared by both cores. The last stage of each sign driver is sized so that a sign turns over before the cell select that its quadrant step waits for.
+
+The CML latches run at the current that their clock needs. The samplers, the dividers and the 5 GHz edge retime (xre) use cml_latch (1 mA, 290 Ohm). The ten 2.5 GHz latches of the two CML 1:4 demultiplexers and the 2.5 GHz edge retime (xrh) use cml_latch_half (0.6 mA, 500 Ohm), and the twenty 1.25 GHz latches and the 1.25 GHz edge retime (xrq) use cml_latch_quarter (0.4 mA, 870 Ohm; 364 mV of swing and 0.415 V of Vce on a conducting device at slow in the demux14 bench, schematic).
+
 CMOS trees
 ----------
 
@@ -98,7 +105,7 @@ A tree takes d on a late copy of ck falling, half a bit after the retiming flop 
 
 The tree bench (benches/tree.py) starts at two CML-to-CMOS converters with their retiming flops and the clock converter as the lane instantiates them, and drives two trees on one div8. Each data converter is fed through the 870 Ohm load of a 1.25 GHz demultiplexer latch with 350 mV of swing and 30 ps edges, and the clock converter through the 500 Ohm load of the clock buffer with 300 mV. Each stream carries PRBS7 at 1.25 Gb/s, the second one 64 bits ahead of the first. ck1g25 also carries the clock inputs of 20 more flops and of eight more trees, div8's outputs those of eight more trees, and ck156 the logic's clock root buffer. The bench runs div8 from each of its eight start states, set by .ic. Every flop and latch of the trees and both retiming flops starts at the levels that the bits their stream sent before t = 0 leave in them, found by replaying the last 48 of those bits through the tree's stages on ideal clocks. In each run it reads two words from each tree at the first two ck156 rising edges after ck156 first falls, so the tree has launched both words itself, and finds one alignment for both trees, so a tree out of step counts as errors. In some start states the first word read holds only bits that the replayed start left in the trees' first stages and that the later stages then carried out, so not every one of the 256 bits compared entered through the converters during the run. A run stops 2.2 ns after the source edge of ck1g25 that makes the last word's ck156 edge (1.8 ns at slow). power_mw is one tree with a tenth of div8. out_first_ns and out_last_ns are the earliest and latest output crossing after the ck156 rising edge before it. ratings_outside counts the sg13_lv devices of both trees, div8, the converters and the retiming flops that see more than 1.32 V across any two terminals after the first 0.2 ns, over all eight start states.
 
-The figures below are schematic figures from the tree bench in the clean-clone run of .ci/run on commit 1203513, the same command as ``signoff sim signoff/lane.toml tree --corner C``. With the lane's 255 mW at typ, the specification's energy formula gives 25.7 pJ/bit. The tree bench's planted fault (the first stage's older bit taken on ck625 rising) gives 5 errors in the first start state at typ, slow and fast, and the bench stops there.
+The figures below are schematic figures from the tree bench in the clean-clone run of .ci/run on commit 9c9a621, the same command as ``signoff sim signoff/lane.toml tree --corner C``. With the lane's 212.9 mW at typ, the specification's energy formula gives 21.6 pJ/bit. The tree bench's planted fault (the first stage's older bit taken on ck625 rising) gives 5 errors in the first start state at typ, slow and fast in the same run, and the bench stops there.
 
 .. list-table::
    :header-rows: 1
@@ -112,25 +119,29 @@ The figures below are schematic figures from the tree bench in the clean-clone r
      - 0 in 256
      - 0 in 256
    * - power_mw, one tree and a tenth of div8
-     - 0.219
-     - 0.200
-     - 0.243
+     - 0.260
+     - 0.234
+     - 0.293
    * - out_first_ns, out_last_ns
-     - 3.460, 3.566
-     - 3.575, 3.730
-     - 3.383, 3.460
+     - 3.486, 3.572
+     - 3.609, 3.736
+     - 3.401, 3.461
    * - ck1g25 20 to 80 % rise and fall, ps
-     - 105, 95
-     - 142, 133
-     - 78, 74
+     - 107, 96
+     - 144, 134
+     - 79, 75
    * - ck1g25 duty cycle, %
      - 48.7
      - 51.1
      - 47.8
+   * - ratings_outside, devices beyond 1.32 V
+     - 0
+     - 0
+     - 0
    * - CPU s, eight start states
-     - 257
-     - 311
-     - 293
+     - 328
+     - 412
+     - 353
 
 Logic
 -----
@@ -273,7 +284,7 @@ The register port is synchronous (addr[5:0], wdata[15:0], we, rdata[15:0]). Unli
 Training
 --------
 
-The lane is trained as the chip would train it. At its corner the lane bench first runs the block simulations that give the statistical model its parameters (the single-bit response at the latch input, the LA's large-signal curve, the noise at the latch input, the latch thresholds and delay, the sampler window and the interpolator's phase), then runs lane_logic in Icarus around the bit-level form of that model, with seeded noise, until the sequencer reaches tracking. The input is dark while the offset calibration runs, and the link partner's PRBS7 comes on as it ends. The offset, threshold and interpolator codes held then drive the transistor lane. The same script compares the lane's latch-input margin, eye width and smallest hold distance with the model's at those codes. A hold ends at the last data sampling instant of its run less half the sampler window, the sampling instants being half a UI after the latch output's crossing grid and referred back to the latch input by the latch's delay at the run's opening pulse, in the model and in the lane alike; a crossing after that instant only moves the next edge.
+The lane is trained as the chip would train it. At its corner the lane bench first runs the block simulations that give the statistical model its parameters (the single-bit response at the latch input, the LA's large-signal curve, the noise at the latch input, the latch thresholds and delay, the sampler window, the interpolator's phase, and the data-to-edge spacing from both cores with the lane's loads), then runs lane_logic in Icarus around the bit-level form of that model, with seeded noise, until the sequencer reaches tracking. The input is dark while the offset calibration runs, and the link partner's PRBS7 comes on as it ends. The offset, threshold and interpolator codes held then drive the transistor lane. The same script compares the lane's latch-input margin, eye width and smallest hold distance with the model's at those codes. A hold ends at the last data sampling instant of its run less half the sampler window, the sampling instants being half a UI after the latch output's crossing grid and referred back to the latch input by the latch's delay at the run's opening pulse, in the model and in the lane alike; a crossing after that instant only moves the next edge. The transistor lane starts from a supply ramp that drives the photodiode with the current its periodic state gives at t = 0 (166.05 uA for PRBS7), and then from that periodic state, so no step of photocurrent at t = 0 sends a pulse that the pattern did not send.
 
 The model bench trains the logic in the same way on both channels with noise seeds 1, 2 and 3, and judges Q of both failure modes, the BER estimate and the jitter tolerance at the codes that the logic holds, the worst seed's figure standing for each row. Beside them it prints the best threshold code at the logic's offset code (the code whose smaller Q is largest) with its figures, and the codes of zero offset. The drift bench trains at one end of the temperature range and judges at the other.
 
@@ -319,12 +330,16 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
      - sampler bench, schematic
    * - pi
      - INL and DNL, slow, on the core with its selects from sources
-     - 3.26 and 2.75 degrees
-     - pi bench, schematic
+     - 3.21 and 3.14 degrees
+     - pi bench in the clean-clone CI run of commit 9c9a621, schematic
    * - pi
-     - worst droop of a tail current on vbn_ck during code steps, divider slips, slow
-     - 3.38 %, 0
-     - make pi-steps, schematic
+     - data-to-edge spacing less half a UI, both cores with the lane's loads, typ, slow, fast
+     - -0.070, -0.115, 0.076 ps
+     - pi bench in the clean-clone CI run of commit 9c9a621, schematic
+   * - pi
+     - code steps over every quadrant boundary both ways, slow: worst droop of vbn_ck, worst step error, divider slips
+     - 0.80 %, 1.00 codes, 0
+     - pi_steps bench in the clean-clone CI run of commit 9c9a621, schematic
    * - bias
      - power with the lane's tails, typ
      - 4.93 mW
@@ -332,27 +347,27 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
    * - offset trim
      - residual offset at the latch input after the rounded trim search, 30 mismatch samples at typ, worst and mean
      - 3.09 and 1.66 mV
-     - offset bench in the clean-clone CI run of commit 5ebb078, extracted TIA
+     - offset bench in the clean-clone CI run of commit 9c9a621, extracted TIA
    * - lane
      - PRBS7 errors in 256 bits, long channel, typ, slow, fast, trained codes
      - 0, 0, 0
      - lane bench, extracted TIA
    * - lane
-     - power, both supplies, typ
-     - 255 mW
-     - lane bench, extracted TIA
+     - power, both supplies, typ (by block in the README)
+     - 212.9 mW
+     - lane bench in the clean-clone CI run of commit 9c9a621, extracted TIA
    * - lane
      - smallest hold distance at the latch input, lane and model, typ, slow, fast
-     - 94.6 and 96.8, 72.2 and 74.0, 106.3 and 109.8 mV
-     - lane bench in the clean-clone CI run of commit 5ebb078, extracted TIA
+     - 94.6 and 96.8, 72.3 and 74.0, 106.4 and 109.8 mV
+     - lane bench in the clean-clone CI run of commit 9c9a621, extracted TIA
    * - model
      - jitter tolerance at 10 MHz and estimated BER 1e-12 at the codes that the logic holds, typ, slow, fast
-     - 0.415, 0.042, 0.527 UIpp
-     - model bench in the clean-clone CI run of commit 5ebb078, model on the extracted TIA
+     - 0.354, 0, 0.542 UIpp
+     - model bench in the clean-clone CI run of commit 9c9a621, model on the extracted TIA
    * - model
      - smaller Q of the latch's two failure modes at the codes that the logic holds, worst of three seeds, long and short channel, typ, slow, fast
      - 8.26, 6.31, 8.10; 15.93, 20.86, 13.74
-     - model bench in the clean-clone CI run of commit 5ebb078, model on the extracted TIA
+     - model bench in the clean-clone CI run of commit 9c9a621, model on the extracted TIA
    * - logic
      - lock range on the model, pi_code peak to peak when locked
      - 225 ppm, 1 code

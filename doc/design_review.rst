@@ -268,8 +268,8 @@ The landed lane was read again after the CMOS trees and the OpenROAD flow, and t
    * - 30
      - CKI drove ten clock pairs and CKQ four from the same follower, so the edge clock led by about 2 ps at slow, and the model's spacing came from one core's phases at codes k and k + 16.
      - high
-     - The 5 GHz divider and the edge retime take a follower of their own on the I limiter, and a tenth-current copy on the Q limiter balances the limiters' loads. The model measures the data-to-edge spacing on both cores with the lane's loads at one code a quadrant.
-     - pi bench spacing_ps and spacing_error_ps at every corner; lane row edge_phase.
+     - The 5 GHz divider and the edge retime take a follower of their own on the I limiter, and a tenth-current copy on the Q limiter balances the limiters' loads. The model measures the data-to-edge spacing on both cores with the lane's loads.
+     - pi bench row clock_spacing (spacing_error_ps within 1 ps) at every corner; lane row edge_phase.
      - yes; edge_phase still misses at slow
    * - 31
      - The CMOS trees' clocked-CMOS stack nodes kicked beyond the rails, 186 devices of two trees beyond 1.32 V at typ.

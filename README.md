@@ -32,7 +32,7 @@ The lane bench trains the lane as the chip would. At its corner it runs the bloc
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 5ebb078, which printed 173.3 CPU minutes (35 minutes on 8 cores), against the 200 CPU minutes aimed at. The three lane transients ran at 3.81, 4.08 and 4.40 CPU s a UI (typ, slow, fast), the flow took 30.7 CPU minutes, the model bench 3.2 to 3.6 a corner with its six trainings, the drift bench 5.1 and the tree bench 4.4 to 5.1 a corner. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every failing item on the pending list, and `signoff run signoff/tia.toml` SIGNOFF PASS. The TIA core is simulated from its extracted layout in every lane, model and noise bench, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane bench carries PRBS7 through the long photodiode (KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's and the tree bench's errors count only deterministic behaviour, and 256 bits prove no low error rate. The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The model's figures are judged at the codes that the logic holds after training on the bit-level model, the worst of noise seeds 1, 2 and 3.
+Every figure below comes from the clean-clone `.ci/run` of commit 9c9a621, which printed 190.1 CPU minutes (37 minutes on 8 cores), against the 200 CPU minutes aimed at. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with every failing item on the pending list (51 of 59 rows, goals 1 of 1, faults 3 of 3), and `signoff run signoff/tia.toml` SIGNOFF PASS. The TIA core is simulated from its extracted layout in every lane, model and noise bench, and every other block from its schematic; signoff labels such a mixed netlist "schematic" in its tables, and the lane bench prints `tia_extracted = 1`. The lane bench carries PRBS7 through the long photodiode (KLU, gear integration, 2 ps maximum step). ngspice's devices are noiseless in a transient, so the lane's and the tree bench's errors count only deterministic behaviour, and 256 bits prove no low error rate. The model's estimates assume 0.01 UI rms random jitter, the noise from `.noise` at the corner and the photocurrent's shot noise at each level. The model's figures are judged at the codes that the logic holds after training on the bit-level model, the worst of noise seeds 1, 2 and 3.
 
 | locked row, figure | limit | typ | slow | fast | bench, source |
 |---|---|---|---|---|---|
@@ -40,17 +40,17 @@ Every figure below comes from the clean-clone `.ci/run` of commit 5ebb078, which
 | prbs_bits, prbs_typ_bits: bits compared | at least 254 | 256 | 256 | 256 | `lane`, extracted TIA |
 | tree_errors: errors through two trees on one div8, eight start states | 0 | 0 | 0 | 0 | `tree`, schematic |
 | tree_bits: bits compared | at least 254 | 256 | 256 | 256 | `tree`, schematic |
-| pulse_margin: smallest pulse above the threshold that lane-shaped pulses meet | at least 20 mV at slow | 100.68 mV | 83.28 mV | 97.65 mV | `lane`, extracted TIA |
+| pulse_margin: smallest pulse above the threshold that lane-shaped pulses meet | at least 20 mV at slow | 100.74 mV | 83.28 mV | 97.75 mV | `lane`, extracted TIA |
 | tia_noise: input-referred noise to 7.5 GHz | at most 1.8 uA rms at slow | | 0.902 uA | | `tia_noise`, extracted TIA |
 | offset_residual: residual offset after trim, 30 mismatch samples, worst (mean) | at most 8 mV at typ | 3.09 mV (1.66) | | | `offset`, extracted TIA |
-| pi_inl: interpolator INL | at most 18 degrees at slow | | 3.26 degrees | | `pi`, schematic |
-| lane_power: lane, both supplies | at most 500 mW at typ | 255.1 mW | 226.6 mW | 278.7 mW | `lane`, extracted TIA |
-| tree_power: one tree with a tenth of div8 | at most 50 mW at typ | 0.219 mW | 0.200 mW | 0.243 mW | `tree`, schematic |
-| energy_pj_per_bit: (lane + 10 trees) / 10 Gb/s | at most 50 pJ/bit | 25.7 pJ/bit | | | goal from `lane` and `tree` |
-| jtol: sinusoidal jitter at 10 MHz tolerated at an estimated BER of 1e-12 | at least 0.2 UIpp | 0.415 UIpp | 0.042 UIpp (open) | 0.527 UIpp | `model`, model |
+| pi_inl: interpolator INL | at most 18 degrees at slow | | 3.21 degrees | | `pi`, schematic |
+| lane_power: lane, both supplies | at most 500 mW at typ | 212.9 mW | 189.8 mW | 232.4 mW | `lane`, extracted TIA |
+| tree_power: one tree with a tenth of div8 | at most 50 mW at typ | 0.260 mW | 0.234 mW | 0.293 mW | `tree`, schematic |
+| energy_pj_per_bit: (lane + 10 trees) / 10 Gb/s | at most 50 pJ/bit | 21.6 pJ/bit | | | goal from `lane` and `tree` |
+| jtol: sinusoidal jitter at 10 MHz tolerated at an estimated BER of 1e-12 | at least 0.2 UIpp | 0.354 UIpp | 0 UIpp (open) | 0.542 UIpp | `model`, model |
 | model_q_min: smaller Q of the two latch failure modes | at least 7.45 | 8.263 | 6.313 (open) | 8.103 | `model`, model |
-| margin_agreement: latch-input margin, model against lane | at most 20 % | 0.79 % | 9.59 % | 1.33 % | `lane`, model and extracted TIA |
-| eye_width_agreement: eye width, model against lane | at most 20 % | 1.16 % | 3.47 % | 1.36 % | `lane`, model and extracted TIA |
+| margin_agreement: latch-input margin, model against lane | at most 20 % | 0.74 % | 9.59 % | 1.24 % | `lane`, model and extracted TIA |
+| eye_width_agreement: eye width, model against lane | at most 20 % | 1.02 % | 3.25 % | 1.29 % | `lane`, model and extracted TIA |
 | logic_failures, logic_tests: cocotb tests around the bit-level model | 0 failures, at least 3 tests | 0 of 7 | | | `logic`, RTL on the model |
 | lock_ppm (stretch): frequency offset locked | at least 100 ppm | 225 ppm | | | `logic`, RTL on the model |
 | reset_unknowns, reset_outputs: unknown outputs after reset | 0, at least 128 checked | 0 of 167 | | | `logic_reset`, RTL |
@@ -63,32 +63,81 @@ The flow rows are held once and the flow times its own corners, the platform's s
 
 | project row, figure | limit | typ | slow | fast | bench, source |
 |---|---|---|---|---|---|
-| hold_margin_agreement: smallest hold distance, model against lane | at most 20 % | 2.27 % | 2.46 % | 3.36 % | `lane`, model and extracted TIA |
+| power_target: lane, both supplies | at most 215 mW at typ | 212.9 mW | | | `lane`, extracted TIA |
+| saturated: conducting npn13G2 below 0.4 V of Vce | 0 | 0 | 3 (open) | 0 | `lane`, extracted TIA |
+| ratings: devices beyond their ratings | 0 | 0 | 0 | 0 | `lane`, extracted TIA |
+| retime_setup, retime_hold: worst over every retiming point | at least 30 ps | 101.1, 59.0 ps | 105.4, 60.8 ps | 99.1, 52.9 ps | `lane`, extracted TIA |
+| edge_phase: latch output's median crossing less the edge samplers' instant | within 2 codes | -1.93 codes | -3.71 codes (open) | 0.96 codes | `lane`, extracted TIA |
+| early_votes, late_votes: votes of the kept edges at the held code | at least 1 each | 10, 17 | 17, 16 | 25, 2 | `lane`, extracted TIA |
+| lane_cpu: CPU of the lane transient | at most 4 s/UI | 3.93 s/UI | 3.82 s/UI | 4.63 s/UI (open) | `lane` |
+| hold_margin_agreement: smallest hold distance, model against lane | at most 20 % | 2.25 % | 2.46 % | 3.25 % | `lane`, model and extracted TIA |
+| clock_spacing: data-to-edge spacing less half a UI, both cores with the lane's loads | within 1 ps | -0.070 ps | -0.115 ps | 0.076 ps | `pi`, schematic |
+| pi_steps_droop, pi_steps_error, pi_steps_slips: code steps over every quadrant boundary | at most 5 %, 1.5 codes, 0 | | 0.80 %, 1.00 codes, 0 | | `pi_steps`, schematic |
+| tree_ratings: tree devices beyond 1.32 V | 0 | 0 | 0 | 0 | `tree`, schematic |
 | short_q_min: smaller Q on the short channel | at least 7.45 | 15.93 | 20.86 | 13.74 | `model`, model |
 | threshold_balance: smaller Q at the best threshold code less that at the logic's | at most 0.25 | 0.353 (open) | 0.747 (open) | 0 | `model`, model |
 | front_end_cold_q_min: smaller Q at zero offset and the best threshold, slow process at -20 C | at least 7.45 | | 8.855 | | `drift`, model |
 | drift_q_min: smaller Q trained at one end of the temperature range and run at the other | at least 7.45 | | 4.903 (open) | | `drift`, model |
 | threshold_tracking: threshold against pulse from -20 to 85 C | at most 5 % | 4.74 % | 9.86 % (open) | 2.91 % | `threshold_tracking`, extracted TIA |
 | offset_residual_rounded: residual offset after the rounded trim, worst of 30 samples | at most 4 mV at typ | 3.09 mV | | | `offset`, extracted TIA |
+| latch_tail_headroom: smallest tail Vce on the clock tree, slow process | at least 0.4 V | | 0.419 V at -20 C, 0.561 V at 85 C | | `latch_headroom`, schematic |
 
 The lane's and the model's other figures from the same run:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| codes the logic found for the lane (offset, threshold, interpolator) | 32, 26, 59 | 32, 19, 2 | 32, 29, 54 |
-| threshold codes the logic found on the model, seeds 1, 2, 3, long channel; short channel | 26, 27, 26; 63 | 19, 19, 19; 63 | 29, 29, 29; 63 |
+| codes the logic found for the lane (offset, threshold, interpolator) | 32, 26, 59 | 32, 19, 2 | 32, 29, 53 |
+| threshold codes the logic found on the model, seeds 1, 2, 3, long channel; short channel | 26, 27, 27; 63 | 19, 19, 19; 63 | 29, 29, 29; 63 |
 | Q of the two latch failure modes (miss, cross) at the worst seed's code, model | 8.26, 9.28 | 6.31, 8.45 | 8.10, 8.35 |
-| best threshold code at offset 32, its smaller Q and jitter tolerance, model | 25, 8.62, 0.423 UIpp | 16, 7.06, 0.045 UIpp | 29, 8.10, 0.527 UIpp |
-| estimated BER at zero sinusoidal jitter at the worst seed's code, model | 4.9e-19 | 9.2e-13 | 3.8e-18 |
-| smallest hold distance, lane and model | 94.62, 96.77 mV | 72.24, 74.02 mV | 106.25, 109.82 mV |
+| best threshold code at offset 32, its smaller Q and jitter tolerance, model | 25, 8.62, 0.347 UIpp | 16, 7.06, 0 UIpp | 29, 8.10, 0.542 UIpp |
+| estimated BER at zero sinusoidal jitter at the worst seed's code, model | 4.9e-19 | 4.0e-10 | 3.8e-18 |
+| smallest hold distance, lane and model | 94.64, 96.77 mV | 72.25, 74.02 mV | 106.37, 109.82 mV |
 | dynamic and static upper threshold | 98.7, 98.6 mV | 64.1, 66.9 mV | 115.7, 114.7 mV |
-| worst retiming setup, hold | 100.9, 57.6 ps | 104.6, 58.6 ps | 100.5, 52.4 ps |
-| edge phase at the held code (limit 2 codes); early and late votes | -1.45 codes; 10, 17 | -3.67 codes (open); 17, 16 | -0.25 codes; 16, 11 |
-| devices beyond their ratings; npn13G2 below 0.4 V of Vce | 0; 177 | 0; 231 | 0; 20 |
-| CPU of the lane transient (limit 4 s/UI) | 3.81 s/UI | 4.08 s/UI (open) | 4.40 s/UI (open) |
-| tree outputs change after ck156 rising (earliest, latest) | 3.460, 3.566 ns | 3.575, 3.730 ns | 3.383, 3.460 ns |
+| photocurrent at the end of the supply ramp; latch input at t = 0 | 166.05 uA; 3.05 mV | 166.05 uA; 2.87 mV | 166.05 uA; 3.15 mV |
+| tree outputs change after ck156 rising (earliest, latest) | 3.486, 3.572 ns | 3.609, 3.736 ns | 3.401, 3.461 ns |
 
-The drift bench's Q of 4.90 at slow comes from codes trained at -20 C (threshold 25) and run at 85 C, where the best code is 16 at 7.06. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught in the same run; the HPF shunt took front_end_cold_q_min from 8.855 to 5.735. The short channel and the interpolator's code steps (`make pi-steps`) run outside CI; their figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
+The lane's power by block, from the same transients (mW, both supplies):
+
+| block | typ | slow | fast |
+|---|---|---|---|
+| front end (pad, TIA, HPF, LA, hysteresis latch) | 41.44 | 36.98 | 45.10 |
+| bias | 4.92 | 4.60 | 5.23 |
+| interpolators, with their clock followers | 58.88 | 51.76 | 64.79 |
+| data and edge samplers | 18.99 | 17.12 | 20.50 |
+| dividers | 20.75 | 18.42 | 22.61 |
+| CML 1:4 demultiplexers | 33.34 | 30.08 | 35.97 |
+| edge retime | 19.01 | 17.14 | 20.52 |
+| CML-to-CMOS converters and the clock buffer | 14.26 | 12.43 | 16.28 |
+| CMOS retime flops | 0.65 | 0.58 | 0.74 |
+| photocurrent and reference, outside the lane | 0.66 | 0.63 | 0.70 |
+| lane | 212.91 | 189.75 | 232.43 |
+
+With ten trees at 0.260 mW the lane and its trees take 215.5 mW at typ, 21.6 pJ/bit at 10 Gb/s.
+
+The drift bench's Q of 4.90 at slow comes from codes trained at -20 C and run at 85 C, where the best code is 16 at 7.06. `signoff run signoff/tia.toml` signs off the drawn TIA alone: DRC clean, LVS matched, 4070 um2 and 135.4 fF of wiring capacitance, and the noise row on its extracted netlist. The four planted faults (interpolator vote sign in the logic, the HPF shunt in the model's front end, a tree stage on the wrong clock edge, a via pad spacing in the TIA layout) were each caught in the same run. The short channel runs outside CI; its figures are in the datasheet. The rows that still miss are on `signoff/pending` with their best figures and recorded attempts.
+
+CPU of each bench in that run, from the CPU seconds that each command bench prints:
+
+| bench | CPU minutes |
+|---|---|
+| lane, the transient alone, typ, slow, fast | 19.4, 18.9, 22.8 |
+| lane, block set, training, start and threshold search, each corner | 4.1 to 4.4 |
+| flow | 30.1 |
+| model, typ, slow, fast | 3.5, 3.8, 4.0 |
+| drift, slow | 5.4 |
+| tree, typ, slow, fast | 5.5, 6.9, 5.9 |
+| pi, typ, slow, fast | 1.4, 5.2, 1.6 |
+| pi_steps, slow | 8.7 |
+| offset, 30 samples | 2.8 |
+| logic, logic_reset | 1.2, 0.03 |
+| pytest (`make test`), 584 tests | 3.1 of wall time |
+| threshold_tracking, typ, slow, fast | 2.9, 2.9, 2.9 |
+| hyst_latch, typ, slow, fast | 0.9, 1.1, 0.8 |
+| bias, typ, slow, fast | 0.7, 0.8, 0.7 |
+| latch_headroom, slow at -20 and 85 C | 1.1 |
+| tia_noise, slow | 0.04 |
+
+The deck benches (the last five rows) print no CPU, so their figures come from one run of each with `/usr/bin/time` on the same netlists after that CI run. The three planted faults that the lane configuration runs took 210 s of wall time, and the three lanes and the flow together about 104 of the 190.1 CPU minutes.
 
 `doc/lane_pulses.png` (latch input with the measured thresholds) and `doc/lane_eye.png` (latch output folded on two UI) are written by `benches/plots.py` from the folder of an earlier typical run of the lane bench. `doc/bathtub.png` is written by `python -m model.eye model/corners/slow_long.json --bathtub doc/bathtub.png`, `doc/training_trace.png` by `benches/logic/bench.py logic --plot doc/training_trace.png`, `doc/channel_loss.png` by `model/photodiode.py`, `doc/tia_layout.png` by `make layout-png` and `doc/flow_layout.png` by `make flow-png`.
 
