@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import clock_spacing, measure, netlist, simulation  # noqa: E402
-from model.clock_spacing import PINS, TRACK_DROP, clock, lane_load, load_lines, select_sources  # noqa: E402
+from model.clock_spacing import PINS, lane_load  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.pi_map import CELLS, CODES  # noqa: E402
 
@@ -37,20 +37,11 @@ def schedule(count=CODES):
 
 
 def build_deck(env, loads, count=CODES):
-    vcc = float(env["SIGNOFF_VCC"])
-    levels = (vcc - 0.3, vcc)
     windows = schedule(count)
     stop = windows[-1][1]
-    body = [
-        *simulation.CORE,
-        *clock("cki", "ip", "in", simulation.UI, levels),
-        *clock("ckq", "qp", "qn", simulation.UI + simulation.UI / 2, levels),
-        *select_sources(windows),
-        f"xdut ip in qp qn {' '.join(PINS)} outp outn lop lon vbn_ck vcc vdd 0 pi_core",
-        "xfollowc lop lon outcp outcn vbn_ck vcc 0 pi_follower",
-        f"vtrack track 0 {vcc - TRACK_DROP:.4f}",
-        *load_lines(loads),
-    ]
+    core = [f"xdut ip in qp qn {' '.join(PINS)} outp outn lop lon vbn_ck vcc vdd 0 pi_core",
+            "xfollowc lop lon outcp outcn vbn_ck vcc 0 pi_follower"]
+    body = clock_spacing.harness(float(env["SIGNOFF_VCC"]), windows, None, core, loads)
     saved = " ".join(f"v({node})" for node in SAVED)
     body.append(f".save {saved}")
     control = [f"tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}", f"write @name@.raw {saved}"]

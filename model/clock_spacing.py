@@ -164,12 +164,10 @@ def core_lines(pi_text):
     return lines
 
 
-def build_deck(env, cores, loads, codes=CODES, temp=None):
-    vcc = float(env["SIGNOFF_VCC"])
+def harness(vcc, windows, codes, cores, loads):
+    """Bias, quadrature clocks at L0, select sources and clock loads round the given interpolator lines."""
     levels = (vcc - 0.3, vcc)
-    windows = schedule(codes)
-    stop = windows[-1][1]
-    body = [
+    return [
         *simulation.CORE,
         *clock("cki", "ip", "in", simulation.UI, levels),
         *clock("ckq", "qp", "qn", simulation.UI + NOMINAL, levels),
@@ -178,6 +176,12 @@ def build_deck(env, cores, loads, codes=CODES, temp=None):
         f"vtrack track 0 {vcc - TRACK_DROP:.4f}",
         *load_lines(loads),
     ]
+
+
+def build_deck(env, cores, loads, codes=CODES, temp=None):
+    windows = schedule(codes)
+    stop = windows[-1][1]
+    body = harness(float(env["SIGNOFF_VCC"]), windows, codes, cores, loads)
     saved = " ".join(f"v({node})" for node in SAVED)
     body.append(f".save {saved}")
     control = [f"tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}", f"write @name@.raw {saved}"]
@@ -192,12 +196,12 @@ def spacings(time, data, edge, windows):
     """Delay from each data clock crossing to the edge clock's nearest like crossing, by code and direction."""
     if time[-1] < windows[-1][1] - PERIOD / 2:
         raise MeasureError(f"the run stops at {time[-1]:g} s, before the last code's hold ends")
+    directions = {name: (measure.crossings(time, data, 0.0, direction), measure.crossings(time, edge, 0.0, direction))
+                  for direction, name in ((+1, "rising"), (-1, "falling"))}
     table = []
     for index, (start, end) in enumerate(windows):
         row = {}
-        for direction, name in ((+1, "rising"), (-1, "falling")):
-            given = measure.crossings(time, data, 0.0, direction)
-            found = measure.crossings(time, edge, 0.0, direction)
+        for name, (given, found) in directions.items():
             given = given[(given > start) & (given <= end - PERIOD / 2)][-READ:]
             if len(given) != READ or given[-1] <= end - 1.5 * PERIOD or len(found) == 0:
                 raise MeasureError(f"window {index} gives {len(given)} {name} data clock crossings and "
@@ -231,9 +235,7 @@ def lane_deck(env, codes=CODES, temp=None):
 
 
 def read_spacing(path, windows):
-    if not Path(path).is_file():
-        raise MeasureError(f"{path} is missing")
-    waves = measure.read_raw(path)
+    time, waves = measure.read_transient(path)
     data = measure.signal(waves, "outip") - measure.signal(waves, "outin")
     edge = measure.signal(waves, "outqp") - measure.signal(waves, "outqn")
-    return spacings(waves["time"], data, edge, windows)
+    return spacings(time, data, edge, windows)

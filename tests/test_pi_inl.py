@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import pi_inl
-from model import measure, simulation
+from model import clock_spacing, measure, simulation
 from model.measure import MeasureError
 from model.pi_map import CODES, selects
 
@@ -189,7 +189,7 @@ def source_level(line, instant):
 
 def test_the_select_sources_follow_the_map_at_every_code():
     windows = pi_inl.schedule()
-    lines = {line.split()[0][1:]: line for line in pi_inl.select_sources(windows) if line.startswith("v")}
+    lines = {line.split()[0][1:]: line for line in clock_spacing.select_sources(windows) if line.startswith("v")}
     assert sorted(lines) == sorted(pi_inl.PINS)
     for code, (start, end) in enumerate(windows):
         cells, invert_i, invert_q = selects(code)
@@ -252,7 +252,7 @@ def clock_value(line, instant):
 
 
 def test_the_clocks_start_balanced_and_cross_in_quadrature():
-    lines = pi_inl.clock("cki", "ip", "in", 100e-12, (2.0, 2.3)) + pi_inl.clock("ckq", "qp", "qn", 150e-12, (2.0, 2.3))
+    lines = clock_spacing.clock("cki", "ip", "in", 100e-12, (2.0, 2.3)) + clock_spacing.clock("ckq", "qp", "qn", 150e-12, (2.0, 2.3))
     sources = {line.split()[0]: line for line in lines if line.startswith("v")}
     assert [line.split()[1:3] for line in lines if line.startswith("r")] == [
         ["ckip_src", "ip"], ["ckin_src", "in"], ["ckqp_src", "qp"], ["ckqn_src", "qn"]]
