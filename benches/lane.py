@@ -709,11 +709,13 @@ def main():
 
     # transistor lane
     cpu = run_ngspice(build_deck(env, args.channel, codes, stop, initial, settings), folder, "lane")
+    counts = measure.solver_counts((folder / "lane.log").read_text())
     waves = measure.read_raw(folder / "lane.raw")
     time = waves["time"]
     if time[-1] < stop * 0.999:
         raise measure.MeasureError(f"the lane stopped at {time[-1]:g} s of {stop:g} s")
-    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, params.sampler_window)
+    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, (cpu, counts), powerup,
+                                 params.sampler_window)
 
     # the model at the same codes, noiseless, against the transistors
     predicted = eye.evaluate(params, codes=eye.Codes(codes["off"], codes["thr"]))
@@ -725,7 +727,7 @@ def main():
     print(f"hold_margin_error_pct = {measure.relative_error_pct(predicted.hold_margin, hold):.2f}")
 
 
-def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, sampler_window):
+def report(args, env, codes, waves, sent, total_ui, folder, devices, effort, powerup, sampler_window):
     time = waves["time"]
     vdd = float(env["SIGNOFF_VDD"])
     pattern = PATTERN
@@ -830,6 +832,10 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     print(f"start_photocurrent_ua = {1e6 * photodiode.periodic_output(args.channel, pattern, UI, LOW, HIGH, RISE, 0.0):.2f}")
     print(f"start_latch_input_mv = {1e3 * latch_input[0]:.2f}")
     print(f"start_first_ui_peak_mv = {1e3 * start_peak:.2f}")
+    cpu, counts = effort
+    print(f"iterations_per_ui = {counts['iterations'] / total_ui:.1f}")
+    print(f"accepted_points_per_ui = {counts['accepted'] / total_ui:.1f}")
+    print(f"rejected_points = {counts['rejected']}")
     print(f"cpu_s_per_ui = {cpu / total_ui:.2f}")
     print(f"worst setup at {setup_at}, worst hold at {hold_at}, largest drift at the end of the ramp on {drift_node}")
     print(f"smallest hold distance at {1e9 * hold_instant:.4f} ns")

@@ -39,6 +39,6 @@ The lane bench runs its transient with gear integration, KLU, a relative toleran
 
 At 2 ps with trapezoidal integration every figure lies within 0.05 mV, 0.03 ps, 0.4 ps and 0.01 code of the reference, and with gear within 0.1 mV, 0.14 ps and 1.3 ps. The edge phase of a 56-UI slice rests on about twenty edge decisions, so its 1.1-code move with gear is within the resolution of the slice. At 4 ps with gear integration the clock and latch nodes left the supply range by tens of volts within the first nanosecond, as trapezoidal runs at 3 and 5 ps did before. The retime figures of this slice include the step that the interpolators' code registers made at their first clock, which the bench now removes by starting every flip-flop on its input (see the lane section of the design failures).
 
-The 2 ps run took 3351 time points for 56 UI, 60 a UI, with 3.56 Newton iterations a point and 26 ms of device evaluation an iteration, so the step alone cannot reach 4 s a UI. The lane holds 1598 sg13_lv devices, 1184 of them in the decode logic and registers of the two interpolators, and 586 npn13G2.
+The 2 ps run took 3351 time points for 56 UI, 60 a UI, with 3.56 Newton iterations a point and 26 ms of device evaluation an iteration, so the step alone cannot reach 4 s a UI. The lane's cost is held as a count, which no machine's load moves: the lane_iterations rows hold the transient's Newton iterations a UI at each corner within 5 % of the 213.9, 207.6 and 265.8 (typ, slow, fast) of commit 2efa3da's lane deck. Single-corner runs of that commit, three lanes side by side on the 8-core machine with two model benches beside them (load average about 5), took 2.72, 2.68 and 3.19 CPU s a UI, against 3.93, 3.82 and 4.63 in the CI run of commit 9c9a621 with the flow beside the lanes. The lane holds 1598 sg13_lv devices, 1184 of them in the decode logic and registers of the two interpolators, and 586 npn13G2.
 
 The first full typical run at 2 ps with trapezoidal integration stopped at 15.6 ns, its time step too small in an npn13G2 of an interpolator core that sits in saturation, so the bench integrates with gear.

@@ -226,6 +226,25 @@ def relative_error_pct(predicted, measured):
     return 100.0 * abs(predicted - measured) / measured
 
 
+SOLVER_COUNTS = {"iterations": "Transient iterations", "timepoints": "Transient timepoints",
+                 "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
+
+
+def solver_counts(log):
+    # the transient's counts from ngspice's 'rusage all', which no machine's speed moves
+    counts = {}
+    for key, label in SOLVER_COUNTS.items():
+        found = re.findall(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise MeasureError(f"the log gives '{label}' {len(found)} times, not once")
+        if not found[0].isdigit():
+            raise MeasureError(f"'{label}' reads {found[0]!r}, not a count")
+        counts[key] = int(found[0])
+    if counts["accepted"] > counts["timepoints"] or counts["timepoints"] > counts["iterations"]:
+        raise MeasureError(f"the counts {counts} are out of order")
+    return counts
+
+
 def isolated(transitions, before, after):
     # the first and last transitions have an unknown neighbour and are never isolated; a gap of whole UI
     # computed in floating point may fall short of its nominal value by a rounding step

@@ -397,3 +397,45 @@ def test_hold_margin_refuses_a_missing_or_garbled_input(change):
         holding = [True]
     with pytest.raises(MeasureError):
         measure.hold_margin(time, value, starts, ends, holding, upper, lower)
+
+
+# solver counts
+
+RUSAGE = """Total elapsed time (seconds) = 0.061 
+Total iterations = 20131
+Transient iterations = 20128
+Transient timepoints = 10065
+Accepted timepoints = 10060
+Rejected timepoints = 5
+Transient iterations for the last time point = 0
+"""
+
+
+def test_solver_counts_read_each_count_by_its_label():
+    counts = measure.solver_counts(RUSAGE)
+    assert counts == {"iterations": 20128, "timepoints": 10065, "accepted": 10060, "rejected": 5}
+
+
+def test_solver_counts_fail_on_a_missing_count():
+    with pytest.raises(MeasureError):
+        measure.solver_counts(RUSAGE.replace("Accepted timepoints = 10060\n", ""))
+
+
+def test_solver_counts_fail_on_a_garbled_count():
+    with pytest.raises(MeasureError):
+        measure.solver_counts(RUSAGE.replace("= 20128", "= 2.0e4"))
+
+
+def test_solver_counts_fail_on_two_analyses():
+    with pytest.raises(MeasureError):
+        measure.solver_counts(RUSAGE + "Transient iterations = 300\n")
+
+
+def test_solver_counts_fail_when_points_outnumber_iterations():
+    with pytest.raises(MeasureError):
+        measure.solver_counts(RUSAGE.replace("Transient timepoints = 10065", "Transient timepoints = 30000"))
+
+
+def test_solver_counts_fail_on_an_empty_log():
+    with pytest.raises(MeasureError):
+        measure.solver_counts("")

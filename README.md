@@ -69,7 +69,7 @@ The flow rows are held once and the flow times its own corners, the platform's s
 | retime_setup, retime_hold: worst over every retiming point | at least 30 ps | 101.1, 59.0 ps | 105.4, 60.8 ps | 99.1, 52.9 ps | `lane`, extracted TIA |
 | edge_phase: latch output's median crossing less the edge samplers' instant | within 2 codes | -1.93 codes | -3.71 codes (open) | 0.96 codes | `lane`, extracted TIA |
 | early_votes, late_votes: votes of the kept edges at the held code | at least 1 each | 10, 17 | 17, 16 | 25, 2 | `lane`, extracted TIA |
-| lane_cpu: CPU of the lane transient | at most 4 s/UI | 3.93 s/UI | 3.82 s/UI | 4.63 s/UI (open) | `lane` |
+| lane_iterations: Newton iterations of the lane transient a UI, 5 % above commit 2efa3da's at each corner | at most 224.5, 217.9, 279.0 | 213.9 | 207.6 | 265.8 | `lane`, single-corner runs of commit 2efa3da |
 | hold_margin_agreement: smallest hold distance, model against lane | at most 20 % | 2.25 % | 2.46 % | 3.25 % | `lane`, model and extracted TIA |
 | clock_spacing: data-to-edge spacing less half a UI, both cores with the lane's loads | within 1 ps | -0.070 ps | -0.115 ps | 0.076 ps | `pi`, schematic |
 | pi_steps_droop, pi_steps_error, pi_steps_slips: code steps over every quadrant boundary | at most 5 %, 1.5 codes, 0 | | 0.80 %, 1.00 codes, 0 | | `pi_steps`, schematic |
