@@ -386,3 +386,76 @@ def front_delay(time, value, transitions, rising, span):
     instants = np.asarray(transitions, dtype=float)[:, None] + lags[None, :]
     scores = signs @ np.interp(instants.ravel(), time, value).reshape(instants.shape)
     return lags[int(np.argmax(scores))]
+
+
+def crossing_transitions(crossings, rising, transitions, sent_rising, window, ui, span):
+    # The index of the transition that each crossing ends, both in time order, the crossings all those inside
+    # window. One shift of the sequence must fit, in which every crossing follows its transition in its own
+    # direction within span and the lags spread less than a ui: a lost or extra pair of crossings moves the
+    # rest by two or more ui. A transition whose crossing lies inside the window at any lag within half a ui
+    # of those seen must have one, so a pair lost at either end fails too.
+    crossings, transitions = np.asarray(crossings, dtype=float), np.asarray(transitions, dtype=float)
+    rising, sent_rising = np.asarray(rising, dtype=bool), np.asarray(sent_rising, dtype=bool)
+    start, stop = window
+    if len(crossings) == 0 or len(rising) != len(crossings) or len(sent_rising) != len(transitions):
+        raise MeasureError("every crossing and every transition needs its direction")
+    if not np.isfinite(crossings).all() or not np.isfinite(transitions).all() or not (ui > 0 and span > 0):
+        raise MeasureError("crossings, transitions, the ui and the span must be finite, the ui and span positive")
+    if np.any(np.diff(crossings) <= 0) or np.any(np.diff(transitions) <= 0):
+        raise MeasureError("crossings and transitions must come in rising order of time")
+    if crossings[0] <= start or crossings[-1] >= stop:
+        raise MeasureError("a crossing lies outside its window")
+    fits = []
+    for shift in range(len(transitions) - len(crossings) + 1):
+        chosen = slice(shift, shift + len(crossings))
+        lags = crossings - transitions[chosen]
+        if (np.array_equal(rising, sent_rising[chosen]) and np.all(lags > 0) and np.all(lags <= span)
+                and np.ptp(lags) < ui):
+            fits.append(shift)
+    if len(fits) != 1:
+        raise MeasureError(f"{len(fits)} pairings of {len(crossings)} crossings with {len(transitions)} transitions fit, not one")
+    found = fits[0] + np.arange(len(crossings))
+    lags = crossings - transitions[found]
+    due = np.nonzero((transitions + lags.min() - ui / 2 > start) & (transitions + lags.max() + ui / 2 < stop))[0]
+    missed = np.setdiff1d(due, found)
+    if len(missed):
+        raise MeasureError(f"the transition at {transitions[missed[0]]:g} s has no crossing inside the window")
+    return found
+
+
+def spread_by_run(residuals, lengths):
+    # peak-to-peak spread, mean and count of the crossings' residuals about their grid: all of them, those that
+    # end a one-ui run and those that end longer runs, each run's length in whole ui
+    residuals = np.asarray(residuals, dtype=float)
+    lengths = np.asarray(lengths, dtype=float)
+    if len(residuals) < 2 or len(lengths) != len(residuals) or not np.isfinite(residuals).all():
+        raise MeasureError("a crossing spread needs two or more finite residuals, each with its run's length")
+    if not np.isfinite(lengths).all() or np.any(lengths < 1) or np.any(lengths != np.round(lengths)):
+        raise MeasureError("a run lasts a whole number of ui, at least one")
+    groups = {"all": np.ones(len(residuals), dtype=bool), "run1": lengths == 1, "longer": lengths > 1}
+    found = {}
+    for name, chosen in groups.items():
+        if not chosen.any():
+            raise MeasureError(f"no crossing ends a run of the {name} group")
+        found[name] = (float(np.ptp(residuals[chosen])), float(np.mean(residuals[chosen])), int(np.count_nonzero(chosen)))
+    return found
+
+
+def grid_offset(instants, crossings, ui):
+    # the mean delay of the instants after the crossings' grid points, on a circle of one ui, from 0 to ui
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) == 0 or not np.isfinite(instants).all():
+        raise MeasureError("a grid offset needs one or more finite instants")
+    phase = grid_points(crossings, ui)[0]
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (instants - phase) / ui)))
+    return float(angle % (2 * np.pi) * ui / (2 * np.pi))
+
+
+def opening_centre(residuals, ui):
+    # midway between the latest crossing and the earliest one a ui later, from the grid point
+    residuals = np.asarray(residuals, dtype=float)
+    if len(residuals) < 2 or not np.isfinite(residuals).all():
+        raise MeasureError("an opening needs two or more finite residuals")
+    if not np.ptp(residuals) < ui:
+        raise MeasureError(f"crossings spread over {np.ptp(residuals):g} s leave no opening in a ui of {ui:g} s")
+    return float(ui / 2 + (residuals.max() + residuals.min()) / 2)

@@ -397,3 +397,111 @@ def test_hold_margin_refuses_a_missing_or_garbled_input(change):
         holding = [True]
     with pytest.raises(MeasureError):
         measure.hold_margin(time, value, starts, ends, holding, upper, lower)
+
+
+def paired_lane(lag=150e-12, late=20e-12):
+    # the photocurrent's transitions of a PRBS7 stretch and crossings lag after each, those ending a one-ui run
+    # late later; crossings before 1 ns are left out
+    sent = np.resize(measure.prbs7(127), 60)
+    change = np.nonzero(sent[1:] != sent[:-1])[0] + 1
+    transitions = change * 100e-12
+    lengths = np.diff(np.concatenate([[0], change]))
+    crossings = transitions + lag + np.where(lengths == 1, late, 0.0)
+    inside = (crossings > 1e-9) & (crossings < 5.5e-9)
+    return crossings, sent[change] == 1, transitions, inside
+
+
+def test_crossing_transitions_pair_each_crossing_with_its_own_transition():
+    crossings, rising, transitions, inside = paired_lane()
+    found = measure.crossing_transitions(crossings[inside], rising[inside], transitions, rising, (1e-9, 5.5e-9), 100e-12, 300e-12)
+    assert list(found) == list(np.nonzero(inside)[0])
+
+    # a lag beyond two ui still pairs each crossing with its own transition
+    late = paired_lane(lag=250e-12)
+    found = measure.crossing_transitions(late[0][late[3]], late[1][late[3]], late[2], late[1], (1e-9, 5.5e-9), 100e-12, 300e-12)
+    assert list(found) == list(np.nonzero(late[3])[0])
+
+
+@pytest.mark.parametrize("change", ["inverted", "lost_pair", "extra_pair", "lost_start", "lost_end", "outside", "short_list",
+                                    "too_late"])
+def test_crossing_transitions_refuse_a_mismatch(change):
+    crossings, rising, transitions, inside = paired_lane()
+    chosen, directions, window, span = crossings[inside], rising[inside], (1e-9, 5.5e-9), 300e-12
+    if change == "inverted":
+        directions = ~directions
+    elif change == "lost_pair":
+        chosen, directions = np.delete(chosen, [10, 11]), np.delete(directions, [10, 11])
+    elif change == "extra_pair":
+        chosen = np.sort(np.concatenate([chosen, chosen[10] + [3e-12, 6e-12]]))
+        directions = np.insert(directions, 11, [not directions[10], directions[10]])
+    elif change == "lost_start":
+        chosen, directions = chosen[2:], directions[2:]
+    elif change == "lost_end":
+        chosen, directions = chosen[:-2], directions[:-2]
+    elif change == "outside":
+        window = (2e-9, 5.5e-9)
+    elif change == "short_list":
+        directions = directions[1:]
+    else:
+        span = 160e-12
+    with pytest.raises(MeasureError):
+        measure.crossing_transitions(chosen, directions, transitions, rising, window, 100e-12, span)
+
+
+def test_spread_by_run_splits_the_one_ui_runs_from_the_longer():
+    residuals = np.array([-18.5, 11.5, -11.7, 19.0, -15.0]) * 1e-12
+    lengths = np.array([3, 1, 2, 1, 1])
+    for order in (np.arange(5), np.arange(5)[::-1]):
+        found = measure.spread_by_run(residuals[order], lengths[order])
+        assert found["all"] == (pytest.approx(37.5e-12), pytest.approx(-14.7e-12 / 5), 5)
+        assert found["run1"] == (pytest.approx(34e-12), pytest.approx(15.5e-12 / 3), 3)
+        assert found["longer"] == (pytest.approx(6.8e-12), pytest.approx(-15.1e-12), 2)
+
+
+@pytest.mark.parametrize("change", ["zero_run", "half_run", "no_longer", "nan", "short_list", "one"])
+def test_spread_by_run_refuses_a_missing_or_garbled_input(change):
+    residuals, lengths = np.array([-10e-12, 12e-12, 4e-12]), np.array([2, 1, 4])
+    if change == "zero_run":
+        lengths[0] = 0
+    elif change == "half_run":
+        lengths = np.array([2, 1.5, 4])
+    elif change == "no_longer":
+        lengths = np.array([1, 1, 1])
+    elif change == "nan":
+        residuals[2] = np.nan
+    elif change == "short_list":
+        lengths = lengths[:2]
+    else:
+        residuals, lengths = residuals[:1], lengths[:1]
+    with pytest.raises(MeasureError):
+        measure.spread_by_run(residuals, lengths)
+
+
+def test_grid_offset_of_known_instants():
+    # crossings 10 ps either side of a grid at 40 ps; instants 58 ps after it, and straddling a grid point
+    crossings = np.array([30e-12, 150e-12, 330e-12, 450e-12])
+    instants = np.array([98e-12, 298e-12, 598e-12])
+    assert measure.grid_offset(instants, crossings, 100e-12) == pytest.approx(58e-12, abs=1e-16)
+    assert measure.grid_offset(instants[::-1], crossings[::-1], 100e-12) == pytest.approx(58e-12, abs=1e-16)
+    assert measure.grid_offset([137e-12, 247e-12], crossings, 100e-12) == pytest.approx(2e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("instants, crossings", [([], [30e-12, 150e-12]), ([np.nan], [30e-12, 150e-12]),
+                                                 ([98e-12], [30e-12])])
+def test_grid_offset_refuses_a_missing_input(instants, crossings):
+    with pytest.raises(MeasureError):
+        measure.grid_offset(instants, crossings, 100e-12)
+
+
+def test_opening_centre_lies_midway_between_the_latest_and_the_next_earliest():
+    residuals = np.array([-18.5, 11.5, -11.7, 19.0]) * 1e-12
+    for order in (residuals, residuals[::-1]):
+        assert measure.opening_centre(order, 100e-12) == pytest.approx(50.25e-12, abs=1e-16)
+    assert measure.opening_centre([-19e-12, 11.5e-12], 100e-12) == pytest.approx(46.25e-12, abs=1e-16)
+    assert measure.opening_centre([4e-12, 8e-12], 200e-12) == pytest.approx(106e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("residuals", [[10e-12], [np.nan, 10e-12], [-50e-12, 50e-12]])
+def test_opening_centre_refuses_one_crossing_or_a_closed_opening(residuals):
+    with pytest.raises(MeasureError):
+        measure.opening_centre(residuals, 100e-12)
