@@ -460,6 +460,47 @@ def edge_phase(waves, time, latch_output, output_crossings):
     return measure.phase_offset(np.array(offsets), np.array(late))
 
 
+def crossing_timing(waves, time, latch_output, sent, change, start, aperture):
+    # the latch output's crossings after start about their grid, split by the run that each one's transition
+    # ends, and the data samplers' mean instant against the opening that the crossings leave
+    rises = measure.crossings(time, latch_output, 0.0, +1)
+    falls = measure.crossings(time, latch_output, 0.0, -1)
+    instants = np.concatenate([rises, falls])
+    order = np.argsort(instants)
+    instants, rising = instants[order], np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])[order]
+    inside = instants > start
+    instants, rising = instants[inside], rising[inside]
+    found = measure.crossing_transitions(instants, rising, change * UI, sent[change] == 1, (start, time[-1]), UI, 3 * UI)
+    if found[0] == 0:
+        raise measure.MeasureError("a crossing ends the first transition, whose run began before the pattern")
+    lengths = change[found] - change[found - 1]
+    residual = instants - measure.grid_points(instants, UI)
+    groups = measure.spread_by_run(residual, lengths)
+    centre = measure.opening_centre(residual, UI)
+
+    # xsd0 samples on cki rising at its own clock pins and xsd1 on cki falling, each an aperture after its crossing
+    clock = differential(waves, *CKI)
+    sampled = []
+    for direction in (+1, -1):
+        edges = measure.crossings(time, clock, 0.0, direction)
+        sampled.append(edges[(edges > instants[0]) & (edges < instants[-1])] + aperture)
+    data = measure.grid_offset(np.concatenate(sampled), instants, UI)
+
+    figures = {"crossing_count": groups["all"][2], "crossing_spread_ps": 1e12 * groups["all"][0]}
+    for name in ("run1", "longer"):
+        spread, mean, count = groups[name]
+        figures |= {f"crossing_count_{name}": count, f"crossing_spread_{name}_ps": 1e12 * spread,
+                    f"crossing_mean_{name}_ps": 1e12 * mean}
+    return figures | {
+        "data_instant_ps": 1e12 * data,
+        "data_instant_d0_ps": 1e12 * measure.grid_offset(sampled[0], instants, UI),
+        "data_instant_d1_ps": 1e12 * measure.grid_offset(sampled[1], instants, UI),
+        "opening_centre_ps": 1e12 * centre,
+        "data_centring_ps": 1e12 * (data - centre),
+        "sampler_aperture_ps": 1e12 * aperture,
+    }
+
+
 def latch_alone(codes, positive, negative):
     # the hysteresis latch at the lane's threshold code on its own bias, driven through 50 Ohm a side
     return [
@@ -713,7 +754,7 @@ def main():
     time = waves["time"]
     if time[-1] < stop * 0.999:
         raise measure.MeasureError(f"the lane stopped at {time[-1]:g} s of {stop:g} s")
-    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, params.sampler_window)
+    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, params)
 
     # the model at the same codes, noiseless, against the transistors
     predicted = eye.evaluate(params, codes=eye.Codes(codes["off"], codes["thr"]))
@@ -725,7 +766,7 @@ def main():
     print(f"hold_margin_error_pct = {measure.relative_error_pct(predicted.hold_margin, hold):.2f}")
 
 
-def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, sampler_window):
+def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, powerup, params):
     time = waves["time"]
     vdd = float(env["SIGNOFF_VDD"])
     pattern = PATTERN
@@ -771,10 +812,11 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     output_crossings = output_crossings[output_crossings > start]
     width = measure.eye_width(output_crossings, UI)
     phase = edge_phase(waves, time, latch_output, output_crossings)
+    timing = crossing_timing(waves, time, latch_output, sent, change, start, params.aperture)
 
     # the smallest distance to the opposite threshold while the latch holds, up to each run's last sample
     hold_distance, _, hold_instant = hold_margin(time, latch_input, latch_output, transitions[keep], rising[keep],
-                                                 starts, (upper, lower), sampler_window)
+                                                 starts, (upper, lower), params.sampler_window)
 
     # timing, power, ratings
     (setup, setup_at), (hold, hold_at) = retiming(waves, time, start, vdd)
@@ -820,6 +862,8 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, cpu, poweru
     print(f"early_votes = {early}")
     print(f"late_votes = {late}")
     print(f"edge_phase_codes = {phase / CODE:.2f}")
+    for name, value in timing.items():
+        print(f"{name} = {value:.2f}" if name.endswith("_ps") else f"{name} = {value}")
     print(f"ratings_outside = {len(outside)}")
     print(f"saturated = {len(saturated)}")
     print(f"tia_extracted = {int(is_extracted(Path(env['SIGNOFF_NETLIST']).read_text(), 'tia'))}")

@@ -337,3 +337,53 @@ def test_ramp_ends_at_the_photodiode_output_of_t_0():
     assert float(words[5]) == pytest.approx(166.05e-6, abs=0.01e-6)
     (line,) = lane.photo_lines("long", lane.PATTERN, 1e-9, powerup=False)
     assert line.startswith("iphoto vcc photo pwl(0.000000e+00 1.288000e-04 ")
+
+
+
+def timed_lane(skew):
+    # PRBS7 whose output crosses 150 ps after each transition on a 10 ps ramp, 20 ps later where the transition
+    # ends a one-ui run; cki crosses rising at 37 ps and every 200 ps after, falling 100 ps plus skew later
+    ui = simulation.UI
+    sent = np.resize(measure.prbs7(127), 90)
+    change = np.nonzero(sent[1:] != sent[:-1])[0] + 1
+    lengths = np.diff(np.concatenate([[0], change]))
+    turns = change * ui + 150e-12 + np.where(lengths == 1, 20e-12, 0.0)
+    knots, levels = [0.0], [1.0 if sent[0] else -1.0]
+    for turn, up in zip(turns, sent[change] == 1):
+        knots += [turn - 5e-12, turn + 5e-12]
+        levels += [-1.0 if up else 1.0, 1.0 if up else -1.0]
+    time = np.arange(0, 90 * ui, 0.5e-12)
+    rises = 37e-12 + np.arange(-1, 46) * 2 * ui
+    falls = rises + ui + skew
+    clock_knots = np.column_stack([rises, (rises + falls) / 2, falls, (falls + rises + 2 * ui) / 2]).ravel()
+    clock = np.interp(time, clock_knots, np.tile([0.0, 0.2, 0.0, -0.2], len(rises)))
+    waves = {"time": time, "v(xlane.ckip_pi)": clock / 2, "v(xlane.ckin_pi)": -clock / 2}
+    return waves, np.interp(time, knots, levels), sent, change, lengths
+
+
+def test_crossing_timing_of_a_known_split_and_clock():
+    # The grid lies 150 ps plus 20 ps times the share f of one-ui runs after the transitions, so the late
+    # crossings sit 20 (1 - f) ps after it and the rest 20 f ps before, and the opening's centre lies 60 - 20 f
+    # ps after it. The d0 sampler takes cki rising, 37 ps plus a 3 ps aperture, 90 - 20 f ps after the grid,
+    # and d1 takes the falling crossing 4 ps of skew later, so the data instant sits 32 ps after the centre.
+    waves, output, sent, change, lengths = timed_lane(4e-12)
+    start = 10 * simulation.UI
+    figures = lane.crossing_timing(waves, waves["time"], output, sent, change, start, 3e-12)
+    crossed = (change * simulation.UI + 150e-12 > start) & (change * simulation.UI + 170e-12 < waves["time"][-1])
+    share = np.mean(lengths[crossed] == 1)
+    assert figures["crossing_count"] == np.count_nonzero(crossed)
+    assert figures["crossing_count_run1"] == np.count_nonzero(lengths[crossed] == 1)
+    assert figures["crossing_spread_ps"] == pytest.approx(20, abs=0.01)
+    assert figures["crossing_spread_run1_ps"] == pytest.approx(0, abs=0.01)
+    assert figures["crossing_mean_run1_ps"] == pytest.approx(20 * (1 - share), abs=0.01)
+    assert figures["crossing_mean_longer_ps"] == pytest.approx(-20 * share, abs=0.01)
+    assert figures["opening_centre_ps"] == pytest.approx(60 - 20 * share, abs=0.01)
+    assert figures["data_instant_d0_ps"] == pytest.approx(90 - 20 * share, abs=0.01)
+    assert figures["data_instant_d1_ps"] == pytest.approx(94 - 20 * share, abs=0.01)
+    assert figures["data_centring_ps"] == pytest.approx(32, abs=0.05)
+
+
+def test_crossing_timing_fails_on_an_inverted_output():
+    waves, output, sent, change, _ = timed_lane(0.0)
+    with pytest.raises(MeasureError):
+        lane.crossing_timing(waves, waves["time"], -output, sent, change, 10 * simulation.UI, 3e-12)
