@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 from benches.logic import train  # noqa: E402
 from benches.logic.build import SimulationError  # noqa: E402
 from model import blocks, eye  # noqa: E402
-from model.judging import ideal, judge, q_min, report, worst  # noqa: E402
+from model.judging import checked, ideal, judge, q_min, report, worst  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.params import ParamsError  # noqa: E402
 from model.simulation import cpu_seconds, environment  # noqa: E402
@@ -22,7 +22,28 @@ def balance(losses):
     return float(losses[worst(losses, largest=True)])
 
 
-def report_channel(prefix, judged, jtol, complete=True):
+def report_timing(prefix, figures):
+    run1_spread, run1_mean = figures.crossings_run1
+    longer_spread, longer_mean = figures.crossings_longer
+    values = {
+        "crossing_spread_ps": figures.residual_pp,
+        "crossing_spread_run1_ps": run1_spread,
+        "crossing_mean_run1_ps": run1_mean,
+        "crossing_spread_longer_ps": longer_spread,
+        "crossing_mean_longer_ps": longer_mean,
+        "sample_instant_ps": figures.sample_instant,
+        "opening_centre_ps": figures.opening_centre,
+        "sample_centring_ps": figures.sample_instant - figures.opening_centre,
+        "random_jitter_ps": figures.random_jitter,
+        "noise_jitter_ps": figures.noise_jitter,
+        "pi_inl_ps": figures.inl,
+    }
+    for name, value in values.items():
+        print(f"{prefix}{name} = {1e12 * checked(value, name):.3f}")
+    print(f"{prefix}dither_codes = {figures.dither_codes}")
+
+
+def report_channel(prefix, judged, jtol, complete=True, timing=False):
     for item in judged:
         report(f"{prefix}seed{item.seed}_", item.logic, jtol)
         report(f"{prefix}seed{item.seed}_best_", item.best, jtol)
@@ -35,6 +56,8 @@ def report_channel(prefix, judged, jtol, complete=True):
     seed = worst({item.seed: q_min(item.logic) for item in judged})
     print(f"{prefix}q_min_seed = {seed}")
     report(prefix, by_seed[seed].logic, False)
+    if timing:
+        report_timing(prefix, by_seed[seed].logic)
     seed = worst({item.seed: q_min(item.best) for item in judged})
     print(f"{prefix}best_seed = {seed}")
     report(f"{prefix}best_", by_seed[seed].best, False)
@@ -87,12 +110,7 @@ def main():
         codes = trained[channel][0]
         judged[channel] = judge(sets[channel], pattern, gains, codes, long_jtol and channel == "long") if codes else []
 
-    losses = {"long": report_channel(PREFIXES["long"], judged["long"], long_jtol, not trained["long"][1])}
-    held = [item.logic for item in judged["long"] if item.seed == train.TRAINING_SEED]
-    if held:
-        print(f"cdr_dither_codes = {held[0].dither_codes}")
-        print(f"noise_jitter_ps = {1e12 * held[0].noise_jitter:.3f}")
-        print(f"pi_inl_ps = {1e12 * held[0].inl:.3f}")
+    losses = {"long": report_channel(PREFIXES["long"], judged["long"], long_jtol, not trained["long"][1], True)}
     print(f"sampler_window_ps = {1e12 * sets['long'].sampler_window:.2f}")
     print(f"noise_zero_mv = {1e3 * sets['long'].noise_zero:.3f}")
     print(f"noise_one_mv = {1e3 * sets['long'].noise_one:.3f}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
-from scipy.special import erfc, ndtr, ndtri
+from scipy.special import erfc, log_ndtr, logsumexp, ndtr, ndtri, ndtri_exp
 from scipy.stats import qmc
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,8 +252,6 @@ class Modes:
     crossings: float
     hold_margin: float
     hold_at: float
-    pulse_q: np.ndarray
-    hold_q: np.ndarray
 
 
 def in_time(time, signed, bounds, first, deadline, per_ui, params):
@@ -320,7 +318,40 @@ def chance_q(chance):
     return float(-ndtri(np.clip(chance, 1e-300, 1.0)))
 
 
-def modes(latch, params, counts=True):
+def modes(latch, params, counts=True, instants=None):
+    # Each run is sampled at instants from its grid point: half a ui without a loop, else each instant that
+    # the locked loop visits. A mode's chance is that of its worst pulse or hold at each instant, weighted by
+    # the share of words that the loop spends there, and its Q is the Q of that mean chance.
+    times, weights = (np.array([params.ui / 2]), np.ones(1)) if instants is None else checked_instants(instants)
+    found = [modes_at(latch, params, counts, time) for time in times]
+    if len(found) == 1:
+        return found[0]
+    logs = np.log(weights)
+    q_miss = mean_q(logs, [item.q_miss for item in found])
+    q_cross = mean_q(logs, [item.q_cross for item in found])
+    misses = float(np.dot(weights, [item.misses for item in found]))
+    crossings = float(np.dot(weights, [item.crossings for item in found]))
+    tightest = min(found, key=lambda item: item.hold_margin)
+    return Modes(q_miss, q_cross, misses, crossings, tightest.hold_margin, tightest.hold_at)
+
+
+def mean_q(logs, qs):
+    # in logs, so that a Q beyond 37 keeps its value
+    return float(-ndtri_exp(logsumexp(logs + log_ndtr(-np.asarray(qs, dtype=float)))))
+
+
+def checked_instants(instants):
+    times, weights = (np.asarray(part, dtype=float) for part in instants)
+    if times.ndim != 1 or len(times) == 0 or weights.shape != times.shape:
+        raise ModelError("sampling instants need one weight each")
+    if not (np.isfinite(times).all() and np.isfinite(weights).all()) or np.any(weights <= 0):
+        raise ModelError("sampling instants and their weights must be finite, the weights positive")
+    if abs(float(np.sum(weights)) - 1.0) > 1e-9:
+        raise ModelError(f"the weights of the sampling instants add up to {float(np.sum(weights)):g}, not 1")
+    return times, weights
+
+
+def modes_at(latch, params, counts, instant):
     # A miss: the pulse fails to turn the latch output by the run's first data sampling instant. A crossing:
     # noise takes the latch input to the opposite threshold during a hold. Holds end at the last sampling
     # instant of the run less half the sampler window (measure.hold_ends), in the lane alike.
@@ -330,11 +361,11 @@ def modes(latch, params, counts=True):
     edges = output_edges(latch, params, delay)
     lengths = run_lengths(latch)
     starts = latch.transitions + latch.period + delay - ui / 2
-    samples = edges.opening + ui / 2
+    samples = edges.opening + instant
 
     # a pulse may turn the latch from the end of the hold before it, where a crossing only moves its edge, or
     # from its own window's start if that comes first
-    ends = measure.hold_ends(edges.opening, lengths, edges.delay, ui, window)
+    ends = measure.hold_ends(edges.opening + instant - ui / 2, lengths, edges.delay, ui, window)
     opens = np.roll(ends, 1)
     opens[0] -= latch.period
     opens = np.minimum(opens, starts)
@@ -376,7 +407,7 @@ def modes(latch, params, counts=True):
     misses = 0.5 * float(np.sum(chances[0]) + np.sum(chances[1]))
     pulse_q = list(pulse_q)
 
-    firsts = edges.opening + ui / 2 - edges.delay - window / 2
+    firsts = samples - edges.delay - window / 2
     holds = starts + ui
     hold_q, crossings = [], 0.0
     for start, end, first, up in zip(holds, ends, firsts, latch.rising):
@@ -409,8 +440,7 @@ def modes(latch, params, counts=True):
         margin, _, at = measure.hold_margin(latch.time, latch.value, holds, ends, latch.rising, latch.upper, latch.lower)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
-    return Modes(float(np.min(pulse_q)), float(np.min(hold_q)), misses, crossings, margin, at,
-                 np.array(pulse_q), np.array(hold_q))
+    return Modes(float(np.min(pulse_q)), float(np.min(hold_q)), misses, crossings, margin, at)
 
 
 def failure_modes(latch, params):
@@ -448,7 +478,8 @@ def offset_code(params):
     return int(codes[np.argmin(np.abs(values))])
 
 
-def threshold_scores(params, pattern, offset):
+def threshold_scores(params, pattern, offset, gains=None):
+    # each code judged at the instants that its own locked loop visits, where gains are given
     scores = {}
     for code in range(CODES):
         latch = analyse(params, pattern, Codes(offset, code))
@@ -457,7 +488,11 @@ def threshold_scores(params, pattern, offset):
 
         # a code at which a pulse's flip cannot be told from its neighbour's is no code to work at
         try:
-            found = modes(latch, params, counts=False)
+            instants = None
+            if gains is not None:
+                timing, _ = timing_model(latch, params)
+                instants = locked_instants(run_cdr(params, timing, pattern, gains, 0.0))
+            found = modes(latch, params, counts=False, instants=instants)
         except ModelError:
             continue
         scores[code] = min(found.q_miss, found.q_cross)
@@ -482,9 +517,9 @@ def threshold_window(scores):
     return run[0], run[-1]
 
 
-def train(params, pattern):
+def train(params, pattern, gains=None):
     offset = offset_code(params)
-    scores = threshold_scores(params, pattern, offset)
+    scores = threshold_scores(params, pattern, offset, gains)
     if not scores:
         raise ModelError("no threshold code lets the noiseless latch follow the pattern")
     window = threshold_window(scores)
@@ -568,6 +603,17 @@ class Loop:
     codes: np.ndarray
     samples: np.ndarray
     dither_codes: int
+
+
+def locked_instants(loop):
+    # the data sampling instants that the loop visits after lock, from the grid, and the share of words at each
+    start = len(loop.codes) // 3
+    codes = np.asarray(loop.codes[start:])
+    samples = np.asarray(loop.samples[start:], dtype=float)
+    if len(codes) == 0 or samples.shape[0] != len(codes):
+        raise ModelError("the loop ran no locked word with a sampling instant")
+    _, first, counts = np.unique(codes, return_index=True, return_counts=True)
+    return samples.reshape(len(codes), -1).mean(axis=1)[first], counts / len(codes)
 
 
 def run_cdr(params, timing, pattern, gains, sj_amplitude, words=1200, seed=7, edge_after=None):
@@ -688,33 +734,62 @@ class Figures:
     hold_margin: float = float("nan")
     misses: float = float("nan")
     crossings: float = float("nan")
+    sample_instant: float = float("nan")
+    opening_centre: float = float("nan")
+    random_jitter: float = float("nan")
+    crossings_run1: tuple = (float("nan"), float("nan"))
+    crossings_longer: tuple = (float("nan"), float("nan"))
 
 
 def evaluate(params, pattern=None, gains=None, codes=None, jtol=True):
     pattern = prbs7() if pattern is None else np.asarray(pattern, dtype=int)
     if codes is None:
-        codes, window = train(params, pattern)
+        codes, window = train(params, pattern, gains)
     else:
         window = (codes.threshold, codes.threshold)
     latch = analyse(params, pattern, codes)
     if not latch.decoded:
         raise ModelError(f"the noiseless latch does not follow the pattern at threshold code {codes.threshold}")
-    found = modes(latch, params)
-    q_miss, q_cross = found.q_miss, found.q_cross
-    amplitude_ber = (found.misses + found.crossings) / latch.bits
     margin, _ = margins(latch, params.ui)
     timing, noise = timing_model(latch, params)
     width = params.ui - float(np.ptp(timing.residual))
-    tolerance, dither, ber = 0.0, 0, amplitude_ber
+    loop, instants, instant = None, None, float("nan")
     if gains is not None:
         loop = run_cdr(params, timing, pattern, gains, 0.0)
+        instants = locked_instants(loop)
+        instant = float(np.dot(*instants))
+    found = modes(latch, params, instants=instants)
+    amplitude_ber = (found.misses + found.crossings) / latch.bits
+    tolerance, dither, ber = 0.0, 0, amplitude_ber
+    if loop is not None:
         ber = loop_ber(timing, pattern, loop) + amplitude_ber
         dither = loop.dither_codes
+
+        # the amplitude modes stay at the instants of the loop without sinusoidal jitter
         if jtol:
             tolerance = jitter_tolerance(params, timing, pattern, gains, amplitude_ber)
-    return Figures(codes, window, q_miss, q_cross, margin, width, ber, tolerance, dither,
+    run1, longer = crossing_split(timing.residual, np.roll(run_lengths(latch), 1))
+    return Figures(codes, window, found.q_miss, found.q_cross, margin, width, ber, tolerance, dither,
                    float(np.max(noise)), timing.inl, float(np.ptp(timing.residual)),
-                   found.hold_margin, found.misses / latch.bits, found.crossings / latch.bits)
+                   found.hold_margin, found.misses / latch.bits, found.crossings / latch.bits,
+                   instant, opening_centre(timing), RANDOM_JITTER_UI * params.ui, run1, longer)
+
+
+def opening_centre(timing):
+    return timing.ui / 2 + (float(np.max(timing.residual)) + float(np.min(timing.residual))) / 2
+
+
+def crossing_split(residual, ended):
+    # the spread and mean of the crossings that end a one-ui run, and of those that end a longer one; a
+    # pattern without one of them leaves its pair unknown
+    residual, ended = np.asarray(residual, dtype=float), np.asarray(ended)
+    if residual.shape != ended.shape or not np.isfinite(residual).all() or np.any(ended < 1):
+        raise ModelError("each crossing needs a finite residual and the length of the run that it ends")
+    groups = []
+    for chosen in (ended == 1, ended > 1):
+        found = (float(np.ptp(residual[chosen])), float(np.mean(residual[chosen]))) if chosen.any() else None
+        groups.append(found or (float("nan"), float("nan")))
+    return groups
 
 
 def load_checked(path):
@@ -768,6 +843,7 @@ def main(argv=None):
     print(f"q_miss = {figures.q_miss:.3f}, q_cross = {figures.q_cross:.3f}, margin_mv = {1e3 * figures.margin:.2f}")
     print(f"eye_width_ps = {1e12 * figures.eye_width:.2f}, ber_estimate = {figures.ber:.3e}, jtol_uipp = {figures.jtol:.4f}")
     print(f"hold_margin_mv = {1e3 * figures.hold_margin:.2f}, misses = {figures.misses:.3e}, crossings = {figures.crossings:.3e}")
+    print(f"sample_instant_ps = {1e12 * figures.sample_instant:.2f}, opening_centre_ps = {1e12 * figures.opening_centre:.2f}")
     if args.bathtub:
         plot_bathtub(params, args.bathtub, args.params)
     return 0

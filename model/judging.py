@@ -57,7 +57,7 @@ def judge(params, pattern, gains, trained, jtol):
 
     for seed, codes in trained.items():
         if codes.offset not in scores:
-            scores[codes.offset] = eye.threshold_scores(params, pattern, codes.offset)
+            scores[codes.offset] = eye.threshold_scores(params, pattern, codes.offset, gains)
         code = best_code(scores[codes.offset])
         logic = evaluated(codes)
         best = evaluated(eye.Codes(codes.offset, code))
@@ -68,7 +68,7 @@ def judge(params, pattern, gains, trained, jtol):
 def ideal(params, pattern, gains):
     """Figures at the zero-offset code and the best threshold code for it, with no search of the logic's."""
     offset = eye.offset_code(params)
-    codes = eye.Codes(offset, best_code(eye.threshold_scores(params, pattern, offset)))
+    codes = eye.Codes(offset, best_code(eye.threshold_scores(params, pattern, offset, gains)))
     return eye.evaluate(params, pattern, gains=gains, codes=codes, jtol=False)
 
 

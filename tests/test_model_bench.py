@@ -11,7 +11,7 @@ from benches import drift
 from benches import model as bench
 from benches.logic import train
 from model import eye, judging, simulation
-from tests.test_model_eye import make_params
+from tests.test_model_eye import GAINS, SAGGING, make_params, sagging_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,7 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 def figures(offset, threshold, q_miss, q_cross, jtol=0.3):
     return eye.Figures(codes=eye.Codes(offset, threshold), window=(threshold, threshold), q_miss=q_miss,
                        q_cross=q_cross, margin=0.05, eye_width=60e-12, ber=1e-15, jtol=jtol, dither_codes=2,
-                       noise_jitter=2e-12, inl=3e-12, residual_pp=40e-12)
+                       noise_jitter=2e-12, inl=3e-12, residual_pp=40e-12, sample_instant=threshold * 1e-12,
+                       opening_centre=50e-12, random_jitter=1e-12, crossings_run1=(7e-12, 15e-12),
+                       crossings_longer=(6e-12, -15e-12))
 
 
 def printed(function, *args):
@@ -44,7 +46,7 @@ def scripted(monkeypatch):
     def q(offset, threshold):
         return table[threshold] - 0.5 * (offset - 30)
 
-    def scores(params, pattern, offset):
+    def scores(params, pattern, offset, gains=None):
         calls["scores"] += 1
         return {code: q(offset, code) for code in table}
 
@@ -178,7 +180,7 @@ def test_judge_refuses_no_training(scripted):
 
 
 def test_judge_fails_where_no_code_decodes(monkeypatch):
-    monkeypatch.setattr(eye, "threshold_scores", lambda params, pattern, offset: {})
+    monkeypatch.setattr(eye, "threshold_scores", lambda params, pattern, offset, gains=None: {})
     with pytest.raises(eye.ModelError):
         judging.judge(None, None, None, {1: eye.Codes(30, 20)}, False)
 
@@ -198,6 +200,27 @@ def test_judge_on_a_known_pulse_train():
     assert judging.q_min(judged[0].best) == pytest.approx(max(scores.values()))
     assert judged[1].loss == pytest.approx(scores[best] - scores[low])
     assert judged[1].loss > 1.0
+
+
+def test_scores_with_a_loop_judge_each_code_at_its_own_locked_instants(monkeypatch):
+    # the clock spacing puts the loop 4 ps after half a ui, where the pulses have longer to turn the latch
+    monkeypatch.setattr(eye, "edge_map", lambda: ([3, 7], 1))
+    params = sagging_params(rice_hz=1e8, delay_overdrive=[0.0, 0.1], delay_seconds=[80e-12, 20e-12],
+                            extra={"pi_spacing_codes": [4, 36], "pi_spacing": [46e-12, 46e-12]})
+    looped = eye.threshold_scores(params, SAGGING, 32, GAINS)
+    plain = eye.threshold_scores(params, SAGGING, 32)
+    assert looped.keys() == plain.keys() and 25 in looped
+    latch = eye.analyse(params, SAGGING, eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    instants = eye.locked_instants(eye.run_cdr(params, timing, SAGGING, GAINS, 0.0))
+    assert looped[25] == pytest.approx(judging.q_min(eye.modes(latch, params, counts=False, instants=instants)))
+    assert looped[25] > plain[25] + 0.4
+
+    # the best code's figures come from the same instants as its score
+    best = judging.best_code(looped)
+    judged = judging.judge(params, SAGGING, GAINS, {1: eye.Codes(32, best)}, False)
+    assert judging.q_min(judged[0].best) == pytest.approx(looped[best])
+    assert judged[0].best.sample_instant > params.ui / 2
 
 
 def test_zero_offset_code_of_a_known_dac():
@@ -237,6 +260,17 @@ def test_report_channel_takes_each_worst_in_both_orders(scripted):
         assert names["seed3_q_loss"] == pytest.approx(0.5)
 
 
+def test_report_channel_prints_the_timing_of_the_worst_seed(scripted):
+    trained = {1: eye.Codes(30, 24), 2: eye.Codes(30, 20), 3: eye.Codes(30, 22)}
+    for order in (trained, dict(reversed(list(trained.items())))):
+        names, _ = printed(bench.report_channel, "", judging.judge(None, None, None, order, True), True, True, True)
+        assert names["q_min_seed"] == 2
+        assert names["sample_instant_ps"] == pytest.approx(20.0)
+        assert names["sample_centring_ps"] == pytest.approx(-30.0)
+    names, _ = printed(bench.report_channel, "", judging.judge(None, None, None, trained, True), True)
+    assert "sample_instant_ps" not in names
+
+
 def test_report_channel_keeps_jtol_out_of_the_short_channel(scripted):
     names, _ = printed(bench.report_channel, "short_", judging.judge(None, None, None, {1: eye.Codes(30, 26)}, False),
                        False)
@@ -251,6 +285,26 @@ def test_report_channel_leaves_the_judged_figures_out_after_a_halt(scripted):
     assert loss is None
     assert names["seed1_q_min"] == pytest.approx(6.0)
     assert not {"q_min", "best_q_min", "jtol_uipp", "q_loss"} & set(names)
+
+def test_the_timing_figures_print_in_picoseconds():
+    figures = eye.Figures(codes=eye.Codes(32, 19), window=(19, 19), q_miss=7.0, q_cross=8.0, margin=0.09,
+                          eye_width=64e-12, ber=1e-12, jtol=0.1, dither_codes=2, noise_jitter=2.9e-12, inl=0.1e-12,
+                          residual_pp=36e-12, sample_instant=58.9e-12, opening_centre=50.1e-12, random_jitter=1e-12,
+                          crossings_run1=(7e-12, 15e-12), crossings_longer=(6e-12, -15e-12))
+    names, _ = printed(bench.report_timing, "", figures)
+    assert names == pytest.approx({
+        "crossing_spread_ps": 36.0, "crossing_spread_run1_ps": 7.0, "crossing_mean_run1_ps": 15.0,
+        "crossing_spread_longer_ps": 6.0, "crossing_mean_longer_ps": -15.0, "sample_instant_ps": 58.9,
+        "opening_centre_ps": 50.1, "sample_centring_ps": 8.8, "random_jitter_ps": 1.0, "noise_jitter_ps": 2.9,
+        "pi_inl_ps": 0.1, "dither_codes": 2})
+
+    # without the loop's instant or a one-ui run there is nothing to print
+    with pytest.raises(eye.ModelError):
+        printed(bench.report_timing, "", figures.__class__(**{**figures.__dict__, "sample_instant": float("nan")}))
+    with pytest.raises(eye.ModelError):
+        printed(bench.report_timing, "", figures.__class__(**{**figures.__dict__,
+                                                               "crossings_run1": (float("nan"), float("nan"))}))
+
 
 def test_drift_report_names_each_figure_once(scripted):
     judged = judging.judge(None, None, None, {1: eye.Codes(30, 18)}, False)

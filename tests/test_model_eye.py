@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import ndtr, ndtri
 
 from model import blocks, eye
 from model.measure import MeasureError, eye_width, prbs7
@@ -209,6 +210,125 @@ def test_the_miss_mode_carries_the_latch_delay_against_overdrive():
     params = sagging_params(rice_hz=1e8, delay_overdrive=[0.0, 0.1], delay_seconds=[80e-12, 20e-12])
     found = eye.modes(eye.analyse(params, SAGGING, eye.Codes(32, 25)), params)
     assert found.q_miss == pytest.approx(0.05017 / 5e-3, rel=5e-3)
+
+
+@pytest.mark.parametrize("shift, q_miss, hold", [(+8e-12, 11.980, 0.1375), (-8e-12, 8.088, 0.14625)])
+def test_a_later_sampling_instant_gives_the_pulse_more_time_and_the_hold_less(shift, q_miss, hold):
+    # Moving the sample by x ps moves the miss's deadline with it, so the shift d that the pulse can stand
+    # grows to (41.25 + x) / 822.2 V (as above), Q 11.98 at +8 ps and 8.09 at -8 ps. The hold ends x ps later
+    # on a sag of 0.5 mV a ps, read at the last step at or before its end: 137.5 mV at +8 ps, 146.25 at -8.
+    params = sagging_params(rice_hz=1e8, delay_overdrive=[0.0, 0.1], delay_seconds=[80e-12, 20e-12])
+    latch = eye.analyse(params, SAGGING, eye.Codes(32, 25))
+    found = eye.modes(latch, params, instants=([UI / 2 + shift], [1.0]))
+    assert found.q_miss == pytest.approx(q_miss, rel=2e-3)
+    assert found.hold_margin == pytest.approx(hold, abs=1e-6)
+    assert found.q_cross == pytest.approx(hold / 5e-3, rel=1e-4)
+    centred = eye.modes(latch, params)
+    assert centred.q_miss == pytest.approx(eye.modes(latch, params, instants=([UI / 2], [1.0])).q_miss)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_the_modes_weigh_each_instant_by_the_loop_s_dwell(order):
+    # a quarter of the words at -8 ps and three quarters at +8 ps: the chances 3.0e-16 and 2.3e-33 of the
+    # misses at the two instants average to 7.5e-17, Q 8.26, and the holds' to Q 27.51
+    params = sagging_params(rice_hz=1e8, delay_overdrive=[0.0, 0.1], delay_seconds=[80e-12, 20e-12])
+    latch = eye.analyse(params, SAGGING, eye.Codes(32, 25))
+    instants = (np.array([UI / 2 - 8e-12, UI / 2 + 8e-12])[order], np.array([0.25, 0.75])[order])
+    found = eye.modes(latch, params, instants=instants)
+    early = eye.modes(latch, params, instants=([UI / 2 - 8e-12], [1.0]))
+    late = eye.modes(latch, params, instants=([UI / 2 + 8e-12], [1.0]))
+    assert found.q_miss == pytest.approx(-ndtri(0.25 * ndtr(-8.088) + 0.75 * ndtr(-11.980)), abs=5e-3)
+    assert found.q_miss == pytest.approx(8.255, abs=5e-3)
+    assert found.q_cross == pytest.approx(27.51, abs=0.01)
+    assert found.misses == pytest.approx(0.25 * early.misses + 0.75 * late.misses, rel=1e-9)
+    assert found.hold_margin == pytest.approx(late.hold_margin)
+
+
+@pytest.mark.parametrize("instants", [([], []), ([50e-12], [0.5]), ([50e-12, 52e-12], [1.0]),
+                                      ([50e-12, 52e-12], [1.2, -0.2]), ([float("nan")], [1.0])])
+def test_garbled_sampling_instants_fail(instants):
+    params = sagging_params()
+    latch = eye.analyse(params, SAGGING, eye.Codes(32, 25))
+    with pytest.raises(eye.ModelError):
+        eye.modes(latch, params, instants=instants)
+
+
+def test_the_locked_instants_are_the_codes_visited_after_lock():
+    # the first third of the words is the loop's pull-in
+    codes = np.array([40] * 30 + [34] * 15 + [35] * 40 + [36] * 5)
+    samples = np.repeat((50e-12 + (codes - 35) * 3e-12)[:, None], 4, axis=1)
+    for order in (slice(None), slice(None, None, -1)):
+        loop = eye.Loop(codes[order], samples[order], 2)
+        instants, weights = eye.locked_instants(loop)
+        table = dict(zip(np.round(instants * 1e12, 6), weights))
+        if order == slice(None):
+            assert table == pytest.approx({47.0: 0.25, 50.0: 40 / 60, 53.0: 5 / 60})
+        assert sum(weights) == pytest.approx(1.0)
+    with pytest.raises(eye.ModelError):
+        eye.locked_instants(eye.Loop(np.array([35]), np.zeros((0, 4)), 0))
+
+
+@pytest.mark.parametrize("quadrant", [46e-12, 54e-12])
+def test_the_loop_carries_its_instant_into_the_miss_mode(quadrant, monkeypatch):
+    # A clock spacing off half a ui moves the locked data instant the other way (see the spacing test below),
+    # here 4 ps, so the miss mode is judged 4 ps later or sooner: Q 10.8 or 8.6 against 10.03 centred.
+    monkeypatch.setattr(eye, "edge_map", lambda: ([3, 7], 1))
+    params = sagging_params(rice_hz=1e8, delay_overdrive=[0.0, 0.1], delay_seconds=[80e-12, 20e-12],
+                            extra={"pi_spacing_codes": [4, 36], "pi_spacing": [quadrant, quadrant]})
+    figures = eye.evaluate(params, SAGGING, gains=GAINS, codes=eye.Codes(32, 25), jtol=False)
+    shift = UI / 2 - quadrant
+    assert figures.sample_instant == pytest.approx(UI / 2 + shift, abs=1.5e-12)
+    assert figures.opening_centre == pytest.approx(UI / 2, abs=0.1e-12)
+    expected = (41.25 + 1e12 * shift) / 822.2 / 5e-3
+    assert figures.q_miss == pytest.approx(expected, abs=0.5)
+    assert (figures.q_miss - 10.03) * np.sign(shift) > 0.4
+
+    # the same figure from the modes at the loop's instants
+    latch = eye.analyse(params, SAGGING, eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    instants = eye.locked_instants(eye.run_cdr(params, timing, SAGGING, GAINS, 0.0))
+    assert figures.q_miss == pytest.approx(eye.modes(latch, params, instants=instants).q_miss)
+    assert figures.sample_instant == pytest.approx(float(np.dot(*instants)))
+
+
+def test_without_a_loop_the_figures_leave_the_instant_unknown():
+    params = make_params()
+    figures = eye.evaluate(params, prbs7(), codes=eye.Codes(32, 25))
+    assert math.isnan(figures.sample_instant)
+    assert figures.random_jitter == pytest.approx(1e-12)
+
+
+def test_the_crossing_split_by_the_run_each_crossing_ends():
+    residual = np.array([-14.0, 12.0, -12.0, 18.0, -18.0, 11.5]) * 1e-12
+    ended = np.array([2, 1, 3, 1, 5, 1])
+    for order in (slice(None), slice(None, None, -1)):
+        run1, longer = eye.crossing_split(residual[order], ended[order])
+        assert run1 == pytest.approx((6.5e-12, 41.5e-12 / 3))
+        assert longer == pytest.approx((6e-12, -44e-12 / 3))
+    run1, longer = eye.crossing_split(residual[ended > 1], ended[ended > 1])
+    assert all(math.isnan(value) for value in run1)
+    with pytest.raises(eye.ModelError):
+        eye.crossing_split(residual, ended[:-1])
+    with pytest.raises(eye.ModelError):
+        eye.crossing_split(residual, np.where(ended == 5, 0, ended))
+
+
+def test_each_crossing_is_split_by_the_run_that_it_ends():
+    # the run that a transition ends counted from the pattern itself: from the transition before it
+    params = make_params(rise=0.2, fall=0.2, width=1.6 * UI)
+    pattern = prbs7()
+    figures = eye.evaluate(params, pattern, codes=eye.Codes(32, 25))
+    latch = eye.analyse(params, pattern, eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    changes = np.nonzero(np.roll(pattern, 1) != pattern)[0]
+    ended = np.diff(np.append(changes[-1] - len(pattern), changes))
+    run1, longer = timing.residual[ended == 1], timing.residual[ended > 1]
+    assert figures.crossings_run1 == pytest.approx((np.ptp(run1), np.mean(run1)))
+    assert figures.crossings_longer == pytest.approx((np.ptp(longer), np.mean(longer)))
+
+    # lobes 1.6 ui wide still pull against a transition one ui after the last, which crosses 10 ps later
+    assert figures.crossings_run1 == pytest.approx((0.0, 5e-12), abs=0.05e-12)
+    assert figures.crossings_longer == pytest.approx((0.0, -5e-12), abs=0.05e-12)
 
 
 def test_faster_noise_gives_a_pulse_more_chances_to_cross():
