@@ -286,7 +286,7 @@ Training
 
 The lane is trained as the chip would train it. At its corner the lane bench first runs the block simulations that give the statistical model its parameters (the single-bit response at the latch input, the LA's large-signal curve, the noise at the latch input, the latch thresholds and delay, the sampler window, the interpolator's phase, and the data-to-edge spacing from both cores with the lane's loads), then runs lane_logic in Icarus around the bit-level form of that model, with seeded noise, until the sequencer reaches tracking. The input is dark while the offset calibration runs, and the link partner's PRBS7 comes on as it ends. The offset, threshold and interpolator codes held then drive the transistor lane. The same script compares the lane's latch-input margin, eye width and smallest hold distance with the model's at those codes. A hold ends at the last data sampling instant of its run less half the sampler window, the sampling instants being half a UI after the latch output's crossing grid and referred back to the latch input by the latch's delay at the run's opening pulse, in the model and in the lane alike; a crossing after that instant only moves the next edge. The transistor lane starts from a supply ramp that drives the photodiode with the current its periodic state gives at t = 0 (166.05 uA for PRBS7), and then from that periodic state, so no step of photocurrent at t = 0 sends a pulse that the pattern did not send.
 
-The model bench trains the logic in the same way on both channels with noise seeds 1, 2 and 3, and judges Q of both failure modes, the BER estimate and the jitter tolerance at the codes that the logic holds, the worst seed's figure standing for each row. Beside them it prints the best threshold code at the logic's offset code (the code whose smaller Q is largest) with its figures, and the codes of zero offset. The drift bench trains at one end of the temperature range and judges at the other.
+The model bench trains the logic in the same way on both channels with noise seeds 1, 2 and 3, and judges Q of both failure modes, the BER estimate and the jitter tolerance at the codes that the logic holds, the worst seed's figure standing for each row. There both failure modes are judged at the data sampling instants that the model's locked loop visits, each weighted by the share of words that the loop spends there, rather than half a UI after the crossing grid; the best threshold code is found the same way. The latch's delay against overdrive comes from the corner's own single-bit pulse at the latch input, scaled to each overdrive, with the lane's four clocked samplers as the latch's load. Beside them it prints the best threshold code at the logic's offset code (the code whose smaller Q is largest) with its figures, and the codes of zero offset. The drift bench trains at one end of the temperature range and judges at the other.
 
 Results
 -------

@@ -34,7 +34,15 @@ THRESHOLD_CODES = sorted(code for group in THRESHOLD_GROUPS for code in group)
 TRIANGLE = 0.32
 TRIANGLE_EDGE = 12.8e-9
 DELAY_CODE = 24
-OVERDRIVES = [0.003, 0.01, 0.02, 0.05, 0.1, 0.2]
+# a pulse whose peak passes the static threshold by 3 mV turned the latch at slow in one timing of the
+# tests and not in another, so the table starts at 10 mV
+OVERDRIVES = [0.01, 0.02, 0.03, 0.05, 0.1, 0.2]
+# each delay test lasts four periods of the samplers' 5 GHz clocks, so every pulse meets the same phase
+DELAY_SET = 0.15e-9
+DELAY_REST = 0.25e-9
+DELAY_SPAN = 4 * UI
+# a knot every 5 ps on the pulse costs the deck a third less than every 2.5 ps and moves no delay by 0.1 ps
+DELAY_KNOT = 2 * STEP
 SWEEP = 0.4
 SHUNT = 294.0
 
@@ -199,7 +207,7 @@ def la_curve(waves):
 
 # hysteresis latch
 
-def latch_instance(name, code, drive):
+def latch_instance(name, code, drive, samplers=False):
     return [
         f"xbias{name} iref{name} vbn_fe{name} vbn_ck{name} vbn_dig{name} vbp{name} vbp_thr{name} vref{name} vcc vdd 0 bias",
         f"iref_src{name} vcc iref{name} 100u",
@@ -209,9 +217,25 @@ def latch_instance(name, code, drive):
         f"rinp{name} {drive}p inp{name} 50",
         f"rinn{name} {drive}n inn{name} 50",
         f"xhl{name} inp{name} inn{name} outp{name} outn{name} {ports('thr', name)} vbn_fe{name} vbp_thr{name} vcc vdd 0 hyst_latch",
-        f"xlp{name} outp{name} 0 cparasitic c=60f",
-        f"xln{name} outn{name} 0 cparasitic c=60f",
+        *(sampler_load(name) if samplers else [f"xlp{name} outp{name} 0 cparasitic c=60f",
+                                              f"xln{name} outn{name} 0 cparasitic c=60f"]),
     ]
+
+
+def sampler_load(name):
+    # The lane's four samplers, clocked, load the latch in the delay deck. The 60 fF a side that stands in for
+    # them in the static decks makes the latch markedly slower than the lane's.
+    lines = []
+    for sampler, (clock_p, clock_n) in enumerate((("ckip", "ckin"), ("ckin", "ckip"), ("ckqp", "ckqn"), ("ckqn", "ckqp"))):
+        lines.append(f"xs{sampler}{name} outp{name} outn{name} {clock_p} {clock_n} s{sampler}p{name} s{sampler}n{name} "
+                     f"vbn_dig{name} vcc 0 sampler")
+    return lines
+
+
+def sampler_clocks(env):
+    vcc = float(env["SIGNOFF_VCC"])
+    levels = (vcc - 1.15, vcc - 0.85)
+    return clock("cki", "ckip", "ckin", 0.0, levels) + clock("ckq", "ckqp", "ckqn", UI / 2, levels)
 
 
 def triangle_deck(env, common, temp=None, codes=THRESHOLD_CODES):
@@ -257,44 +281,81 @@ def latch_thresholds(waves, codes=THRESHOLD_CODES):
     return upper, lower
 
 
-def delay_deck(env, common, upper, lower, temp=None):
-    # each test starts the latch from the far side, then steps its input past the threshold
+def delay_drive(pulse, la_linear, la_actual, upper, lower):
+    # Each test sets the latch from the far side and rests at zero, then drives the corner's single-bit pulse
+    # through the la's curve, scaled so that its peak passes the threshold by the overdrive. A step, which
+    # reaches its overdrive at once, gives a delay that falls far faster with overdrive than the lane's.
+    shape = np.asarray(pulse, dtype=float)[:int(round(DELAY_SPAN / STEP)):int(round(DELAY_KNOT / STEP))]
+    linear, actual = np.asarray(la_linear, dtype=float), np.asarray(la_actual, dtype=float)
+    if len(linear) < 2 or linear.shape != actual.shape or np.any(np.diff(linear) <= 0):
+        raise MeasureError("the la curve needs a rising input and an output for each point")
+
+    # the la's output flattens where it limits, so its inverse takes the points where the output rises
+    rising = np.concatenate([[True], np.diff(np.maximum.accumulate(actual)) > 0])
+    peak = float(np.max(shape)) if len(shape) else 0.0
+    if peak <= 0:
+        raise MeasureError("the single-bit pulse has no positive peak")
     ramp = EDGE / 0.8
-    rest, hold = 0.6e-9, 0.8e-9
-    knots, marks, time = [(0.0, -0.3)], [], 0.0
+    offsets = np.arange(len(shape)) * DELAY_KNOT
+    knots, marks, time = [(0.0, 0.0)], [], 0.0
     for direction in (+1, -1):
         for overdrive in OVERDRIVES:
-            start = -direction * 0.3
             target = upper + overdrive if direction > 0 else lower - overdrive
-            knots += [(time + 0.2e-9, start), (time + rest, start), (time + rest + ramp, target)]
-            marks.append((direction, overdrive, time + rest))
-            time += rest + hold
-            knots.append((time - 0.05e-9, target))
+            if not actual[0] < target < np.max(actual):
+                raise MeasureError(f"the la cannot reach {1e3 * target:.1f} mV at the latch input")
+            scale = float(np.interp(target, actual[rising], linear[rising])) / (direction * peak)
+            start = time + DELAY_SET + DELAY_REST
+            knots += [(time + ramp, -direction * 0.3), (time + DELAY_SET, -direction * 0.3),
+                      (time + DELAY_SET + 2 * ramp, 0.0), (start - DELAY_KNOT, 0.0)]
+            knots += list(zip(start + offsets, np.interp(direction * scale * shape, linear, actual)))
+            marks.append((direction, overdrive, start))
+            time = start + DELAY_SPAN
+    return knots, marks, time
+
+
+def delay_deck(env, common, pulse, la_curve, thresholds, temp=None):
+    upper, lower = thresholds
+    knots, marks, stop = delay_drive(pulse, *la_curve, upper, lower)
     body = [
-        f"vdp stp 0 pwl({' '.join(f'{t:.4e} {common + v / 2:.5f}' for t, v in knots)})",
-        f"vdn stn 0 pwl({' '.join(f'{t:.4e} {common - v / 2:.5f}' for t, v in knots)})",
-        *latch_instance("d", DELAY_CODE, "st"),
+        f"vdp stp 0 pwl({' '.join(f'{t:.5e} {common + v / 2:.6f}' for t, v in knots)})",
+        f"vdn stn 0 pwl({' '.join(f'{t:.5e} {common - v / 2:.6f}' for t, v in knots)})",
+        *latch_instance("d", DELAY_CODE, "st", samplers=True),
+        *sampler_clocks(env),
     ]
-    # a stop right at the end of a hold step fails in ngspice, so the run ends a little before it
-    control = [f"tran 5p {time - 0.13e-9:.4e} 0 5p", "write @name@.raw v(inpd) v(innd) v(outpd) v(outnd)"]
-    return deck(env, "hysteresis latch delay against overdrive", body, control, temp), marks
+    control = [f"tran 2.5p {stop:.5e} 0 2.5p", "write @name@.raw v(inpd) v(innd) v(outpd) v(outnd)"]
+    return deck(env, "hysteresis latch delay against overdrive on lane-shaped pulses", body, control, temp,
+                [ROOT / "cells" / "sampler.spice"]), marks
 
 
 def latch_delays(waves, marks, upper, lower):
+    # from the input's threshold crossing to the output's, against the overdrive that the input reaches within
+    # a ui of its crossing, as the model reads it; each row is the mean of a rising and a falling test
     time = waves["time"]
     given = measure.signal(waves, "inpd") - measure.signal(waves, "innd")
     output = measure.signal(waves, "outpd") - measure.signal(waves, "outnd")
     found = {}
     for direction, overdrive, start in marks:
-        window = (time >= start) & (time <= start + 0.65e-9)
+        window = (time >= start) & (time <= start + DELAY_SPAN)
         level = upper if direction > 0 else lower
         into = measure.crossings(time[window], given[window], level, direction)
+        if len(into) < 1:
+            raise MeasureError(f"the pulse never crossed the threshold at {1e3 * overdrive:g} mV overdrive")
         out = measure.crossings(time[window], output[window], 0.0, direction)
-        if len(into) < 1 or len(out) != 1:
-            raise MeasureError(f"the latch did not switch once at {1e3 * overdrive:g} mV overdrive")
-        found.setdefault(overdrive, []).append(out[0] - into[0])
-    overdrives = sorted(found)
-    return overdrives, [float(np.mean(found[value])) for value in overdrives]
+        out = out[out > into[0]]
+        if len(out) < 1:
+            raise MeasureError(f"the latch did not switch at {1e3 * overdrive:g} mV overdrive")
+        after = window & (time >= into[0]) & (time <= into[0] + UI)
+        reach = float(np.max(direction * (given[after] - level)))
+        if abs(reach - overdrive) > 0.2 * overdrive + 1e-3:
+            raise MeasureError(f"the pulse reached {1e3 * reach:.2f} mV past the threshold, not {1e3 * overdrive:g} mV")
+        found.setdefault(overdrive, []).append((reach, out[0] - into[0]))
+    if sorted(found) != sorted(OVERDRIVES) or any(len(rows) != 2 for rows in found.values()):
+        raise MeasureError("each overdrive needs one rising and one falling test")
+    table = [np.mean(found[value], axis=0) for value in sorted(found)]
+    overdrives, delays = [float(row[0]) for row in table], [float(row[1]) for row in table]
+    if np.any(np.diff(overdrives) <= 0):
+        raise MeasureError("the overdrives reached do not rise with the overdrives set")
+    return overdrives, delays
 
 
 # sampler
@@ -513,15 +574,19 @@ def measure_corner(env, folder, channels=("long", "short"), temp=None, timing=Tr
         table.update(zip(group, zip(*found)))
     upper = [table[code][0] for code in THRESHOLD_CODES]
     lower = [table[code][1] for code in THRESHOLD_CODES]
-    delay_upper = float(np.interp(DELAY_CODE, THRESHOLD_CODES, upper))
-    delay_lower = float(np.interp(DELAY_CODE, THRESHOLD_CODES, lower))
-    delay_text, delay_marks = delay_deck(env, common, delay_upper, delay_lower, temp)
-    jobs = [("delay", delay_text)]
+    delay_thresholds = (float(np.interp(DELAY_CODE, THRESHOLD_CODES, upper)),
+                        float(np.interp(DELAY_CODE, THRESHOLD_CODES, lower)))
+    jobs, delay_marks = [], {}
+    for channel in channels:
+        delay_text, delay_marks[channel] = delay_deck(env, common, pulses[channel], (la_linear, la_actual),
+                                                      delay_thresholds, temp)
+        jobs.append((f"delay_{channel}", delay_text))
     if timing:
         spacing_text, spacing_windows, _ = clock_spacing.lane_deck(env, SPACING_CODES, temp)
         jobs += [("pi", pi_deck(env, PI_CODES, temp)), ("spacing", spacing_text)]
     run_all(folder, jobs)
-    overdrives, delays = latch_delays(measure.read_raw(folder / "delay.raw"), delay_marks, delay_upper, delay_lower)
+    delay_tables = {channel: latch_delays(measure.read_raw(folder / f"delay_{channel}.raw"), delay_marks[channel],
+                                          *delay_thresholds) for channel in channels}
     if timing:
         window, aperture = sampler_timing(measure.read_raw(folder / "sampler.raw"), sampler_marks)
         measured = pi_phases(measure.read_raw(folder / "pi.raw"), PI_CODES)
@@ -538,6 +603,7 @@ def measure_corner(env, folder, channels=("long", "short"), temp=None, timing=Tr
     both = (density_zero + np.interp(frequency_zero, frequency_one, density_one)) / 2
     results = {}
     for channel in channels:
+        overdrives, delays = delay_tables[channel]
         params = Params(
             corner=env["SIGNOFF_CORNER"], ui=UI, step=STEP, pulse=[float(value) for value in pulses[channel]],
             la_linear=[float(value) for value in la_linear], la_actual=[float(value) for value in la_actual],

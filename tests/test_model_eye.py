@@ -464,6 +464,116 @@ def test_thresholds_of_a_missing_code_fail():
         blocks.latch_thresholds(waves, [8, 16])
 
 
+def delay_inputs():
+    # a single-bit pulse of 200 mV peak at 100 ps with a smaller lobe the other way, through an la that
+    # limits at 400 mV and is flat beyond
+    time = np.arange(int(round(6 * UI / STEP))) * STEP
+    pulse = 0.2 * np.exp(-((time - 100e-12) / 35e-12) ** 2) - 0.15 * np.exp(-((time - 200e-12) / 35e-12) ** 2)
+    linear = np.linspace(-3.0, 3.0, 601)
+    actual = np.clip(0.42 * np.tanh(linear / 0.42), -0.4, 0.4)
+    return pulse, linear, actual
+
+
+@pytest.mark.parametrize("upper, lower", [(0.09, -0.08), (0.08, -0.09)])
+def test_the_delay_drive_peaks_at_each_overdrive_past_its_threshold(upper, lower):
+    pulse, linear, actual = delay_inputs()
+    knots, marks, stop = blocks.delay_drive(pulse, linear, actual, upper, lower)
+    times, values = np.array(knots).T
+    assert np.all(np.diff(times) > 0) and stop > times[-1]
+    assert [(direction, overdrive) for direction, overdrive, _ in marks] == \
+        [(+1, value) for value in blocks.OVERDRIVES] + [(-1, value) for value in blocks.OVERDRIVES]
+    for direction, overdrive, start in marks:
+        test = (times >= start) & (times < start + blocks.DELAY_SPAN)
+        peak = np.max(direction * values[test])
+        assert peak == pytest.approx((upper if direction > 0 else -lower) + overdrive, abs=1e-4)
+
+        # the latch is set from the far side and rests at zero before the pulse
+        assert np.interp(start - blocks.DELAY_REST - 10e-12, times, values) == pytest.approx(-0.3 * direction)
+        assert np.interp(start - blocks.DELAY_REST / 2, times, values) == 0.0
+
+
+def test_the_delay_deck_loads_the_latch_with_the_lane_s_four_clocked_samplers():
+    pulse, linear, actual = delay_inputs()
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VCC": "2.5"}
+    text, marks = blocks.delay_deck(env, 1.4, pulse, (linear, actual), (0.09, -0.08))
+    lines = text.splitlines()
+    samplers = [line.split() for line in lines if line.endswith(" sampler")]
+    assert len(samplers) == 4 and all(words[1:3] == ["outpd", "outnd"] for words in samplers)
+    assert sorted(tuple(words[3:5]) for words in samplers) == \
+        [("ckin", "ckip"), ("ckip", "ckin"), ("ckqn", "ckqp"), ("ckqp", "ckqn")]
+    assert not [line for line in lines if "c=60f" in line]
+    assert any(line.startswith(".include") and line.endswith("sampler.spice") for line in lines)
+    assert len(marks) == 2 * len(blocks.OVERDRIVES)
+
+    # every test lasts a whole number of the clocks' periods
+    starts = np.array([start for _, _, start in marks])
+    assert np.allclose(np.diff(starts) / (2 * UI), np.round(np.diff(starts) / (2 * UI)), atol=1e-9)
+
+
+def test_a_delay_drive_past_the_la_s_reach_fails():
+    pulse, linear, actual = delay_inputs()
+    with pytest.raises(MeasureError):
+        blocks.delay_drive(pulse, linear, actual, 0.25, -0.08)
+    with pytest.raises(MeasureError):
+        blocks.delay_drive(-np.abs(pulse), linear, actual, 0.09, -0.08)
+
+
+def known_latch(knots, marks, upper, lower, delay, turn=+1):
+    # an ideal latch whose output turns 'delay(overdrive, direction)' after each pulse crosses its threshold
+    time = np.arange(0.0, knots[-1][0] + 50e-12, 0.5e-12)
+    given = np.interp(time, *np.array(knots).T)
+    output = np.zeros_like(time)
+    state = -1.0
+    changes = []
+    for direction, overdrive, start in marks:
+        window = (time >= start) & (time <= start + blocks.DELAY_SPAN)
+        level = upper if direction > 0 else lower
+        into = measure_crossings(time[window], given[window], level, direction)[0]
+        changes.append((start - 0.2e-9, -direction * turn))
+        changes.append((into + delay(overdrive, direction), direction * turn))
+    for moment, value in changes:
+        output[time >= moment] = value
+    output = np.convolve(output, np.ones(11) / 11, mode="same") * 0.3
+    return {"time": time, "v(inpd)": given / 2, "v(innd)": -given / 2, "v(outpd)": output / 2, "v(outnd)": -output / 2}
+
+
+def measure_crossings(time, value, level, direction):
+    from model.measure import crossings
+    return crossings(time, value, level, direction)
+
+
+def test_latch_delays_of_a_known_latch():
+    # 30 ps at 100 mV and 10 ps more each e-fold below, rising 2 ps slower than falling
+    pulse, linear, actual = delay_inputs()
+    upper, lower = 0.09, -0.08
+    knots, marks, _ = blocks.delay_drive(pulse, linear, actual, upper, lower)
+    delay = lambda overdrive, direction: 30e-12 + 10e-12 * np.log(0.1 / overdrive) + direction * 1e-12
+    overdrives, delays = blocks.latch_delays(known_latch(knots, marks, upper, lower, delay), marks, upper, lower)
+    assert overdrives == pytest.approx(blocks.OVERDRIVES, abs=0.2e-3)
+    assert delays == pytest.approx([delay(value, 0) for value in blocks.OVERDRIVES], abs=0.3e-12)
+
+
+def test_latch_delays_of_a_latch_that_turns_the_wrong_way_or_not_at_all_fail():
+    pulse, linear, actual = delay_inputs()
+    upper, lower = 0.09, -0.08
+    knots, marks, _ = blocks.delay_drive(pulse, linear, actual, upper, lower)
+    delay = lambda overdrive, direction: 40e-12
+    with pytest.raises(MeasureError, match="did not switch at 10 mV"):
+        blocks.latch_delays(known_latch(knots, marks, upper, lower, delay, turn=-1), marks, upper, lower)
+    never = lambda overdrive, direction: 1e-9 if overdrive < 0.015 else 40e-12
+    with pytest.raises(MeasureError, match="did not switch at 10 mV"):
+        blocks.latch_delays(known_latch(knots, marks, upper, lower, never), marks, upper, lower)
+
+    # a pulse that falls short of its overdrive, as a loaded input would
+    waves = known_latch(knots, marks, upper, lower, delay)
+    with pytest.raises(MeasureError, match="reached 6.00 mV past the threshold, not 10 mV"):
+        blocks.latch_delays(waves, marks, upper + 0.004, lower - 0.004)
+    with pytest.raises(MeasureError, match="never crossed"):
+        blocks.latch_delays(waves, marks, upper + 0.015, lower - 0.015)
+    with pytest.raises(MeasureError):
+        blocks.latch_delays(waves, marks[:-1], upper, lower)
+
+
 def test_a_cut_pulse_run_fails():
     time = np.arange(0, 1e-9, 1e-12)
     waves = {"time": time, "v(lap)": np.zeros_like(time), "v(lan)": np.zeros_like(time)}
