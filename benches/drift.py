@@ -42,9 +42,10 @@ def main():
 
     # the front end at ideal codes at each extreme
     pattern = eye.prbs7()
+    gains = eye.read_gains()
     front = {}
     for temp in (COLD, HOT):
-        figures = ideal(sets[temp], pattern, None)
+        figures = ideal(sets[temp], pattern, gains)
         report_figures(f"{NAMES[temp]}_ideal_", figures, False)
         front[NAMES[temp]] = q_min(figures)
     print(f"ideal_q_min = {front[worst(front)]:.3f}")
@@ -61,7 +62,7 @@ def main():
     for trained_at, run_at in ((COLD, HOT), (HOT, COLD)):
         tag = f"{NAMES[trained_at]}_to_{NAMES[run_at]}_"
         codes, halted = trained[trained_at]
-        judged = judge(sets[run_at], pattern, None, codes, False) if codes else []
+        judged = judge(sets[run_at], pattern, gains, codes, False) if codes else []
         for item in judged:
             report(f"{tag}seed{item.seed}_", item)
         if halted or not judged:

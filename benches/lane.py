@@ -755,8 +755,8 @@ def main():
     time = waves["time"]
     if time[-1] < stop * 0.999:
         raise measure.MeasureError(f"the lane stopped at {time[-1]:g} s of {stop:g} s")
-    margin, width, hold = report(args, env, codes, waves, sent, total_ui, folder, devices, (cpu, counts), powerup,
-                                 params)
+    margin, width, hold, instant = report(args, env, codes, waves, sent, total_ui, folder, devices, (cpu, counts),
+                                          powerup, params)
 
     # the model at the same codes, noiseless, against the transistors
     predicted = eye.evaluate(params, codes=eye.Codes(codes["off"], codes["thr"]))
@@ -766,6 +766,11 @@ def main():
     print(f"eye_width_error_pct = {measure.relative_error_pct(predicted.eye_width, width):.2f}")
     print(f"model_hold_margin_mv = {1e3 * predicted.hold_margin:.2f}")
     print(f"hold_margin_error_pct = {measure.relative_error_pct(predicted.hold_margin, hold):.2f}")
+
+    # the model's loop at the same codes, where its data samplers settle against the lane's
+    looped = eye.evaluate(params, gains=eye.read_gains(), codes=eye.Codes(codes["off"], codes["thr"]), jtol=False)
+    print(f"model_data_instant_ps = {1e12 * looped.sample_instant:.2f}")
+    print(f"data_instant_error_ps = {1e12 * (looped.sample_instant - instant):.2f}")
 
 
 def report(args, env, codes, waves, sent, total_ui, folder, devices, effort, powerup, params):
@@ -887,7 +892,7 @@ def report(args, env, codes, waves, sent, total_ui, folder, devices, effort, pow
         print(f"outside rating: {name} at {worst:.3f} V")
     for name, vce, vbe in saturated[:40]:
         print(f"saturated: {name} at {vce:.3f} V vce, largest vbe {vbe:.3f} V")
-    return margin, width, hold_distance
+    return margin, width, hold_distance, timing["data_instant_ps"] * 1e-12
 
 
 if __name__ == "__main__":
