@@ -63,6 +63,21 @@ Front end
    * - Front ends with faster edges fail the model's pulse deck at fast or typ, whose latch input moves 0.4 to 1.7 mV before the pulse against 0.1 mV allowed (open).
      - A damped ring that starts about 60 ps into the transient, before the photocurrent moves. It grows with the TIA tail current and with the LA's first-stage bandwidth.
      - Open. The designs that show it were set aside.
+   * - The latch output's crossings spread 35.9 ps at slow against the 15 ps budget (17.9 ps at typ, 7.0 ps at fast), and the transitions that end a one-UI run come 30 ps after the rest (model, committed parameter files, best threshold code) (open).
+     - At the slow process the TIA's edge rises over about a UI, so the edge response at the latch input still holds 0.84 of its peak one UI after it crosses the threshold (0.60 at typ, 0.26 at fast), and a transition that ends a one-UI run starts from that residue. The HPF output taken as the latch input spreads 31.8 ps, so the LA adds about 4 ps, and the slow process at -20 °C spreads 35.2 ps, so the lag comes with the process rather than with the LA's bandwidth at 85 °C. The single-bit response one UI after its peak does not measure it, since the crossing lies well before the peak.
+     - Open. Spread attempts 1 to 4 below, from the model's pulse, LA and noise decks on the changed cells with the committed slow file's latch, sampler and interpolator tables, or from the model bench where named. A zero and a pole applied to the slow pulse in the model, with the HPF at 30 ps, reached 17.7 ps only with a boost of 6.7 between 3 and 20 GHz, so the front end behind the drawn TIA cannot meet the budget without an equaliser that acts at the slow corner alone. A centring reference for the loop remains the fix at slow.
+   * - Spread attempt 1: LA stages 2 and 3 at 0.8 mA a side instead of 0.6 mA, loads and emitter resistors scaled by 0.75.
+     - Model bench at slow (``signoff sim signoff/lane.toml model --corner slow``): LA gain 6.51 against 7.31, single-bit tail -64.7 % one UI after the peak against -63.7 %, spread 35.6 ps, smallest pulse 143.6 mV against 159.9 mV, Q 6.73 at the best code and 5.99 at the logic's code, jitter tolerance 0. With loads at 0.85 and emitter resistors at 0.7 the gain was 9.13 and the spread 39.3 ps; stage 1 at 0.6 mA instead gave 35.6 ps.
+     - Set aside: the LA's bandwidth is not what lags. The stages would add 0.4 to 0.8 mA from vcc, not run at typ.
+   * - Spread attempt 2: HPF shunt at 250, 200 and 160 Ohm instead of 294 Ohm.
+     - Tail -68.9, -74.9 and -81.5 %, spread 36.9, 36.8 and 37.8 ps at the best code, smallest pulse 150.7, 142.2 and 127.0 mV, Q at the best code 6.42, 6.30 and 5.80 against 7.06. Model bench at slow with 200 Ohm: Q 5.45 at the logic's code, jitter tolerance 0.
+     - Set aside: a shorter time constant speeds the pulse's fall after its peak, but the crossing lies before the peak, and the residue and the slope there shrink together.
+   * - Spread attempt 3: cap_cmim across the LA's emitter resistors, 6, 8 and 10 um square in stage 1, and 8 um in stage 1 with 6 um in stage 2 and the HPF shunt at 400 Ohm.
+     - Stage 1 alone: spread 33.0, 31.6 and 32.8 ps, Q 7.19, 7.27 and 7.20 at the best code, noise 10.5, 12.3 and 14.1 mV against 8.5 mV. Both stages, model bench at slow: spread 26.2 ps, smallest pulse 297.0 mV, best code 42 with Q 7.56 and 0.157 UIpp, but the logic's search ended at code 63 (Q 4.01, jitter tolerance 0) and the short channel's Q fell to 5.16, its pulses beyond the threshold DAC's top code. At fast the noise rose to 28.0 mV and Q fell to 5.63 (7.59 before), and at typ the pulse deck's latch input moved 0.236 mV before the pulse.
+     - Set aside. The boost is the same at every corner while only slow needs it. A 4 or 5 um capacitor in stage 1 alone gains at most 1.7 ps at slow, moves the typical latch input 0.124 and 0.134 mV before the pulse and lowers the fast Q to 7.29 and 6.97; an 8 um one in stage 2 moves the fast latch input 1.26 mV, a ring near 7 GHz.
+   * - Spread attempt 4: vbn_fe 15 % higher at slow and 15 % lower at fast (the unit mirror at m=184 and m=136), as a bias steeper than PTAT would give at 85 and -20 °C.
+     - Slow: Q 7.39 at the best code against 7.06, smallest pulse 187.5 mV, spread 35.4 ps. Fast: Q 7.78 against 7.59.
+     - Set aside: the spread stays, the TIA's current moves with the line, and a slope over temperature acts at every process alike, while the smallest pulse falls by different amounts at slow and typ.
 
 Hysteresis latch
 ----------------
