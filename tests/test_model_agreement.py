@@ -65,13 +65,7 @@ def chosen(params, offset):
     return misses[:2] + crossings[-2:], rates
 
 
-# listed miss: at slow the bit-level model counts 23 crossings at code 3 where the statistical model expects
-# 44.1; in runs of four or more bits the latch may flip back before the next sample, which the statistical
-# model leaves out (likely, not confirmed)
-SLOW_CROSSINGS = pytest.mark.xfail(reason="slow crossings below the statistical model's count", strict=False)
-
-
-@pytest.mark.parametrize("corner", ["typ", pytest.param("slow", marks=SLOW_CROSSINGS), "fast"])
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_the_two_models_count_the_same_misses_and_crossings(corner):
     params = load(ROOT / "model" / "corners" / f"{corner}_long.json")
     table = lane_map.read()
