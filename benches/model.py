@@ -114,6 +114,19 @@ def main():
     print(f"sampler_window_ps = {1e12 * sets['long'].sampler_window:.2f}")
     print(f"noise_zero_mv = {1e3 * sets['long'].noise_zero:.3f}")
     print(f"noise_one_mv = {1e3 * sets['long'].noise_one:.3f}")
+
+    # a trained data-to-edge offset, which the lane's single interpolator code cannot give, at the codes of the
+    # worst jitter tolerance
+    if long_jtol and judged["long"] and not trained["long"][1]:
+        by_seed = {item.seed: item for item in judged["long"]}
+        seed = worst({item.seed: item.logic.jtol for item in judged["long"]})
+        found = eye.centred(sets["long"], pattern, gains, by_seed[seed].logic.codes)
+        if found is None:
+            print("# no centring offset: the data phase stayed error-free on one side over the codes stepped")
+        else:
+            print(f"centring_offset_codes = {found[0]}")
+            print(f"centred_sample_centring_ps = {1e12 * found[1]:.3f}")
+            print(f"centred_jtol_uipp = {found[2]:.4f}")
     losses["short"] = report_channel(PREFIXES["short"], judged["short"], False, not trained["short"][1])
     if None not in losses.values():
         print(f"balance_q_loss = {balance(losses):.3f}")

@@ -32,6 +32,10 @@ WINDOW_Q = 4.75
 COUNTED_Q = 5.0
 IRRELEVANT_Q = 6.0
 SOBOL_POINTS = 1024
+
+# a centring reference steps the data phase out until a count of 8 words shows errors, near a BER of 1e-3
+CENTRING_BER = 1e-3
+CENTRING_CODES = 16
 NUGGET = 1e-6
 
 
@@ -616,9 +620,9 @@ def locked_instants(loop):
     return samples.reshape(len(codes), -1).mean(axis=1)[first], counts / len(codes)
 
 
-def run_cdr(params, timing, pattern, gains, sj_amplitude, words=1200, seed=7, edge_after=None):
+def run_cdr(params, timing, pattern, gains, sj_amplitude, words=1200, seed=7, edge_after=None, data_offset=0.0):
     # bang-bang loop on a fractional phase accumulator, one update a word from the word's kept edges;
-    # positions are taken from the start of each bit, the data clock starting mid-bit
+    # positions are taken from the start of each bit, the data clock starting mid-bit and data_offset after it
     pattern = np.asarray(pattern, dtype=int)
     ui = params.ui
     if edge_after is None:
@@ -654,7 +658,7 @@ def run_cdr(params, timing, pattern, gains, sj_amplitude, words=1200, seed=7, ed
         spacing = spacings[code % CODES]
         bit_index = word * WORD_BITS + np.arange(WORD_BITS)
         jitter = sj_amplitude * np.sin(omega * bit_index * ui)
-        samples.append(sample - jitter)
+        samples.append(sample + data_offset - jitter)
         codes.append(code)
 
         # a late vote, the edge sampled after the transition, lowers the code
@@ -698,9 +702,9 @@ def bit_errors_at(timing, pattern, index, samples):
     return lead + trail
 
 
-def jitter_tolerance(params, timing, pattern, gains, amplitude_ber, words=1200):
+def jitter_tolerance(params, timing, pattern, gains, amplitude_ber, words=1200, data_offset=0.0):
     def ber(amplitude):
-        loop = run_cdr(params, timing, pattern, gains, amplitude, words)
+        loop = run_cdr(params, timing, pattern, gains, amplitude, words, data_offset=data_offset)
         return loop_ber(timing, pattern, loop) + amplitude_ber
 
     if ber(0.0) > TARGET_BER:
@@ -713,6 +717,44 @@ def jitter_tolerance(params, timing, pattern, gains, amplitude_ber, words=1200):
         else:
             high = middle
     return 2 * low / params.ui
+
+
+def centring(params, timing, pattern, gains, detected=CENTRING_BER, span=CENTRING_CODES):
+    # A data-to-edge offset in whole interpolator codes, found as a trained centring reference would find it:
+    # the data phase steps out from the loop's own until the loop's timing errors reach the detected rate on
+    # each side, and the offset is taken midway, rounded toward the loop's own phase. Returns the offset in
+    # codes, or None where either side stays clean within the span.
+    step = 2 * params.ui / CODES
+    failing = []
+    for direction in (-1, +1):
+        found = None
+        for codes in range(1, span + 1):
+            loop = run_cdr(params, timing, pattern, gains, 0.0, data_offset=direction * codes * step)
+            if loop_ber(timing, pattern, loop) >= detected:
+                found = direction * codes
+                break
+        failing.append(found)
+    if None in failing:
+        return None
+    return int(np.fix((failing[0] + failing[1]) / 2))
+
+
+def centred(params, pattern, gains, codes):
+    # (offset in codes, data instant less the opening's centre, jitter tolerance) with a centring reference
+    latch = analyse(params, pattern, codes)
+    if not latch.decoded:
+        raise ModelError(f"the noiseless latch does not follow the pattern at threshold code {codes.threshold}")
+    timing, _ = timing_model(latch, params)
+    offset = centring(params, timing, pattern, gains)
+    if offset is None:
+        return None
+    data_offset = offset * 2 * params.ui / CODES
+    loop = run_cdr(params, timing, pattern, gains, 0.0, data_offset=data_offset)
+    instants = locked_instants(loop)
+    found = modes(latch, params, instants=instants)
+    amplitude_ber = (found.misses + found.crossings) / latch.bits
+    tolerance = jitter_tolerance(params, timing, pattern, gains, amplitude_ber, data_offset=data_offset)
+    return offset, float(np.dot(*instants)) - opening_centre(timing), tolerance
 
 
 # the whole model at one corner and channel

@@ -690,3 +690,38 @@ def test_a_clock_spacing_without_its_codes_fails():
     params = make_params(extra={"pi_spacing_codes": [4, 20], "pi_spacing": [48e-12]})
     with pytest.raises(ParamsError):
         eye.clock_spacing(params)
+
+
+# centring reference
+
+def test_the_data_offset_moves_only_the_data_instants():
+    params = make_params()
+    latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    plain = eye.run_cdr(params, timing, prbs7(), GAINS, 0.0, words=300, edge_after=[1, 0])
+    moved = eye.run_cdr(params, timing, prbs7(), GAINS, 0.0, words=300, edge_after=[1, 0], data_offset=-6e-12)
+    assert np.array_equal(plain.codes, moved.codes)
+    assert np.allclose(moved.samples - plain.samples, -6e-12, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("quadrant, sign", [(46e-12, -1), (54e-12, +1)])
+def test_the_centring_offset_undoes_a_loop_parked_off_centre(monkeypatch, quadrant, sign):
+    params = make_params(extra={"pi_spacing_codes": [4, 36], "pi_spacing": [quadrant, quadrant]})
+    latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    monkeypatch.setattr(eye, "edge_map", lambda: ([1, 0], 1))
+    parked = float(np.dot(*eye.locked_instants(eye.run_cdr(params, timing, prbs7(), GAINS, 0.0))))
+    offset = eye.centring(params, timing, prbs7(), GAINS)
+    step = 2 * UI / 64
+    centred = parked + offset * step
+    assert np.sign(offset) == sign
+    assert abs(centred - eye.opening_centre(timing)) < abs(parked - eye.opening_centre(timing))
+    assert abs(centred - eye.opening_centre(timing)) < step
+
+
+def test_the_centring_offset_is_none_where_a_side_stays_clean(monkeypatch):
+    params = make_params()
+    latch = eye.analyse(params, prbs7(), eye.Codes(32, 25))
+    timing, _ = eye.timing_model(latch, params)
+    monkeypatch.setattr(eye, "edge_map", lambda: ([1, 0], 1))
+    assert eye.centring(params, timing, prbs7(), GAINS, span=2) is None
