@@ -65,7 +65,7 @@ Front end
      - Open. The designs that show it were set aside.
    * - The latch output's crossings spread 35.9 ps at slow against the 15 ps budget (17.9 ps at typ, 7.0 ps at fast), and the transitions that end a one-UI run come 30 ps after the rest (model, committed parameter files, best threshold code) (open).
      - At the slow process the TIA's edge rises over about a UI, so the edge response at the latch input still holds 0.84 of its peak one UI after it crosses the threshold (0.60 at typ, 0.26 at fast), and a transition that ends a one-UI run starts from that residue. The HPF output taken as the latch input spreads 31.8 ps, so the LA adds about 4 ps, and the slow process at -20 °C spreads 35.2 ps, so the lag comes with the process rather than with the LA's bandwidth at 85 °C. The single-bit response one UI after its peak does not measure it, since the crossing lies well before the peak.
-     - Open. Spread attempts 1 to 4 below, from the model's pulse, LA and noise decks on the changed cells with the committed slow file's latch, sampler and interpolator tables, or from the model bench where named. A zero and a pole applied to the slow pulse in the model, with the HPF at 30 ps, reached 17.7 ps only with a boost of 6.7 between 3 and 20 GHz, so the front end behind the drawn TIA cannot meet the budget without an equaliser that acts at the slow corner alone. A centring reference for the loop remains the fix at slow.
+     - Open. Spread attempts 1 to 9 below, from the model's pulse, LA and noise decks on the changed cells with the committed slow file's latch, sampler and interpolator tables, or from the model bench where named. A zero and a pole applied to the slow pulse in the model, with the HPF at 30 ps, reached 17.7 ps only with a boost of 6.7 between 3 and 20 GHz, so the front end behind the drawn TIA cannot meet the budget without an equaliser that acts at the slow corner alone. A centring reference for the loop remains the fix at slow.
    * - Spread attempt 1: LA stages 2 and 3 at 0.8 mA a side instead of 0.6 mA, loads and emitter resistors scaled by 0.75.
      - Model bench at slow (``signoff sim signoff/lane.toml model --corner slow``): LA gain 6.51 against 7.31, single-bit tail -64.7 % one UI after the peak against -63.7 %, spread 35.6 ps, smallest pulse 143.6 mV against 159.9 mV, Q 6.73 at the best code and 5.99 at the logic's code, jitter tolerance 0. With loads at 0.85 and emitter resistors at 0.7 the gain was 9.13 and the spread 39.3 ps; stage 1 at 0.6 mA instead gave 35.6 ps.
      - Set aside: the LA's bandwidth is not what lags. The stages would add 0.4 to 0.8 mA from vcc, not run at typ.
@@ -78,6 +78,21 @@ Front end
    * - Spread attempt 4: vbn_fe 15 % higher at slow and 15 % lower at fast (the unit mirror at m=184 and m=136), as a bias steeper than PTAT would give at 85 and -20 °C.
      - Slow: Q 7.39 at the best code against 7.06, smallest pulse 187.5 mV, spread 35.4 ps. Fast: Q 7.78 against 7.59.
      - Set aside: the spread stays, the TIA's current moves with the line, and a slope over temperature acts at every process alike, while the smallest pulse falls by different amounts at slow and typ.
+   * - Spread attempt 5: TIA feedback resistor at 0.85, 0.7 and 0.6 of 1.66 kOhm, both legs scaled.
+     - Attempts 5 to 9 run the changed schematic TIA through the model's pulse, LA and noise decks with each corner's committed parameter file, judged at the best threshold code with the loop's gains. The committed schematic gives 31.6 ps and Q 8.59 at slow, Q 9.39 at typ and 8.62 at fast (34.9 ps and Q 8.81 at slow with the extracted TIA). Here the spread at slow is 27.3, 24.1 and 19.8 ps, Q 8.29, 7.49 and 7.25, and the tia_noise deck on the schematic 0.961, 1.086 and 1.180 uA against 0.858 uA. At 0.7 and 0.6, Q is 7.29 and 6.51 at typ and 6.50 and 5.67 at fast. At 0.6 the jitter tolerance at slow is 0.219 UIpp. No added current.
+     - Set aside: the input pair gives 64 % of the latch input's noise power at fast, and that part does not scale with Rf, so the noise falls by only 5 to 7 % while the pulse falls with Rf. Q falls at every corner before the spread at slow reaches 20 ps.
+   * - Spread attempt 6: input pair at Nx 6, 5 and 4 under the Nx 10 neutralisation devices, alone and with the feedback resistor at 0.85, 0.75 or 0.7.
+     - Pair alone: spread at slow 27.1, 26.9 and 25.9 ps, Q 8.98, 8.66 and 8.37, and at fast Q 7.85 and 7.13 at Nx 6 and 5. With a smaller Rf: Nx 6 at 0.85 gave 22.7 ps and Q 8.38 at slow, 8.21 at typ and 6.74 at fast, Nx 6 at 0.75 21.1 ps and Q 7.78, 7.38 and 6.00, Nx 5 at 0.85 20.8 ps and Q 8.18, 7.61 and 6.33, and Nx 6 at 0.7, Nx 5 at 0.75 and Nx 4 at 0.85 19.9, 19.6 and 20.0 ps with Q 7.62, 7.73 and 7.79 at slow, the first two with a jitter tolerance of 0.217 and 0.212 UIpp there. Noise 1.05 to 1.40 uA. Nx 6 with Nx 8 neutralisation, the same ratio as drawn, gave 30.9 ps. No added current.
+     - Set aside: the spread at slow comes down, but the TIA's peaking reaches 3 to 4 dB at fast, where the latch input's noise rises by a fifth to a third with the pulse unchanged. The designs run at fast, from 20.8 to 22.7 ps at slow, miss Q 7.45 there by 0.7 to 1.5, before the 3.3 ps that the drawn TIA's parasitics add at slow.
+   * - Spread attempt 7: more neutralisation at the Nx 8 pair, the devices at Nx 12, or a cap_cmim of 4 or 8 fF from each collector to the opposite input.
+     - Spread at slow 31.5, 32.2 and 40.1 ps, Q 9.34, 9.26 and 7.68, peaking 2.6, 2.9 and 5.7 dB, noise 0.99, 1.03 and 1.27 uA.
+     - Set aside: the added peaking raises the pulse but does not bring the crossing forward, and at 8 fF it adds spread. Attempt 6 gains only with the smaller pair and the larger neutralisation ratio together.
+   * - Spread attempt 8: TIA tail at 4.8 mA (emitter resistors 12 um wide) with collector loads of 1.1 um, alone and with attempt 6's Nx 6 pair and Rf at 0.85.
+     - Spread at slow 31.3 ps and Q 8.44, and 22.9 ps and Q 8.13 with the pair and Rf, against 22.7 ps without the current. The TIA draws 7.09 mA at slow against 6.57 mA, about 1.3 mW more. An eleventh tail unit with the loads as drawn leaves the tail at 0.399 V of Vce at slow, and loads of 1.5 um with Rf moved toward the collector give 6.37 GHz against 6.16 GHz with 1.6 dB of peaking (tia bench only).
+     - Set aside: the amplifier's own pole does not set the edge, which follows Rf and the input capacitance, so current buys no spread.
+   * - Spread attempt 9: the fast corner's noise trimmed behind attempt 6's Nx 5 pair with Rf at 0.85, by the LA's stage-1 capacitor at 2.0 or 2.4 um square instead of 1.4 um, or by the HPF shunt at 250 Ohm behind the Nx 6 pair with Rf at 0.85.
+     - Capacitor: spread at slow 23.0 and 24.8 ps against 20.8 ps, Q at fast 6.57 and 6.72 against 6.33. HPF: 20.7 ps and Q 8.20 at slow, 6.54 at fast.
+     - Set aside: a pole that trims the noise at fast sits lower still at slow, where it gives back most of the spread, and Q at fast stays below 7.
 
 Hysteresis latch
 ----------------
