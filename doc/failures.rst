@@ -88,7 +88,7 @@ Front end
      - Spread at slow 31.5, 32.2 and 40.1 ps, Q 9.34, 9.26 and 7.68, peaking 2.6, 2.9 and 5.7 dB, noise 0.99, 1.03 and 1.27 uA.
      - Set aside: the added peaking raises the pulse but does not bring the crossing forward, and at 8 fF it adds spread. Attempt 6 gains only with the smaller pair and the larger neutralisation ratio together.
    * - Spread attempt 8: TIA tail at 4.8 mA (emitter resistors 12 um wide) with collector loads of 1.1 um, alone and with attempt 6's Nx 6 pair and Rf at 0.85.
-     - Spread at slow 31.3 ps and Q 8.44, and 22.9 ps and Q 8.13 with the pair and Rf, against 22.7 ps without the current. The TIA draws 7.09 mA at slow against 6.57 mA, about 1.3 mW more. An eleventh tail unit with the loads as drawn leaves the tail at 0.399 V of Vce at slow, and loads of 1.5 um with Rf moved toward the collector give 6.37 GHz against 6.16 GHz with 1.6 dB of peaking (tia bench only).
+     - Spread at slow 31.3 ps and Q 8.44, and 22.9 ps and Q 8.13 with the pair and Rf, against 22.7 ps without the current. The TIA draws 7.09 mA at slow against 6.57 mA, 1.2 mW more there. An eleventh tail unit with the loads as drawn leaves the tail at 0.399 V of Vce at slow, and loads of 1.5 um with Rf moved toward the collector give 6.37 GHz against 6.16 GHz with 1.6 dB of peaking (tia bench only).
      - Set aside: the amplifier's own pole does not set the edge, which follows Rf and the input capacitance, so current buys no spread.
    * - Spread attempt 9: the fast corner's noise trimmed behind attempt 6's Nx 5 pair with Rf at 0.85, by the LA's stage-1 capacitor at 2.0 or 2.4 um square instead of 1.4 um, or by the HPF shunt at 250 Ohm behind the Nx 6 pair with Rf at 0.85.
      - Capacitor: spread at slow 23.0 and 24.8 ps against 20.8 ps, Q at fast 6.57 and 6.72 against 6.33. HPF: 20.7 ps and Q 8.20 at slow, 6.54 at fast.
