@@ -399,3 +399,47 @@ Findings on the threshold that the logic holds
      - One more count at the other code of the pair either side of zero, keeping the code whose ones density lies nearer half.
      - offset row offset_residual_rounded, at most 4 mV over the 30 samples (3.09 mV at worst, 1.66 mV mean); the Icarus check of the RTL against the bench's search in tests/test_offset.py.
      - yes
+
+Findings on the slow corner's timing
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - test exists
+   * - 50
+     - At slow the latch output's crossings form two clusters about their grid, the 64 that end a one-UI run 23 ps after the rest, so the bang-bang loop has no pull anywhere in the gap and parks its data samplers 8.3 ps after the opening's centre, where the timing BER is 4.0e-10. Spread 37.4 ps at slow, 16.2 at typ, 6.1 at fast.
+     - high
+     - Cut the one-UI runs' lag in the front end to the 15 ps budget, or give the loop a centring reference. The front end was tried nine ways, four behind the TIA and five in it (Design failures, Front end): the lag comes with the TIA's edge at the slow process, and every change that cut the spread at slow toward 20 ps cost Q below 7.45 at fast. A trained data-to-edge offset was tried in the model, where it centres the loop but leaves the jitter tolerance short of 0.2 UIpp at slow.
+     - lane rows crossing_spread (at most 15 ps) and data_centring (within 5 ps) at every corner; the model bench's timing lines and its centring figures.
+     - yes; crossing_spread misses at slow and typ and data_centring at slow, both on the pending list
+   * - 51
+     - The model judged a pulse's miss half a UI after the crossing grid, an instant that its loop never holds (Q 6.31 at slow against 7.51 at the loop's mean), and took the latch's delay from steps, 11.1 ps per e-fold of overdrive at slow against about 1.8 in the lane.
+     - high
+     - Both failure modes and the best code are judged at the instants that the locked loop visits, weighted by its share of words there. The delay table comes from the corner's own single-bit pulse on the latch with the lane's four clocked samplers.
+     - unit cases in tests/test_model_eye.py in which moving the loop's instant moves q_miss, either way; lane row data_instant_agreement (within 3 ps) at every corner.
+     - yes
+   * - 52
+     - The threshold search lands one to three codes above the best code even on noiseless counts, from its own arithmetic.
+     - medium
+     - Extrapolate through the measured DAC table or count deeper at the edge points, with a bounded weighting and a settled loop before each count.
+     - threshold_balance at every corner on both channels; unit_search cases from the model's counts per code.
+     - no; threshold_balance stays on the pending list
+   * - 53
+     - The CPU-seconds row of the lane passed on a busy machine and failed on a quiet one, so the verdict followed the machine's load.
+     - high
+     - The lane's Newton iterations a UI at each corner, held within 5 % of commit 2efa3da's count (213.9, 207.6 and 265.8 at typ, slow and fast), with the CPU seconds printed beside.
+     - lane rows lane_iterations_typ, lane_iterations_slow and lane_iterations_fast; unit cases of the log's counts in tests/test_measure.py.
+     - yes
+   * - 54
+     - Pending reasons and the README gave causes that the figures did not show: the threshold balance blamed on the bit-level model, a spread put on the latch, an estimated BER of 4.0e-10 set beside Q 6.31, and an edge phase measured against the median of two clusters.
+     - medium
+     - Each pending reason and README figure written anew from the figures of the run that made it.
+     - a reading of signoff/pending and the README after the clean-clone run.
+     - yes

@@ -65,7 +65,7 @@ Front end
      - Open. The designs that show it were set aside.
    * - The latch output's crossings spread 35.9 ps at slow against the 15 ps budget (17.9 ps at typ, 7.0 ps at fast), and the transitions that end a one-UI run come 30 ps after the rest (model, committed parameter files, best threshold code) (open).
      - At the slow process the TIA's edge rises over about a UI, so the edge response at the latch input still holds 0.84 of its peak one UI after it crosses the threshold (0.60 at typ, 0.26 at fast), and a transition that ends a one-UI run starts from that residue. The HPF output taken as the latch input spreads 31.8 ps, so the LA adds about 4 ps, and the slow process at -20 °C spreads 35.2 ps, so the lag comes with the process rather than with the LA's bandwidth at 85 °C. The single-bit response one UI after its peak does not measure it, since the crossing lies well before the peak.
-     - Open. Spread attempts 1 to 9 below, from the model's pulse, LA and noise decks on the changed cells with the committed slow file's latch, sampler and interpolator tables, or from the model bench where named. A zero and a pole applied to the slow pulse in the model, with the HPF at 30 ps, reached 17.7 ps only with a boost of 6.7 between 3 and 20 GHz, so the front end behind the drawn TIA cannot meet the budget without an equaliser that acts at the slow corner alone. A centring reference for the loop remains the fix at slow.
+     - Open. Spread attempts 1 to 9 below, from the model's pulse, LA and noise decks on the changed cells with the committed slow file's latch, sampler and interpolator tables, or from the model bench where named. A zero and a pole applied to the slow pulse in the model, with the HPF at 30 ps, reached 17.7 ps only with a boost of 6.7 between 3 and 20 GHz, so the front end behind the drawn TIA cannot meet the budget without an equaliser that acts at the slow corner alone. A centring reference for the loop was tried in the model (centring attempt below).
    * - Spread attempt 1: LA stages 2 and 3 at 0.8 mA a side instead of 0.6 mA, loads and emitter resistors scaled by 0.75.
      - Model bench at slow (``signoff sim signoff/lane.toml model --corner slow``): LA gain 6.51 against 7.31, single-bit tail -64.7 % one UI after the peak against -63.7 %, spread 35.6 ps, smallest pulse 143.6 mV against 159.9 mV, Q 6.73 at the best code and 5.99 at the logic's code, jitter tolerance 0. With loads at 0.85 and emitter resistors at 0.7 the gain was 9.13 and the spread 39.3 ps; stage 1 at 0.6 mA instead gave 35.6 ps.
      - Set aside: the LA's bandwidth is not what lags. The stages would add 0.4 to 0.8 mA from vcc, not run at typ.
@@ -93,6 +93,9 @@ Front end
    * - Spread attempt 9: the fast corner's noise trimmed behind attempt 6's Nx 5 pair with Rf at 0.85, by the LA's stage-1 capacitor at 2.0 or 2.4 um square instead of 1.4 um, or by the HPF shunt at 250 Ohm behind the Nx 6 pair with Rf at 0.85.
      - Capacitor: spread at slow 23.0 and 24.8 ps against 20.8 ps, Q at fast 6.57 and 6.72 against 6.33. HPF: 20.7 ps and Q 8.20 at slow, 6.54 at fast.
      - Set aside: a pole that trims the noise at fast sits lower still at slow, where it gives back most of the spread, and Q at fast stays below 7.
+   * - Centring attempt: a data-to-edge offset, trained by stepping the data phase out from the loop's own until the timing errors reach 1e-3 on each side and taking the offset midway, in the model alone (eye.centring, printed by the model bench).
+     - Model bench at slow on commit aa52935 (``signoff sim signoff/lane.toml model --corner slow``), logic's code 21: the offset is -2 codes, the data instant moves from 7.76 to 1.51 ps after the opening's centre, and the jitter tolerance from 0 to 0.1505 UIpp. At typ and fast the offset is 0 codes.
+     - Not kept. Centred, the 34.9 ps spread still leaves the slow corner short of 0.2 UIpp, so the spread itself must fall. The lane has one interpolator code register and decode for both cores, so the offset would need a second register, decode and weight set and a training step in the logic.
 
 Hysteresis latch
 ----------------
@@ -424,6 +427,12 @@ Statistical model
    * - Noise at the latch input of 10.2 mV rms at typ, 8.8 mV at slow and 11.6 mV at fast (zero level), so Q stayed below 7.45 at every corner.
      - At typ the TIA input pair gives 8.1 mV, its signal and dummy devices alike, the LA 4.7 mV (mostly its first stage and its emitter resistor) and the HPF shunt resistors 1.4 mV. Shot noise adds 0.2 mV.
      - Attempts 2, 3 and 7 below. Q of the two failure modes is now 8.55 and 8.26 at typ, 7.80 and 8.10 at slow, 7.53 and 7.69 at fast.
+   * - The model judged a pulse's miss half a UI after the crossing grid, where its loop never sampled: at slow, code 19, its locked loop sat 8.9 ps later, which moved Q miss and Q cross from 6.31 and 8.45 to 7.51 and 8.15.
+     - Both failure modes were taken at each run's grid point plus half a UI, while the bang-bang loop parks anywhere in the gap between the two clusters of crossings that the one-UI runs open.
+     - Both modes are judged at the instants that the locked loop visits, each weighted by its share of words, and the best code is found the same way (commit ebf1f3c). Model bench at slow on commit 0551eef: Q 9.062 and 8.645 at the logic's code 21, best code 22 at 8.807.
+   * - The latch's delay against overdrive fell 11.1 ps per e-fold from 50 to 100 mV at slow, against about 1.8 in the lane over 83 to 137 mV, and gave 37.8 ps at 83 mV against 33.3 to 34.2 ps in the lane.
+     - The delay deck drove the latch with steps that reach their overdrive in about 5 ps, and loaded it with 60 fF a side in place of the four clocked samplers.
+     - The deck drives the corner's own single-bit pulse, scaled to each overdrive, into the latch with the lane's four clocked samplers on it (commit 12277a4). At slow the table gives 34.8 ps at 83 mV and 33.0 ps at 137 mV, 3.5 ps per e-fold. A pulse 3 mV past the static threshold turned the latch in one timing of the tests and not in another, so the table starts at 10 mV.
    * - Data-dependent jitter of 40 ps peak to peak at the latch output at slow, against 15 budgeted (24 ps at typ, 13 ps at fast).
      - The latch input crosses its threshold over a spread of 33 ps, since the diffusion tail shifts each pulse's baseline and the slow front end's edge is shallow. The latch delay adds 7 ps, falling from 94 ps at 3 mV of overdrive to 32 ps at 200 mV.
      - Open.
@@ -487,9 +496,9 @@ Statistical model
    * - A first count of the bit-level model's errors against the statistical model's expected counts was 3 to 5 times off on misses.
      - Besides the causes above, crossings were found only at samples, and each transition was paired with the first flip after it, which can be the one before it since the front end lags by more than a UI.
      - A crossing first seen at a sample is taken half a step earlier, as in the bit-level model, and each transition is paired with the flip of its direction nearest its pulse's peak. At typ and fast both modes agree within 99.9 % Poisson bounds at the window's edge codes and beyond (tests/test_model_agreement.py, 102256 bits a code).
-   * - At slow the bit-level model counts 23 crossings at threshold code 3 where the statistical model expects 44.1 over 102256 bits, and 9 at code 4 against 16.6 (open).
-     - Likely, not confirmed: in runs of four or more bits whose closest approach lies mid-run, the latch holds only about 4 sigma of hysteresis and flips back before the next sample, which the statistical model leaves out.
-     - Open. The slow case of the comparison test stays in as a listed miss (xfail).
+   * - At slow the bit-level model counted 23 crossings at threshold code 3 where the statistical model expected 44.1 over 102256 bits, and 9 at code 4 against 16.6.
+     - Not confirmed. The first guess was that in runs of four or more bits whose closest approach lies mid-run the latch flips back before the next sample, which the statistical model leaves out.
+     - With the parameter files of commit 0551eef, whose latch delay comes from lane-shaped pulses, the slow case holds within the Poisson bounds, and the comparison test runs it as an ordinary case. The cause was not traced further.
    * - Eleven latches with their bias blocks in one threshold deck stalled on an HBT with a time step too small at every tolerance, at typ.
      - The step control stalls on one latch's flip while the others hold.
      - The threshold table is measured in three decks of three latches, at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63, in 28 CPU s at typ against 7 s for the three codes before.
