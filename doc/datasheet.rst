@@ -358,20 +358,24 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
      - lane bench in the clean-clone CI run of commit 9c9a621, extracted TIA
    * - lane
      - smallest hold distance at the latch input, lane and model, typ, slow, fast
-     - 94.6 and 96.8, 72.3 and 74.0, 106.4 and 109.8 mV
-     - lane bench in the clean-clone CI run of commit 9c9a621, extracted TIA
+     - 94.7 and 96.8, 78.4 and 81.0, 106.4 and 109.8 mV
+     - lane bench in the clean-clone CI run of commit 9565219, extracted TIA
+   * - lane
+     - latch output's crossing spread about its grid, and the data samplers' mean instant less the opening's centre, typ, slow, fast
+     - 16.2, 37.1, 6.0 ps; 0.95, 6.01, 2.64 ps
+     - lane bench in the clean-clone CI run of commit 9565219, extracted TIA
    * - model
      - jitter tolerance at 10 MHz and estimated BER 1e-12 at the codes that the logic holds, typ, slow, fast
      - 0.354, 0, 0.542 UIpp
-     - model bench in the clean-clone CI run of commit 9c9a621, model on the extracted TIA
+     - model bench in the clean-clone CI run of commit 9565219, model on the extracted TIA
    * - model
      - smaller Q of the latch's two failure modes at the codes that the logic holds, worst of three seeds, long and short channel, typ, slow, fast
-     - 8.26, 6.31, 8.10; 15.93, 20.86, 13.74
-     - model bench in the clean-clone CI run of commit 9c9a621, model on the extracted TIA
+     - 7.78, 8.65, 8.35; 15.93, 19.59, 13.74
+     - model bench in the clean-clone CI run of commit 9565219, model on the extracted TIA
    * - logic
      - lock range on the model, pi_code peak to peak when locked
-     - 225 ppm, 1 code
-     - logic bench, RTL on the model
+     - 200 ppm, 2 codes
+     - logic bench in the clean-clone CI run of commit 9565219, RTL on the model
 
 The short channel ran once outside CI with ``make lane-short`` (``signoff sim sweeps/sweeps.toml lane_short --corner typ``, schematic, before the TIA was drawn): the logic found offset 31, threshold 31 and interpolator 54, and the lane gave 0 errors in 256 bits, a smallest pulse 322 mV above the threshold (model 296 mV), an eye width of 75.9 ps (model 75.1 ps) and an edge phase of -4.8 codes, at 7.04 CPU s a UI.
 

@@ -380,7 +380,7 @@ Findings on the threshold that the logic holds
      - medium
      - The transistor circuits decided each difference (the LA's noise under drive by .noise, the latch's delay against overdrive and the sampler window by the block simulations, the latch's response to noise by a transistor run of the latch alone). The two models' error counts are compared at the window's edge codes and beyond, misses and crossings apart, within Poisson bounds.
      - tests/test_model_agreement.py at every corner.
-     - yes; the slow crossings count is a listed miss (Design failures, Statistical model)
+     - yes; the slow case, a listed miss before, holds with the parameter files of commit 0551eef (Design failures, Statistical model)
    * - 47
      - The lane's hold distance excluded 90 ps about every output transition, a window that neither model used.
      - medium
@@ -424,7 +424,7 @@ Findings on the slow corner's timing
      - high
      - Both failure modes and the best code are judged at the instants that the locked loop visits, weighted by its share of words there. The delay table comes from the corner's own single-bit pulse on the latch with the lane's four clocked samplers.
      - unit cases in tests/test_model_eye.py in which moving the loop's instant moves q_miss, either way; lane row data_instant_agreement (within 3 ps) at every corner.
-     - yes
+     - yes; 0.15, 1.47 and -2.88 ps at typ, slow and fast
    * - 52
      - The threshold search lands one to three codes above the best code even on noiseless counts, from its own arithmetic.
      - medium
@@ -436,7 +436,7 @@ Findings on the slow corner's timing
      - high
      - The lane's Newton iterations a UI at each corner, held within 5 % of commit 2efa3da's count (213.9, 207.6 and 265.8 at typ, slow and fast), with the CPU seconds printed beside.
      - lane rows lane_iterations_typ, lane_iterations_slow and lane_iterations_fast; unit cases of the log's counts in tests/test_measure.py.
-     - yes
+     - yes; 214.3, 207.6 and 269.0 in the clean-clone run of commit 9565219, made beside four busy-loop processes
    * - 54
      - Pending reasons and the README gave causes that the figures did not show: the threshold balance blamed on the bit-level model, a spread put on the latch, an estimated BER of 4.0e-10 set beside Q 6.31, and an edge phase measured against the median of two clusters.
      - medium

@@ -94,7 +94,7 @@ Front end
      - Capacitor: spread at slow 23.0 and 24.8 ps against 20.8 ps, Q at fast 6.57 and 6.72 against 6.33. HPF: 20.7 ps and Q 8.20 at slow, 6.54 at fast.
      - Set aside: a pole that trims the noise at fast sits lower still at slow, where it gives back most of the spread, and Q at fast stays below 7.
    * - Centring attempt: a data-to-edge offset, trained by stepping the data phase out from the loop's own until the timing errors reach 1e-3 on each side and taking the offset midway, in the model alone (eye.centring, printed by the model bench).
-     - Model bench at slow on commit aa52935 (``signoff sim signoff/lane.toml model --corner slow``), logic's code 21: the offset is -2 codes, the data instant moves from 7.76 to 1.51 ps after the opening's centre, and the jitter tolerance from 0 to 0.1505 UIpp. At typ and fast the offset is 0 codes.
+     - Model bench at slow on commit aa52935 (``signoff sim signoff/lane.toml model --corner slow``), logic's code 21: the offset is -2 codes, the data instant moves from 7.76 to 1.51 ps after the opening's centre, and the jitter tolerance from 0 to 0.1505 UIpp. In the clean-clone run of commit 9565219 the model bench gave the same at slow, -1 code at typ (0.4111 UIpp against 0.3541) and 0 codes at fast.
      - Not kept. Centred, the 34.9 ps spread still leaves the slow corner short of 0.2 UIpp, so the spread itself must fall. The lane has one interpolator code register and decode for both cores, so the offset would need a second register, decode and weight set and a training step in the logic.
 
 Hysteresis latch
