@@ -818,7 +818,11 @@ def evaluate(params, pattern=None, gains=None, codes=None, jtol=True):
 
 
 def opening_centre(timing):
-    return timing.ui / 2 + (float(np.max(timing.residual)) + float(np.min(timing.residual))) / 2
+    # the lane's own measure, so that the model and the lane take one centre
+    try:
+        return measure.opening_centre(timing.residual, timing.ui)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def crossing_split(residual, ended):
