@@ -32,11 +32,11 @@ WINDOW_Q = 4.75
 COUNTED_Q = 5.0
 IRRELEVANT_Q = 6.0
 SOBOL_POINTS = 1024
+NUGGET = 1e-6
 
 # a centring reference steps the data phase out until a count of 8 words shows errors, near a BER of 1e-3
 CENTRING_BER = 1e-3
 CENTRING_CODES = 16
-NUGGET = 1e-6
 
 
 class ModelError(ValueError):
