@@ -68,7 +68,7 @@ module regs (
       kp             <= 8'(KP_RESET);
       ki             <= 8'(KI_RESET);
       cal_timeout    <= 16'd512;
-      search_timeout <= 16'd4096;
+      search_timeout <= 16'd12288;
     end else begin
       restart <= 1'b0;
       clear   <= 1'b0;

@@ -14,23 +14,30 @@ module thresh_search (
 );
 
   localparam int ACQUIRE_WORDS = 256;
+  localparam int ORIGIN_WORDS = 64;
   localparam int REACQUIRE_WORDS = 64;
-  localparam int SETTLE_WORDS = 4;
+  localparam int WALK_SETTLE_WORDS = 8;
   localparam int MEASURE_WORDS = 8;
-  localparam int COUNT_WORDS = 128;
-  localparam int POINTS = 4;
-  localparam int TRIES = 6;
-  localparam logic [7:0] FEWEST = 8'd4;
-  localparam logic [7:0] MOST = 8'd120;
-  localparam logic [7:0] DISTURBED = 8'd48;
+  localparam int SETTLE_WORDS = 32;
+  localparam int COUNT_WORDS = 256;
+  localparam int POINTS = 5;
+  localparam int TRIES = 7;
+  localparam int CONFIRM_TRIES = 2;
+  localparam logic [8:0] FEWEST = 9'd8;
+  localparam logic [8:0] MOST = 9'd240;
+  localparam logic [8:0] DISTURBED = 9'd96;
   localparam logic [5:0] PROBE_STEP = 6'd8;
+  localparam logic [5:0] CONFIRM_STEP = 6'd4;
 
   // slopes in 1/256 of Q a code
   localparam logic [7:0] SLOPE_MIN = 8'd16;
-  localparam logic [7:0] SLOPE_TRUSTED = 8'd32;
-  localparam logic [7:0] SLOPE_NOMINAL = 8'd96;
+  localparam logic [7:0] SLOPE_NOMINAL = 8'd80;
 
-  typedef enum logic [2:0] {IDLE, ACQUIRE, UP, DOWN, COUNT, FIT, MEET, CENTRE} state_t;
+  // bounds on the upper side's share of the closing slope, in 1/256
+  localparam logic [7:0] SHARE_LOW = 8'd108;
+  localparam logic [7:0] SHARE_HIGH = 8'd148;
+
+  typedef enum logic [3:0] {IDLE, ACQUIRE, UP, DOWN, COUNT, FIT, MEET, CONFIRM, CENTRE} state_t;
 
   state_t     state;
   logic [5:0] origin;
@@ -42,23 +49,22 @@ module thresh_search (
   logic       side;
 
   // errored words at each code outward from the window edge
-  logic [7:0] errors;
-  logic [7:0] total;
-  logic [7:0] taken;
-  logic [6:0] taken_q;
-  logic [7:0] previous;
-  logic       range_end;
-  logic       slipped;
-  logic       cleared;
-  logic       accept;
-  logic       stop;
-  logic [2:0] tried;
-  logic       flat;
-  logic [2:0] points;
-  logic [8:0] sum_q;
-  logic [6:0] first_q;
-  logic [6:0] last_q;
-  logic [5:0] first;
+  logic [8:0]  errors;
+  logic [8:0]  total;
+  logic [8:0]  taken;
+  logic [6:0]  taken_q;
+  logic [8:0]  previous;
+  logic        range_end;
+  logic        slipped;
+  logic        cleared;
+  logic        accept;
+  logic        stop;
+  logic [2:0]  tried;
+  logic        flat;
+  logic [2:0]  points;
+  logic [9:0]  sum_q;
+  logic [10:0] moment;
+  logic [5:0]  first;
 
   // each side's line, index 1 being the upper (miss) side; mean Q in 1/256, centroid in half codes
   logic [1:0][2:0] found;
@@ -66,17 +72,19 @@ module thresh_search (
   logic [1:0][9:0] mean;
   logic [1:0][6:0] centroid;
 
-  // slope and mean by shift and subtract
+  // least-squares slope and mean by shift and subtract
   logic        step;
   logic        dividing;
-  logic [3:0]  bit_count;
-  logic [11:0] quotient;
-  logic [2:0]  remainder;
-  logic [11:0] dividend;
-  logic [2:0]  divisor;
-  logic [3:0]  shifted;
+  logic [4:0]  bit_count;
+  logic [16:0] quotient;
+  logic [6:0]  remainder;
+  logic [16:0] dividend;
+  logic [6:0]  divisor;
+  logic [7:0]  shifted;
   logic        fits;
-  logic [11:0] next_quotient;
+  logic [16:0] next_quotient;
+  logic [16:0] rise;
+  logic [16:0] fall;
 
   // the lines meet where the Q gap between them, stepped a quarter code at a time, changes sign
   logic [1:0]  phase;
@@ -84,24 +92,30 @@ module thresh_search (
   logic signed [17:0] gap;
   logic [8:0]  closing;
   logic signed [17:0] addend;
-  logic signed [8:0] difference;
-  logic [7:0]  apart;
-  logic [7:0]  common;
-  logic        weighted;
-  logic [1:0]  trusted;
+  logic [16:0] share;
+  logic [16:0] share_low;
+  logic [16:0] share_high;
+
+  // counts either side of the chosen code
+  logic [5:0]  chosen;
+  logic        probe_high;
+  logic        low_errors;
+  logic [1:0]  confirmed;
+  logic [5:0]  probe_high_code;
 
   assign acquiring = state == ACQUIRE && !going_down;
   assign side      = !going_down;
 
   always_comb begin
-    last   = words == 9'(SETTLE_WORDS + MEASURE_WORDS - 1);
-    passed = !failed && !(words >= 9'(SETTLE_WORDS) && word_error);
+    last   = words == 9'(WALK_SETTLE_WORDS + MEASURE_WORDS - 1);
+    passed = !failed && !(words >= 9'(WALK_SETTLE_WORDS) && word_error);
+    probe_high_code = chosen < 6'd63 - CONFIRM_STEP ? chosen + CONFIRM_STEP : 6'd63;
   end
 
   // close of each count
   always_comb begin
-    total     = errors + 8'(word_error);
-    taken     = total > MOST ? MOST : total == 8'd0 ? 8'd1 : total;
+    total     = errors + 9'(word_error);
+    taken     = total > MOST ? MOST : total == 9'd0 ? 9'd1 : total;
     taken_q   = tail_q(taken);
     range_end = going_down ? thr_code == 6'd0 : thr_code == 6'd63;
     slipped   = tried == 3'd0 && total > DISTURBED;
@@ -109,7 +123,7 @@ module thresh_search (
     if (points == 3'd0) begin
       // A side that reaches its last code short of FEWEST keeps that count, or one if there was
       // none, except that no miss at all at code 63 leaves the upper side empty.
-      accept = total >= FEWEST || ((tried == 3'(TRIES - 1) || range_end) && !(side && range_end && total == 8'd0));
+      accept = total >= FEWEST || ((tried == 3'(TRIES - 1) || range_end) && !(side && range_end && total == 9'd0));
       stop   = range_end || total > MOST || tried == 3'(TRIES - 1);
     end else begin
       // A count that does not rise is kept once, and a second in a row ends the side, so that codes
@@ -121,32 +135,32 @@ module thresh_search (
   end
 
   always_comb begin
+    // With the points at codes 0 to n - 1 outward, the least-squares fall of Q a code is
+    // (6 (n - 1) T - 12 U) / (n (n^2 - 1)) for T the sum of Q and U the sum of index times Q;
+    // here in 1/256 of Q, with Q in 1/32.
+    rise = 17'(moment) * 17'd96;
+    fall = 17'(sum_q) * 17'(points - 3'd1) * 17'd48;
     if (!step) begin
-      dividend = first_q > last_q ? 12'({first_q - last_q, 3'd0}) : 12'd0;
-      divisor  = points > 3'd1 ? points - 3'd1 : 3'd1;
+      dividend = fall > rise ? fall - rise : 17'd0;
+      case (points)
+        3'd2: divisor = 7'd6;
+        3'd3: divisor = 7'd24;
+        3'd4: divisor = 7'd60;
+        default: divisor = 7'd120;
+      endcase
     end else begin
-      dividend = {sum_q, 3'd0};
-      divisor  = points != 3'd0 ? points : 3'd1;
+      dividend = 17'({sum_q, 3'd0});
+      divisor  = points != 3'd0 ? 7'(points) : 7'd1;
     end
-    shifted       = {remainder, quotient[11]};
+    shifted       = {remainder, quotient[16]};
     fits          = shifted >= {1'b0, divisor};
-    next_quotient = {quotient[10:0], fits};
+    next_quotient = {quotient[15:0], fits};
 
-    // A slope from three or four counts of 128 words is good to about 0.05 of Q a code, so the sides
-    // are weighted by their slopes only where both have three points or more, both slopes reach
-    // SLOPE_TRUSTED, and one is more than twice the other. A flatter side comes from codes where the
-    // threshold stops moving, and its slope serves neither side.
-    trusted[0] = found[0] >= 3'd2 && slope[0] >= SLOPE_TRUSTED;
-    trusted[1] = found[1] >= 3'd2 && slope[1] >= SLOPE_TRUSTED;
     closing    = 9'(slope[0]) + 9'(slope[1]);
-    difference = signed'(9'(slope[1])) - signed'(9'(slope[0]));
-    apart      = difference < 0 ? 8'(-difference) : 8'(difference);
-    weighted   = trusted[0] && trusted[1] && found[0] >= 3'd3 && found[1] >= 3'd3 && 10'(apart) * 10'd3 > 10'(closing);
-    if (trusted[0] && trusted[1]) common = closing[8:1];
-    else if (trusted[1]) common = slope[1];
-    else if (trusted[0]) common = slope[0];
-    else common = SLOPE_NOMINAL;
-    if (phase == 2'd1) addend = position >= {centroid[1], 1'b0} ? -18'(closing >> 1) : 18'({slope[1], 1'b0});
+    share      = 17'({slope[1], 8'd0});
+    share_low  = 17'(closing) * 17'(SHARE_LOW);
+    share_high = 17'(closing) * 17'(SHARE_HIGH);
+    if (phase == 2'd2) addend = position >= {centroid[1], 1'b0} ? -18'(closing >> 1) : 18'({slope[1], 1'b0});
     else addend = -18'(closing);
   end
 
@@ -168,8 +182,7 @@ module thresh_search (
       flat       <= 1'b0;
       points     <= '0;
       sum_q      <= '0;
-      first_q    <= '0;
-      last_q     <= '0;
+      moment     <= '0;
       first      <= '0;
       found      <= '0;
       slope      <= '0;
@@ -183,6 +196,10 @@ module thresh_search (
       phase      <= '0;
       position   <= '0;
       gap        <= '0;
+      chosen     <= '0;
+      probe_high <= 1'b0;
+      low_errors <= 1'b0;
+      confirmed  <= '0;
     end else begin
       done <= 1'b0;
       if (start) begin
@@ -197,6 +214,7 @@ module thresh_search (
         busy       <= 1'b1;
         points     <= '0;
         sum_q      <= '0;
+        moment     <= '0;
         previous   <= '0;
         tried      <= '0;
         flat       <= 1'b0;
@@ -204,22 +222,24 @@ module thresh_search (
         dividing   <= 1'b0;
       end else if (state == FIT) begin
 
-        // slope from the first and last points, then the mean Q
-        if (!dividing) begin
+        // the slope where the side has two points or more, then the mean Q
+        if (!dividing && !step && points < 3'd2) begin
+          step <= 1'b1;
+        end else if (!dividing) begin
           quotient  <= dividend;
           remainder <= '0;
-          bit_count <= 4'd12;
+          bit_count <= 5'd17;
           dividing  <= 1'b1;
         end else begin
-          remainder <= fits ? shifted[2:0] - divisor : shifted[2:0];
+          remainder <= fits ? 7'(shifted - {1'b0, divisor}) : shifted[6:0];
           quotient  <= next_quotient;
-          bit_count <= bit_count - 4'd1;
-          if (bit_count == 4'd1) begin
+          bit_count <= bit_count - 5'd1;
+          if (bit_count == 5'd1) begin
             dividing <= 1'b0;
             step     <= !step;
             if (!step) begin
-              slope[side] <= next_quotient < 12'(SLOPE_MIN) ? SLOPE_MIN :
-                             next_quotient > 12'd255 ? 8'd255 : next_quotient[7:0];
+              slope[side] <= next_quotient < 17'(SLOPE_MIN) ? SLOPE_MIN :
+                             next_quotient > 17'd255 ? 8'd255 : next_quotient[7:0];
             end else begin
               mean[side]     <= next_quotient[9:0];
               found[side]    <= points;
@@ -227,6 +247,7 @@ module thresh_search (
                                            : 7'({first, 1'b0}) + 7'(points) - 7'd1;
               points         <= '0;
               sum_q          <= '0;
+              moment         <= '0;
               previous       <= '0;
               tried          <= '0;
               flat           <= 1'b0;
@@ -244,14 +265,18 @@ module thresh_search (
       end else if (state == MEET) begin
         case (phase)
 
+          // a side with one point takes the other side's slope, and two such sides a nominal one
           2'd0: begin
-            phase    <= 2'd1;
-            gap      <= 18'(signed'({1'b0, mean[1]}) - signed'({1'b0, mean[0]})) <<< 2;
-            position <= {centroid[0], 1'b0};
-            if (!weighted) begin
-              slope[0] <= common;
-              slope[1] <= common;
+            phase <= 2'd1;
+            if (found[0] < 3'd2 && found[1] < 3'd2) begin
+              slope[0] <= SLOPE_NOMINAL;
+              slope[1] <= SLOPE_NOMINAL;
+            end else if (found[0] < 3'd2) begin
+              slope[0] <= slope[1];
+            end else if (found[1] < 3'd2) begin
+              slope[1] <= slope[0];
             end
+
             // An upper side left empty saw no miss at all at code 63, so misses stay far rarer than
             // crossings there, as on a short channel, and the code goes to the top.
             if (found[1] == 3'd0) begin
@@ -261,12 +286,27 @@ module thresh_search (
             end
           end
 
+          // Slopes from five counts of 256 words are good to about 0.03 of Q a code, too coarse to
+          // weight the sides beyond a share of 0.42 to 0.58 of the closing slope.
+          2'd1: begin
+            phase    <= 2'd2;
+            gap      <= 18'(signed'({1'b0, mean[1]}) - signed'({1'b0, mean[0]})) <<< 2;
+            position <= {centroid[0], 1'b0};
+            if (share > share_high) begin
+              slope[1] <= 8'(share_high >> 8);
+              slope[0] <= capped(closing - 9'(share_high >> 8));
+            end else if (share < share_low) begin
+              slope[1] <= 8'(share_low >> 8);
+              slope[0] <= capped(closing - 9'(share_low >> 8));
+            end
+          end
+
           // the gap at the lower centroid, from the upper line's slope across the window a half code
           // at a time, less half a step so that the walk below stops at the nearest quarter code
-          2'd1: begin
+          2'd2: begin
             gap <= gap + addend;
             if (position >= {centroid[1], 1'b0}) begin
-              phase    <= 2'd2;
+              phase    <= 2'd3;
               position <= {centroid[0], 1'b0};
             end else begin
               position <= position + 8'd2;
@@ -275,9 +315,13 @@ module thresh_search (
 
           default: begin
             if (gap < 0 || position >= {centroid[1], 1'b0}) begin
-              state    <= CENTRE;
-              words    <= '0;
-              thr_code <= 6'((9'(position) + 9'd2) >> 2);
+              state      <= CONFIRM;
+              words      <= '0;
+              errors     <= '0;
+              confirmed  <= '0;
+              probe_high <= 1'b0;
+              chosen     <= 6'((9'(position) + 9'd2) >> 2);
+              thr_code   <= below(6'((9'(position) + 9'd2) >> 2));
             end else begin
               gap      <= gap + addend;
               position <= position + 8'd1;
@@ -291,9 +335,19 @@ module thresh_search (
           // let the cdr lock at the start code, again before the downward leg
           ACQUIRE: begin
             words <= words + 9'd1;
+            if (!going_down && words >= 9'(ACQUIRE_WORDS - ORIGIN_WORDS) && word_error) failed <= 1'b1;
             if (words == 9'(going_down ? REACQUIRE_WORDS - 1 : ACQUIRE_WORDS - 1)) begin
-              words <= '0;
-              if (!going_down) begin
+              words  <= '0;
+              failed <= 1'b0;
+              if (!going_down && (failed || word_error)) begin
+                // The start code erred once the cdr had locked, so there is no window about it: probe
+                // PROBE_STEP codes higher, wrapping past 63, since a short channel's window can lie
+                // wholly above the start code.
+                origin   <= origin + PROBE_STEP;
+                thr_code <= origin + PROBE_STEP;
+                lower    <= origin + PROBE_STEP;
+                upper    <= origin + PROBE_STEP;
+              end else if (!going_down) begin
                 state <= UP;
               end else if (origin == 6'd0) begin
                 state <= COUNT;
@@ -312,8 +366,6 @@ module thresh_search (
               words  <= '0;
               failed <= 1'b0;
               if (!passed && thr_code == origin) begin
-                // no window at this origin, so probe PROBE_STEP codes higher, wrapping past 63,
-                // because a short channel's window can lie wholly above the start code
                 state    <= ACQUIRE;
                 origin   <= origin + PROBE_STEP;
                 thr_code <= origin + PROBE_STEP;
@@ -349,10 +401,11 @@ module thresh_search (
             end
           end
 
-          // from the window edge outward until the count stops rising
+          // from the window edge outward until the count stops rising, each count once the cdr has
+          // followed the code
           COUNT: begin
             words <= words + 9'd1;
-            if (words >= 9'(SETTLE_WORDS) && word_error) errors <= errors + 8'd1;
+            if (words >= 9'(SETTLE_WORDS) && word_error) errors <= errors + 9'd1;
             if (words == 9'(SETTLE_WORDS + COUNT_WORDS - 1)) begin
               words  <= '0;
               errors <= '0;
@@ -376,6 +429,7 @@ module thresh_search (
                 tried    <= '0;
                 points   <= '0;
                 sum_q    <= '0;
+                moment   <= '0;
                 previous <= '0;
                 flat     <= 1'b0;
               end else begin
@@ -383,12 +437,9 @@ module thresh_search (
                   previous <= taken;
                   flat     <= points != 3'd0 && taken <= previous;
                   points   <= points + 3'd1;
-                  sum_q    <= sum_q + 9'(taken_q);
-                  last_q   <= taken_q;
-                  if (points == 3'd0) begin
-                    first   <= thr_code;
-                    first_q <= taken_q;
-                  end
+                  sum_q    <= sum_q + 10'(taken_q);
+                  moment   <= moment + 11'(taken_q) * 11'(points);
+                  if (points == 3'd0) first <= thr_code;
                 end
                 if (!stop) begin
                   thr_code <= going_down ? thr_code - 6'd1 : thr_code + 6'd1;
@@ -396,6 +447,36 @@ module thresh_search (
                   state    <= FIT;
                   step     <= 1'b0;
                   thr_code <= origin;
+                end
+              end
+            end
+          end
+
+          // Count at CONFIRM_STEP below and above the chosen code. Errors on one side alone move the
+          // code a step away from that side, and the pair is counted again, up to CONFIRM_TRIES moves.
+          CONFIRM: begin
+            words <= words + 9'd1;
+            if (words >= 9'(SETTLE_WORDS) && word_error) errors <= errors + 9'd1;
+            if (words == 9'(SETTLE_WORDS + COUNT_WORDS - 1)) begin
+              words  <= '0;
+              errors <= '0;
+              if (!probe_high) begin
+                probe_high <= 1'b1;
+                low_errors <= total != 9'd0;
+                thr_code   <= probe_high_code;
+              end else begin
+                probe_high <= 1'b0;
+                if (confirmed != 2'(CONFIRM_TRIES) && low_errors && total == 9'd0 && chosen != 6'd63) begin
+                  confirmed <= confirmed + 2'd1;
+                  chosen    <= chosen + 6'd1;
+                  thr_code  <= below(chosen + 6'd1);
+                end else if (confirmed != 2'(CONFIRM_TRIES) && !low_errors && total != 9'd0 && chosen != 6'd0) begin
+                  confirmed <= confirmed + 2'd1;
+                  chosen    <= chosen - 6'd1;
+                  thr_code  <= below(chosen - 6'd1);
+                end else begin
+                  state    <= CENTRE;
+                  thr_code <= chosen;
                 end
               end
             end
@@ -417,64 +498,81 @@ module thresh_search (
     end
   end
 
+  function automatic logic [7:0] capped(input logic [8:0] value);
+    capped = value > 9'd255 ? 8'd255 : value[7:0];
+  endfunction
+
+  function automatic logic [5:0] below(input logic [5:0] code);
+    below = code > CONFIRM_STEP ? code - CONFIRM_STEP : 6'd0;
+  endfunction
+
   // Q in 1/32 for a count of errored words out of COUNT_WORDS, each word taken as 64 chances of an
-  // error, so the inverse gaussian tail of 1 - (1 - count / 128) ^ (1 / 64)
-  function automatic logic [6:0] tail_q(input logic [7:0] count);
+  // error, so the inverse gaussian tail of 1 - (1 - count / 256) ^ (1 / 64); the table between the
+  // markers is written by benches/logic/tail_table.py
+  // tail table begins
+  function automatic logic [6:0] tail_q(input logic [8:0] count);
     case (count)
-      8'd1: tail_q = 7'd117;
-      8'd2: tail_q = 7'd112;
-      8'd3: tail_q = 7'd108;
-      8'd4: tail_q = 7'd105;
-      8'd5: tail_q = 7'd103;
-      8'd6: tail_q = 7'd102;
-      8'd7: tail_q = 7'd100;
-      8'd8: tail_q = 7'd99;
-      8'd9: tail_q = 7'd98;
-      8'd10: tail_q = 7'd97;
-      8'd11: tail_q = 7'd96;
-      8'd12: tail_q = 7'd95;
-      8'd13: tail_q = 7'd94;
-      8'd14: tail_q = 7'd93;
-      8'd15, 8'd16: tail_q = 7'd92;
-      8'd17: tail_q = 7'd91;
-      8'd18, 8'd19: tail_q = 7'd90;
-      8'd20, 8'd21: tail_q = 7'd89;
-      8'd22, 8'd23: tail_q = 7'd88;
-      8'd24, 8'd25: tail_q = 7'd87;
-      8'd26, 8'd27: tail_q = 7'd86;
-      8'd28, 8'd29: tail_q = 7'd85;
-      8'd30, 8'd31, 8'd32: tail_q = 7'd84;
-      8'd33, 8'd34: tail_q = 7'd83;
-      8'd35, 8'd36, 8'd37: tail_q = 7'd82;
-      8'd38, 8'd39, 8'd40: tail_q = 7'd81;
-      8'd41, 8'd42, 8'd43: tail_q = 7'd80;
-      8'd44, 8'd45, 8'd46: tail_q = 7'd79;
-      8'd47, 8'd48, 8'd49, 8'd50: tail_q = 7'd78;
-      8'd51, 8'd52, 8'd53: tail_q = 7'd77;
-      8'd54, 8'd55, 8'd56: tail_q = 7'd76;
-      8'd57, 8'd58, 8'd59, 8'd60: tail_q = 7'd75;
-      8'd61, 8'd62, 8'd63, 8'd64: tail_q = 7'd74;
-      8'd65, 8'd66, 8'd67: tail_q = 7'd73;
-      8'd68, 8'd69, 8'd70, 8'd71: tail_q = 7'd72;
-      8'd72, 8'd73, 8'd74, 8'd75: tail_q = 7'd71;
-      8'd76, 8'd77, 8'd78, 8'd79: tail_q = 7'd70;
-      8'd80, 8'd81, 8'd82: tail_q = 7'd69;
-      8'd83, 8'd84, 8'd85, 8'd86: tail_q = 7'd68;
-      8'd87, 8'd88, 8'd89, 8'd90: tail_q = 7'd67;
-      8'd91, 8'd92, 8'd93: tail_q = 7'd66;
-      8'd94, 8'd95, 8'd96, 8'd97: tail_q = 7'd65;
-      8'd98, 8'd99, 8'd100: tail_q = 7'd64;
-      8'd101, 8'd102, 8'd103: tail_q = 7'd63;
-      8'd104, 8'd105, 8'd106: tail_q = 7'd62;
-      8'd107, 8'd108: tail_q = 7'd61;
-      8'd109, 8'd110, 8'd111: tail_q = 7'd60;
-      8'd112, 8'd113: tail_q = 7'd59;
-      8'd114, 8'd115: tail_q = 7'd58;
-      8'd116, 8'd117: tail_q = 7'd57;
-      8'd118, 8'd119: tail_q = 7'd56;
-      8'd120: tail_q = 7'd55;
+      9'd1: tail_q = 7'd123;
+      9'd2: tail_q = 7'd117;
+      9'd3: tail_q = 7'd114;
+      9'd4: tail_q = 7'd112;
+      9'd5: tail_q = 7'd110;
+      9'd6: tail_q = 7'd108;
+      9'd7: tail_q = 7'd107;
+      9'd8: tail_q = 7'd105;
+      9'd9: tail_q = 7'd104;
+      9'd10: tail_q = 7'd103;
+      9'd11, 9'd12: tail_q = 7'd102;
+      9'd13: tail_q = 7'd101;
+      9'd14: tail_q = 7'd100;
+      9'd15, 9'd16: tail_q = 7'd99;
+      9'd17, 9'd18: tail_q = 7'd98;
+      9'd19, 9'd20: tail_q = 7'd97;
+      9'd21, 9'd22: tail_q = 7'd96;
+      9'd23, 9'd24: tail_q = 7'd95;
+      9'd25, 9'd26: tail_q = 7'd94;
+      9'd27, 9'd28, 9'd29: tail_q = 7'd93;
+      9'd30, 9'd31, 9'd32: tail_q = 7'd92;
+      9'd33, 9'd34, 9'd35: tail_q = 7'd91;
+      9'd36, 9'd37, 9'd38, 9'd39: tail_q = 7'd90;
+      9'd40, 9'd41, 9'd42: tail_q = 7'd89;
+      9'd43, 9'd44, 9'd45, 9'd46: tail_q = 7'd88;
+      9'd47, 9'd48, 9'd49, 9'd50: tail_q = 7'd87;
+      9'd51, 9'd52, 9'd53, 9'd54: tail_q = 7'd86;
+      9'd55, 9'd56, 9'd57, 9'd58, 9'd59: tail_q = 7'd85;
+      9'd60, 9'd61, 9'd62, 9'd63, 9'd64: tail_q = 7'd84;
+      9'd65, 9'd66, 9'd67, 9'd68, 9'd69: tail_q = 7'd83;
+      9'd70, 9'd71, 9'd72, 9'd73, 9'd74, 9'd75: tail_q = 7'd82;
+      9'd76, 9'd77, 9'd78, 9'd79, 9'd80, 9'd81: tail_q = 7'd81;
+      9'd82, 9'd83, 9'd84, 9'd85, 9'd86, 9'd87: tail_q = 7'd80;
+      9'd88, 9'd89, 9'd90, 9'd91, 9'd92, 9'd93: tail_q = 7'd79;
+      9'd94, 9'd95, 9'd96, 9'd97, 9'd98, 9'd99, 9'd100: tail_q = 7'd78;
+      9'd101, 9'd102, 9'd103, 9'd104, 9'd105, 9'd106: tail_q = 7'd77;
+      9'd107, 9'd108, 9'd109, 9'd110, 9'd111, 9'd112, 9'd113: tail_q = 7'd76;
+      9'd114, 9'd115, 9'd116, 9'd117, 9'd118, 9'd119, 9'd120, 9'd121: tail_q = 7'd75;
+      9'd122, 9'd123, 9'd124, 9'd125, 9'd126, 9'd127, 9'd128: tail_q = 7'd74;
+      9'd129, 9'd130, 9'd131, 9'd132, 9'd133, 9'd134, 9'd135: tail_q = 7'd73;
+      9'd136, 9'd137, 9'd138, 9'd139, 9'd140, 9'd141, 9'd142, 9'd143: tail_q = 7'd72;
+      9'd144, 9'd145, 9'd146, 9'd147, 9'd148, 9'd149, 9'd150: tail_q = 7'd71;
+      9'd151, 9'd152, 9'd153, 9'd154, 9'd155, 9'd156, 9'd157, 9'd158: tail_q = 7'd70;
+      9'd159, 9'd160, 9'd161, 9'd162, 9'd163, 9'd164, 9'd165: tail_q = 7'd69;
+      9'd166, 9'd167, 9'd168, 9'd169, 9'd170, 9'd171, 9'd172, 9'd173: tail_q = 7'd68;
+      9'd174, 9'd175, 9'd176, 9'd177, 9'd178, 9'd179, 9'd180: tail_q = 7'd67;
+      9'd181, 9'd182, 9'd183, 9'd184, 9'd185, 9'd186, 9'd187: tail_q = 7'd66;
+      9'd188, 9'd189, 9'd190, 9'd191, 9'd192, 9'd193, 9'd194: tail_q = 7'd65;
+      9'd195, 9'd196, 9'd197, 9'd198, 9'd199, 9'd200: tail_q = 7'd64;
+      9'd201, 9'd202, 9'd203, 9'd204, 9'd205, 9'd206: tail_q = 7'd63;
+      9'd207, 9'd208, 9'd209, 9'd210, 9'd211, 9'd212: tail_q = 7'd62;
+      9'd213, 9'd214, 9'd215, 9'd216, 9'd217: tail_q = 7'd61;
+      9'd218, 9'd219, 9'd220, 9'd221, 9'd222: tail_q = 7'd60;
+      9'd223, 9'd224, 9'd225, 9'd226, 9'd227: tail_q = 7'd59;
+      9'd228, 9'd229, 9'd230, 9'd231: tail_q = 7'd58;
+      9'd232, 9'd233, 9'd234, 9'd235: tail_q = 7'd57;
+      9'd236, 9'd237, 9'd238: tail_q = 7'd56;
+      9'd239, 9'd240: tail_q = 7'd55;
       default: tail_q = 7'd0;
     endcase
   endfunction
+  // tail table ends
 
 endmodule

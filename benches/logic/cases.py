@@ -3,9 +3,9 @@ import cocotb
 from benches.logic import loop
 from model import bitlevel
 
-TRAIN_WORDS = 6000
+TRAIN_WORDS = 12000
 CHECK_WORDS = 256
-DARK_WORDS = 8000
+DARK_WORDS = 14000
 LOS_WORDS = 64
 DITHER_WORDS = 256
 PPM_STEPS = (100, 200, 300)

@@ -11,7 +11,7 @@ from benches.logic import build  # noqa: E402
 from model import eye, params as model_params  # noqa: E402
 
 CHANNELS = ("long", "short")
-WORD_LIMIT = 6000
+WORD_LIMIT = 12000
 # the lane trains once, on the first of the seeds that the model and drift benches judge
 TRAINING_SEED = 1
 SEEDS = (1, 2, 3)

@@ -7,7 +7,7 @@ from model import lane_map
 
 RESET_VALUES = {
     loop.CONTROL: 0, loop.OFF: 32, loop.THR: 0, loop.PI: 0, loop.THR_START: 16,
-    loop.CAL_TIMEOUT: 512, loop.SEARCH_TIMEOUT: 4096,
+    loop.CAL_TIMEOUT: 512, loop.SEARCH_TIMEOUT: 12288,
     loop.STATUS: 0, loop.CODES: 32, loop.PI_NOW: 0, loop.WINDOW: 0, loop.ERRORS: 0, loop.FREQ: 0,
 }
 WIDTHS = {loop.OFF: 6, loop.THR: 6, loop.PI: 6, loop.THR_START: 6, loop.KP: 8, loop.KI: 8,

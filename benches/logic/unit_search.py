@@ -1,27 +1,35 @@
+import json
 import math
 import random
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 from scipy.special import erfcinv
 
-LIMIT_WORDS = 8000
+
+LIMIT_WORDS = 16000
 WORD_CHANCES = 64
 EDGE_Q = 3.0
 
 # the search's own constants
 COUNT_STATE = 4
-SETTLE_WORDS = 4
-COUNT_WORDS = 128
-POINTS = 4
-TRIES = 6
-FEWEST = 4
-MOST = 120
+CONFIRM_STATE = 7
+SETTLE_WORDS = 32
+COUNT_WORDS = 256
+POINTS = 5
+TRIES = 7
+FEWEST = 8
+MOST = 240
 SLOPE_MIN = 16
-SLOPE_TRUSTED = 32
 SLOPE_MAX = 255
-SLOPE_NOMINAL = 96
+SLOPE_NOMINAL = 80
+SHARE_LOW = 108
+SHARE_HIGH = 148
+CONFIRM_STEP = 4
+CONFIRM_TRIES = 2
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 
 def tail(q):
@@ -51,6 +59,23 @@ class Curve:
 
     def word_error(self, code):
         return self.random.random() < self.error_rate(code)
+
+
+class ModelCurve:
+    """Word errors against the code from the statistical model's expected errors at each threshold code."""
+
+    def __init__(self, name, seed):
+        record = json.loads((CASES / f"search_curve_{name}.json").read_text())
+        self.chances = record["word_error_chance"]
+        self.best = record["best_code"]
+        self.q_min = {int(code): value for code, value in record["q_min"].items()}
+        self.random = random.Random(seed)
+
+    def error_rate(self, code):
+        return self.chances[code]
+
+    def word_error(self, code):
+        return self.random.random() < self.chances[code]
 
 
 # reference arithmetic, bit for bit
@@ -84,34 +109,41 @@ def side_points(counts, lower):
 
 
 def line(points, lower):
+    # least-squares fall of Q a code outward, in 1/256 of Q; none from a single point
     count = len(points)
     q = [tail_q(taken) for _, taken in points]
-    fall = 8 * (q[0] - q[-1]) if q[0] > q[-1] else 0
-    slope = min(max(fall // max(count - 1, 1), SLOPE_MIN), SLOPE_MAX)
-    mean = 8 * sum(q) // count
+    total = sum(q)
+    moment = sum(index * value for index, value in enumerate(q))
+    slope = None
+    if count >= 2:
+        fall = max(48 * (count - 1) * total - 96 * moment, 0)
+        slope = min(max(fall // (count * (count * count - 1)), SLOPE_MIN), SLOPE_MAX)
+    mean = 8 * total // count
     centroid = 2 * points[0][0] - (count - 1) if lower else 2 * points[0][0] + count - 1
     return count, slope, mean, centroid
 
 
-def reference_code(lower_counts, upper_counts):
+def meeting_code(lower_counts, upper_counts):
     upper_points = side_points(upper_counts, lower=False)
     if not upper_points:
         return 63
-    found0, slope0, mean0, centroid0 = line(side_points(lower_counts, lower=True), lower=True)
-    found1, slope1, mean1, centroid1 = line(upper_points, lower=False)
-    trusted0 = found0 >= 2 and slope0 >= SLOPE_TRUSTED
-    trusted1 = found1 >= 2 and slope1 >= SLOPE_TRUSTED
+    _, slope0, mean0, centroid0 = line(side_points(lower_counts, lower=True), lower=True)
+    _, slope1, mean1, centroid1 = line(upper_points, lower=False)
+    if slope0 is None and slope1 is None:
+        slope0 = slope1 = SLOPE_NOMINAL
+    elif slope0 is None:
+        slope0 = slope1
+    elif slope1 is None:
+        slope1 = slope0
+
+    # the upper side's share of the closing slope, bounded
     closing = slope0 + slope1
-    if not (trusted0 and trusted1 and found0 >= 3 and found1 >= 3 and 3 * abs(slope1 - slope0) > closing):
-        if trusted0 and trusted1:
-            common = closing >> 1
-        elif trusted1:
-            common = slope1
-        elif trusted0:
-            common = slope0
-        else:
-            common = SLOPE_NOMINAL
-        slope0 = slope1 = common
+    for bound, outside in ((SHARE_HIGH, 256 * slope1 > SHARE_HIGH * closing),
+                           (SHARE_LOW, 256 * slope1 < SHARE_LOW * closing)):
+        if outside:
+            slope1 = bound * closing >> 8
+            slope0 = min(closing - slope1, SLOPE_MAX)
+            break
     closing = slope0 + slope1
 
     # the gap walked a quarter code at a time, as the search does
@@ -128,11 +160,30 @@ def reference_code(lower_counts, upper_counts):
     return (position + 2) >> 2
 
 
+def confirmed_code(chosen, pairs):
+    """The code after the counts either side of the chosen one, given as (low count, high count) pairs."""
+    for moves, (low, high) in enumerate(pairs):
+        if moves < CONFIRM_TRIES and low and not high and chosen != 63:
+            chosen += 1
+        elif moves < CONFIRM_TRIES and high and not low and chosen != 0:
+            chosen -= 1
+        else:
+            return chosen
+    raise AssertionError(f"the confirming counts {pairs} end without a verdict")
+
+
+def reference_code(lower_counts, upper_counts, confirming):
+    chosen = meeting_code(lower_counts, upper_counts)
+    if chosen == 63 and not side_points(upper_counts, lower=False):
+        return chosen
+    return confirmed_code(chosen, confirming)
+
+
 async def search(dut, start_code, curve, slip=False):
     """Run thresh_search against the curve's checker, every word errored through the first count if slip.
 
     Return (code, lower, upper, words, counts) or None, counts holding each side's runs of (code, errored
-    words) pairs."""
+    words) pairs under False (upper) and True (lower), and the confirming counts in order under "confirm"."""
     cocotb.start_soon(Clock(dut.clk, 6.4, unit="ns").start())
     dut.rst_n.value = 0
     dut.start.value = 0
@@ -144,17 +195,18 @@ async def search(dut, start_code, curve, slip=False):
     dut.start.value = 1
     await RisingEdge(dut.clk)
     dut.start.value = 0
-    counts = {False: [], True: []}
+    counts = {False: [], True: [], "confirm": []}
     for words in range(LIMIT_WORDS):
         await FallingEdge(dut.clk)
         code = int(dut.thr_code.value)
-        counting = int(dut.state.value) == COUNT_STATE
+        state = int(dut.state.value)
+        counting = state == COUNT_STATE
         first_count = counting and len(counts[False]) == 1 and len(counts[False][0]) == 1
         error = curve.word_error(code) or (slip and first_count)
         dut.word_error.value = int(error)
         dut.checked.value = 1
+        dwell = int(dut.words.value)
         if counting:
-            dwell = int(dut.words.value)
             runs = counts[bool(int(dut.going_down.value))]
             if dwell == 0 and int(dut.tried.value) == 0:
                 runs.append([])
@@ -162,6 +214,11 @@ async def search(dut, start_code, curve, slip=False):
                 runs[-1].append([code, 0])
             if dwell >= SETTLE_WORDS:
                 runs[-1][-1][1] += int(error)
+        elif state == CONFIRM_STATE:
+            if dwell == 0:
+                counts["confirm"].append([code, 0])
+            if dwell >= SETTLE_WORDS:
+                counts["confirm"][-1][1] += int(error)
         await RisingEdge(dut.clk)
         await ReadOnly()
         if int(dut.done.value):
@@ -180,9 +237,18 @@ async def balanced(dut, start_code, curve, expected, tolerance, slip=False, uppe
     assert len(counts[False]) == upper_runs, f"{len(counts[False])} runs of upper counts"
 
     # a side that was walked again keeps only its last run of counts
-    assert code == reference_code(counts[True][-1], counts[False][-1]), f"code {code} against the reference arithmetic"
+    confirming = counts["confirm"]
+    pairs = [(low[1], high[1]) for low, high in zip(confirming[0::2], confirming[1::2])]
+    reference = reference_code(counts[True][-1], counts[False][-1], pairs)
+    assert code == reference, f"code {code} against the reference arithmetic's {reference}"
     assert abs(code - expected) <= tolerance, f"code {code}, expected {expected}"
     assert lower <= upper
+
+
+async def model_balanced(dut, name, seed):
+    # within one code of the statistical model's best code for the offset code the logic holds
+    curve = ModelCurve(name, seed)
+    await balanced(dut, 16, curve, expected=curve.best, tolerance=1)
 
 
 @cocotb.test()
@@ -262,3 +328,29 @@ async def window_below_start_by_wrap(dut):
 async def no_window(dut):
     # both modes fail at every code, so the search never finishes
     assert await search(dut, 16, Curve(80, 0.36, -20, 0.36, seed=10)) is None
+
+
+@cocotb.test()
+async def model_typical_long(dut):
+    await model_balanced(dut, "typ_long", seed=21)
+
+
+@cocotb.test()
+async def model_slow_long(dut):
+    await model_balanced(dut, "slow_long", seed=22)
+
+
+@cocotb.test()
+async def model_typical_short(dut):
+    # the short channel's misses stay far below one in a word up to code 63, so the window is clipped there
+    await model_balanced(dut, "typ_short", seed=23)
+
+
+@cocotb.test()
+async def model_slow_short(dut):
+    await model_balanced(dut, "slow_short", seed=24)
+
+
+@cocotb.test()
+async def model_fast_long(dut):
+    await model_balanced(dut, "fast_long", seed=25)
