@@ -5,6 +5,7 @@ from numpy.lib.stride_tricks import sliding_window_view
 from scipy import signal as signal_tools
 
 from model import lane_map as lane_map_module
+from model.eye import RANDOM_JITTER_UI, clock_spacing
 from model.params import CODES, Params, ParamsError, validate
 from model.pi_map import binary
 
@@ -173,6 +174,8 @@ class Link:
         self.freeze = freeze
         self.rng = np.random.default_rng(seed)
         self.sampler_rng = np.random.default_rng(seed + 1)
+        self.jitter_rng = np.random.default_rng(seed + 2)
+        self.spacing = clock_spacing(params)
         self.kernel = noise_kernel(params.rice_hz, params.step)
         self.la_slope = np.clip(np.gradient(np.asarray(params.la_actual), np.asarray(params.la_linear)), 0.0, None)
 
@@ -272,14 +275,27 @@ class Link:
         self.off_code, self.thr_code = off_code, thr_code
         self.latch.rewind(int(math.ceil(self.now / self.params.step)))
 
-    def _groups(self, count):
+    def _instants(self, count):
+        # The edge core sits the measured data-to-edge spacing after the data core at the same code; the phase
+        # table alone puts it exactly half a UI on, since it keeps the spacing error apart.
         params = self.params
         after = np.asarray(self.table.edge_after)
         index = self.group * GROUP_BITS + np.arange(count * GROUP_BITS)
         edge_index = (self.group + np.arange(count))[:, None] * GROUP_BITS + after[None, :]
         scale = params.ui * (1.0 + self.ppm * 1e-6)
-        data_instants = index * scale + params.aperture + self.phase(self.unwrapped)
-        edge_instants = edge_index.reshape(-1) * scale + params.aperture + self.phase(self.unwrapped + CODES // 4)
+        data = index * scale + params.aperture + self.phase(self.unwrapped)
+        edges = edge_index.reshape(-1) * scale + params.aperture + self.phase(self.unwrapped) + self.spacing[self.code]
+
+        # random jitter on every sampling instant
+        if self.noise:
+            random = RANDOM_JITTER_UI * params.ui
+            data = data + random * self.jitter_rng.standard_normal(len(data))
+            edges = edges + random * self.jitter_rng.standard_normal(len(edges))
+        return data, edges
+
+    def _groups(self, count):
+        params = self.params
+        data_instants, edge_instants = self._instants(count)
         instants = np.concatenate([data_instants, edge_instants])
         if self.freeze is not None:
             values = np.full(len(instants), self.freeze, dtype=np.int8)

@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.special import ndtri
 
 from model import bitlevel, lane_map, pi_map
 from model.params import ParamsError, load
@@ -222,3 +223,39 @@ def test_synthetic_sets_load(tmp_path):
         path = tmp_path / f"{channel}.json"
         synthetic(channel).save(path)
         assert load(path).corner == f"synthetic_{channel}"
+
+
+def test_random_jitter_on_every_sampling_instant():
+    # the edge clock sits the measured spacing after the data clock, here 2 ps beyond half a UI
+    params = square(extra={"pi_spacing_codes": [4], "pi_spacing": [52e-12]})
+    instants = {}
+    for noise in (False, True):
+        link = bitlevel.Link(params, TABLE, noise=noise, seed=4)
+        link.set_code(22)
+        instants[noise] = link._instants(2000)
+    data, edges = instants[False]
+    index = np.arange(2000 * 8)
+    assert np.allclose(data, index * UI + 22 * 3.125e-12, rtol=0, atol=1e-18)
+    edge_index = (np.arange(2000)[:, None] * 8 + np.array(TABLE.edge_after)[None, :]).reshape(-1)
+    assert np.allclose(edges, edge_index * UI + 22 * 3.125e-12 + 52e-12, rtol=0, atol=1e-18)
+
+    # the rms of 16000 data and 4000 edge draws has a standard error of 0.6 and 1.1 %
+    for noisy, clean in zip(instants[True], instants[False]):
+        jitter = noisy - clean
+        assert abs(np.mean(jitter)) < 0.05e-12
+        assert np.sqrt(np.mean(jitter**2)) == pytest.approx(0.01 * UI, rel=0.04)
+
+
+def test_the_latch_is_read_at_the_jittered_instants():
+    # Every output transition lies 18.75 ps into its UI, and the data samplers sit 1 ps after it, one rms of
+    # jitter, so a sample after a transition reads the bit before it with a chance of 15.9 %. The sampler
+    # window is made negligible and the input noise small, so the jitter alone decides.
+    params = square(aperture=19.75e-12, sampler_window=1e-15, noise_zero=0.001, noise_one=0.001)
+    _, clean, _ = run(params, 0, cycles=400, seed=6)
+    _, clean_again, _ = run(params, 0, cycles=400, seed=6)
+    _, noisy, _ = run(params, 0, cycles=400, seed=6, noise=True)
+    assert np.array_equal(clean, clean_again)
+    after = np.concatenate([[False], clean[1:] != clean[:-1]])
+    assert np.count_nonzero(noisy[~after] != clean[~after]) == 0
+    wrong = np.mean(noisy[after] != clean[after])
+    assert 1e-12 / -ndtri(wrong) == pytest.approx(0.01 * UI, rel=0.06)
