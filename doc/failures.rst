@@ -499,6 +499,12 @@ Statistical model
    * - At slow the bit-level model counted 23 crossings at threshold code 3 where the statistical model expected 44.1 over 102256 bits, and 9 at code 4 against 16.6.
      - Not confirmed. The first guess was that in runs of four or more bits whose closest approach lies mid-run the latch flips back before the next sample, which the statistical model leaves out.
      - With the parameter files of commit 0551eef, whose latch delay comes from lane-shaped pulses, the slow case holds within the Poisson bounds, and the comparison test runs it as an ordinary case. The cause was not traced further.
+   * - The bit-level model, on which the logic trains, set its edge samplers exactly half a UI after its data samplers and sampled without random jitter.
+     - The phase table keeps the spacing error between the data and edge cores apart, and the 0.01 UI rms of random jitter lived only in the statistical model's timing.
+     - The edge samplers sit the measured data-to-edge spacing after the data samplers, and with noise on every data and edge sampling instant carries 0.01 UI rms of random jitter from its own seeded generator. The noiseless latch output's crossings spread within 0.25 ps of the statistical model's at the threshold window's edges and centre at every corner, in the model comparison test on the committed parameter files.
+   * - Judged at the statistical model's loop instant, the bit-level model counts 79 crossings at threshold code 3 at slow over 102256 bits in the model comparison test on the committed parameter files, where the failure modes expect 41.6 (99.9 % Poisson bound 64), and 28 at code 4 against 17.1 (bound 32). Noise seeds 11 to 14 give 68 to 82 and 28 to 36. Misses at slow, and both modes at typ and fast, agree within the 99.9 % Poisson bounds (open).
+     - At slow the loop's mean data instant lies 61.9 and 61.3 ps from the grid at those codes, so runs' last bits also err when the next crossing comes early. The statistical model's timing puts 12.5 and 4.7 such errors there, and the bit-level model's earliest tenth of crossings has a heavier early tail than a gaussian of its own 4.3 ps rms (0.1 % quantile -17.2 ps against -13.3 ps at code 3), where the statistical model takes a gaussian of 4.2 ps.
+     - Open. The comparison test keeps slow as a strict expected failure with these figures.
    * - Eleven latches with their bias blocks in one threshold deck stalled on an HBT with a time step too small at every tolerance, at typ.
      - The step control stalls on one latch's flip while the others hold.
      - The threshold table is measured in three decks of three latches, at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63, in 28 CPU s at typ against 7 s for the three codes before.

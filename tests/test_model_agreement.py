@@ -16,8 +16,8 @@ LOW, HIGH = 10, 1000
 SCREEN_Q = 4.0
 
 # The two models interpolate the same crossings on the same step and differ in how the ac coupling's mean is
-# removed, which widened the bit-level spread by 0.11 to 0.20 ps at every corner; 0.5 ps still fails a 1 ps rms
-# jitter on the noiseless crossings.
+# removed, which widened the bit-level spread by 0.11 to 0.25 ps at the window's edges and centre at every
+# corner; 0.5 ps still fails a 1 ps rms jitter on the noiseless crossings.
 SPREAD_TOLERANCE = 0.5e-12
 SPREAD_CYCLES = 40
 
@@ -83,10 +83,11 @@ def chosen(params, offset, gains):
 # At slow the loop sits 11 to 12 ps late, where the lowest codes also err on a run's last bit when the next
 # crossing comes early, and the bit-level count takes those timing errors as crossings.
 SLOW_TIMING = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "slow, codes 3 and 4 at the loop's 61.9 and 61.3 ps: 79 and 28 crossings counted over 102256 bits against "
-    "41.6 and 17.1 expected (bounds 64 and 32), 68 to 82 and 28 to 36 over seeds 11 to 14; the statistical "
-    "timing model puts 12.5 and 4.7 timing errors on those bits, while the bit-level model's earliest crossings "
-    "have a heavier early tail than its gaussian (0.1 % quantile -17.2 ps against -13.3 ps at code 3)"))
+    "slow, codes 3 and 4 at the loop's 61.9 and 61.3 ps: 79 crossings counted over 102256 bits at code 3 against "
+    "41.6 expected (upper bound 64), 28 at code 4 against 17.1 (bound 32), 68 to 82 and 28 to 36 over seeds 11 "
+    "to 14; the statistical timing model puts 12.5 and 4.7 timing errors on those bits, while the bit-level "
+    "model's earliest crossings have a heavier early tail than a gaussian of their own rms (0.1 % quantile "
+    "-17.2 ps against -13.3 ps at code 3)"))
 
 
 @pytest.mark.parametrize("corner", ["typ", pytest.param("slow", marks=SLOW_TIMING), "fast"])
