@@ -1,6 +1,6 @@
 PYTHON := .venv/bin/python
 
-.PHONY: system setup build layout layout-png channels test lane lane-short pi-steps logic flow flow-png din-delays crossed params clean
+.PHONY: system setup build layout layout-png channels test lane lane-short pi-steps logic search-curves search-spread flow flow-png din-delays crossed params clean
 
 # apt only where a package is missing, so that a set-up machine needs no root
 system:
@@ -43,6 +43,14 @@ pi-steps: setup layout
 logic: setup
 	$(PYTHON) benches/logic/bench.py logic
 	$(PYTHON) benches/logic/bench.py reset
+
+search-curves: setup
+	for curve in typ_long slow_long fast_long typ_short slow_short; do \
+		$(PYTHON) benches/logic/search_curves.py model/corners/$$curve.json 32 tests/cases/search_curve_$$curve.json || exit 1; \
+	done
+
+search-spread: setup
+	$(PYTHON) benches/logic/search_spread.py
 
 flow: setup
 	$(PYTHON) -m flow.bench

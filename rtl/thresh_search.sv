@@ -63,7 +63,7 @@ module thresh_search (
   logic        flat;
   logic [2:0]  points;
   logic [9:0]  sum_q;
-  logic [10:0] moment;
+  logic [10:0] behind;
   logic [5:0]  first;
 
   // each side's line, index 1 being the upper (miss) side; mean Q in 1/256, centroid in half codes
@@ -71,6 +71,8 @@ module thresh_search (
   logic [1:0][7:0] slope;
   logic [1:0][9:0] mean;
   logic [1:0][6:0] centroid;
+  logic [1:0]      clipped;
+  logic [1:0]      borrows;
 
   // least-squares slope and mean by shift and subtract
   logic        step;
@@ -87,7 +89,7 @@ module thresh_search (
   logic [16:0] fall;
 
   // the lines meet where the Q gap between them, stepped a quarter code at a time, changes sign
-  logic [1:0]  phase;
+  logic [2:0]  phase;
   logic [7:0]  position;
   logic signed [17:0] gap;
   logic [8:0]  closing;
@@ -95,6 +97,8 @@ module thresh_search (
   logic [16:0] share;
   logic [16:0] share_low;
   logic [16:0] share_high;
+  logic [16:0] bound_low;
+  logic [16:0] bound_high;
 
   // counts either side of the chosen code
   logic [5:0]  chosen;
@@ -136,10 +140,11 @@ module thresh_search (
 
   always_comb begin
     // With the points at codes 0 to n - 1 outward, the least-squares fall of Q a code is
-    // (6 (n - 1) T - 12 U) / (n (n^2 - 1)) for T the sum of Q and U the sum of index times Q;
-    // here in 1/256 of Q, with Q in 1/32.
-    rise = 17'(moment) * 17'd96;
-    fall = 17'(sum_q) * 17'(points - 3'd1) * 17'd48;
+    // (12 V - 6 (n - 1) T) / (n (n^2 - 1)) for T the sum of Q and V the sum over the points of the Q
+    // kept before each; here in 1/256 of Q, with Q in 1/32. V adds the registered sum, so that no
+    // product follows the Q table within a clock.
+    rise = 17'(sum_q) * 17'(points - 3'd1) * 17'd48;
+    fall = 17'(behind) * 17'd96;
     if (!step) begin
       dividend = fall > rise ? fall - rise : 17'd0;
       case (points)
@@ -156,11 +161,13 @@ module thresh_search (
     fits          = shifted >= {1'b0, divisor};
     next_quotient = {quotient[15:0], fits};
 
+    borrows[0] = found[0] < 3'd2 || clipped[0];
+    borrows[1] = found[1] < 3'd2 || clipped[1];
     closing    = 9'(slope[0]) + 9'(slope[1]);
     share      = 17'({slope[1], 8'd0});
     share_low  = 17'(closing) * 17'(SHARE_LOW);
     share_high = 17'(closing) * 17'(SHARE_HIGH);
-    if (phase == 2'd2) addend = position >= {centroid[1], 1'b0} ? -18'(closing >> 1) : 18'({slope[1], 1'b0});
+    if (phase == 3'd3) addend = position >= {centroid[1], 1'b0} ? -18'(closing >> 1) : 18'({slope[1], 1'b0});
     else addend = -18'(closing);
   end
 
@@ -182,18 +189,21 @@ module thresh_search (
       flat       <= 1'b0;
       points     <= '0;
       sum_q      <= '0;
-      moment     <= '0;
+      behind     <= '0;
       first      <= '0;
       found      <= '0;
       slope      <= '0;
       mean       <= '0;
       centroid   <= '0;
+      clipped    <= '0;
       step       <= 1'b0;
       dividing   <= 1'b0;
       bit_count  <= '0;
       quotient   <= '0;
       remainder  <= '0;
       phase      <= '0;
+      bound_low  <= '0;
+      bound_high <= '0;
       position   <= '0;
       gap        <= '0;
       chosen     <= '0;
@@ -214,7 +224,7 @@ module thresh_search (
         busy       <= 1'b1;
         points     <= '0;
         sum_q      <= '0;
-        moment     <= '0;
+        behind     <= '0;
         previous   <= '0;
         tried      <= '0;
         flat       <= 1'b0;
@@ -247,7 +257,7 @@ module thresh_search (
                                            : 7'({first, 1'b0}) + 7'(points) - 7'd1;
               points         <= '0;
               sum_q          <= '0;
-              moment         <= '0;
+              behind         <= '0;
               previous       <= '0;
               tried          <= '0;
               flat           <= 1'b0;
@@ -265,15 +275,17 @@ module thresh_search (
       end else if (state == MEET) begin
         case (phase)
 
-          // a side with one point takes the other side's slope, and two such sides a nominal one
-          2'd0: begin
-            phase <= 2'd1;
-            if (found[0] < 3'd2 && found[1] < 3'd2) begin
+          // A side cut short by the range end, or with one point, takes the other side's slope, and two
+          // such sides a nominal one. Near code 0 at the slow process the crossing side's counts flatten
+          // (21, 25, 52 and 70 of 256 at codes 3 to 0 at -20 C), so its own slope would carry the code up.
+          3'd0: begin
+            phase <= 3'd1;
+            if (borrows[0] && borrows[1]) begin
               slope[0] <= SLOPE_NOMINAL;
               slope[1] <= SLOPE_NOMINAL;
-            end else if (found[0] < 3'd2) begin
+            end else if (borrows[0]) begin
               slope[0] <= slope[1];
-            end else if (found[1] < 3'd2) begin
+            end else if (borrows[1]) begin
               slope[1] <= slope[0];
             end
 
@@ -288,25 +300,31 @@ module thresh_search (
 
           // Slopes from five counts of 256 words are good to about 0.03 of Q a code, too coarse to
           // weight the sides beyond a share of 0.42 to 0.58 of the closing slope.
-          2'd1: begin
-            phase    <= 2'd2;
-            gap      <= 18'(signed'({1'b0, mean[1]}) - signed'({1'b0, mean[0]})) <<< 2;
-            position <= {centroid[0], 1'b0};
-            if (share > share_high) begin
-              slope[1] <= 8'(share_high >> 8);
-              slope[0] <= capped(closing - 9'(share_high >> 8));
-            end else if (share < share_low) begin
-              slope[1] <= 8'(share_low >> 8);
-              slope[0] <= capped(closing - 9'(share_low >> 8));
+          3'd1: begin
+            phase      <= 3'd2;
+            bound_low  <= share_low;
+            bound_high <= share_high;
+            gap        <= 18'(signed'({1'b0, mean[1]}) - signed'({1'b0, mean[0]})) <<< 2;
+            position   <= {centroid[0], 1'b0};
+          end
+
+          3'd2: begin
+            phase <= 3'd3;
+            if (share > bound_high) begin
+              slope[1] <= 8'(bound_high >> 8);
+              slope[0] <= capped(closing - 9'(bound_high >> 8));
+            end else if (share < bound_low) begin
+              slope[1] <= 8'(bound_low >> 8);
+              slope[0] <= capped(closing - 9'(bound_low >> 8));
             end
           end
 
           // the gap at the lower centroid, from the upper line's slope across the window a half code
           // at a time, less half a step so that the walk below stops at the nearest quarter code
-          2'd2: begin
+          3'd3: begin
             gap <= gap + addend;
             if (position >= {centroid[1], 1'b0}) begin
-              phase    <= 2'd3;
+              phase    <= 3'd4;
               position <= {centroid[0], 1'b0};
             end else begin
               position <= position + 8'd2;
@@ -429,7 +447,7 @@ module thresh_search (
                 tried    <= '0;
                 points   <= '0;
                 sum_q    <= '0;
-                moment   <= '0;
+                behind   <= '0;
                 previous <= '0;
                 flat     <= 1'b0;
               end else begin
@@ -438,15 +456,16 @@ module thresh_search (
                   flat     <= points != 3'd0 && taken <= previous;
                   points   <= points + 3'd1;
                   sum_q    <= sum_q + 10'(taken_q);
-                  moment   <= moment + 11'(taken_q) * 11'(points);
+                  behind   <= behind + 11'(sum_q);
                   if (points == 3'd0) first <= thr_code;
                 end
                 if (!stop) begin
                   thr_code <= going_down ? thr_code - 6'd1 : thr_code + 6'd1;
                 end else begin
-                  state    <= FIT;
-                  step     <= 1'b0;
-                  thr_code <= origin;
+                  state         <= FIT;
+                  step          <= 1'b0;
+                  thr_code      <= origin;
+                  clipped[side] <= range_end && accept;
                 end
               end
             end

@@ -109,13 +109,14 @@ def side_points(counts, lower):
 
 
 def line(points, lower):
-    # least-squares fall of Q a code outward, in 1/256 of Q; none from a single point
+    # least-squares fall of Q a code outward, in 1/256 of Q; none from a single point or from points that reach
+    # the range end
     count = len(points)
     q = [tail_q(taken) for _, taken in points]
     total = sum(q)
     moment = sum(index * value for index, value in enumerate(q))
     slope = None
-    if count >= 2:
+    if count >= 2 and points[-1][0] != (0 if lower else 63):
         fall = max(48 * (count - 1) * total - 96 * moment, 0)
         slope = min(max(fall // (count * (count * count - 1)), SLOPE_MIN), SLOPE_MAX)
     mean = 8 * total // count
@@ -179,12 +180,15 @@ def reference_code(lower_counts, upper_counts, confirming):
     return confirmed_code(chosen, confirming)
 
 
-async def search(dut, start_code, curve, slip=False):
+async def search(dut, start_code, curve, slip=False, clock=True):
     """Run thresh_search against the curve's checker, every word errored through the first count if slip.
 
     Return (code, lower, upper, words, counts) or None, counts holding each side's runs of (code, errored
     words) pairs under False (upper) and True (lower), and the confirming counts in order under "confirm"."""
-    cocotb.start_soon(Clock(dut.clk, 6.4, unit="ns").start())
+    if clock:
+        cocotb.start_soon(Clock(dut.clk, 6.4, unit="ns").start())
+    else:
+        await FallingEdge(dut.clk)
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.checked.value = 0
