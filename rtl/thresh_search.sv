@@ -275,9 +275,10 @@ module thresh_search (
       end else if (state == MEET) begin
         case (phase)
 
-          // A side cut short by the range end, or with one point, takes the other side's slope, and two
-          // such sides a nominal one. Near code 0 at the slow process the crossing side's counts flatten
-          // (21, 25, 52 and 70 of 256 at codes 3 to 0 at -20 C), so its own slope would carry the code up.
+          // A side cut short of POINTS points by the range end, or with one point, takes the other side's
+          // slope, and two such sides a nominal one. Near code 0 at the slow process the crossing side's
+          // counts flatten (21, 25, 52 and 70 of 256 at codes 3 to 0 at -20 C), so its own slope would
+          // carry the code up.
           3'd0: begin
             phase <= 3'd1;
             if (borrows[0] && borrows[1]) begin
@@ -465,7 +466,7 @@ module thresh_search (
                   state         <= FIT;
                   step          <= 1'b0;
                   thr_code      <= origin;
-                  clipped[side] <= range_end && accept;
+                  clipped[side] <= range_end && accept && points != 3'(POINTS - 1);
                 end
               end
             end

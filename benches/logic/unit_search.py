@@ -109,14 +109,14 @@ def side_points(counts, lower):
 
 
 def line(points, lower):
-    # least-squares fall of Q a code outward, in 1/256 of Q; none from a single point or from points that reach
-    # the range end
+    # least-squares fall of Q a code outward, in 1/256 of Q; none from a single point or from fewer than POINTS
+    # points that reach the range end
     count = len(points)
     q = [tail_q(taken) for _, taken in points]
     total = sum(q)
     moment = sum(index * value for index, value in enumerate(q))
     slope = None
-    if count >= 2 and points[-1][0] != (0 if lower else 63):
+    if count >= 2 and (count == POINTS or points[-1][0] != (0 if lower else 63)):
         fall = max(48 * (count - 1) * total - 96 * moment, 0)
         slope = min(max(fall // (count * (count * count - 1)), SLOPE_MIN), SLOPE_MAX)
     mean = 8 * total // count
