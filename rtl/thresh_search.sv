@@ -106,6 +106,8 @@ module thresh_search (
   logic        low_errors;
   logic [1:0]  confirmed;
   logic [5:0]  probe_high_code;
+  logic        move_up;
+  logic        move_down;
 
   assign acquiring = state == ACQUIRE && !going_down;
   assign side      = !going_down;
@@ -114,6 +116,8 @@ module thresh_search (
     last   = words == 9'(WALK_SETTLE_WORDS + MEASURE_WORDS - 1);
     passed = !failed && !(words >= 9'(WALK_SETTLE_WORDS) && word_error);
     probe_high_code = chosen < 6'd63 - CONFIRM_STEP ? chosen + CONFIRM_STEP : 6'd63;
+    move_up         = confirmed != 2'(CONFIRM_TRIES) && low_errors && total == 9'd0 && chosen != 6'd63;
+    move_down       = confirmed != 2'(CONFIRM_TRIES) && !low_errors && total != 9'd0 && chosen != 6'd0;
   end
 
   // close of each count
@@ -420,83 +424,77 @@ module thresh_search (
             end
           end
 
-          // from the window edge outward until the count stops rising, each count once the cdr has
-          // followed the code
-          COUNT: begin
+          // From the window edge outward until the count stops rising, each count once the cdr has
+          // followed the code. Then count at CONFIRM_STEP below and above the chosen code: errors on one
+          // side alone move the code a step away from that side, and the pair is counted again, up to
+          // CONFIRM_TRIES moves.
+          COUNT, CONFIRM: begin
             words <= words + 9'd1;
             if (words >= 9'(SETTLE_WORDS) && word_error) errors <= errors + 9'd1;
             if (words == 9'(SETTLE_WORDS + COUNT_WORDS - 1)) begin
               words  <= '0;
               errors <= '0;
-              tried  <= tried + 3'd1;
-              if (slipped) begin
-                // The walk found this code clean, so a count this high means that the cdr slipped,
-                // and the side is walked again from the origin after the cdr has settled.
-                state    <= ACQUIRE;
-                thr_code <= origin;
-                tried    <= '0;
-              end else if (cleared) begin
-                // Errors that fade outward belong to the other mode (a start code at the crossing
-                // edge of a short channel), so the walk goes on outward from the next code.
-                if (going_down) begin
-                  state    <= DOWN;
-                  thr_code <= thr_code - 6'd1;
+              if (state == COUNT) begin
+                tried  <= tried + 3'd1;
+                if (slipped) begin
+                  // The walk found this code clean, so a count this high means that the cdr slipped,
+                  // and the side is walked again from the origin after the cdr has settled.
+                  state    <= ACQUIRE;
+                  thr_code <= origin;
+                  tried    <= '0;
+                end else if (cleared) begin
+                  // Errors that fade outward belong to the other mode (a start code at the crossing
+                  // edge of a short channel), so the walk goes on outward from the next code.
+                  if (going_down) begin
+                    state    <= DOWN;
+                    thr_code <= thr_code - 6'd1;
+                  end else begin
+                    state    <= UP;
+                    thr_code <= thr_code + 6'd1;
+                  end
+                  tried    <= '0;
+                  points   <= '0;
+                  sum_q    <= '0;
+                  behind   <= '0;
+                  previous <= '0;
+                  flat     <= 1'b0;
                 end else begin
-                  state    <= UP;
-                  thr_code <= thr_code + 6'd1;
+                  if (accept) begin
+                    previous <= taken;
+                    flat     <= points != 3'd0 && taken <= previous;
+                    points   <= points + 3'd1;
+                    sum_q    <= sum_q + 10'(taken_q);
+                    behind   <= behind + 11'(sum_q);
+                    if (points == 3'd0) first <= thr_code;
+                  end
+                  if (!stop) begin
+                    thr_code <= going_down ? thr_code - 6'd1 : thr_code + 6'd1;
+                  end else begin
+                    state         <= FIT;
+                    step          <= 1'b0;
+                    thr_code      <= origin;
+                    clipped[side] <= range_end && accept && points != 3'(POINTS - 1);
+                  end
                 end
-                tried    <= '0;
-                points   <= '0;
-                sum_q    <= '0;
-                behind   <= '0;
-                previous <= '0;
-                flat     <= 1'b0;
               end else begin
-                if (accept) begin
-                  previous <= taken;
-                  flat     <= points != 3'd0 && taken <= previous;
-                  points   <= points + 3'd1;
-                  sum_q    <= sum_q + 10'(taken_q);
-                  behind   <= behind + 11'(sum_q);
-                  if (points == 3'd0) first <= thr_code;
-                end
-                if (!stop) begin
-                  thr_code <= going_down ? thr_code - 6'd1 : thr_code + 6'd1;
+                if (!probe_high) begin
+                  probe_high <= 1'b1;
+                  low_errors <= total != 9'd0;
+                  thr_code   <= probe_high_code;
                 end else begin
-                  state         <= FIT;
-                  step          <= 1'b0;
-                  thr_code      <= origin;
-                  clipped[side] <= range_end && accept && points != 3'(POINTS - 1);
-                end
-              end
-            end
-          end
-
-          // Count at CONFIRM_STEP below and above the chosen code. Errors on one side alone move the
-          // code a step away from that side, and the pair is counted again, up to CONFIRM_TRIES moves.
-          CONFIRM: begin
-            words <= words + 9'd1;
-            if (words >= 9'(SETTLE_WORDS) && word_error) errors <= errors + 9'd1;
-            if (words == 9'(SETTLE_WORDS + COUNT_WORDS - 1)) begin
-              words  <= '0;
-              errors <= '0;
-              if (!probe_high) begin
-                probe_high <= 1'b1;
-                low_errors <= total != 9'd0;
-                thr_code   <= probe_high_code;
-              end else begin
-                probe_high <= 1'b0;
-                if (confirmed != 2'(CONFIRM_TRIES) && low_errors && total == 9'd0 && chosen != 6'd63) begin
-                  confirmed <= confirmed + 2'd1;
-                  chosen    <= chosen + 6'd1;
-                  thr_code  <= below(chosen + 6'd1);
-                end else if (confirmed != 2'(CONFIRM_TRIES) && !low_errors && total != 9'd0 && chosen != 6'd0) begin
-                  confirmed <= confirmed + 2'd1;
-                  chosen    <= chosen - 6'd1;
-                  thr_code  <= below(chosen - 6'd1);
-                end else begin
-                  state    <= CENTRE;
-                  thr_code <= chosen;
+                  probe_high <= 1'b0;
+                  if (move_up) begin
+                    confirmed <= confirmed + 2'd1;
+                    chosen    <= chosen + 6'd1;
+                    thr_code  <= below(chosen + 6'd1);
+                  end else if (move_down) begin
+                    confirmed <= confirmed + 2'd1;
+                    chosen    <= chosen - 6'd1;
+                    thr_code  <= below(chosen - 6'd1);
+                  end else begin
+                    state    <= CENTRE;
+                    thr_code <= chosen;
+                  end
                 end
               end
             end

@@ -79,10 +79,10 @@ def test_thresh_search_units(tmp_path):
     cases = unit_run(tmp_path, "benches.logic.unit_search", "thresh_search")
     assert set(cases) == {"window_inside", "window_inside_after_slip", "window_inside_stray_errors",
                           "window_inside_steep_misses", "window_inside_steep_crossings",
-                          "window_inside_near_slopes", "window_to_top", "window_clipped_at_top", "window_from_zero",
-                          "window_above_start", "window_below_start_by_wrap", "no_window",
-                          "model_typical_long", "model_slow_long", "model_fast_long", "model_typical_short",
-                          "model_slow_short"}
+                          "window_inside_confirm_moves_down", "window_inside_near_slopes", "window_to_top",
+                          "window_clipped_at_top", "window_from_zero", "window_above_start",
+                          "window_below_start_by_wrap", "no_window", "model_typical_long", "model_slow_long",
+                          "model_fast_long", "model_typical_short", "model_slow_short"}
     failing = {name for name, passed in cases.items() if not passed}
     assert failing <= set(SEARCH_MISSES), f"failing outside the listed misses: {sorted(failing - set(SEARCH_MISSES))}"
     for name in sorted(failing):

@@ -290,6 +290,21 @@ async def window_inside_steep_crossings(dut):
 
 
 @cocotb.test()
+async def window_inside_confirm_moves_down(dut):
+    # Equal slopes meet at 18, where a twentieth of the words err at code 22 alone. The count there, 4 codes
+    # above, moves the code down to 17, and the pair either side of 17 is clean.
+    curve = Curve(9, 0.36, 27, 0.36, seed=12, stray={22: 0.05})
+    found = await search(dut, 16, curve)
+    assert found is not None, "the search never finished"
+    code, _, _, _, counts = found
+    pairs = [(low[1], high[1]) for low, high in zip(counts["confirm"][0::2], counts["confirm"][1::2])]
+    dut._log.info("code %d, confirming counts %s", code, counts["confirm"])
+    assert code == reference_code(counts[True][-1], counts[False][-1], pairs)
+    assert [entry[0] for entry in counts["confirm"]] == [14, 22, 13, 21], counts["confirm"]
+    assert code == 17
+
+
+@cocotb.test()
 async def window_inside_near_slopes(dut):
     # Slopes of 0.34 and 0.38 lie within the slope resolution, so both are taken as 0.36 and the code
     # lands near the middle, 23.5, where the lines meet at 24.31.
