@@ -170,7 +170,51 @@ lane_logic runs on one clock (clk, 156.25 MHz from the CMOS trees) with a word s
 
 The offset calibration runs in the dark. After its six trials it counts the ones at the other code of the pair either side of zero offset and keeps the code whose ones density lies nearer half, the lower one on a tie. The noise at the latch (8.5 to 11.8 mV rms across the corners against a 6 mV step) makes the density follow the offset, so this rounds to the nearest code, while a noiseless latch keeps the code that the trials alone give. It takes 133 words against the 512 of CAL_TIMEOUT.
 
-The threshold search sets the threshold as an optical receiver's decision threshold is set from its BER against threshold. It first walks thr_code up and then down from its start with the CDR running, 12 words a code, to the first errored word on each side. From each side's last clean code it then counts errored words over 128 words at up to six codes outward, keeps up to four of them, and turns each count into Q by the inverse Gaussian tail (a 120-entry ROM at 1/32 of Q a step, each word taken as 64 chances of an error). Each side's line runs through its first and last points, and the search settles, to a quarter code, where the two lines meet. The slopes weight that point only where both sides hold three or more points, both slopes are at least 0.125 of Q a code and one is more than twice the other, since a slope from counts at codes one apart is too coarse to trust beyond that; otherwise both sides take their mean slope. A side with no miss up to code 63 puts the code at 63, which the short channel does. A count above 48 of 128 words at a code that the walk found clean is taken as a slip of the CDR, and that side starts again once the CDR has settled at the start code. A start code outside the window moves the start 8 codes up, wrapping past 63. The search takes 1599 to 2487 words on the model at the three corners, against the 4096 of SEARCH_TIMEOUT.
+The threshold search sets the threshold as an optical receiver's decision threshold is set from its BER against threshold. It lets the CDR lock for 256 words at its start code, which must give no errored word over the last 64 of them; otherwise the start moves 8 codes up, wrapping past 63, and the CDR locks again, since a short channel's window can lie wholly above the start. It then walks thr_code up and then down from its start, 8 words to settle and 8 to look at each code, to the first errored word on each side. From each side's last clean code it counts errored words over 256 words at up to seven codes outward, each count starting 32 words after its code change, since the sampling instant that the CDR holds moves with the threshold (by 11 interpolator codes across the window at slow). Each side keeps up to five counts from the first of at least 8 words, while they rise and stay at or below 240, and turns each into Q by the inverse Gaussian tail (a 240-entry table at 1/32 of Q, written by benches/logic/tail_table.py, each word taken as 64 chances of an error). A least-squares line through each side's points gives its slope. A side with one point, or one cut short of five points by code 0 or code 63, takes the other side's slope, since near code 0 at the slow process the crossing side's counts flatten (21, 25, 52 and 70 of 256 at codes 3 to 0 at -20 C on the bit-level model) and would carry the code up. The slopes at the window's edges differ from those at the balanced code by up to half, so the upper side's share of the two slopes' sum is held between 0.42 and 0.58. The search takes the code, to a quarter code, where the two lines meet. It then counts 256 words at 4 codes below and 4 codes above that code, and errors on one side alone move the code one step away from that side, up to twice. A side with no miss up to code 63 puts the code at 63, which the short channel does. A count above 96 of 256 words at the first code counted, which the walk found clean, is taken as a slip of the CDR, and that side starts again once the CDR has settled at the start code. In the model bench of the clean-clone run of commit 2b14072 the training took 4196 to 5398 words on the long channel and 3335 to 4007 on the short one at the three corners, calibration included, against the 12288 of SEARCH_TIMEOUT. With a dark input the search never finds a window, and the sequencer halts after SEARCH_TIMEOUT words (logic bench, cases dark_frozen_low and dark_frozen_high).
+
+``make search-spread`` runs the search in Icarus against the statistical model's expected errored words per code (tests/cases/search_curve_*.json, written by ``make search-curves`` from the parameter files in model/corners at offset code 32), from start code 16, over noise seeds 100 to 139. These are model figures, from the parameter files of commit 0551eef and the search of commit 798c393.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and channel
+     - best code
+     - codes ended on, seeds
+     - within one code
+     - Q loss at most 0.25
+     - words
+   * - typ, long
+     - 31
+     - 29: 1, 30: 11, 31: 28
+     - 97 %
+     - 70 %
+     - 4423 to 5783
+   * - slow, long
+     - 22
+     - 21: 10, 22: 25, 24: 5
+     - 88 %
+     - 88 %
+     - 4040 to 5403
+   * - fast, long
+     - 31
+     - 30: 1, 31: 10, 32: 29
+     - 100 %
+     - 97 %
+     - 4622 to 5729
+   * - typ, short
+     - 63
+     - 63: 40
+     - 100 %
+     - 100 %
+     - 3067 to 3867
+   * - slow, short
+     - 63
+     - 63: 40
+     - 100 %
+     - 100 %
+     - 2939 to 3739
+
+One code from the best costs Q 0.26 to 0.31 at typ, 0.16 to 0.26 at slow and 0.09 to 0.29 at fast, so threshold_balance asks for the best code itself at typ.
 
 The long paths of the logic are cut by registers, each stage one clock of the two that a word takes. The CDR counts a word's early and late votes on the word strobe, updates its integral on the next clock, and moves its phase on the strobe after that, so pi_code shows a vote two words after the word that cast it. It works out the integral and the step for a raised and a lowered code ahead of the vote, so that the vote only selects. The PRBS checker counts errors and transitions in 16-bit slices on the strobe and sets its word flags from their sums a clock later, so its checked strobe comes one clock later than the word's. Its error count follows one more clock later. The offset calibration counts a word's ones on the strobe and adds them on the next clock.
 
@@ -248,7 +292,7 @@ The register port is synchronous (addr[5:0], wdata[15:0], we, rdata[15:0]). Unli
    * - 0x08
      - SEARCH_TIMEOUT
      - [15:0] words
-     - 4096
+     - 12288
      - RW
    * - 0x10
      - STATUS
@@ -354,28 +398,32 @@ Block figures come from simulations with ``signoff sim signoff/lane.toml BENCH -
      - lane bench, extracted TIA
    * - lane
      - power, both supplies, typ (by block in the README)
-     - 212.9 mW
-     - lane bench in the clean-clone CI run of commit 9c9a621, extracted TIA
+     - 213.0 mW
+     - lane bench in the clean-clone CI run of commit 2b14072, extracted TIA
    * - lane
      - smallest hold distance at the latch input, lane and model, typ, slow, fast
-     - 94.7 and 96.8, 78.4 and 81.0, 106.4 and 109.8 mV
-     - lane bench in the clean-clone CI run of commit 9565219, extracted TIA
+     - 109.5 and 111.6, 78.4 and 81.0, 117.8 and 121.3 mV
+     - lane bench in the clean-clone CI run of commit 2b14072, extracted TIA
    * - lane
      - latch output's crossing spread about its grid, and the data samplers' mean instant less the opening's centre, typ, slow, fast
-     - 16.2, 37.1, 6.0 ps; 0.95, 6.01, 2.64 ps
-     - lane bench in the clean-clone CI run of commit 9565219, extracted TIA
+     - 15.4, 37.1, 6.7 ps; -0.14, 6.01, 0.50 ps
+     - lane bench in the clean-clone CI run of commit 2b14072, extracted TIA
    * - model
      - jitter tolerance at 10 MHz and estimated BER 1e-12 at the codes that the logic holds, typ, slow, fast
-     - 0.354, 0, 0.542 UIpp
-     - model bench in the clean-clone CI run of commit 9565219, model on the extracted TIA
+     - 0.374, 0, 0.539 UIpp
+     - model bench in the clean-clone CI run of commit 2b14072, model on the extracted TIA
    * - model
      - smaller Q of the latch's two failure modes at the codes that the logic holds, worst of three seeds, long and short channel, typ, slow, fast
-     - 7.78, 8.65, 8.35; 15.93, 19.59, 13.74
-     - model bench in the clean-clone CI run of commit 9565219, model on the extracted TIA
+     - 9.93, 8.34, 8.64; 15.93, 19.59, 13.74
+     - model bench in the clean-clone CI run of commit 2b14072, model on the extracted TIA
+   * - model
+     - smaller Q at the best threshold code less that at the logic's, worst of three seeds and both channels, typ, slow, fast
+     - 0.306, 0.470, 0.290 (limit 0.25, open)
+     - model bench in the clean-clone CI run of commit 2b14072, model on the extracted TIA
    * - logic
      - lock range on the model, pi_code peak to peak when locked
-     - 200 ppm, 2 codes
-     - logic bench in the clean-clone CI run of commit 9565219, RTL on the model
+     - 225 ppm, 1 code
+     - logic bench in the clean-clone CI run of commit 2b14072, RTL on the model
 
 The short channel ran once outside CI with ``make lane-short`` (``signoff sim sweeps/sweeps.toml lane_short --corner typ``, schematic, before the TIA was drawn): the logic found offset 31, threshold 31 and interpolator 54, and the lane gave 0 errors in 256 bits, a smallest pulse 322 mV above the threshold (model 296 mV), an eye width of 75.9 ps (model 75.1 ps) and an edge phase of -4.8 codes, at 7.04 CPU s a UI.
 

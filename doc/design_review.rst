@@ -428,15 +428,15 @@ Findings on the slow corner's timing
    * - 52
      - The threshold search lands one to three codes above the best code even on noiseless counts, from its own arithmetic.
      - medium
-     - Extrapolate through the measured DAC table or count deeper at the edge points, with a bounded weighting and a settled loop before each count.
-     - threshold_balance at every corner on both channels; unit_search cases from the model's counts per code.
-     - no; threshold_balance stays on the pending list
+     - Least-squares lines through up to five counts of 256 words a side, each count 32 words after its code change, the upper side's share of the closing slope held between 0.42 and 0.58, a side cut short by the range end taking the other side's slope, and counts either side of the chosen code. Extrapolation in threshold volts and deeper counts were tried and not kept (Design failures, Logic). The bit-level model carries the statistical model's random jitter and data-to-edge spacing.
+     - threshold_balance at every corner on both channels; unit_search cases from the statistical model's expected counts per code at typ, slow and fast on the long channel and at typ and slow on the short one, each within one code of the best; the spread over 40 seeds from ``make search-spread``; the two models' counts compared at the loop's instant in tests/test_model_agreement.py.
+     - yes; the unit cases hold. threshold_balance stays on the pending list (0.306, 0.470 and 0.290 at typ, slow and fast in the clean-clone run of commit 2b14072), and the count comparison keeps slow as a listed miss
    * - 53
      - The CPU-seconds row of the lane passed on a busy machine and failed on a quiet one, so the verdict followed the machine's load.
      - high
      - The lane's Newton iterations a UI at each corner, held within 5 % of commit 2efa3da's count (213.9, 207.6 and 265.8 at typ, slow and fast), with the CPU seconds printed beside.
      - lane rows lane_iterations_typ, lane_iterations_slow and lane_iterations_fast; unit cases of the log's counts in tests/test_measure.py.
-     - yes; 214.3, 207.6 and 269.0 in the clean-clone run of commit 9565219, made beside four busy-loop processes
+     - yes; 214.3, 207.6 and 269.0 in the clean-clone run of commit 9565219, made beside four busy-loop processes, and 213.8, 207.6 and 268.9 in that of commit 2b14072, made alone; both ended SIGNOFF OPEN with the same items open
    * - 54
      - Pending reasons and the README gave causes that the figures did not show: the threshold balance blamed on the bit-level model, a spread put on the latch, an estimated BER of 4.0e-10 set beside Q 6.31, and an edge phase measured against the median of two clusters.
      - medium

@@ -570,6 +570,27 @@ Logic
    * - On the short channel at fast, seed 2, the search stopped at 25 on one stray crossing error.
      - The start code lay on the crossing side's edge.
      - Errors that fade outward again are taken for the other mode, and the walk goes on; the search ends on 63.
+   * - Fed the statistical model's expected errored words per code, the search's own arithmetic returned 19 at slow where the best code was 16, and 26 at typ against 25 (design review, finding 52).
+     - Its points lay at Q 2.3 to 3.3, where each side's slope differs from the slope near the balanced code, each line ran through its side's end points, the slope gate replaced two slopes within a factor of two by their mean, each count began 4 words after its code change while the CDR's sampling instant follows the threshold over 11 interpolator codes at slow, and a lower side clean at code 0 took an invented point.
+     - A least-squares line through up to five counts of 256 words a side, each count 32 words after its code change, the upper side's share of the two slopes' sum held between 0.42 and 0.58, a start code clean over the last 64 of its 256 locked words, and counts 4 codes either side of the chosen code (Logic in the datasheet). On the statistical model's expected counts the search of commit 798c393 ends within one code of the best code for 97, 88 and 100 % of 40 noise seeds at typ, slow and fast, and on 63 at every seed on the short channel (``make search-spread``). Trained on the bit-level model from the committed parameter files (benches/logic/train.py, noise seeds 1 to 6) it ends on 30 at typ, 21 or 24 at slow and 30 to 32 at fast, against best codes 31, 22 and 31, so threshold_balance stays open.
+   * - The search with least-squares lines comes to 2962 cells in Yosys's generic synthesis, against 1874 for the search with end-point slopes (lane_logic 7809 cells against 6685).
+     - The 17-bit shift-and-subtract divider, the 240-entry Q table and the products of the fit and of the bounded share.
+     - Kept. The products are by constants or by the 3-bit point count.
+   * - With its own least-squares slope on each side, the logic trained on the bit-level model ended on 24 at slow over 6 noise seeds (best code 22), and at -20 C on the slow process on 27 to 29 (best 27), where drift_q_min read 6.804 against 7.45 once run at 85 C (drift bench at slow, single-corner run of commit eccba93).
+     - Near code 0 at the slow process the crossing side's counts flatten, 21, 25, 52 and 70 of 256 at codes 3 to 0 at -20 C and 34, 63 and 89 at codes 2 to 0 at 85 C, so its slope comes out at 0.20 to 0.22 of Q a code against 0.27 to 0.30 on the upper side, and the lines meet high. The bit-level model sees fewer errored words there than the statistical model's expected counts give (89 against 124 of 256 at code 0 at 85 C) and adds timing errors of runs' last bits (Statistical model).
+     - A side cut short of five points by code 0 or code 63 takes the other side's slope. Trained on the bit-level model, seeds 1 to 6, the logic ends on 21 or 24 at slow and on 25 or 26 at -20 C. Giving every side that reaches the range end the other side's slope ended typ on 26 at 2 of 6 seeds, whose crossing side reached code 0 with five points, and taking a slope of a side's own only from four points or more ended typ on 25 at one seed, so neither was kept.
+   * - The flow's first run of the least-squares search missed setup at slow by 0.0967 ns, from the error count through the Q table and the product of Q and the point's index into the fit's sum.
+     - The product followed the 240-entry table within the same clock.
+     - The fit adds the registered sum of Q to a second sum at each point, which gives the same slope without a product (Logic in the datasheet), and the share's bounds are registered a clock before they are applied.
+   * - Extrapolating each side's line in threshold volts through the DAC table, in a Python form of the search's arithmetic on the statistical model's expected counts (200 noise seeds a corner, not committed), put the code 1.5, 0.7 and 0.5 codes below the best on average at typ, slow and fast, against -0.2, +1.0 and +0.6 with the lines in codes.
+     - Q against threshold volts is no straighter than Q against code. On the typical long channel the crossing side's Q rises 0.074 to 0.093 a millivolt between codes 2 and 12 and 0.082 between codes 20 and 31, while the DAC steps 3.1 mV a code below code 8 and 3.65 above.
+     - Not kept. The lines stay in codes and the logic holds no DAC table.
+   * - Deeper counts did not move the slow corner's code. With each count capped at 160 or at 128 of 256 words instead of 240, so that the points lie at Q 3.0 to 3.9, the logic trained on the bit-level model at slow ended on 24 or 25 over 8 noise seeds each, as with the cap at 240 (copies of the RTL with the cap changed, not committed). In the Python form of the arithmetic, counts of 1024 and 4096 words cut the spread of the code at slow from 1.2 to 0.8 and 0.6 codes, but left its mean 1.1 to 1.2 codes above the best.
+     - The offset of the slow corner's code is not counting noise. The bit-level model's counts at the lowest codes include the timing errors of runs' last bits, with the loop's data instant 61.3 to 61.9 ps after the crossing grid at codes 3 and 4 (Statistical model), which raise the crossing side's line.
+     - Open under threshold_balance.
+   * - Holding the upper side's share between 0.375 and 0.625 instead of 0.42 and 0.58 put the logic, trained on the bit-level model over 6 noise seeds, on 25 or 26 at slow, 32 at typ (Q 0.255 below the best code's) and 30 to 32 at fast (copies of the RTL, not committed).
+     - On the statistical model's expected counts, least-squares slopes at the window's edges give the upper side a share of 0.58 at typ and 0.54 at slow, while lines through the best codes need about 0.59 and 0.51, so no fixed bound serves both.
+     - Not kept.
 
 Offset trim
 -----------
