@@ -573,7 +573,7 @@ Logic
    * - Fed the statistical model's expected errored words per code, the search's own arithmetic returned 19 at slow where the best code was 16, and 26 at typ against 25 (design review, finding 52).
      - Its points lay at Q 2.3 to 3.3, where each side's slope differs from the slope near the balanced code, each line ran through its side's end points, the slope gate replaced two slopes within a factor of two by their mean, each count began 4 words after its code change while the CDR's sampling instant follows the threshold over 11 interpolator codes at slow, and a lower side clean at code 0 took an invented point.
      - A least-squares line through up to five counts of 256 words a side, each count 32 words after its code change, the upper side's share of the two slopes' sum held between 0.42 and 0.58, a start code clean over the last 64 of its 256 locked words, and counts 4 codes either side of the chosen code (Logic in the datasheet). On the statistical model's expected counts the search of commit 798c393 ends within one code of the best code for 97, 88 and 100 % of 40 noise seeds at typ, slow and fast, and on 63 at every seed on the short channel (``make search-spread``). Trained on the bit-level model from the committed parameter files (benches/logic/train.py, noise seeds 1 to 6) it ends on 30 at typ, 21 or 24 at slow and 30 to 32 at fast, against best codes 31, 22 and 31, so threshold_balance stays open.
-   * - The search with least-squares lines comes to 2962 cells in Yosys's generic synthesis, against 1874 for the search with end-point slopes (lane_logic 7809 cells against 6685).
+   * - The search with least-squares lines comes to 2972 cells in Yosys's generic synthesis at commit 2b14072, against 1874 for the search with end-point slopes (lane_logic 7785 cells against 6685).
      - The 17-bit shift-and-subtract divider, the 240-entry Q table and the products of the fit and of the bounded share.
      - Kept. The products are by constants or by the 3-bit point count.
    * - With its own least-squares slope on each side, the logic trained on the bit-level model ended on 24 at slow over 6 noise seeds (best code 22), and at -20 C on the slow process on 27 to 29 (best 27), where drift_q_min read 6.804 against 7.45 once run at 85 C (drift bench at slow, single-corner run of commit eccba93).
