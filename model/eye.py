@@ -494,8 +494,7 @@ def threshold_scores(params, pattern, offset, gains=None):
         try:
             instants = None
             if gains is not None:
-                timing, _ = timing_model(latch, params)
-                instants = locked_instants(run_cdr(params, timing, pattern, gains, 0.0))
+                instants = loop_instants(latch, params, pattern, gains)
             found = modes(latch, params, counts=False, instants=instants)
         except ModelError:
             continue
@@ -618,6 +617,12 @@ def locked_instants(loop):
         raise ModelError("the loop ran no locked word with a sampling instant")
     _, first, counts = np.unique(codes, return_index=True, return_counts=True)
     return samples.reshape(len(codes), -1).mean(axis=1)[first], counts / len(codes)
+
+
+def loop_instants(latch, params, pattern, gains):
+    # the locked instants of the loop without sinusoidal jitter on the latch's own timing
+    timing, _ = timing_model(latch, params)
+    return locked_instants(run_cdr(params, timing, pattern, gains, 0.0))
 
 
 def run_cdr(params, timing, pattern, gains, sj_amplitude, words=1200, seed=7, edge_after=None, data_offset=0.0):

@@ -37,8 +37,7 @@ def on_grid(params, codes, table, instant):
 
 def loop_instant(params, latch, gains):
     # the mean data sampling instant of the statistical model's locked loop, from the grid
-    timing, _ = eye.timing_model(latch, params)
-    return float(np.dot(*eye.locked_instants(eye.run_cdr(params, timing, eye.prbs7(), gains, 0.0))))
+    return float(np.dot(*eye.loop_instants(latch, params, eye.prbs7(), gains)))
 
 
 def counted(params, codes, code, table):

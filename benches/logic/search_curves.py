@@ -27,9 +27,7 @@ def curve(params, offset):
             chances[code] = 1.0
             continue
         try:
-            timing, _ = eye.timing_model(latch, params)
-            instants = eye.locked_instants(eye.run_cdr(params, timing, pattern, gains, 0.0))
-            found = eye.modes(latch, params, instants=instants)
+            found = eye.modes(latch, params, instants=eye.loop_instants(latch, params, pattern, gains))
         except eye.ModelError:
             chances[code] = 1.0
             continue

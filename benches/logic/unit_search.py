@@ -6,22 +6,19 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
-from scipy.special import erfcinv
 
+from benches.logic.tail_table import MOST, WORD_CHANCES, tail_q
 
 LIMIT_WORDS = 16000
-WORD_CHANCES = 64
 EDGE_Q = 3.0
 
 # the search's own constants
 COUNT_STATE = 4
 CONFIRM_STATE = 7
 SETTLE_WORDS = 32
-COUNT_WORDS = 256
 POINTS = 5
 TRIES = 7
 FEWEST = 8
-MOST = 240
 SLOPE_MIN = 16
 SLOPE_MAX = 255
 SLOPE_NOMINAL = 80
@@ -79,11 +76,6 @@ class ModelCurve:
 
 
 # reference arithmetic, bit for bit
-
-def tail_q(count):
-    chance = 1.0 - (1.0 - count / COUNT_WORDS) ** (1.0 / WORD_CHANCES)
-    return round(32 * math.sqrt(2.0) * erfcinv(2.0 * chance))
-
 
 def side_points(counts, lower):
     """The (code, count) pairs that one side keeps, from its counts in the order measured."""
