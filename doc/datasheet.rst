@@ -20,7 +20,7 @@ Ports
      - 5 GHz quadrature clocks at collector level, 300 mV single-ended
    * - iref
      - input
-     - 100 uA reference current into the pin
+     - reference input. Every figure here holds for a 100 uA source with a 20 kOhm shunt and 1 pF to ground, and the threshold step scales with the current that enters the pin.
    * - off5..off0
      - input
      - offset trim code, CMOS levels
